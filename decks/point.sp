@@ -1,0 +1,5 @@
+alter cload = ${load}
+alter @vin[pwl] = [ ${pwl} ]
+tran ${step} ${stop} 0 ${step}
+write ${raw} v(${related_node}) v(${output_node}) i(vin)
+destroy all

@@ -1,0 +1,626 @@
+import json
+import math
+import multiprocessing
+import os
+import sys
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, decks, measure, spice
+from .kit import Corner, Kit, KitError
+from .liberty import read as liberty_read
+from .lookup import bilinear
+from .model import CellModel, InputPin, OutputPin, Table, TimingGroup
+
+LIMIT_RELATIVE = 0.05
+LIMIT_ABSOLUTE_PS = 2.0
+REFINE_SHARE = 0.5          # of the arc bound
+MAX_ROUNDS = 3
+MAX_BREAKPOINTS = 12
+MAX_DOUBLINGS = 2
+RAMP_START = 20e-12         # s, quiet time before the input edge
+STEPS_PER_EDGE = 20
+STEP_RANGE = (0.5e-12, 20e-12)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ARC BOUND
+
+def arc_bound(simulated, time_unit):
+    return max(LIMIT_RELATIVE * abs(simulated), LIMIT_ABSOLUTE_PS * 1e-12 / time_unit)
+
+
+def needs_breakpoint(table_value, simulated, time_unit):
+    return abs(table_value - simulated) > REFINE_SHARE * arc_bound(simulated, time_unit)
+
+
+# GRID
+
+def midpoint(a, b):
+    return (a + b) / 2
+
+
+def initial_axis(kit_axis):
+    axis = [float(x) for x in kit_axis]
+    return sorted(axis[:-1] + [midpoint(axis[-2], axis[-1]), axis[-1]])
+
+
+def verification_points(slews, loads):
+    points = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            points.append((midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])))
+    for i in range(len(slews) - 1):
+        points += [(midpoint(slews[i], slews[i + 1]), loads[0]), (midpoint(slews[i], slews[i + 1]), loads[-1])]
+    for j in range(len(loads) - 1):
+        points += [(slews[0], midpoint(loads[j], loads[j + 1])), (slews[-1], midpoint(loads[j], loads[j + 1]))]
+    return points
+
+
+def _interval(axis, value):
+    for k in range(len(axis) - 1):
+        if axis[k] < value < axis[k + 1]:
+            return k
+    return None
+
+
+def _curvature_error(axis, values, k):
+    """Bilinear error estimate in interval k from the second divided difference nearby."""
+    estimates = []
+    for start in (k - 1, k):
+        if start < 0 or start + 2 >= len(axis):
+            continue
+        x0, x1, x2 = axis[start:start + 3]
+        y0, y1, y2 = values[start:start + 3]
+        second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+        estimates.append(abs(second) * (axis[k + 1] - axis[k]) ** 2 / 8)
+    return max(estimates, default=0.0)
+
+
+def choose_axis(table, slew, load):
+    i = _interval(table.index_1, slew)
+    j = _interval(table.index_2, load)
+    if i is None:
+        return "load", j
+    if j is None:
+        return "slew", i
+    values = np.array(table.values)
+    along_slew = max(_curvature_error(table.index_1, values[:, col], i) for col in (j, j + 1))
+    along_load = max(_curvature_error(table.index_2, values[row, :], j) for row in (i, i + 1))
+    return ("slew", i) if along_slew >= along_load else ("load", j)
+
+
+# STIMULUS AND STOP TIME
+
+def stop_time(kit_delay, kit_slew, slew, load, ramp_end, time_unit, capacitance_unit, thresholds, output_edge):
+    """Elmore estimate: driver resistance from the slope of the kit's slew table, times the load."""
+    loads = kit_slew.index_2
+    lower, upper = thresholds.slew_band(output_edge)
+    slope = (bilinear(kit_slew, slew, loads[-1]) - bilinear(kit_slew, slew, loads[-2])) / (loads[-1] - loads[-2])
+    resistance = max(slope, 0.0) / math.log((1 - lower) / (1 - upper))
+    tau = resistance * load * time_unit
+    intrinsic = bilinear(kit_slew, slew, loads[0]) * time_unit
+    delay = max(bilinear(kit_delay, slew, load), 0.0) * time_unit
+    return ramp_end + delay + 5 * tau + 3 * intrinsic + 20e-12
+
+
+def time_step(ramp_points, kit_slew_seconds):
+    edge = min(ramp_points[-1][0] - ramp_points[0][0], max(kit_slew_seconds, 0.0) or 1.0)
+    return min(max(edge / STEPS_PER_EDGE, STEP_RANGE[0]), STEP_RANGE[1])
+
+
+# POINTS AND BATCHES
+
+def point_key(cell, group, state, input_edge, slew, load):
+    return (cell, group, state, input_edge, float(slew), float(load))
+
+
+@dataclass
+class Job:
+    batch: int
+    cell: str
+    corner: dict
+    models: str
+    netlist: str
+    ports: list
+    related_pin: str
+    output_pin: str
+    input_edge: str
+    output_edge: str
+    state: int
+    side_levels: dict
+    group: int
+    vdd: float
+    thresholds: dict
+    points: list            # dicts: slew, load (library units), pwl, step, stop, attempt, raw
+
+
+@dataclass
+class PointRecord:
+    cell: str
+    group: int
+    state: int
+    input_edge: str
+    output_edge: str
+    related_pin: str
+    output_pin: str
+    slew: float
+    load: float
+    attempt: int
+    stop: float
+    ramp_start: float
+    raw: str
+    vdd: float
+    delay: float = float("nan")     # seconds
+    transition: float = float("nan")
+    charge: float = float("nan")    # coulombs delivered by the input source
+    settled: bool = False
+
+
+def measure_record(record, thresholds, run_dir):
+    waves = spice.read_raw(Path(run_dir) / record.raw)
+    node_in = f"v({decks.node(record.related_pin)})"
+    node_out = f"v({decks.node(record.output_pin)})"
+    missing = [name for name in ("time", node_in, node_out, "i(vin)") if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"{record.raw}: no {', '.join(missing)} in the raw file")
+    result = measure.measure_edge(waves["time"], waves[node_in], waves[node_out], record.vdd, thresholds,
+                                  record.input_edge, record.output_edge, record.ramp_start)
+    record.delay, record.transition, record.settled = result.delay, result.slew, result.settled
+    record.charge = -float(np.trapezoid(waves["i(vin)"], waves["time"]))
+    return record
+
+
+def _worker_folder(run_dir):
+    identity = multiprocessing.current_process()._identity
+    folder = Path(run_dir) / f"w{identity[0] if identity else 0:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run_job(job, run_dir):
+    folder = _worker_folder(run_dir)
+    corner = Corner(**job.corner)
+    for number, point in enumerate(job.points):
+        point["raw"] = f"{folder.name}/b{job.batch:05d}_p{number:03d}.raw"
+    deck_points = [dict(point, load=point["load_farads"], raw=Path(point["raw"]).name) for point in job.points]
+    deck = folder / f"b{job.batch:05d}.sp"
+    deck.write_text(decks.arc_deck(job.cell, corner, job.models, job.netlist, job.ports, job.related_pin,
+                                   job.output_pin, job.input_edge, job.state, job.side_levels, deck_points,
+                                   job.vdd))
+    result = spice.run_ngspice(deck, folder)
+    thresholds = measure.Thresholds(**job.thresholds)
+    records = []
+    for point in job.points:
+        record = PointRecord(job.cell, job.group, job.state, job.input_edge, job.output_edge, job.related_pin,
+                             job.output_pin, point["slew"], point["load"], point["attempt"], point["stop"],
+                             point["ramp_start"], point["raw"], job.vdd)
+        records.append(measure_record(record, thresholds, run_dir))
+    return records, result.cpu_seconds, result.wall_seconds
+
+
+def _run_job_safe(arguments):
+    job, run_dir = arguments
+    try:
+        return job, run_job(job, run_dir), None
+    except (spice.SpiceError, measure.MeasureError, decks.DeckError, OSError) as error:
+        return job, None, str(error)
+
+
+class Progress:
+    def __init__(self, total, label):
+        self.total, self.done, self.label = total, 0, label
+        self.tty = sys.stderr.isatty()
+
+    def step(self):
+        self.done += 1
+        filled = int(30 * self.done / max(self.total, 1))
+        line = f"{self.label} [{'#' * filled}{'.' * (30 - filled)}] {self.done}/{self.total}"
+        if self.tty:
+            print("\r" + line, end="\n" if self.done == self.total else "", file=sys.stderr, flush=True)
+        elif self.done == self.total or self.done % max(1, self.total // 10) == 0:
+            print(line, file=sys.stderr, flush=True)
+
+
+# ARC TABLES
+
+@dataclass
+class ArcTable:
+    cell: str
+    group: int
+    output_pin: str
+    related_pin: str
+    timing_sense: str
+    when: str | None
+    states: int
+    input_edge: str
+    output_edge: str
+    slews: list
+    loads: list
+    evaluations: int = 0
+    status: str = "open"        # open, pass, miss
+    worst_ratio: float = 0.0    # error over the arc bound
+    worst_point: list = field(default_factory=list)
+    worst_error: dict = field(default_factory=dict)
+
+    @property
+    def kinds(self):
+        return (f"cell_{self.output_edge}", f"{self.output_edge}_transition")
+
+
+def table_values(arc, results, time_unit, quantity, slews=None, loads=None):
+    """Slowest side state, point by point, in library time units."""
+    slews = arc.slews if slews is None else slews
+    loads = arc.loads if loads is None else loads
+    values = []
+    for slew in slews:
+        row = []
+        for load in loads:
+            samples = [getattr(results[point_key(arc.cell, arc.group, state, arc.input_edge, slew, load)], quantity)
+                       for state in range(arc.states)]
+            row.append(max(samples) / time_unit)
+        values.append(row)
+    return values
+
+
+def evaluate(arc, results, time_unit):
+    tables = {quantity: Table(list(arc.slews), list(arc.loads), table_values(arc, results, time_unit, quantity))
+              for quantity in ("delay", "transition")}
+    failing = []
+    worst = (0.0, None, {})
+    for slew, load in verification_points(arc.slews, arc.loads):
+        errors = {}
+        ratio_here = 0.0
+        refine = False
+        for quantity, table in tables.items():
+            simulated = table_values(arc, results, time_unit, quantity, [slew], [load])[0][0]
+            predicted = bilinear(table, slew, load)
+            ratio = abs(predicted - simulated) / arc_bound(simulated, time_unit)
+            errors[quantity] = {"table": predicted, "ngspice": simulated, "ratio": ratio}
+            ratio_here = max(ratio_here, ratio)
+            refine = refine or needs_breakpoint(predicted, simulated, time_unit)
+        if refine:
+            failing.append((ratio_here, slew, load, tables["delay"] if errors["delay"]["ratio"] >= errors["transition"]["ratio"] else tables["transition"]))
+        if ratio_here > worst[0] or worst[1] is None:
+            worst = (ratio_here, (slew, load), errors)
+    arc.worst_ratio, arc.worst_point, arc.worst_error = worst[0], list(worst[1] or []), worst[2]
+    arc.evaluations += 1
+    return failing
+
+
+def refine(arc, failing):
+    """Insert the midpoints of the failing intervals, worst first, up to the breakpoint limit."""
+    added = {"slew": set(), "load": set()}
+    for ratio, slew, load, table in sorted(failing, key=lambda item: -item[0]):
+        axis, k = choose_axis(table, slew, load)
+        values = arc.slews if axis == "slew" else arc.loads
+        if len(values) + len(added[axis]) >= MAX_BREAKPOINTS:
+            continue
+        added[axis].add(midpoint(values[k], values[k + 1]))
+    arc.slews = sorted(set(arc.slews) | added["slew"])
+    arc.loads = sorted(set(arc.loads) | added["load"])
+    return bool(added["slew"] or added["load"])
+
+
+# CELL SET-UP
+
+@dataclass
+class CellPlan:
+    name: str
+    kit_cell: object
+    inputs: list
+    outputs: list
+    netlist: Path
+    ports: list
+    groups: list
+    arcs: list
+    kit_tables: dict
+    failure: str | None = None
+
+
+def plan_cell(cell, lib, header_group, netlist_dir):
+    kit_cell = liberty_read.read_cell(lib, cell)
+    inputs, outputs = liberty_read.cell_pins(kit_cell)
+    netlist, ports = None, []
+    if netlist_dir is not None:
+        netlist = Path(netlist_dir) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist} is missing; run 'ipolate extract {cell}' first")
+        ports = decks.subckt_ports(netlist, cell)
+    groups, arc_list, kit_tables = [], [], {}
+    for output in outputs:
+        for group in arcs.arc_groups(output, liberty_read.cell_function(kit_cell, output), inputs):
+            index = len(groups)
+            groups.append(group)
+            for input_edge in ("rise", "fall"):
+                output_edge = arcs.output_edge(group.timing_sense, input_edge)
+                delay = liberty_read.kit_table(kit_cell, header_group, output, group.related_pin,
+                                               f"cell_{output_edge}", timing_sense=group.timing_sense)
+                transition = liberty_read.kit_table(kit_cell, header_group, output, group.related_pin,
+                                                    f"{output_edge}_transition", timing_sense=group.timing_sense)
+                kit_tables[(index, output_edge)] = (delay, transition)
+                arc_list.append(ArcTable(cell, index, output, group.related_pin, group.timing_sense, group.when,
+                                         len(group.side_states), input_edge, output_edge,
+                                         initial_axis(delay.index_1), initial_axis(delay.index_2)))
+    return CellPlan(cell, kit_cell, inputs, outputs, netlist, ports, groups, arc_list, kit_tables)
+
+
+# RUN
+
+class Characterisation:
+    def __init__(self, cells, corner_name, run_dir, workers=None, kit=None, netlist_dir="build/extracted"):
+        self.kit = kit or Kit()
+        self.corner = Corner.from_name(corner_name)
+        self.lib = self.kit.liberty(corner_name)
+        self.header_group = liberty_read.read_header(self.lib)
+        self.header = liberty_read.header_from_group(self.header_group)
+        self._check_corner()
+        self.thresholds = measure.Thresholds.from_header(self.header)
+        self.time_unit = self.header.time_unit
+        self.capacitance_unit = self.header.capacitance_unit
+        self.waveform = self._waveform_seconds()
+        self.run_dir = Path(run_dir)
+        self.workers = workers or os.cpu_count() or 1
+        self.plans = {}
+        for cell in cells:
+            plan = plan_cell(self.kit.full_name(cell), self.lib, self.header_group, netlist_dir)
+            self.plans[plan.name] = plan
+        self.results = {}
+        self.records = []
+        self.batches = 0
+        self.cpu_seconds = 0.0
+        self.ngspice_wall_seconds = 0.0
+        self.wall_seconds = 0.0
+
+    def _check_corner(self):
+        if abs(self.header.voltage - self.corner.voltage) > 1e-6 or \
+                abs(self.header.temperature - self.corner.temperature) > 1e-6:
+            raise KitError(f"{self.lib} operates at {self.header.voltage} V and {self.header.temperature} C, "
+                           f"not at corner {self.corner.name}")
+
+    def _waveform_seconds(self):
+        waveform = self.header.driver_waveform
+        if waveform is None:
+            return None
+        slews, levels, values = waveform.index_1, waveform.index_2, waveform.values
+        unit = self.time_unit
+        return ([s * unit for s in slews], list(levels), [[v * unit for v in row] for row in values])
+
+    def _point(self, plan, arc, slew, load, attempt):
+        kit_delay, kit_transition = plan.kit_tables[(arc.group, arc.output_edge)]
+        slew_seconds = slew * self.time_unit
+        pwl = measure.ramp(slew_seconds, self.header.voltage, arc.input_edge, self.thresholds, self.waveform,
+                           RAMP_START)
+        stop = stop_time(kit_delay, kit_transition, slew, load, pwl[-1][0], self.time_unit,
+                         self.capacitance_unit, self.thresholds, arc.output_edge) * 2 ** attempt
+        step = time_step(pwl, bilinear(kit_transition, slew, load) * self.time_unit)
+        return {"slew": slew, "load": load, "load_farads": load * self.capacitance_unit, "pwl": pwl,
+                "step": step, "stop": stop, "attempt": attempt, "ramp_start": RAMP_START}
+
+    def _jobs(self, wanted):
+        """wanted: {(cell, arc index, state): [(slew, load, attempt)]}"""
+        jobs = []
+        for (cell, arc_index, state), points in sorted(wanted.items()):
+            plan = self.plans[cell]
+            arc = plan.arcs[arc_index]
+            group = plan.groups[arc.group]
+            side = {pin: self.header.voltage * level for pin, level in group.side_states[state].items()}
+            self.batches += 1
+            jobs.append(Job(self.batches, plan.name, asdict(self.corner), str(self.kit.models()),
+                            str(plan.netlist.resolve()), plan.ports, arc.related_pin, arc.output_pin,
+                            arc.input_edge, arc.output_edge, state, side, arc.group, self.header.voltage,
+                            asdict(self.thresholds),
+                            [self._point(plan, arc, slew, load, attempt) for slew, load, attempt in points]))
+        return jobs
+
+    def _execute(self, jobs, label):
+        arguments = [(job, str(self.run_dir)) for job in jobs]
+        progress = Progress(len(jobs), label)
+        if self.workers == 1 or len(jobs) == 1:
+            outcomes = map(_run_job_safe, arguments)
+            yield from self._collect(outcomes, progress)
+            return
+        with multiprocessing.Pool(min(self.workers, len(jobs))) as pool:
+            yield from self._collect(pool.imap_unordered(_run_job_safe, arguments), progress)
+
+    def _collect(self, outcomes, progress):
+        for job, outcome, error in outcomes:
+            progress.step()
+            if outcome:
+                records, cpu, wall = outcome
+                self.cpu_seconds += cpu
+                self.ngspice_wall_seconds += wall
+            yield job, (outcome[0] if outcome else None), error
+
+    def simulate(self, wanted, label):
+        """Simulate every wanted point, doubling the stop time of unsettled ones at most twice."""
+        attempt = 0
+        while wanted:
+            retry = {}
+            for job, records, error in self._execute(self._jobs(wanted), f"{label} try {attempt}"):
+                plan = self.plans[job.cell]
+                if error:
+                    plan.failure = plan.failure or f"batch {job.batch} ({job.related_pin} {job.input_edge}): {error}"
+                    continue
+                for record in records:
+                    self.records.append(record)
+                    key = point_key(record.cell, record.group, record.state, record.input_edge, record.slew,
+                                    record.load)
+                    if record.settled:
+                        self.results[key] = record
+                    elif attempt < MAX_DOUBLINGS:
+                        arc_index = next(k for k, arc in enumerate(plan.arcs)
+                                         if arc.group == record.group and arc.input_edge == record.input_edge)
+                        retry.setdefault((job.cell, arc_index, record.state), []).append(
+                            (record.slew, record.load, attempt + 1))
+                    else:
+                        plan.failure = plan.failure or (
+                            f"{record.related_pin} {record.input_edge} at {record.slew:g}, {record.load:g}: "
+                            f"output not settled after {MAX_DOUBLINGS} doublings of the stop time")
+            wanted = {key: points for key, points in retry.items() if not self.plans[key[0]].failure}
+            attempt += 1
+
+    def _wanted(self, arc_filter):
+        wanted = {}
+        for cell, plan in self.plans.items():
+            if plan.failure:
+                continue
+            for arc_index, arc in enumerate(plan.arcs):
+                if not arc_filter(arc):
+                    continue
+                points = [(s, c) for s in arc.slews for c in arc.loads] + verification_points(arc.slews, arc.loads)
+                for state in range(arc.states):
+                    missing = [(s, c, 0) for s, c in dict.fromkeys(points)
+                               if point_key(plan.name, arc.group, state, arc.input_edge, s, c) not in self.results]
+                    if missing:
+                        wanted[(cell, arc_index, state)] = missing
+        return wanted
+
+    def run(self):
+        start = time.monotonic()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        for evaluation in range(MAX_ROUNDS + 1):
+            wanted = self._wanted(lambda arc: arc.status == "open")
+            if wanted:
+                self.simulate(wanted, f"round {evaluation}")
+            open_arcs = 0
+            for plan in self.plans.values():
+                if plan.failure:
+                    continue
+                for arc in plan.arcs:
+                    if arc.status != "open":
+                        continue
+                    failing = evaluate(arc, self.results, self.time_unit)
+                    if not failing:
+                        arc.status = "pass"
+                    elif evaluation == MAX_ROUNDS or not refine(arc, failing):
+                        arc.status = "pass" if arc.worst_ratio <= 1.0 else "miss"
+                    else:
+                        open_arcs += 1
+            if not open_arcs:
+                break
+        self.wall_seconds = time.monotonic() - start
+        return self
+
+    # OUTPUT
+
+    def cell_model(self, cell):
+        plan = self.plans[cell]
+        if plan.failure or any(arc.status != "pass" for arc in plan.arcs):
+            return None
+        model = CellModel(plan.name, liberty_read.cell_area(plan.kit_cell),
+                          plan.kit_cell.attribute("cell_footprint", None))
+        for pin in plan.inputs:
+            capacitance = {}
+            for arc in plan.arcs:
+                if arc.related_pin != pin or arc.input_edge in capacitance:
+                    continue
+                slew = arc.slews[len(arc.slews) // 2]
+                kit_delay, _ = plan.kit_tables[(arc.group, arc.output_edge)]
+                slew = kit_delay.index_1[len(kit_delay.index_1) // 2]
+                load = kit_delay.index_2[len(kit_delay.index_2) // 2]
+                record = self.results[point_key(plan.name, arc.group, 0, arc.input_edge, slew, load)]
+                capacitance[arc.input_edge] = abs(record.charge) / self.header.voltage / self.capacitance_unit
+            rise, fall = capacitance["rise"], capacitance["fall"]
+            model.inputs.append(InputPin(pin, (rise + fall) / 2, rise, fall))
+        for output in plan.outputs:
+            pin = OutputPin(output, liberty_read.cell_function(plan.kit_cell, output),
+                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output))
+            for index, group in enumerate(plan.groups):
+                if group.output_pin != output:
+                    continue
+                timing = TimingGroup(group.related_pin, group.timing_sense, group.when)
+                for arc in plan.arcs:
+                    if arc.group != index:
+                        continue
+                    delay_kind, transition_kind = arc.kinds
+                    timing.tables[delay_kind] = Table(list(arc.slews), list(arc.loads),
+                                                      table_values(arc, self.results, self.time_unit, "delay"))
+                    timing.tables[transition_kind] = Table(list(arc.slews), list(arc.loads),
+                                                           table_values(arc, self.results, self.time_unit,
+                                                                        "transition"))
+                pin.timing.append(timing)
+            model.outputs.append(pin)
+        return model
+
+    def misses(self):
+        rows = []
+        for plan in self.plans.values():
+            if plan.failure:
+                rows.append((plan.name, f"failed: {plan.failure}"))
+                continue
+            for arc in plan.arcs:
+                if arc.status == "miss":
+                    rows.append((plan.name, f"{arc.related_pin} {arc.input_edge} to {arc.output_pin} "
+                                            f"{arc.output_edge}: {describe_worst(arc)}"))
+        return rows
+
+    def manifest(self, run_id):
+        return {"run": run_id, "corner": self.corner.name, "kit": self.kit.name,
+                "cells": {cell: {"name": plan.name, "failure": plan.failure,
+                                 "arcs": [asdict(arc) for arc in plan.arcs]} for cell, plan in self.plans.items()},
+                "points": [asdict(record) for record in self.records],
+                "timing": {"batches": self.batches, "cpu_seconds": self.cpu_seconds,
+                           "ngspice_wall_seconds": self.ngspice_wall_seconds, "wall_seconds": self.wall_seconds,
+                           "workers": self.workers}}
+
+
+def describe_worst(arc):
+    parts = []
+    for quantity, error in arc.worst_error.items():
+        difference = error["table"] - error["ngspice"]
+        percent = 100 * difference / error["ngspice"] if error["ngspice"] else float("inf")
+        parts.append(f"{quantity} {percent:+.2f}% ({difference * 1000:+.2f} ps), {error['ratio']:.2f} of bound")
+    where = f"at slew {arc.worst_point[0]:.5g}, load {arc.worst_point[1]:.5g}" if arc.worst_point else ""
+    return f"{'; '.join(parts)} {where}".strip()
+
+
+def load_manifest(run_dir):
+    path = Path(run_dir) / "manifest.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; not a characterisation run folder")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from error
+
+
+def remeasure(run_dir, kit=None):
+    """Tables again from the raw files of an earlier run, with today's measurement code."""
+    manifest = load_manifest(run_dir)
+    run = Characterisation(list(manifest["cells"]), manifest["corner"], run_dir, kit=kit or Kit(manifest["kit"]),
+                           netlist_dir=None)
+    for cell, entry in manifest["cells"].items():
+        plan = run.plans[cell]
+        plan.failure = entry["failure"]
+        plan.arcs = [ArcTable(**dict(arc, status="open", evaluations=0)) for arc in entry["arcs"]]
+    latest = {}
+    for fields in manifest["points"]:
+        record = PointRecord(**fields)
+        key = point_key(record.cell, record.group, record.state, record.input_edge, record.slew, record.load)
+        if key not in latest or record.attempt > latest[key].attempt:
+            latest[key] = record
+    for key, record in latest.items():
+        if record.cell not in run.plans or run.plans[record.cell].failure:
+            continue
+        measure_record(record, run.thresholds, run_dir)
+        run.records.append(record)
+        if record.settled:
+            run.results[key] = record
+    for plan in run.plans.values():
+        if plan.failure:
+            continue
+        for arc in plan.arcs:
+            try:
+                evaluate(arc, run.results, run.time_unit)
+            except KeyError as error:
+                plan.failure = f"remeasure: no settled result for point {error.args[0]}"
+                break
+            arc.status = "pass" if arc.worst_ratio <= 1.0 else "miss"
+    return run

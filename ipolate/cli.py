@@ -1,0 +1,184 @@
+import argparse
+import json
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import characterise, runs
+from .kit import KitError
+from .liberty.read import LibertyError
+from .report import characterisation_report, write_report
+
+CONFIG = Path("signoff/ipolate.toml")
+SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
+SAMPLE_CORNER = "tt_025C_1v80"
+GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted netlists"
+
+
+# CONFIGURATION
+
+def load_config(path=CONFIG):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    config = tomllib.loads(path.read_text())
+    included = config.get("include")
+    for name in ([included] if isinstance(included, str) else included or []):
+        part = tomllib.loads(Path(name).read_text())
+        for key, value in part.items():
+            if isinstance(value, list) and key in config:
+                config[key] = value + config[key]
+            elif isinstance(value, dict) and key in config:
+                config[key] = {**value, **config[key]}
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def listed_cells(config):
+    return list(config["library"]["cells"])
+
+
+def corners_with_lib(config):
+    return [corner["name"] for corner in config.get("corner", []) if corner.get("lib")]
+
+
+# COMMANDS
+
+def write_library(run, run_id, out_dir, report=None):
+    from .liberty.write import write_library as write_cell
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, plan in run.plans.items():
+        target = out_dir / f"{name}.lib"
+        model = run.cell_model(name)
+        if model is None:
+            if target.exists():
+                target.unlink()
+            continue
+        write_cell(target, run.header_group, model, plan.kit_cell, GENERATOR)
+        written.append(model)
+    if report:
+        write_report(report, characterisation_report(run, run_id, written))
+    for cell, reason in run.misses():
+        print(f"MISS {cell}: {reason}")
+        print(f"  pending row: ipolate:liberty:{cell}/{run.corner.name}/present  {reason}")
+    print(f"wrote {len(written)} of {len(run.plans)} cells to {out_dir}")
+    return written
+
+
+def characterise_command(cells, corner, out_dir, workers, label, report=None, remember=None):
+    run_id, folder = runs.new_run(label)
+    if remember:
+        runs.remember(remember, run_id)
+    print(f"run {run_id}: {len(cells)} cells at {corner}")
+    run = characterise.Characterisation(cells, corner, folder, workers=workers).run()
+    runs.write_manifest(folder, run.manifest(run_id))
+    write_library(run, run_id, out_dir, report)
+    failed = [plan.name for plan in run.plans.values() if plan.failure]
+    return 1 if failed else 0
+
+
+def command_extract(args):
+    from .extract import extract_all
+    cells = args.cells or listed_cells(load_config())
+    for path in extract_all(cells, args.out, args.jobs):
+        print(path)
+    return 0
+
+
+def command_characterise(args):
+    return characterise_command(args.cells, args.corner, args.out, args.jobs, "characterise")
+
+
+def command_library(args):
+    config = load_config()
+    cells = args.cells or listed_cells(config)
+    status = 0
+    for corner in corners_with_lib(config):
+        status |= characterise_command(cells, corner, Path(args.out) / corner, args.jobs, "library",
+                                       report=Path("reports") / f"characterisation_{corner}.md")
+    return status
+
+
+def command_sample(args):
+    return characterise_command(SAMPLE_CELLS, SAMPLE_CORNER, Path(args.out) / SAMPLE_CORNER, args.jobs, "sample",
+                                remember="SAMPLE")
+
+
+def command_remeasure(args):
+    run_id = runs.recall("SAMPLE") if args.run == "sample" else Path(args.run).name
+    folder = runs.RUNS / run_id if not Path(args.run).is_dir() else Path(args.run)
+    run = characterise.remeasure(folder)
+    out = Path(args.out) / run.corner.name
+    write_library(run, run_id, out)
+    return 1 if any(plan.failure for plan in run.plans.values()) else 0
+
+
+def command_path(args):
+    from .path import main as path_main
+    return path_main(args.rest)
+
+
+def command_bench(args):
+    from .bench import bench
+    run_id = runs.recall("SAMPLE") if args.run == "sample" else args.run
+    print(bench(runs.RUNS / run_id))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ipolate")
+    commands = parser.add_subparsers(dest="command", required=True)
+    jobs = os.cpu_count() or 1
+
+    extract = commands.add_parser("extract", help="Magic extraction of cells into build/extracted")
+    extract.add_argument("cells", nargs="*")
+    extract.add_argument("--out", default="build/extracted")
+    extract.add_argument("-j", "--jobs", type=int, default=jobs)
+    extract.set_defaults(handler=command_extract)
+
+    single = commands.add_parser("characterise", help="characterise the given cells at one corner")
+    single.add_argument("cells", nargs="+")
+    single.add_argument("--corner", default=SAMPLE_CORNER)
+    single.add_argument("--out", default="build/liberty/scratch")
+    single.add_argument("-j", "--jobs", type=int, default=jobs)
+    single.set_defaults(handler=command_characterise)
+
+    library = commands.add_parser("library", help="every listed cell at every corner that has a lib")
+    library.add_argument("cells", nargs="*")
+    library.add_argument("--out", default="liberty")
+    library.add_argument("-j", "--jobs", type=int, default=jobs)
+    library.set_defaults(handler=command_library)
+
+    sample = commands.add_parser("sample", help="CI's sample cells into build/liberty")
+    sample.add_argument("--out", default="build/liberty")
+    sample.add_argument("-j", "--jobs", type=int, default=jobs)
+    sample.set_defaults(handler=command_sample)
+
+    again = commands.add_parser("remeasure", help="tables and Liberty from an earlier run's raw files")
+    again.add_argument("run", help="run folder, run identifier, or 'sample' for the last sample run")
+    again.add_argument("--out", default="build/liberty")
+    again.set_defaults(handler=command_remeasure)
+
+    path = commands.add_parser("path", help="timed path: OpenSTA with our Liberty against ngspice")
+    path.add_argument("rest", nargs=argparse.REMAINDER)
+    path.set_defaults(handler=command_path)
+
+    bench = commands.add_parser("bench", help="CPU seconds a point, model loading share, parallel efficiency")
+    bench.add_argument("run", nargs="?", default="sample")
+    bench.set_defaults(handler=command_bench)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (KitError, LibertyError, characterise.CharacteriseError, FileNotFoundError, tomllib.TOMLDecodeError,
+            json.JSONDecodeError) as error:
+        print(f"ipolate: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,332 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import runs
+from .arcs import arc_groups, output_edge, sensitising_state
+from .decks import fill, node, pwl_text, subckt_ports
+from .extract import extract
+from .kit import Corner, Kit
+from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
+                           read_header)
+from .measure import Thresholds, crossing, ramp, settled
+from .spice import read_raw, run_ngspice
+
+REPO = Path(__file__).resolve().parent.parent
+SCRIPT = REPO / "tcl" / "path.tcl"
+EXTRACTED = REPO / "build" / "extracted"
+LIMIT = 0.10
+TOP = "timed_path"
+EDGES = ("rise", "fall")
+STAGES = (("sky130_fd_sc_hd__buf_8", "A"),      # (cell, driven pin), from IN towards OUT
+          ("sky130_fd_sc_hd__nand3b_1", "B"),
+          ("sky130_fd_sc_hd__buf_8", "A"))
+LOAD_CELL = "sky130_fd_sc_hd__buf_8"
+RAMP_START = 20e-12         # s, quiet time before the input edge
+SETTLE_WINDOW = 5e-9        # s, simulated after the ramp ends
+STEP = 1e-12                # s, largest transient step
+
+# OpenSTA report lines
+STA_EDGE = re.compile(r"^ipolate_edge (rise|fall)$")
+STA_ROW = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([v^])\s+(\S+)\s+\((.+)\)$")
+STA_ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time$")
+STA_KNOWN = re.compile(r"^(Startpoint: IN \(input port\)|Endpoint: OUT \(output port\)|Path Group: \S+|"
+                       r"Path Type: max|\s*Delay\s+Time\s+Description|-+|\(Path is unconstrained\)|"
+                       r"\s*-?\d+\.\d+\s+-?\d+\.\d+\s+[v^] input external delay)$")
+
+
+class PathError(RuntimeError):
+    pass
+
+
+# LIMIT
+
+def path_error(sta, spice):
+    if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0.0:
+        raise PathError(f"arrivals must be finite with a positive ngspice arrival, got OpenSTA {sta}, "
+                        f"ngspice {spice}")
+    return (sta - spice) / spice
+
+
+def within_path_limit(sta, spice, limit=LIMIT):
+    return abs(path_error(sta, spice)) <= limit
+
+
+# OPENSTA REPORT
+
+def parse_report(text):
+    """Arrival at OUT per input edge, in the library time unit, with the edge seen at OUT."""
+    arrivals = {}
+    edge = None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if "warning" in line.lower() or "error" in line.lower():
+            raise PathError(f"OpenSTA line {number}: {line.strip()}")
+        if not line.strip() or STA_KNOWN.match(line):
+            continue
+        if match := STA_EDGE.match(line):
+            if match.group(1) in arrivals:
+                raise PathError(f"OpenSTA line {number}: second report for input {match.group(1)}")
+            edge = match.group(1)
+            rows = []
+            continue
+        if edge is None:
+            raise PathError(f"OpenSTA line {number}: report line ahead of any edge marker: {line.strip()}")
+        if match := STA_ROW.match(line):
+            rows.append((float(match.group(2)), "rise" if match.group(3) == "^" else "fall",
+                         match.group(4), match.group(5)))
+            continue
+        if match := STA_ARRIVAL.match(line):
+            arrivals[edge] = _arrival(edge, rows, float(match.group(1)), number)
+            edge = None
+            continue
+        raise PathError(f"OpenSTA line {number} is not understood: {line.strip()}")
+    missing = [edge for edge in EDGES if edge not in arrivals]
+    if missing:
+        raise PathError(f"OpenSTA report has no arrival for input {' and '.join(missing)}")
+    return arrivals
+
+
+def _arrival(edge, rows, arrival, number):
+    ports = {(name, kind): (time, seen) for time, seen, name, kind in rows if kind in ("in", "out")}
+    if ("IN", "in") not in ports or ("OUT", "out") not in ports:
+        raise PathError(f"OpenSTA line {number}: the {edge} report does not run from IN to OUT")
+    if ports[("IN", "in")][1] != edge:
+        raise PathError(f"OpenSTA line {number}: the {edge} report starts with IN {ports[('IN', 'in')][1]}")
+    time, seen = ports[("OUT", "out")]
+    if abs(time - arrival) > 1e-9:
+        raise PathError(f"OpenSTA line {number}: arrival {arrival} differs from OUT at {time}")
+    return arrival, seen
+
+
+# PATH DESCRIPTION
+
+def library_cells(libraries, names):
+    """Cell group of each name from the first library file that holds it."""
+    found = {}
+    for library in libraries:
+        path = Path(library)
+        if not path.is_file():
+            raise PathError(f"Liberty file not found: {path}")
+        text = path.read_text(encoding="latin-1")
+        for name in names:
+            if name not in found and re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)', text):
+                found[name] = read_cell(path, name)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PathError(f"the timed path needs {', '.join(missing)}, which no given Liberty file holds "
+                        f"({', '.join(str(library) for library in libraries)})")
+    return found
+
+
+def stage_plan(cells):
+    """Per stage: cell, driven pin, output pin, side levels and timing sense."""
+    plan = []
+    for cell, pin in STAGES:
+        inputs, outputs = cell_pins(cells[cell])
+        if len(outputs) != 1:
+            raise PathError(f"{cell} has outputs {outputs}, the path needs exactly one")
+        function = cell_function(cells[cell], outputs[0])
+        side = sensitising_state(function, inputs, pin)
+        senses = {group.timing_sense for group in arc_groups(outputs[0], function, inputs)
+                  if group.related_pin == pin}
+        if len(senses) != 1:
+            raise PathError(f"{cell} {pin} is {' and '.join(sorted(senses))}, the path needs one sense")
+        plan.append({"cell": cell, "pin": pin, "output": outputs[0], "side": side, "sense": senses.pop()})
+    return plan
+
+
+def output_edge_of(plan, input_edge):
+    edge = input_edge
+    for stage in plan:
+        edge = output_edge(stage["sense"], edge)
+    return edge
+
+
+def nets(plan):
+    return ["in"] + [f"n{index}" for index in range(1, len(plan))] + ["out"]
+
+
+def verilog(plan):
+    wires = nets(plan)[1:-1]
+    lines = [f"module {TOP} (IN, OUT);", "  input IN;", "  output OUT;"]
+    if wires:
+        lines.append(f"  wire {', '.join(wires)};")
+    names = ["IN"] + wires + ["OUT"]
+    for index, stage in enumerate(plan):
+        connections = [f".{stage['pin']}({names[index]})"]
+        connections += [f".{pin}(1'b{level})" for pin, level in stage["side"].items()]
+        connections.append(f".{stage['output']}({names[index + 1]})")
+        lines.append(f"  {stage['cell']} stage{index + 1} ({', '.join(connections)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def middle(index):
+    return math.sqrt(index[0] * index[-1])
+
+
+# OPENSTA
+
+def run_sta(libraries, netlist, slew, load, run_dir):
+    environment = dict(os.environ, IPOLATE_LIBERTY="\n".join(str(Path(path).resolve()) for path in libraries),
+                       IPOLATE_NETLIST=str(netlist), IPOLATE_TOP=TOP, IPOLATE_SLEW=f"{slew:.9g}",
+                       IPOLATE_LOAD=f"{load:.9g}")
+    try:
+        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=run_dir,
+                                   env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as error:
+        raise PathError("sta (OpenSTA) is not on PATH") from error
+    log = Path(run_dir) / "path.sta.log"
+    log.write_text(completed.stdout)
+    if completed.returncode != 0:
+        errors = [line.strip() for line in completed.stdout.splitlines() if "error" in line.lower()]
+        detail = "; ".join(errors[:3]) or f"exit code {completed.returncode}"
+        raise PathError(f"OpenSTA failed: {detail} (log {log})")
+    return parse_report(completed.stdout)
+
+
+# NGSPICE
+
+def spice_netlists(plan, extracted, kit):
+    netlists = {}
+    for stage in plan:
+        cell = stage["cell"]
+        if cell not in netlists:
+            netlist = Path(extracted) / f"{cell}.spice"
+            netlists[cell] = netlist if netlist.is_file() else extract(cell, extracted, kit)
+    return netlists
+
+
+def stage_lines(plan, netlists):
+    names = nets(plan)
+    lines = []
+    for index, stage in enumerate(plan):
+        connection = {stage["pin"]: names[index], stage["output"]: names[index + 1]}
+        connection.update({pin: "vdd" if level else "0" for pin, level in stage["side"].items()})
+        ports = subckt_ports(netlists[stage["cell"]], stage["cell"])
+        unknown = [port for port in ports if port not in connection and node(port) == port.lower()]
+        if unknown:
+            raise PathError(f"{stage['cell']} port {', '.join(unknown)} has no connection in the path")
+        nodes = [connection.get(port, node(port)) for port in ports]
+        lines.append(f"xstage{index + 1} {' '.join(nodes)} {stage['cell']}")
+    return lines
+
+
+def run_spice(plan, kit, corner, header, slew, load, extracted, run_dir):
+    thresholds = Thresholds.from_header(header)
+    vdd = header.voltage
+    waveform = None
+    if (driver := header.driver_waveform) is not None:
+        unit = header.time_unit
+        waveform = ([s * unit for s in driver.index_1], list(driver.index_2),
+                    [[v * unit for v in row] for row in driver.values])
+    slew_seconds = slew * header.time_unit
+    pwl = {edge: ramp(slew_seconds, vdd, edge, thresholds, waveform, RAMP_START) for edge in EDGES}
+    stop = max(points[-1][0] for points in pwl.values()) + SETTLE_WINDOW
+
+    netlists = spice_netlists(plan, extracted, kit)
+    names = nets(plan)
+    description = ", ".join(f"{stage['cell']} {stage['pin']}" for stage in plan)
+    deck = fill("path.sp", corner=corner.name, description=description, models=kit.models(),
+                process=corner.process,
+                includes="\n".join(f'.include "{path.resolve()}"' for path in netlists.values()),
+                temperature=f"{header.temperature:g}", vdd=f"{vdd:g}",
+                stages="\n".join(stage_lines(plan, netlists)),
+                input_node=names[0], output_node=names[-1], rise_pwl=pwl_text(pwl["rise"]),
+                fall_pwl=pwl_text(pwl["fall"]), load=f"{load * header.capacitance_unit:.6e}",
+                step=f"{STEP:.4e}", stop=f"{stop:.6e}", rise_raw="path_rise.raw", fall_raw="path_fall.raw")
+    path = Path(run_dir) / "path.sp"
+    path.write_text(deck)
+    for edge in EDGES:
+        (Path(run_dir) / f"path_{edge}.raw").unlink(missing_ok=True)
+    run_ngspice(path, run_dir)
+
+    arrivals = {}
+    for edge in EDGES:
+        data = read_raw(Path(run_dir) / f"path_{edge}.raw")
+        time, vin, vout = data["time"], data[f"v({names[0]})"], data[f"v({names[-1]})"]
+        out_edge = output_edge_of(plan, edge)
+        if not settled(vout, vdd, out_edge):
+            raise PathError(f"ngspice: OUT has not settled {out_edge} by {stop:.3e} s for input {edge}")
+        t_in = crossing(time, vin, thresholds.delay_level(edge, "input") * vdd, edge == "rise", RAMP_START)
+        t_out = crossing(time, vout, thresholds.delay_level(out_edge, "output") * vdd, out_edge == "rise",
+                         RAMP_START)
+        if t_in is None or t_out is None:
+            raise PathError(f"ngspice: no threshold crossing at {'IN' if t_in is None else 'OUT'} "
+                            f"for input {edge}")
+        arrivals[edge] = t_out - t_in
+    return arrivals
+
+
+# PATH
+
+def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTRACTED, kit=None):
+    kit = kit or Kit()
+    corner = Corner.from_name(corner)
+    if libraries is None:
+        libraries = sorted((REPO / "liberty" / corner.name).glob("*.lib"))
+        if not libraries:
+            raise PathError(f"no Liberty files in {REPO / 'liberty' / corner.name}")
+    libraries = [Path(library) for library in libraries]
+
+    # Thresholds, waveform and the index come from the kit, the timing from the given library
+    try:
+        kit_liberty = kit.liberty(corner.name)
+        header = header_from_group(read_header(kit_liberty))
+        index = kit_table(read_cell(kit_liberty, LOAD_CELL), None, "X", "A", "cell_rise")
+        cells = library_cells(libraries, sorted({cell for cell, _ in STAGES}))
+        sta_header = header_from_group(read_header(libraries[0]))
+    except LibertyError as error:
+        raise PathError(str(error)) from error
+    slew, load = middle(index.index_1), middle(index.index_2)
+    plan = stage_plan(cells)
+
+    if run_dir is None:
+        _, run_dir = runs.new_run("path")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    netlist = run_dir / "path.v"
+    netlist.write_text(verilog(plan))
+    sta = run_sta(libraries, netlist, slew * header.time_unit / sta_header.time_unit,
+                  load * header.capacitance_unit / sta_header.capacitance_unit, run_dir)
+    spice = run_spice(plan, kit, corner, header, slew, load, extracted, run_dir)
+
+    rows = []
+    for edge in EDGES:
+        arrival, seen = sta[edge]
+        expected = output_edge_of(plan, edge)
+        if seen != expected:
+            raise PathError(f"OpenSTA shows OUT {seen} for input {edge}, the cell functions give {expected}")
+        sta_ns = arrival * sta_header.time_unit * 1e9
+        spice_ns = spice[edge] * 1e9
+        rows.append((edge, sta_ns, spice_ns, 100.0 * path_error(sta_ns, spice_ns)))
+    return rows
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    corner = argv[0] if argv else "tt_025C_1v80"
+    libraries = argv[1:] or None
+    try:
+        rows = run_path(corner, libraries)
+    except Exception as error:
+        print(f"timed path failed: {error}", file=sys.stderr)
+        return 1
+    print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
+    for edge, sta_ns, spice_ns, error_pct in rows:
+        print(f"{edge:<6} {sta_ns:>11.6f} {spice_ns:>11.6f} {error_pct:>8.2f}")
+    missed = [edge for edge, sta_ns, spice_ns, _ in rows if not within_path_limit(sta_ns, spice_ns)]
+    if missed:
+        print(f"timed path misses {LIMIT:.0%} on input {' and '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+import datetime
+import json
+import subprocess
+from pathlib import Path
+
+RUNS = Path("build/runs")
+
+
+def short_commit():
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        return out.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "nogit"
+
+
+def new_run(label, root=RUNS):
+    stem = f"{datetime.date.today():%Y%m%d}-{short_commit()}-{label}"
+    counter = 1
+    while (Path(root) / f"{stem}-{counter}").exists():
+        counter += 1
+    folder = Path(root) / f"{stem}-{counter}"
+    folder.mkdir(parents=True)
+    return folder.name, folder
+
+
+def remember(name, run_id, root=RUNS):
+    (Path(root) / name).write_text(run_id + "\n")
+
+
+def recall(name, root=RUNS):
+    path = Path(root) / name
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; no {name.lower()} run has been made here")
+    return path.read_text().strip()
+
+
+def write_manifest(folder, manifest):
+    (Path(folder) / "manifest.json").write_text(json.dumps(manifest, indent=1))

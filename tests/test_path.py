@@ -1,0 +1,148 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ipolate.kit import Kit
+from ipolate.liberty.read import read_cell
+from ipolate.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
+                          stage_plan, verilog, within_path_limit)
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNER = "tt_025C_1v80"
+
+
+def report(name):
+    return (CASES / name).read_text()
+
+
+# LIMIT
+
+@pytest.mark.parametrize("sta", [1.0999, 0.9001])
+def test_just_inside_limit_passes(sta):
+    assert within_path_limit(sta, 1.0)
+
+
+@pytest.mark.parametrize("sta", [1.1001, 0.8999])
+def test_just_past_limit_fails(sta):
+    assert not within_path_limit(sta, 1.0)
+
+
+def test_limit_in_both_orders():
+    assert within_path_limit(1.0, 1.095) and within_path_limit(1.095, 1.0)
+    assert not within_path_limit(1.0, 1.12) and not within_path_limit(1.12, 1.0)
+
+
+def test_limit_is_taken_against_ngspice():
+    assert within_path_limit(0.91, 1.0)
+    assert not within_path_limit(1.0, 0.905)
+
+
+@pytest.mark.parametrize("sta, spice", [(0.4, 0.0), (0.4, -0.1), (math.nan, 0.4), (0.4, math.inf)])
+def test_unusable_arrival_fails(sta, spice):
+    with pytest.raises(PathError, match="arrival"):
+        within_path_limit(sta, spice)
+
+
+# OPENSTA REPORT
+
+def test_report_gives_both_edges():
+    arrivals = parse_report(report("path_report.txt"))
+    assert arrivals["rise"] == (0.377809, "fall")
+    assert arrivals["fall"] == (0.438922, "rise")
+
+
+def test_garbled_report_fails():
+    with pytest.raises(PathError, match="not understood"):
+        parse_report(report("path_report_garbled.txt"))
+
+
+def test_report_without_paths_fails():
+    with pytest.raises(PathError, match="No paths found"):
+        parse_report(report("path_report_no_paths.txt"))
+
+
+def test_report_with_one_edge_fails():
+    text = report("path_report.txt").split("ipolate_edge fall")[0]
+    with pytest.raises(PathError, match="no arrival for input fall"):
+        parse_report(text)
+
+
+@pytest.mark.parametrize("line", ["Warning: path.v line 5, module sky130_fd_sc_hd__buf_8 not found.",
+                                  "Error: cannot read file liberty/tt_025C_1v80/buf_8.lib."])
+def test_report_with_warning_or_error_fails(line):
+    with pytest.raises(PathError, match=line.split(":")[0]):
+        parse_report(line + "\n" + report("path_report.txt"))
+
+
+def test_report_with_wrong_input_edge_fails():
+    text = report("path_report.txt").replace("0.000000 ^ IN (in)", "0.000000 v IN (in)")
+    with pytest.raises(PathError, match="starts with IN fall"):
+        parse_report(text)
+
+
+def test_report_with_arrival_apart_from_out_fails():
+    text = report("path_report.txt").replace("0.377809   data arrival time", "0.377900   data arrival time")
+    with pytest.raises(PathError, match="differs from OUT"):
+        parse_report(text)
+
+
+def test_empty_report_fails():
+    with pytest.raises(PathError, match="no arrival for input rise and fall"):
+        parse_report("")
+
+
+# PATH DESCRIPTION
+
+def test_middle_is_geometric():
+    assert middle([0.01, 0.1, 5.0]) == pytest.approx(math.sqrt(0.05))
+
+
+def test_path_netlist_ties_side_inputs():
+    liberty = Kit().liberty(CORNER)
+    plan = stage_plan(library_cells([liberty], ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]))
+    text = verilog(plan)
+    assert ".A_N(1'b0)" in text and ".C(1'b1)" in text and ".B(n1)" in text
+    assert output_edge_of(plan, "rise") == "fall"
+    assert output_edge_of(plan, "fall") == "rise"
+
+
+def test_missing_library_file_fails(tmp_path):
+    with pytest.raises(PathError, match="Liberty file not found"):
+        run_path(CORNER, [tmp_path / "missing.lib"], run_dir=tmp_path)
+
+
+def test_library_without_path_cells_fails(tmp_path):
+    liberty = tmp_path / "inv_1.lib"
+    liberty.write_text('library ("small") {\n  cell ("sky130_fd_sc_hd__inv_1") {\n  }\n}\n')
+    with pytest.raises(PathError, match="sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nand3b_1"):
+        run_path(CORNER, [liberty], run_dir=tmp_path)
+
+
+def test_cell_is_taken_from_the_file_that_holds_it(tmp_path):
+    liberty = Kit().liberty(CORNER)
+    other = tmp_path / "inv_1.lib"
+    other.write_text('library ("small") {\n}\n')
+    cells = library_cells([other, liberty], ["sky130_fd_sc_hd__nand3b_1"])
+    assert cells["sky130_fd_sc_hd__nand3b_1"].args == read_cell(liberty, "sky130_fd_sc_hd__nand3b_1").args
+
+
+def test_main_fails_on_missing_library(tmp_path, capsys):
+    assert main([CORNER, str(tmp_path / "missing.lib")]) != 0
+    assert "Liberty file not found" in capsys.readouterr().err
+
+
+# WHOLE PATH
+
+@pytest.mark.spice
+def test_path_on_kit_liberty(tmp_path):
+    for tool in ("sta", "ngspice", "magic"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    rows = run_path(CORNER, [Kit().liberty(CORNER)], run_dir=tmp_path)
+    table = "; ".join(f"{edge} OpenSTA {sta:.4f} ns ngspice {spice:.4f} ns error {error:+.2f}%"
+                      for edge, sta, spice, error in rows)
+    print(table)
+    assert [row[0] for row in rows] == ["rise", "fall"]
+    assert all(within_path_limit(sta, spice) for _, sta, spice, _ in rows), table
