@@ -351,6 +351,12 @@ def plan_cell(cell, lib, header_group, netlist_dir):
     return CellPlan(cell, kit_cell, inputs, outputs, netlist, ports, groups, arc_list, kit_tables)
 
 
+def capacitance_point(plan, arc):
+    """Pin capacitance is taken at the middle breakpoints of the kit's index."""
+    kit_delay, _ = plan.kit_tables[(arc.group, arc.output_edge)]
+    return float(kit_delay.index_1[len(kit_delay.index_1) // 2]), float(kit_delay.index_2[len(kit_delay.index_2) // 2])
+
+
 # RUN
 
 class Characterisation:
@@ -475,6 +481,7 @@ class Characterisation:
                 if not arc_filter(arc):
                     continue
                 points = [(s, c) for s in arc.slews for c in arc.loads] + verification_points(arc.slews, arc.loads)
+                points.append(capacitance_point(plan, arc))
                 for state in range(arc.states):
                     missing = [(s, c, 0) for s, c in dict.fromkeys(points)
                                if point_key(plan.name, arc.group, state, arc.input_edge, s, c) not in self.results]
@@ -521,10 +528,7 @@ class Characterisation:
             for arc in plan.arcs:
                 if arc.related_pin != pin or arc.input_edge in capacitance:
                     continue
-                slew = arc.slews[len(arc.slews) // 2]
-                kit_delay, _ = plan.kit_tables[(arc.group, arc.output_edge)]
-                slew = kit_delay.index_1[len(kit_delay.index_1) // 2]
-                load = kit_delay.index_2[len(kit_delay.index_2) // 2]
+                slew, load = capacitance_point(plan, arc)
                 record = self.results[point_key(plan.name, arc.group, 0, arc.input_edge, slew, load)]
                 capacitance[arc.input_edge] = abs(record.charge) / self.header.voltage / self.capacitance_unit
             rise, fall = capacitance["rise"], capacitance["fall"]
@@ -609,7 +613,11 @@ def remeasure(run_dir, kit=None):
     for key, record in latest.items():
         if record.cell not in run.plans or run.plans[record.cell].failure:
             continue
-        measure_record(record, run.thresholds, run_dir)
+        try:
+            measure_record(record, run.thresholds, run_dir)
+        except (spice.SpiceError, measure.MeasureError) as error:
+            run.plans[record.cell].failure = f"remeasure: {error}"
+            continue
         run.records.append(record)
         if record.settled:
             run.results[key] = record

@@ -1,0 +1,11 @@
+* ipolate model load: ${cell} at ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temperature}
+vpower vdd 0 ${vdd}
+.control
+set num_threads=1
+op
+quit
+.endc
+.end

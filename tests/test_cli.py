@@ -1,0 +1,66 @@
+import json
+import shutil
+import pytest
+
+from ipolate import characterise, cli, runs
+
+
+def test_missing_kit_liberty_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "lib"
+    status = cli.main(["characterise", "buf_8", "--corner", "tt_099C_1v80", "--out", str(out), "-j", "1"])
+    assert status == 2
+    assert "kit Liberty" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_kit_name_nokit_fails(monkeypatch):
+    from ipolate.kit import Kit, KitError
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_garbled_corner_name_fails(tmp_path, capsys):
+    status = cli.main(["characterise", "buf_8", "--corner", "typical", "--out", str(tmp_path / "lib")])
+    assert status == 2
+    assert "tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_missing_run_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    assert cli.main(["remeasure", str(tmp_path / "nothing"), "--out", str(tmp_path / "lib")]) == 2
+    assert "manifest.json" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def small_run(tmp_path_factory):
+    """buf_8 on the first two breakpoints of each kit axis: 2 x 2 grid, 18 points."""
+    folder = tmp_path_factory.mktemp("run") / "small"
+    patch = pytest.MonkeyPatch()
+    patch.setattr(characterise, "initial_axis", lambda axis: [float(x) for x in axis[:2]])
+    try:
+        run = characterise.Characterisation(["buf_8"], "tt_025C_1v80", folder, workers=2).run()
+    finally:
+        patch.undo()
+    runs.write_manifest(folder, run.manifest("small"))
+    assert run.cell_model("sky130_fd_sc_hd__buf_8") is not None, run.misses()
+    return folder
+
+
+@pytest.mark.spice
+def test_remeasure_rebuilds_the_cell(small_run, tmp_path):
+    out = tmp_path / "lib"
+    assert cli.main(["remeasure", str(small_run), "--out", str(out)]) == 0
+    assert (out / "tt_025C_1v80" / "sky130_fd_sc_hd__buf_8.lib").is_file()
+
+
+@pytest.mark.spice
+def test_garbled_raw_file_fails_its_cell_and_writes_nothing(small_run, tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(small_run, copy)
+    manifest = json.loads((copy / "manifest.json").read_text())
+    raw = copy / manifest["points"][0]["raw"]
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
+
+    out = tmp_path / "lib"
+    assert cli.main(["remeasure", str(copy), "--out", str(out)]) == 1
+    assert list(out.rglob("*.lib")) == []

@@ -1,0 +1,51 @@
+# ipolate
+
+ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs on Magic-extracted netlists and writes Liberty that OpenSTA and Yosys read. The same netlists, decks and measurement code will serve a delay study that asks how far a delay read from Liberty holds once an RC wire hangs on the output.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do all the set-up:
+
+```
+make sample     # installs the Python packages, extracts the cells, characterises buf_8 and nand3b_1 at tt_025C_1v80
+make test       # runs the tests
+```
+
+`make sample` writes `build/liberty/tt_025C_1v80/`. The committed library under `liberty/` comes from `make library`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode |
+| Magic | C-only extraction of the kit's layouts |
+| OpenSTA (`sta`) | the timed path, and reading every Liberty file written |
+| Yosys | reading the Liberty files written |
+| sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
+| `signoff` | the project's sign-off |
+| Python 3.11 with NumPy | measurement and table building |
+
+The raw files are read by a short reader of our own rather than spicelib.
+
+## Sign-off
+
+`signoff run signoff/ipolate.toml` judges what has been built. It reads the Liberty files with OpenSTA and Yosys, simulates delays, slews and capacitances again in ngspice on the netlists in `build/extracted/`, holds the tables to the kit's within the median limit, and plants the faults of `tests/faults/` in a copy of the project. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not built or not met yet.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make extract` | Magic extraction of every listed cell into `build/extracted/` |
+| `make library` | every listed cell (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
+| `make sample` | the CI sample into `build/liberty/CORNER/` |
+| `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
+| `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
+| `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
+| `make signoff` | `signoff run signoff/ipolate.toml` |
+| `make ci` | what CI runs |
+
+`JOBS=N` sets the number of ngspice workers (default: `nproc`). Each run gets a folder under `build/runs/` named by date, commit and counter, holding its decks, raw files, logs and `manifest.json`.
+
+## Method
+
+The method and its limits are described in `doc/method.rst`. The design review is kept in `doc/design_review.rst`.
