@@ -98,7 +98,7 @@ def choose_axis(table, slew, load):
 
 # STIMULUS AND STOP TIME
 
-def stop_time(kit_delay, kit_slew, slew, load, ramp_end, time_unit, capacitance_unit, thresholds, output_edge):
+def stop_time(kit_delay, kit_slew, slew, load, ramp_end, time_unit, thresholds, output_edge):
     """Elmore estimate: driver resistance from the slope of the kit's slew table, times the load."""
     loads = kit_slew.index_2
     lower, upper = thresholds.slew_band(output_edge)
@@ -403,8 +403,8 @@ class Characterisation:
         slew_seconds = slew * self.time_unit
         pwl = measure.ramp(slew_seconds, self.header.voltage, arc.input_edge, self.thresholds, self.waveform,
                            RAMP_START)
-        stop = stop_time(kit_delay, kit_transition, slew, load, pwl[-1][0], self.time_unit,
-                         self.capacitance_unit, self.thresholds, arc.output_edge) * 2 ** attempt
+        stop = stop_time(kit_delay, kit_transition, slew, load, pwl[-1][0], self.time_unit, self.thresholds,
+                         arc.output_edge) * 2 ** attempt
         step = time_step(pwl, bilinear(kit_transition, slew, load) * self.time_unit)
         return {"slew": slew, "load": load, "load_farads": load * self.capacitance_unit, "pwl": pwl,
                 "step": step, "stop": stop, "attempt": attempt, "ramp_start": RAMP_START}

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KITS = {"sky130hd": ("sky130A", "sky130_fd_sc_hd")}
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
+CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)")
 
 
 class KitError(RuntimeError):
@@ -20,7 +20,7 @@ class Corner:
 
     @classmethod
     def from_name(cls, name):
-        match = CORNER_NAME.match(name)
+        match = CORNER_NAME.fullmatch(name)
         if not match:
             raise KitError(f"corner name {name!r} is not of the form tt_025C_1v80")
         process, minus, degrees, volts, decimals = match.groups()

@@ -96,6 +96,9 @@ def measure_edge(time, vin, vout, vdd, thresholds, input_edge, output_edge, ramp
     if t_in is None:
         raise MeasureError(f"input never crosses its {input_edge} threshold")
     if not settled(vout, vdd, output_edge):
+        start_rail = 0.0 if output_edge == "rise" else vdd
+        if abs(float(np.max(np.abs(np.asarray(vout) - start_rail)))) <= SETTLED_FRACTION * vdd:
+            raise MeasureError(f"output never leaves its starting rail for a {output_edge} edge")
         return EdgeResult(float("nan"), float("nan"), False)
     t_out = last_crossing(time, vout, thresholds.delay_level(output_edge, "output") * vdd,
                           output_edge == "rise", ramp_start)

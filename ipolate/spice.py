@@ -56,6 +56,8 @@ def read_raw(path):
     ascii_marker = data.find(b"Values:\n")
     if marker < 0 and ascii_marker < 0:
         raise SpiceError(f"{path}: no Binary: or Values: section, not an ngspice raw file")
+    if marker >= 0 and ascii_marker >= 0:
+        marker, ascii_marker = (marker, -1) if marker < ascii_marker else (-1, ascii_marker)
     head = data[:max(marker, ascii_marker)].decode(errors="replace")
 
     try:
@@ -65,7 +67,10 @@ def read_raw(path):
         names = [line.split()[1].lower() for line in listing[:variables]]
     except (AttributeError, IndexError) as error:
         raise SpiceError(f"{path}: garbled raw header") from error
-    if "complex" in head.split("Flags:", 1)[-1].splitlines()[0]:
+    flags = re.search(r"^Flags:(.*)$", head, re.MULTILINE)
+    if flags is None:
+        raise SpiceError(f"{path}: garbled raw header, no Flags line")
+    if "complex" in flags.group(1):
         raise SpiceError(f"{path}: complex data is not a transient result")
     if len(names) != variables or points < 2:
         raise SpiceError(f"{path}: header lists {len(names)} of {variables} variables, {points} points")

@@ -1,0 +1,89 @@
+Characterisation method
+=======================
+
+We characterise each cell from its own layout. Magic extracts the kit's ``.mag`` view with the sky130A
+technology, keeping coupling capacitance and no resistance, into ``build/extracted/CELL.spice``.
+``signoff`` simulates that same file, so the netlist we characterise is the one that is judged.
+
+Every simulation loads the combined device models (``libs.tech/combined/sky130.lib.spice``) at the
+corner's process section, and sets the corner's supply and temperature. The corner name must agree with
+the default operating conditions of the kit's Liberty for that corner, otherwise the run stops.
+
+Header and stimulus
+-------------------
+
+Thresholds, slew derate, units and the driver waveform are read from the header of the kit's Liberty for
+the corner. For sky130_fd_sc_hd they are 50% for delay, 20% and 80% for slew, a derate of 1, ns and pF.
+The input edge is the header's ``normalized_driver_waveform`` interpolated at the table slew. Without a
+waveform the input is a straight ramp whose slew thresholds lie ``slew * derate`` apart.
+
+Arcs
+----
+
+Timing groups follow from each output's Liberty function. For every input we find the side states in
+which it controls the output (the Boolean difference). An input that controls the output in one sense
+gets one group holding every such side state, and its tables keep the slowest state point by point. An
+input that controls it in both senses (the xnor2 inputs, the mux2i select) gets one group per sense,
+each with a ``when`` condition that is true exactly on its side states.
+
+Runs
+----
+
+A batch is one cell, group, side state and input edge. It loads the models once and then holds each
+point as an ``alter`` of the input source and the load, a ``tran`` and a ``write`` of a raw file. Each
+ngspice process is single-threaded, and each worker has its own folder under ``build/runs/RUN/``.
+
+* The stop time is the end of the input ramp, plus the kit's delay at that point, plus five Elmore time
+  constants of the driver and load, plus three unloaded output slews. The driver resistance comes from
+  the slope of the kit's slew table over its last load interval, divided by ``ln((1 - lower) / (1 - upper))``.
+* A point whose output is not within 2% of its rail at the stop time runs again with the stop time
+  doubled, at most twice. A point that is still unsettled, has no crossing, or whose run reports any
+  ngspice error fails its cell, and the cell is not written.
+* The time step is a twentieth of the faster of the input ramp and the kit's output slew, between
+  0.5 ps and 20 ps.
+
+Measurement
+-----------
+
+Crossing times are found by linear interpolation between samples. The output search opens at the start
+of the input ramp, so a negative delay (o21ai_4 A2 falling at 1.5 ns into 0.5 fF) is kept. The last
+crossing in the expected direction is taken, which passes over an early glitch. Slew is the time between
+the slew thresholds divided by the derate.
+
+Pin capacitance is the charge that the input source delivers over the whole run divided by the supply,
+at the middle breakpoints of the kit's slew and load index. ``rise_capacitance`` and
+``fall_capacitance`` come from the two edges and ``capacitance`` is their mean.
+
+Grid and refinement
+-------------------
+
+A table starts from the kit's index breakpoints for that arc, with the midpoint of the last interval of
+each axis added (8 by 8 for the kit's 7 by 7). We then simulate the centre of every interval and the
+midpoints of the edge intervals, and compare each with bilinear interpolation of the table. The arc bound
+is 5% or 2 ps, whichever is larger.
+
+* Where the error is over half the arc bound, the midpoint of that interval is added to one axis. For a
+  point on an edge it is the axis that is off the grid. For a centre it is the axis with the larger
+  interpolation error estimated from the table's second differences.
+* Refinement stops after three rounds or at 12 breakpoints per axis, whichever comes first.
+* A table whose worst verification error is then still over the full arc bound is a miss. Its cell is
+  left out of the written library and is listed on ``signoff/pending`` with the measured error.
+
+Both tables of an edge (``cell_rise`` with ``rise_transition``, ``cell_fall`` with
+``fall_transition``) share one grid, and either one can add a breakpoint.
+
+Remeasure
+---------
+
+Each run writes ``manifest.json`` with its final grids and every point's raw file. ``ipolate remeasure``
+reads those raw files again with the current measurement code, rebuilds the tables and evaluates the
+verification points again, without simulating. The 10/90 slew threshold fault uses it to rebuild the
+CI sample's Liberty in a copy of the project.
+
+Timed path
+----------
+
+The path is an input port, buf_8, nand3b_1 driven on B (A_N at 0 and C at 1), and buf_8 into a lumped
+load. The input slew and the load are the geometric middles of buf_8's kit index. OpenSTA times it with
+our Liberty and ngspice simulates the three extracted cells with the same input edge, for both edges.
+The gate is 10% on the arrival at the output and fails CI when it is missed.

@@ -1,0 +1,294 @@
+import json
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ipolate import characterise, decks, spice
+from ipolate.characterise import (
+    MAX_BREAKPOINTS, MAX_DOUBLINGS, ArcTable, Characterisation, PointRecord, arc_bound, choose_axis,
+    measure_record, needs_breakpoint, point_key, refine, stop_time, table_values, verification_points,
+)
+from ipolate.lookup import bilinear
+from ipolate.measure import Thresholds
+from ipolate.model import Table
+
+CASES = Path(__file__).parent / "cases"
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
+TIME_UNIT = 1e-9
+CORNER = "tt_025C_1v80"
+
+
+def thresholds():
+    return Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+
+def grid_table(slews, loads, value):
+    return Table(list(slews), list(loads), [[value(s, c) for c in loads] for s in slews])
+
+
+def extracted_netlist(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        from ipolate.extract import extract
+        extract(cell, out_dir=EXTRACTED)
+    return path
+
+
+# ARC BOUND
+
+def test_arc_bound_is_five_percent_or_two_picoseconds():
+    assert arc_bound(1.0, TIME_UNIT) == pytest.approx(0.05)
+    assert arc_bound(-1.0, TIME_UNIT) == pytest.approx(0.05)
+    assert arc_bound(0.01, TIME_UNIT) == pytest.approx(0.002)
+    assert arc_bound(0.04, TIME_UNIT) == pytest.approx(0.002)
+    assert arc_bound(2.0, 1e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("table, simulated, refine_it", [
+    (1.0251, 1.0, True),            # large values: half the bound is 2.5 %
+    (1.0249, 1.0, False),
+    (0.9749, 1.0, True),
+    (0.9751, 1.0, False),
+    (-1.0251, -1.0, True),
+    (-1.0249, -1.0, False),
+    (0.0111, 0.01, True),           # small values: half the bound is 1 ps
+    (0.0109, 0.01, False),
+    (0.0089, 0.01, True),
+    (0.0091, 0.01, False),
+])
+def test_needs_breakpoint_at_half_the_arc_bound(table, simulated, refine_it):
+    assert needs_breakpoint(table, simulated, TIME_UNIT) is refine_it
+
+
+# VERIFICATION POINTS
+
+def test_verification_points_are_centres_and_edge_midpoints():
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0, 80.0]
+    points = verification_points(slews, loads)
+    centres = {(s, c) for s in (1.5, 3.0) for c in (15.0, 30.0, 60.0)}
+    along_slew_edges = {(s, c) for s in (1.5, 3.0) for c in (10.0, 80.0)}
+    along_load_edges = {(s, c) for s in (1.0, 4.0) for c in (15.0, 30.0, 60.0)}
+    assert len(points) == 6 + 4 + 6
+    assert len(set(points)) == len(points)
+    assert set(points) == centres | along_slew_edges | along_load_edges
+
+
+# AXIS CHOICE AND REFINEMENT
+
+AXIS = [1.0, 2.0, 3.0]
+CURVED_IN_SLEW = grid_table(AXIS, AXIS, lambda s, c: s * s + c)
+CURVED_IN_LOAD = grid_table(AXIS, AXIS, lambda s, c: s + c * c)
+
+
+def test_choose_axis_follows_the_larger_curvature():
+    assert choose_axis(CURVED_IN_SLEW, 1.5, 2.5) == ("slew", 0)
+    assert choose_axis(CURVED_IN_LOAD, 1.5, 2.5) == ("load", 1)
+
+
+def test_choose_axis_takes_the_off_grid_axis_at_an_edge_point():
+    assert choose_axis(CURVED_IN_LOAD, 2.5, AXIS[0]) == ("slew", 1)
+    assert choose_axis(CURVED_IN_SLEW, AXIS[-1], 1.5) == ("load", 0)
+
+
+def wide_arc(count):
+    slews = [float(k) for k in range(1, count + 1)]
+    return ArcTable("cell", 0, "Y", "A", "negative_unate", None, 1, "rise", "fall", slews, [1.0, 2.0, 3.0])
+
+
+def failing_everywhere(arc):
+    table = grid_table(arc.slews, arc.loads, lambda s, c: s * s * s + c)
+    return [(float(k), (arc.slews[k] + arc.slews[k + 1]) / 2, 1.5, table) for k in range(len(arc.slews) - 1)]
+
+
+@pytest.mark.parametrize("count, added", [(10, [9.5, 8.5]), (11, [10.5]), (12, [])])
+def test_refine_stops_at_the_breakpoint_limit(count, added):
+    arc = wide_arc(count)
+    before = list(arc.slews)
+    changed = refine(arc, failing_everywhere(arc))
+    assert len(arc.slews) == MAX_BREAKPOINTS
+    assert sorted(set(arc.slews) - set(before)) == sorted(added)
+    assert arc.loads == [1.0, 2.0, 3.0]
+    assert changed is bool(added)
+
+
+# STOP TIME
+
+KIT_SLEWS, KIT_LOADS = [0.1, 0.5], [0.001, 0.01, 0.1]
+KIT_DELAY = grid_table(KIT_SLEWS, KIT_LOADS, lambda s, c: 0.05 + 0.2 * s + 1.0 * c)
+KIT_TRANSITION = grid_table(KIT_SLEWS, KIT_LOADS, lambda s, c: 0.02 + 0.1 * s + 2.0 * c)
+
+
+def test_stop_time_against_the_elmore_estimate():
+    # delay 0.16 ns, tau 0.1 ns / ln 4, intrinsic slew 0.052 ns
+    stop = stop_time(KIT_DELAY, KIT_TRANSITION, 0.3, 0.05, 0.5e-9, TIME_UNIT, thresholds(), "fall")
+    expected = (0.5 + 0.16 + 5 * 0.1 / math.log(4) + 3 * 0.052 + 0.02) * 1e-9
+    assert stop == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def stand_in_run():
+    return SimpleNamespace(header=SimpleNamespace(voltage=1.8), thresholds=thresholds(), waveform=None,
+                           time_unit=TIME_UNIT, capacitance_unit=1e-12)
+
+
+def test_stop_time_doubles_with_each_attempt():
+    plan = SimpleNamespace(kit_tables={(0, "fall"): (KIT_DELAY, KIT_TRANSITION)})
+    arc = SimpleNamespace(group=0, input_edge="rise", output_edge="fall")
+    points = [Characterisation._point(stand_in_run(), plan, arc, 0.3, 0.05, attempt) for attempt in range(3)]
+    first = stop_time(KIT_DELAY, KIT_TRANSITION, 0.3, 0.05, points[0]["pwl"][-1][0], TIME_UNIT,
+                      thresholds(), "fall")
+    assert [point["stop"] for point in points] == [first, 2 * first, 4 * first]
+    assert [point["attempt"] for point in points] == [0, 1, 2]
+    assert points[0]["pwl"] == points[2]["pwl"]
+
+
+# UNSETTLED POINTS
+
+def stubbed_run(monkeypatch, settles_at, error=None):
+    run = Characterisation.__new__(Characterisation)
+    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 1, "rise", "fall", [0.1, 0.5], [0.01, 0.1])
+    run.plans = {"cell": SimpleNamespace(name="cell", arcs=[arc], failure=None)}
+    run.results, run.records = {}, []
+    attempts = []
+
+    def jobs(wanted):
+        return [SimpleNamespace(cell=cell, batch=len(attempts), related_pin="A", input_edge="rise", state=state,
+                                points=points) for (cell, _, state), points in wanted.items()]
+
+    def execute(job_list, label):
+        for job in job_list:
+            if error:
+                yield job, None, error
+                continue
+            records = []
+            for slew, load, attempt in job.points:
+                attempts.append(attempt)
+                records.append(PointRecord("cell", 0, job.state, "rise", "fall", "A", "Y", slew, load, attempt,
+                                           1e-9 * 2 ** attempt, 20e-12, "point.raw", 1.8, delay=1e-10,
+                                           transition=2e-10, settled=attempt >= settles_at))
+            yield job, records, None
+
+    monkeypatch.setattr(run, "_jobs", jobs)
+    monkeypatch.setattr(run, "_execute", execute)
+    run.simulate({("cell", 0, 0): [(0.1, 0.01, 0)]}, "test")
+    return run, attempts
+
+
+def test_limits_are_two_doublings_and_twelve_breakpoints():
+    assert MAX_DOUBLINGS == 2
+    assert MAX_BREAKPOINTS == 12
+
+
+def test_point_settled_on_the_last_doubling_is_kept(monkeypatch):
+    run, attempts = stubbed_run(monkeypatch, settles_at=2)
+    assert attempts == [0, 1, 2]
+    assert run.plans["cell"].failure is None
+    assert run.results[point_key("cell", 0, 0, "rise", 0.1, 0.01)].attempt == 2
+
+
+def test_point_unsettled_after_two_doublings_fails_its_cell(monkeypatch):
+    run, attempts = stubbed_run(monkeypatch, settles_at=3)
+    assert attempts == [0, 1, 2]
+    assert "not settled after 2 doublings" in run.plans["cell"].failure
+    assert not run.results
+
+
+def test_settled_point_is_not_run_again(monkeypatch):
+    run, attempts = stubbed_run(monkeypatch, settles_at=0)
+    assert attempts == [0]
+    assert run.plans["cell"].failure is None
+
+
+def test_failed_batch_fails_its_cell(monkeypatch):
+    run, _ = stubbed_run(monkeypatch, settles_at=0, error="ngspice failed on b00001.sp: singular matrix")
+    assert "singular matrix" in run.plans["cell"].failure
+    assert not run.results
+
+
+# SLOWEST SIDE STATE
+
+def test_table_values_take_the_slowest_state_point_by_point():
+    slews, loads = [0.1, 0.2], [0.01, 0.02]
+    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 2, "rise", "fall", slews, loads)
+    delay = {0: [[0.30, 0.33], [0.40, 0.44]],
+             1: [[0.25, 0.36], [0.41, 0.47]]}
+    transition = {0: [[0.10, 0.21], [0.15, 0.27]],
+                  1: [[0.12, 0.20], [0.17, 0.26]]}
+    results = {}
+    for state in (0, 1):
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                results[point_key("cell", 0, state, "rise", slew, load)] = SimpleNamespace(
+                    delay=delay[state][i][j] * TIME_UNIT, transition=transition[state][i][j] * TIME_UNIT)
+
+    assert table_values(arc, results, TIME_UNIT, "delay") == \
+        [[pytest.approx(0.30), pytest.approx(0.36)], [pytest.approx(0.41), pytest.approx(0.47)]]
+    assert table_values(arc, results, TIME_UNIT, "transition") == \
+        [[pytest.approx(0.12), pytest.approx(0.21)], [pytest.approx(0.17), pytest.approx(0.27)]]
+
+
+# BILINEAR LOOKUP
+
+@pytest.fixture(scope="module")
+def lookup_table():
+    fields = json.loads((CASES / "measure_lookup_3x3.json").read_text())
+    return Table(fields["index_1"], fields["index_2"], fields["values"])
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.1, 1.0, 1.0),                # on the grid
+    (0.3, 2.0, 2.7),
+    (0.7, 4.0, 6.3),
+    (0.7, 1.0, 3.5),
+    (0.2, 1.5, 1.8),                # first interval of both axes
+    (0.5, 3.0, 4.35),               # last interval of both axes
+    (0.6, 1.25, 3.3375),
+    (0.0, 0.5, 0.3),                # below both axes
+    (0.9, 6.0, 9.65),               # above both axes
+    (0.9, 0.5, 3.75),
+    (0.0, 6.0, 2.9),
+])
+def test_bilinear_against_hand_values(lookup_table, slew, load, expected):
+    assert bilinear(lookup_table, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_on_a_single_breakpoint_axis_fails():
+    with pytest.raises(ValueError, match="at least two breakpoints"):
+        bilinear(Table([0.1], [1.0, 2.0], [[1.0, 2.0]]), 0.1, 1.5)
+
+
+# NEGATIVE DELAY IN NGSPICE
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending: +16.2 ps on our C-only netlist, "
+                                      "the kit's table gives -18.3 ps")
+def test_o21ai_4_slow_a2_edge_gives_a_negative_delay(tmp_path):
+    # The kit's negative entry (cell_fall, about -18 ps) is for A2 rising, so Y falls
+    cell = "sky130_fd_sc_hd__o21ai_4"
+    extracted_netlist(cell)
+    run = Characterisation([cell], CORNER, tmp_path, netlist_dir=EXTRACTED)
+    plan = run.plans[cell]
+    arc = next(arc for arc in plan.arcs if arc.related_pin == "A2" and arc.input_edge == "rise")
+    group = plan.groups[arc.group]
+    assert arc.output_edge == "fall"
+    assert group.side_states == [{"A1": 0, "B1": 1}]
+
+    slew, load = 1.5, 0.0005                # ns, pF
+    point = run._point(plan, arc, slew, load, 0)
+    vdd = run.header.voltage
+    side = {pin: vdd * level for pin, level in group.side_states[0].items()}
+    deck = tmp_path / "o21ai_4.sp"
+    deck.write_text(decks.arc_deck(cell, run.corner, str(run.kit.models()), str(plan.netlist), plan.ports, "A2",
+                                   "Y", "rise", 0, side, [dict(point, load=point["load_farads"], raw="a2.raw")],
+                                   vdd))
+    spice.run_ngspice(deck)
+    record = PointRecord(cell, arc.group, 0, "rise", "fall", "A2", "Y", slew, load, 0, point["stop"],
+                         point["ramp_start"], "a2.raw", vdd)
+    measure_record(record, run.thresholds, tmp_path)
+
+    kit_delay, _ = plan.kit_tables[(arc.group, "fall")]
+    print(f"o21ai_4 A2 rise: ngspice {record.delay * 1e12:.2f} ps, "
+          f"kit {bilinear(kit_delay, slew, load) * 1e3:.2f} ps")
+    assert record.settled
+    assert record.delay < 0
