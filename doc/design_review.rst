@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
+a second reading of the plan and the specification added three cases. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is
+not built yet says so, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI extracted only buf_8 and nand3b_1, but the netlist path names every listed cell, so
+       ``signoff run`` found no netlist for xnor2_1.
+     - high
+     - CI extracts every listed cell with Magic before ``signoff run``.
+     - ``.ci/run`` step ``extract``; ``tests/test_extract.py::test_parallel_extraction``;
+       the ``logic`` check of ``signoff run`` notes the configured netlist for all six cells.
+   * - ``[[rebuilt]]`` compared a file with itself, so a stale committed table 3% off would pass.
+     - medium
+     - The CI sample is written to ``build/liberty/CORNER/``, with one ``[[rebuilt]]`` entry for each
+       sample cell.
+     - ``signoff/ipolate.toml``; the ``rebuilt`` check of ``signoff run``.
+   * - The knee resistance measured the kit table's own offset (buf_8 A rise is about 10% off ngspice
+       at R = 0), giving 0 ohm.
+     - high
+     - The knee is taken on ngspice alone, against the same total capacitance lumped at the pin.
+     - Not built yet (``study:knee-resistance`` on the pending list).
+   * - ``report_dcalc`` prints two digits, so xnor2_1 B falling at 6.96 fF (64.5 ps) reads 60 ps, and
+       o21ai_4 A2 near 2.1 fF crosses zero.
+     - high
+     - Always ``-digits 6``, with a floor of 0.005 ps where the delay crosses zero.
+     - Not built yet (``study:lookup-vs-dcalc``).
+   * - A locked pending list could not take a cell that misses.
+     - high
+     - Only the limits file is locked. A test fails CI when a pending row holds an accuracy gate open.
+     - ``tests/test_pending.py``; ``python3 -m ipolate.pending`` in ``.ci/run``.
+   * - A timed path through a cell that misses could not run.
+     - medium
+     - The path is built only from cells in the written library, and refuses a library without them.
+     - ``tests/test_path.py::test_library_without_path_cells_fails``, ``make path``.
+   * - A negative delay (o21ai_4 A2 at 1.5 ns and 0.5 fF) was searched for after the input's crossing
+       and dropped the cell.
+     - medium
+     - The output search opens at the start of the input ramp and negative delays are kept. On our
+       C-only netlist this point gives +16.2 ps, so the ngspice case is a listed miss.
+     - ``tests/test_measure.py::test_output_crossing_before_the_input_gives_a_negative_delay``;
+       ``tests/test_characterise.py::test_o21ai_4_slow_a2_edge_gives_a_negative_delay`` (expected
+       failure, ``tests:negative-delay-ngspice``).
+   * - The 10/90 threshold fault changed ``measure.py`` but not the committed library, so it could not
+       fail the arcs check.
+     - medium
+     - ``ipolate remeasure`` rebuilds the sample's Liberty from its raw files in the fault's copy.
+     - ``[[fault]] slew_thresholds_10_90``, caught by the ``arcs`` check of ``signoff run``;
+       ``tests/test_cli.py::test_remeasure_rebuilds_the_cell``.
+   * - CI overran 60 minutes on 2 cores at two corners because refinement points were not counted.
+     - high
+     - Grids start from the kit's breakpoints plus the last-interval midpoints, CI rebuilds buf_8 and
+       nand3b_1 at tt only, and the budget counts the verification points.
+     - ``.ci/run`` prints the time of each step (run ``20261220-8a4e5fa-sample-1`` on 2 cores, see
+       ``reports/ci_budget.md``).
+   * - A fixed 20 kohm top never made the sweep strongly resistive for xnor2_1 rising, which has 15 to
+       21 kohm of its own.
+     - medium
+     - Each arc sweeps from a twentieth to twenty times its own driver resistance.
+     - Not built yet (``study:rc-sweep``).
+   * - One effective capacitance matched at the delay threshold gives a driver-pin slew 32% low on a
+       0.1 pF, 1 kohm, 0.1 pF net driven through 1 kohm.
+     - high
+     - The driver-pin slew will come from driving the pi model with a fitted source and resistance.
+     - ``tests/test_review_cases.py::test_case_1_ceff_at_the_delay_threshold_gives_a_short_slew``;
+       the model is not built yet (``release2:driver-model``).
+   * - No gate sees the resistance in a written SPEF, so a 2 kohm resistor written as 2 ohm would pass
+       every gate.
+     - high
+     - One RC net's far-end delay and slew from OpenSTA and ngspice are compared with a hand
+       calculation, and any OpenSTA warning on any SPEF fails.
+     - Not built yet (``study:spef-writer``).
+   * - Adding the Elmore delay to the driver-pin delay puts the far end of a 0.1 pF, 20 kohm, 0.1 pF
+       net 33% late (2.07 ns against 1.56 ns).
+     - high
+     - The far-end waveform will come from passing the driver-pin waveform through the reduced network,
+       with far-end delay and slew gated at 5% or 2 ps on unseen nets.
+     - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``; the model is not
+       built yet (``release2:driver-model``).
