@@ -314,7 +314,9 @@ def main(argv=None):
     corner = argv[0] if argv else "tt_025C_1v80"
     libraries = argv[1:] or None
     try:
-        rows = run_path(corner, libraries)
+        run_id, run_dir = runs.new_run("path")
+        print(f"run {run_id}")
+        rows = run_path(corner, libraries, run_dir)
     except Exception as error:
         print(f"timed path failed: {error}", file=sys.stderr)
         return 1
