@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
-a second reading of the plan and the specification added three cases. Each row gives the failing case,
+Before design work the plan was read by reviewers who had only the requirements and the plan, each
+working concrete cases through it, and a second reading of the plan and the specification added three
+cases. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is
 not built yet says so, and that part stands on ``signoff/pending``.
 
