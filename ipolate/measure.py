@@ -46,23 +46,7 @@ class EdgeResult:
     settled: bool
 
 
-def crossing(time, voltage, level, rising, start=0.0):
-    time = np.asarray(time)
-    voltage = np.asarray(voltage)
-    below = voltage < level
-    if rising:
-        hits = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        hits = np.nonzero(~below[:-1] & below[1:])[0]
-    hits = hits[time[hits + 1] >= start]
-    if hits.size == 0:
-        return None
-    k = hits[0]
-    span = voltage[k + 1] - voltage[k]
-    return float(time[k] + (level - voltage[k]) * (time[k + 1] - time[k]) / span)
-
-
-def last_crossing(time, voltage, level, rising, start=0.0):
+def _crossing(time, voltage, level, rising, start, pick):
     time = np.asarray(time)
     voltage = np.asarray(voltage)
     below = voltage < level
@@ -70,8 +54,16 @@ def last_crossing(time, voltage, level, rising, start=0.0):
     hits = hits[time[hits + 1] >= start]
     if hits.size == 0:
         return None
-    k = hits[-1]
+    k = hits[pick]
     return float(time[k] + (level - voltage[k]) * (time[k + 1] - time[k]) / (voltage[k + 1] - voltage[k]))
+
+
+def crossing(time, voltage, level, rising, start=0.0):
+    return _crossing(time, voltage, level, rising, start, 0)
+
+
+def last_crossing(time, voltage, level, rising, start=0.0):
+    return _crossing(time, voltage, level, rising, start, -1)
 
 
 def settled(voltage, vdd, edge):
