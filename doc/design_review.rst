@@ -62,8 +62,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - high
      - Grids start from the kit's breakpoints plus the last-interval midpoints, CI rebuilds buf_8 and
        nand3b_1 at tt only, and the budget counts the verification points.
-     - ``.ci/run`` prints the time of each step (run ``20261220-8a4e5fa-sample-1`` on 2 cores, see
-       ``reports/ci_budget.md``).
+     - ``.ci/run`` prints the time of each step. On two cores it took 193 s, the sample 110 s of that
+       (run ``20261220-a43f23e-sample-1``, ``reports/ci_run.md``).
    * - A fixed 20 kohm top never made the sweep strongly resistive for xnor2_1 rising, which has 15 to
        21 kohm of its own.
      - medium
