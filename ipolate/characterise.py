@@ -370,7 +370,7 @@ class Characterisation:
         self.thresholds = measure.Thresholds.from_header(self.header)
         self.time_unit = self.header.time_unit
         self.capacitance_unit = self.header.capacitance_unit
-        self.waveform = self._waveform_seconds()
+        self.waveform = measure.waveform_seconds(self.header)
         self.run_dir = Path(run_dir)
         self.workers = workers or os.cpu_count() or 1
         self.plans = {}
@@ -389,14 +389,6 @@ class Characterisation:
                 abs(self.header.temperature - self.corner.temperature) > 1e-6:
             raise KitError(f"{self.lib} operates at {self.header.voltage} V and {self.header.temperature} C, "
                            f"not at corner {self.corner.name}")
-
-    def _waveform_seconds(self):
-        waveform = self.header.driver_waveform
-        if waveform is None:
-            return None
-        slews, levels, values = waveform.index_1, waveform.index_2, waveform.values
-        unit = self.time_unit
-        return ([s * unit for s in slews], list(levels), [[v * unit for v in row] for row in values])
 
     def _point(self, plan, arc, slew, load, attempt):
         kit_delay, kit_transition = plan.kit_tables[(arc.group, arc.output_edge)]

@@ -100,6 +100,16 @@ def measure_edge(time, vin, vout, vdd, thresholds, input_edge, output_edge, ramp
     return EdgeResult(t_out - t_in, slew, True)
 
 
+def waveform_seconds(header):
+    """The header's normalized driver waveform as (slews, levels, times), in seconds, or None."""
+    waveform = header.driver_waveform
+    if waveform is None:
+        return None
+    unit = header.time_unit
+    return ([s * unit for s in waveform.index_1], list(waveform.index_2),
+            [[value * unit for value in row] for row in waveform.values])
+
+
 def ramp(slew, vdd, edge, thresholds, waveform=None, start=0.0):
     """PWL points (time, volts) of the input edge for a table slew in seconds.
 

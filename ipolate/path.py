@@ -12,7 +12,7 @@ from .extract import extract
 from .kit import Corner, Kit
 from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
                            read_header)
-from .measure import Thresholds, crossing, ramp, settled
+from .measure import Thresholds, crossing, ramp, settled, waveform_seconds
 from .spice import read_raw, run_ngspice
 
 REPO = Path(__file__).resolve().parent.parent
@@ -220,11 +220,7 @@ def stage_lines(plan, netlists):
 def run_spice(plan, kit, corner, header, slew, load, extracted, run_dir):
     thresholds = Thresholds.from_header(header)
     vdd = header.voltage
-    waveform = None
-    if (driver := header.driver_waveform) is not None:
-        unit = header.time_unit
-        waveform = ([s * unit for s in driver.index_1], list(driver.index_2),
-                    [[v * unit for v in row] for row in driver.values])
+    waveform = waveform_seconds(header)
     slew_seconds = slew * header.time_unit
     pwl = {edge: ramp(slew_seconds, vdd, edge, thresholds, waveform, RAMP_START) for edge in EDGES}
     stop = max(points[-1][0] for points in pwl.values()) + SETTLE_WINDOW

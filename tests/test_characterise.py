@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import characterise, decks, spice
+from ipolate import decks, spice
 from ipolate.characterise import (
     MAX_BREAKPOINTS, MAX_DOUBLINGS, ArcTable, Characterisation, PointRecord, arc_bound, choose_axis,
     measure_record, needs_breakpoint, point_key, refine, stop_time, table_values, verification_points,

@@ -1,13 +1,11 @@
 import math
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ipolate.characterise import Characterisation
 from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_header
-from ipolate.measure import MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp
+from ipolate.measure import MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp, waveform_seconds
 
 VDD = 1.8
 RC = 1e-9
@@ -190,7 +188,7 @@ def test_straight_ramp_puts_the_slew_points_slew_times_derate_apart(edge, derate
 
 
 def kit_waveform(header):
-    return Characterisation._waveform_seconds(SimpleNamespace(header=header, time_unit=header.time_unit))
+    return waveform_seconds(header)
 
 
 @pytest.mark.parametrize("slew", [5e-12, 0.01e-9, 0.1e-9, 1.5e-9, 3e-9])
