@@ -46,7 +46,9 @@ Measurement
 -----------
 
 Crossing times are found by linear interpolation between samples. The output search opens at the start
-of the input ramp, so a negative delay (o21ai_4 A2 falling at 1.5 ns into 0.5 fF) is kept. The last
+of the input ramp, so a negative delay is kept. The kit's table has one for o21ai_4 A2 rising at 1.5 ns
+into 0.5 fF (about -18 ps), but on our C-only netlist that point gives +16.2 ps
+(``tests/test_characterise.py::test_o21ai_4_slow_a2_edge_gives_a_negative_delay``, a listed miss). The last
 crossing in the expected direction is taken, which passes over an early glitch. Slew is the time between
 the slew thresholds divided by the derate.
 

@@ -21,7 +21,6 @@ REFINE_SHARE = 0.5          # of the arc bound
 MAX_ROUNDS = 3
 MAX_BREAKPOINTS = 12
 MAX_DOUBLINGS = 2
-RAMP_START = 20e-12         # s, quiet time before the input edge
 STEPS_PER_EDGE = 20
 STEP_RANGE = (0.5e-12, 20e-12)
 
@@ -394,12 +393,12 @@ class Characterisation:
         kit_delay, kit_transition = plan.kit_tables[(arc.group, arc.output_edge)]
         slew_seconds = slew * self.time_unit
         pwl = measure.ramp(slew_seconds, self.header.voltage, arc.input_edge, self.thresholds, self.waveform,
-                           RAMP_START)
+                           measure.RAMP_START)
         stop = stop_time(kit_delay, kit_transition, slew, load, pwl[-1][0], self.time_unit, self.thresholds,
                          arc.output_edge) * 2 ** attempt
         step = time_step(pwl, bilinear(kit_transition, slew, load) * self.time_unit)
         return {"slew": slew, "load": load, "load_farads": load * self.capacitance_unit, "pwl": pwl,
-                "step": step, "stop": stop, "attempt": attempt, "ramp_start": RAMP_START}
+                "step": step, "stop": stop, "attempt": attempt, "ramp_start": measure.RAMP_START}
 
     def _jobs(self, wanted):
         """wanted: {(cell, arc index, state): [(slew, load, attempt)]}"""

@@ -109,11 +109,12 @@ def command_sample(args):
 
 
 def command_remeasure(args):
-    run_id = runs.recall("SAMPLE") if args.run == "sample" else Path(args.run).name
-    folder = runs.RUNS / run_id if not Path(args.run).is_dir() else Path(args.run)
+    if args.run == "sample":
+        folder = runs.RUNS / runs.recall("SAMPLE")
+    else:
+        folder = Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run
     run = characterise.remeasure(folder)
-    out = Path(args.out) / run.corner.name
-    write_library(run, run_id, out)
+    write_library(run, folder.name, Path(args.out) / run.corner.name)
     return 1 if any(plan.failure for plan in run.plans.values()) else 0
 
 

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 from string import Template
 
@@ -18,15 +17,11 @@ def template(name):
 
 
 def subckt_ports(netlist, cell):
-    pattern = re.compile(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-    text = Path(netlist).read_text()
-    match = pattern.search(text)
-    if not match:
-        raise DeckError(f"{netlist} holds no .subckt {cell}")
-    ports = match.group(1).split()
-    if text[match.end():].lstrip("\n").startswith("+"):
-        raise DeckError(f"{netlist}: continued .subckt line is not supported")
-    return ports
+    from .extract import ExtractError, subckt_body
+    try:
+        return subckt_body(netlist, cell)[0]
+    except (ExtractError, OSError) as error:
+        raise DeckError(str(error)) from error
 
 
 def node(pin):

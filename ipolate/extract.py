@@ -83,7 +83,7 @@ def extract(cell, out_dir="build/extracted", kit=None):
     netlist.unlink(missing_ok=True)
 
     # Magic leaves a failed script at the prompt and exits 0 on end of input, so the log is read too
-    environment = dict(os.environ, IPOLATE_CELL=cell, IPOLATE_OUT=str(out_dir), PDK_ROOT=str(kit.root.parent))
+    environment = dict(os.environ, IPOLATE_CELL=cell, IPOLATE_OUT=str(out_dir), IPOLATE_LAYOUT=str(layout))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)]
     try:
         completed = subprocess.run(command, cwd=out_dir, env=environment, stdin=subprocess.DEVNULL,

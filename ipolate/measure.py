@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 SETTLED_FRACTION = 0.02     # of the swing, at the stop time
+RAMP_START = 20e-12         # s, quiet time before the input edge
 
 
 class MeasureError(RuntimeError):

@@ -12,7 +12,7 @@ from .extract import extract
 from .kit import Corner, Kit
 from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
                            read_header)
-from .measure import Thresholds, crossing, ramp, settled, waveform_seconds
+from .measure import RAMP_START, Thresholds, crossing, ramp, settled, waveform_seconds
 from .spice import read_raw, run_ngspice
 
 REPO = Path(__file__).resolve().parent.parent
@@ -25,7 +25,6 @@ STAGES = (("sky130_fd_sc_hd__buf_8", "A"),      # (cell, driven pin), from IN to
           ("sky130_fd_sc_hd__nand3b_1", "B"),
           ("sky130_fd_sc_hd__buf_8", "A"))
 LOAD_CELL = "sky130_fd_sc_hd__buf_8"
-RAMP_START = 20e-12         # s, quiet time before the input edge
 SETTLE_WINDOW = 5e-9        # s, simulated after the ramp ends
 STEP = 1e-12                # s, largest transient step
 

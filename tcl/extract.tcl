@@ -1,4 +1,4 @@
-foreach name {IPOLATE_CELL IPOLATE_OUT PDK_ROOT} {
+foreach name {IPOLATE_CELL IPOLATE_OUT IPOLATE_LAYOUT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "extract.tcl: environment variable $name is not set"
         exit 2
@@ -6,7 +6,7 @@ foreach name {IPOLATE_CELL IPOLATE_OUT PDK_ROOT} {
 }
 set cell $env(IPOLATE_CELL)
 set out [file normalize $env(IPOLATE_OUT)]
-set layout $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$cell.mag
+set layout $env(IPOLATE_LAYOUT)
 set scratch $out/work/$cell
 
 # Magic opens an empty new cell when the file is missing, so look first
