@@ -8,7 +8,6 @@ from pathlib import Path
 from . import runs
 from .arcs import arc_groups, output_edge, sensitising_state
 from .decks import fill, node, pwl_text, subckt_ports
-from .extract import extract
 from .kit import Corner, Kit
 from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
                            read_header)
@@ -191,13 +190,14 @@ def run_sta(libraries, netlist, slew, load, run_dir):
 
 # NGSPICE
 
-def spice_netlists(plan, extracted, kit):
+def spice_netlists(plan, extracted):
     netlists = {}
     for stage in plan:
         cell = stage["cell"]
-        if cell not in netlists:
-            netlist = Path(extracted) / f"{cell}.spice"
-            netlists[cell] = netlist if netlist.is_file() else extract(cell, extracted, kit)
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise PathError(f"{netlist} is missing; run 'make extract' (or 'ipolate extract {cell}') first")
+        netlists[cell] = netlist
     return netlists
 
 
@@ -216,7 +216,7 @@ def stage_lines(plan, netlists):
     return lines
 
 
-def run_spice(plan, kit, corner, header, slew, load, extracted, run_dir):
+def run_spice(plan, kit, corner, header, slew, load, netlists, run_dir):
     thresholds = Thresholds.from_header(header)
     vdd = header.voltage
     waveform = waveform_seconds(header)
@@ -224,7 +224,6 @@ def run_spice(plan, kit, corner, header, slew, load, extracted, run_dir):
     pwl = {edge: ramp(slew_seconds, vdd, edge, thresholds, waveform, RAMP_START) for edge in EDGES}
     stop = max(points[-1][0] for points in pwl.values()) + SETTLE_WINDOW
 
-    netlists = spice_netlists(plan, extracted, kit)
     names = nets(plan)
     description = ", ".join(f"{stage['cell']} {stage['pin']}" for stage in plan)
     deck = fill("path.sp", corner=corner.name, description=description, models=kit.models(),
@@ -280,6 +279,7 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
         raise PathError(str(error)) from error
     slew, load = middle(index.index_1), middle(index.index_2)
     plan = stage_plan(cells)
+    netlists = spice_netlists(plan, extracted)
 
     if run_dir is None:
         _, run_dir = runs.new_run("path")
@@ -290,7 +290,7 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
     netlist.write_text(verilog(plan))
     sta = run_sta(libraries, netlist, slew * header.time_unit / sta_header.time_unit,
                   load * header.capacitance_unit / sta_header.capacitance_unit, run_dir)
-    spice = run_spice(plan, kit, corner, header, slew, load, extracted, run_dir)
+    spice = run_spice(plan, kit, corner, header, slew, load, netlists, run_dir)
 
     rows = []
     for edge in EDGES:
@@ -308,12 +308,14 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     corner = argv[0] if argv else "tt_025C_1v80"
     libraries = argv[1:] or None
+    run_id, run_dir = runs.new_run("path")
+    print(f"run {run_id}")
     try:
-        run_id, run_dir = runs.new_run("path")
-        print(f"run {run_id}")
         rows = run_path(corner, libraries, run_dir)
     except Exception as error:
         print(f"timed path failed: {error}", file=sys.stderr)
+        if not any(run_dir.iterdir()):
+            run_dir.rmdir()
         return 1
     print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
     for edge, sta_ns, spice_ns, error_pct in rows:

@@ -14,7 +14,9 @@ def short_commit():
         return "nogit"
 
 
-def new_run(label, root=RUNS):
+# RUNS is read at the call, not at import, so that tests can move it.
+def new_run(label, root=None):
+    root = RUNS if root is None else root
     stem = f"{datetime.date.today():%Y%m%d}-{short_commit()}-{label}"
     counter = 1
     while (Path(root) / f"{stem}-{counter}").exists():
@@ -24,11 +26,13 @@ def new_run(label, root=RUNS):
     return folder.name, folder
 
 
-def remember(name, run_id, root=RUNS):
+def remember(name, run_id, root=None):
+    root = RUNS if root is None else root
     (Path(root) / name).write_text(run_id + "\n")
 
 
-def recall(name, root=RUNS):
+def recall(name, root=None):
+    root = RUNS if root is None else root
     path = Path(root) / name
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; no {name.lower()} run has been made here")

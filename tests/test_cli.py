@@ -3,6 +3,7 @@ import shutil
 import pytest
 
 from ipolate import characterise, cli, runs
+from ipolate.liberty.read import LibertyError
 
 
 def test_missing_kit_liberty_writes_nothing(tmp_path, capsys):
@@ -23,6 +24,19 @@ def test_garbled_corner_name_fails(tmp_path, capsys):
     status = cli.main(["characterise", "buf_8", "--corner", "typical", "--out", str(tmp_path / "lib")])
     assert status == 2
     assert "tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_unknown_cell_leaves_no_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
+    runs.RUNS.mkdir()
+    runs.remember("SAMPLE", "earlier-sample")
+    with pytest.raises(LibertyError, match="nokit_1"):
+        cli.characterise_command(["nokit_1"], "tt_025C_1v80", tmp_path / "lib", 1, "sample", remember="SAMPLE")
+    assert runs.recall("SAMPLE") == "earlier-sample"
+
+    assert cli.main(["characterise", "nokit_1", "--out", str(tmp_path / "lib"), "-j", "1"]) == 2
+    assert "no cell sky130_fd_sc_hd__nokit_1" in capsys.readouterr().err
+    assert [path.name for path in runs.RUNS.iterdir()] == ["SAMPLE"]
 
 
 def test_missing_run_fails(tmp_path, capsys, monkeypatch):

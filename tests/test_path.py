@@ -4,12 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from ipolate import runs
 from ipolate.kit import Kit
 from ipolate.liberty.read import read_cell
 from ipolate.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
-                          stage_plan, verilog, within_path_limit)
+                          spice_netlists, stage_plan, verilog, within_path_limit)
 
 CASES = Path(__file__).resolve().parent / "cases"
+COMMITTED = Path(__file__).resolve().parent.parent / "liberty"
 CORNER = "tt_025C_1v80"
 
 
@@ -128,16 +130,26 @@ def test_cell_is_taken_from_the_file_that_holds_it(tmp_path):
     assert cells["sky130_fd_sc_hd__nand3b_1"].args == read_cell(liberty, "sky130_fd_sc_hd__nand3b_1").args
 
 
-def test_main_fails_on_missing_library(tmp_path, capsys):
+def test_missing_netlist_fails_without_extraction(tmp_path):
+    libraries = sorted((COMMITTED / CORNER).glob("*.lib"))
+    plan = stage_plan(library_cells(libraries, ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]))
+    with pytest.raises(PathError, match=r"sky130_fd_sc_hd__buf_8\.spice is missing; run 'make extract'"):
+        spice_netlists(plan, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_main_fails_on_missing_library(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
     assert main([CORNER, str(tmp_path / "missing.lib")]) != 0
     assert "Liberty file not found" in capsys.readouterr().err
+    assert not any(runs.RUNS.iterdir())
 
 
 # WHOLE PATH
 
 @pytest.mark.spice
 def test_path_on_kit_liberty(tmp_path):
-    for tool in ("sta", "ngspice", "magic"):
+    for tool in ("sta", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
     rows = run_path(CORNER, [Kit().liberty(CORNER)], run_dir=tmp_path)

@@ -269,7 +269,22 @@ def read_library(path) -> Group:
     return _single_library(parse_text(text, path), path)
 
 
+_BLOCK = re.compile(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|[{}]|"|/\*', re.DOTALL)
 _FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
+
+
+def _first_cell(text: str) -> int | None:
+    # A head inside a string or comment cuts that token short, which leaves a
+    # lone quote or comment opening as the last token before the head.
+    position = 0
+    for head in _FIRST_CELL.finditer(text):
+        for token in _BLOCK.finditer(text, position, head.start()):
+            if token.group() in ('"', "/*"):
+                break
+            position = token.end()
+        else:
+            return head.start()
+    return None
 
 
 def read_header(path) -> Group:
@@ -279,11 +294,11 @@ def read_header(path) -> Group:
         return cached[1]
 
     # Cut before the first cell and close the library group by hand.
-    first_cell = _FIRST_CELL.search(text)
+    first_cell = _first_cell(text)
     if first_cell is None:
         header = text
     else:
-        header = text[:first_cell.start()] + "\n}\n"
+        header = text[:first_cell] + "\n}\n"
     library = _single_library(parse_text(header, path), path)
     library.groups = [group for group in library.groups if group.kind != "cell"]
 
@@ -304,15 +319,13 @@ def _cell_heads(text: str, cell_name: str) -> list[tuple[int, int]]:
     while position >= 0:
         before = _HEAD_BEFORE.search(text, max(0, position - 64), position)
         after = _HEAD_AFTER.match(text, position + len(cell_name))
-        if before is not None and after is not None:
+        commented = text.rfind("/*", 0, position) > text.rfind("*/", 0, position)
+        if before is not None and after is not None and not commented:
             quotes = text[position - 1] == '"', text[position + len(cell_name)] == '"'
             if quotes[0] == quotes[1]:
                 heads.append((before.start(), after.end()))
         position = text.find(cell_name, position + 1)
     return heads
-
-
-_BLOCK = re.compile(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|[{}]|"|/\*', re.DOTALL)
 
 
 def read_cell(path, cell_name: str) -> Group:
