@@ -1,9 +1,13 @@
 import json
+import math
 import tempfile
 from pathlib import Path
 
 from . import decks, spice
+from .characterise import arc_bound, load_manifest, point_key
 from .kit import Corner, Kit
+
+MOVE_LIMIT = 0.1            # of the arc bound, for a change of method against an earlier run
 
 
 def model_load_seconds(manifest, kit=None):
@@ -42,3 +46,48 @@ def bench(run_dir):
             ("parallel efficiency", f"{100 * efficiency:.1f}%")]
     width = max(len(name) for name, _ in rows)
     return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
+
+
+# TWO RUNS OF THE SAME POINTS
+
+def settled_points(manifest):
+    """Latest settled attempt of every point, by its key."""
+    latest = {}
+    for point in manifest["points"]:
+        key = point_key(point["cell"], point["group"], point["state"], point["input_edge"], point["slew"],
+                        point["load"])
+        if key not in latest or point["attempt"] > latest[key]["attempt"]:
+            latest[key] = point
+    return {key: point for key, point in latest.items() if point["settled"]}
+
+
+def compare_runs(before_dir, after_dir):
+    """Largest move of a delay or slew between two runs, as a share of the arc bound of the earlier value."""
+    before, after = (settled_points(load_manifest(folder)) for folder in (before_dir, after_dir))
+    common = sorted(set(before) & set(after))
+    if not common:
+        raise ValueError(f"{before_dir} and {after_dir} share no settled point")
+    worst = {}
+    for key in common:
+        for quantity in ("delay", "transition"):
+            old, new = before[key][quantity], after[key][quantity]
+            if not (math.isfinite(old) and math.isfinite(new)):
+                raise ValueError(f"point {key}: {quantity} is not finite in both runs")
+            share = abs(new - old) / arc_bound(old, 1.0)
+            if quantity not in worst or share > worst[quantity]["share"]:
+                worst[quantity] = {"share": share, "point": key, "before": old, "after": new}
+    return len(common), len(before), len(after), worst
+
+
+def comparison_text(before_dir, after_dir, limit=MOVE_LIMIT):
+    common, before, after, worst = compare_runs(before_dir, after_dir)
+    rows = [f"points: {common} in both runs ({before} in {Path(before_dir).name}, {after} in {Path(after_dir).name})"]
+    for quantity, entry in worst.items():
+        cell, group, state, edge, slew, load = entry["point"]
+        rows.append(f"largest {quantity} move: {1e12 * (entry['after'] - entry['before']):+.3f} ps "
+                    f"({1e12 * entry['before']:.3f} to {1e12 * entry['after']:.3f} ps), "
+                    f"{entry['share']:.3f} of the arc bound, "
+                    f"{cell} group {group} state {state} input {edge} at {slew:g}, {load:g}")
+    moved = max(entry["share"] for entry in worst.values()) > limit
+    rows.append(f"{'over' if moved else 'within'} {limit:g} of the arc bound")
+    return "\n".join(rows), not moved

@@ -23,6 +23,8 @@ MAX_BREAKPOINTS = 12
 MAX_DOUBLINGS = 2
 STEPS_PER_EDGE = 20
 STEP_RANGE = (0.5e-12, 20e-12)
+BATCHES_PER_WORKER = 2
+MIN_BATCH_POINTS = 16
 
 
 class CharacteriseError(RuntimeError):
@@ -109,9 +111,38 @@ def stop_time(kit_delay, kit_slew, slew, load, ramp_end, time_unit, thresholds, 
     return ramp_end + delay + 5 * tau + 3 * intrinsic + 20e-12
 
 
-def time_step(ramp_points, kit_slew_seconds):
-    edge = min(ramp_points[-1][0] - ramp_points[0][0], max(kit_slew_seconds, 0.0) or 1.0)
-    return min(max(edge / STEPS_PER_EDGE, STEP_RANGE[0]), STEP_RANGE[1])
+def time_step(kit_slew_seconds):
+    """A twentieth of the output slew expected from the kit's table, within STEP_RANGE.
+
+    The input ramp needs no step of its own, because its corners are breakpoints of the source."""
+    return min(max(kit_slew_seconds / STEPS_PER_EDGE, STEP_RANGE[0]), STEP_RANGE[1])
+
+
+# BATCHES
+
+def point_cost(point):
+    """Largest number of transient steps of a point, the measure by which batches are balanced."""
+    return point["stop"] / point["step"]
+
+
+def split_batch(points, parts):
+    """Points dealt into parts of about equal cost, costliest first, each part in its original order."""
+    bins = [[] for _ in range(parts)]
+    totals = [0.0] * parts
+    for number in sorted(range(len(points)), key=lambda k: (-point_cost(points[k]), k)):
+        target = min(range(parts), key=lambda k: (totals[k], k))
+        bins[target].append(number)
+        totals[target] += point_cost(points[number])
+    return [[points[number] for number in sorted(part)] for part in bins if part]
+
+
+def batch_parts(points, round_cost, workers):
+    """How many batches one side state's points go into, so that a round spreads over every worker."""
+    if workers <= 1:
+        return 1
+    share = round_cost / (workers * BATCHES_PER_WORKER)
+    wanted = math.ceil(sum(point_cost(point) for point in points) / share)
+    return max(1, min(wanted, len(points) // MIN_BATCH_POINTS))
 
 
 # POINTS AND BATCHES
@@ -154,11 +185,12 @@ class PointRecord:
     attempt: int
     stop: float
     ramp_start: float
+    ramp_end: float
     raw: str
     vdd: float
     delay: float = float("nan")     # seconds
     transition: float = float("nan")
-    charge: float = float("nan")    # coulombs delivered by the input source
+    charge: float = float("nan")    # coulombs delivered by the input source during its ramp
     settled: bool = False
 
 
@@ -172,8 +204,15 @@ def measure_record(record, thresholds, run_dir):
     result = measure.measure_edge(waves["time"], waves[node_in], waves[node_out], record.vdd, thresholds,
                                   record.input_edge, record.output_edge, record.ramp_start)
     record.delay, record.transition, record.settled = result.delay, result.slew, result.settled
-    record.charge = -float(np.trapezoid(waves["i(vin)"], waves["time"]))
+    record.charge = -measure.window_integral(waves["time"], waves["i(vin)"], record.ramp_start, record.ramp_end)
     return record
+
+
+def pin_capacitance(record, capacitance_unit):
+    """Charge over the input ramp divided by the swing, in the library capacitance unit."""
+    if not math.isfinite(record.charge):
+        raise CharacteriseError(f"{record.raw}: no input charge was measured")
+    return abs(record.charge) / record.vdd / capacitance_unit
 
 
 def _worker_folder(run_dir):
@@ -199,7 +238,7 @@ def run_job(job, run_dir):
     for point in job.points:
         record = PointRecord(job.cell, job.group, job.state, job.input_edge, job.output_edge, job.related_pin,
                              job.output_pin, point["slew"], point["load"], point["attempt"], point["stop"],
-                             point["ramp_start"], point["raw"], job.vdd)
+                             point["ramp_start"], point["ramp_end"], point["raw"], job.vdd)
         records.append(measure_record(record, thresholds, run_dir))
     return records, result.cpu_seconds, result.wall_seconds
 
@@ -247,23 +286,38 @@ class ArcTable:
     worst_ratio: float = 0.0    # error over the arc bound
     worst_point: list = field(default_factory=list)
     worst_error: dict = field(default_factory=dict)
+    slowest_states: list = field(default_factory=list)     # state index at each grid point
 
     @property
     def kinds(self):
         return (f"cell_{self.output_edge}", f"{self.output_edge}_transition")
 
 
+def slowest_state(arc, results, slew, load):
+    """Side state whose delay is largest at this point; the first one wins a tie."""
+    delays = [results[point_key(arc.cell, arc.group, state, arc.input_edge, slew, load)].delay
+              for state in range(arc.states)]
+    return max(range(arc.states), key=lambda state: (delays[state], -state))
+
+
+def state_grid(arc, results):
+    return [[slowest_state(arc, results, slew, load) for load in arc.loads] for slew in arc.slews]
+
+
 def table_values(arc, results, time_unit, quantity, slews=None, loads=None):
-    """Slowest side state, point by point, in library time units."""
+    """Delay or transition of the slowest side state, point by point, in library time units.
+
+    Both quantities come from the state whose delay is largest, so that a written slew belongs to the
+    arrival that it is written with."""
     slews = arc.slews if slews is None else slews
     loads = arc.loads if loads is None else loads
     values = []
     for slew in slews:
         row = []
         for load in loads:
-            samples = [getattr(results[point_key(arc.cell, arc.group, state, arc.input_edge, slew, load)], quantity)
-                       for state in range(arc.states)]
-            row.append(max(samples) / time_unit)
+            state = slowest_state(arc, results, slew, load)
+            record = results[point_key(arc.cell, arc.group, state, arc.input_edge, slew, load)]
+            row.append(getattr(record, quantity) / time_unit)
         values.append(row)
     return values
 
@@ -289,6 +343,7 @@ def evaluate(arc, results, time_unit):
         if ratio_here > worst[0] or worst[1] is None:
             worst = (ratio_here, (slew, load), errors)
     arc.worst_ratio, arc.worst_point, arc.worst_error = worst[0], list(worst[1] or []), worst[2]
+    arc.slowest_states = state_grid(arc, results)
     arc.evaluations += 1
     return failing
 
@@ -396,25 +451,28 @@ class Characterisation:
                            measure.RAMP_START)
         stop = stop_time(kit_delay, kit_transition, slew, load, pwl[-1][0], self.time_unit, self.thresholds,
                          arc.output_edge) * 2 ** attempt
-        step = time_step(pwl, bilinear(kit_transition, slew, load) * self.time_unit)
+        step = time_step(bilinear(kit_transition, slew, load) * self.time_unit)
         return {"slew": slew, "load": load, "load_farads": load * self.capacitance_unit, "pwl": pwl,
-                "step": step, "stop": stop, "attempt": attempt, "ramp_start": measure.RAMP_START}
+                "step": step, "stop": stop, "attempt": attempt, "ramp_start": pwl[0][0], "ramp_end": pwl[-1][0]}
 
     def _jobs(self, wanted):
-        """wanted: {(cell, arc index, state): [(slew, load, attempt)]}"""
+        """wanted: {(cell, arc index, state): [(slew, load, attempt)]}, costliest batch first"""
+        points = {key: [self._point(self.plans[key[0]], self.plans[key[0]].arcs[key[1]], slew, load, attempt)
+                        for slew, load, attempt in wanted[key]] for key in sorted(wanted)}
+        round_cost = sum(point_cost(point) for entries in points.values() for point in entries)
         jobs = []
-        for (cell, arc_index, state), points in sorted(wanted.items()):
+        for (cell, arc_index, state), entries in points.items():
             plan = self.plans[cell]
             arc = plan.arcs[arc_index]
             group = plan.groups[arc.group]
             side = {pin: self.header.voltage * level for pin, level in group.side_states[state].items()}
-            self.batches += 1
-            jobs.append(Job(self.batches, plan.name, asdict(self.corner), str(self.kit.models()),
-                            str(plan.netlist.resolve()), plan.ports, arc.related_pin, arc.output_pin,
-                            arc.input_edge, arc.output_edge, state, side, arc.group, self.header.voltage,
-                            asdict(self.thresholds),
-                            [self._point(plan, arc, slew, load, attempt) for slew, load, attempt in points]))
-        return jobs
+            for part in split_batch(entries, batch_parts(entries, round_cost, self.workers)):
+                self.batches += 1
+                jobs.append(Job(self.batches, plan.name, asdict(self.corner), str(self.kit.models()),
+                                str(plan.netlist.resolve()), plan.ports, arc.related_pin, arc.output_pin,
+                                arc.input_edge, arc.output_edge, state, side, arc.group, self.header.voltage,
+                                asdict(self.thresholds), part))
+        return sorted(jobs, key=lambda job: (-sum(point_cost(point) for point in job.points), job.batch))
 
     def _execute(self, jobs, label):
         arguments = [(job, str(self.run_dir)) for job in jobs]
@@ -515,18 +573,17 @@ class Characterisation:
         model = CellModel(plan.name, liberty_read.cell_area(plan.kit_cell),
                           plan.kit_cell.attribute("cell_footprint", None))
         for pin in plan.inputs:
-            capacitance = {}
-            for arc in plan.arcs:
-                if arc.related_pin != pin or arc.input_edge in capacitance:
-                    continue
-                slew, load = capacitance_point(plan, arc)
-                record = self.results[point_key(plan.name, arc.group, 0, arc.input_edge, slew, load)]
-                capacitance[arc.input_edge] = abs(record.charge) / self.header.voltage / self.capacitance_unit
+            capacitance = self.input_capacitance(plan, pin)
             rise, fall = capacitance["rise"], capacitance["fall"]
-            model.inputs.append(InputPin(pin, (rise + fall) / 2, rise, fall))
+            model.inputs.append(InputPin(pin, (rise + fall) / 2, rise, fall,
+                                         max_transition=max(max(arc.slews) for arc in plan.arcs
+                                                            if arc.related_pin == pin)))
         for output in plan.outputs:
             pin = OutputPin(output, liberty_read.cell_function(plan.kit_cell, output),
-                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output))
+                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output),
+                            max_transition=max(max(map(max, table_values(arc, self.results, self.time_unit,
+                                                                         "transition")))
+                                               for arc in plan.arcs if arc.output_pin == output))
             for index, group in enumerate(plan.groups):
                 if group.output_pin != output:
                     continue
@@ -544,6 +601,21 @@ class Characterisation:
             model.outputs.append(pin)
         return model
 
+    def input_capacitance(self, plan, pin):
+        """Charge over the input ramp divided by the swing, in the library unit, for each input edge."""
+        capacitance = {}
+        for arc in plan.arcs:
+            if arc.related_pin != pin or arc.input_edge in capacitance:
+                continue
+            slew, load = capacitance_point(plan, arc)
+            record = self.results[point_key(plan.name, arc.group, 0, arc.input_edge, slew, load)]
+            capacitance[arc.input_edge] = pin_capacitance(record, self.capacitance_unit)
+        missing = {"rise", "fall"} - set(capacitance)
+        if missing:
+            raise CharacteriseError(f"{plan.name} {pin}: no {' or '.join(sorted(missing))} edge to measure "
+                                    "its capacitance on")
+        return capacitance
+
     def misses(self):
         rows = []
         for plan in self.plans.values():
@@ -559,6 +631,7 @@ class Characterisation:
     def manifest(self, run_id):
         return {"run": run_id, "corner": self.corner.name, "kit": self.kit.name,
                 "cells": {cell: {"name": plan.name, "failure": plan.failure,
+                                 "side_states": [group.side_states for group in plan.groups],
                                  "arcs": [asdict(arc) for arc in plan.arcs]} for cell, plan in self.plans.items()},
                 "points": [asdict(record) for record in self.records],
                 "timing": {"batches": self.batches, "cpu_seconds": self.cpu_seconds,
@@ -574,6 +647,22 @@ def describe_worst(arc):
         parts.append(f"{quantity} {percent:+.2f}% ({difference * 1000:+.2f} ps), {error['ratio']:.2f} of bound")
     where = f"at slew {arc.worst_point[0]:.5g}, load {arc.worst_point[1]:.5g}" if arc.worst_point else ""
     return f"{'; '.join(parts)} {where}".strip()
+
+
+def describe_state(side_state):
+    return ", ".join(f"{pin}={level}" for pin, level in side_state.items()) or "no side input"
+
+
+def state_changes(plan, arc):
+    """Points of the final grid held by each side state, where more than one state is slowest somewhere."""
+    counts = {}
+    for row in arc.slowest_states:
+        for state in row:
+            counts[state] = counts.get(state, 0) + 1
+    if len(counts) < 2:
+        return None
+    side_states = plan.groups[arc.group].side_states
+    return {describe_state(side_states[state]): count for state, count in sorted(counts.items())}
 
 
 def load_manifest(run_dir):

@@ -1,11 +1,11 @@
 import argparse
-import json
 import os
 import sys
 import tomllib
 from pathlib import Path
 
 from . import characterise, runs
+from .extract import ExtractError
 from .kit import KitError
 from .liberty.read import LibertyError
 from .report import characterisation_report, write_report
@@ -70,11 +70,17 @@ def write_library(run, run_id, out_dir, report=None):
 
 
 def characterise_command(cells, corner, out_dir, workers, label, report=None, remember=None):
+    # A set-up that fails leaves no run folder and keeps the remembered run
     run_id, folder = runs.new_run(label)
+    try:
+        run = characterise.Characterisation(cells, corner, folder, workers=workers)
+    except BaseException:
+        folder.rmdir()
+        raise
     if remember:
         runs.remember(remember, run_id)
     print(f"run {run_id}: {len(cells)} cells at {corner}")
-    run = characterise.Characterisation(cells, corner, folder, workers=workers).run()
+    run.run()
     runs.write_manifest(folder, run.manifest(run_id))
     write_library(run, run_id, out_dir, report)
     failed = [plan.name for plan in run.plans.values() if plan.failure]
@@ -130,6 +136,14 @@ def command_bench(args):
     return 0
 
 
+def command_compare(args):
+    from .bench import comparison_text
+    folders = [Path(run) if Path(run).is_dir() else runs.RUNS / run for run in (args.before, args.after)]
+    text, within = comparison_text(*folders)
+    print(text)
+    return 0 if within else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ipolate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,11 +186,17 @@ def main(argv=None):
     bench.add_argument("run", nargs="?", default="sample")
     bench.set_defaults(handler=command_bench)
 
+    compare = commands.add_parser("compare", help="largest move of any point between two runs, against "
+                                                  "a tenth of the arc bound")
+    compare.add_argument("before")
+    compare.add_argument("after")
+    compare.set_defaults(handler=command_compare)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, characterise.CharacteriseError, FileNotFoundError, tomllib.TOMLDecodeError,
-            json.JSONDecodeError) as error:
+    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, FileNotFoundError,
+            ValueError) as error:
         print(f"ipolate: {error}", file=sys.stderr)
         return 2
 

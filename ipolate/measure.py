@@ -67,6 +67,21 @@ def last_crossing(time, voltage, level, rising, start=0.0):
     return _crossing(time, voltage, level, rising, start, -1)
 
 
+def window_integral(time, values, start, end):
+    """Trapezoidal integral of a sampled waveform from start to end, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (np.isfinite(start) and np.isfinite(end)) or end <= start:
+        raise MeasureError(f"integration window {start:g} to {end:g} s is empty or not finite")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"integration window {start:g} to {end:g} s lies outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < end)
+    window = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(window, time, values)
+    return float(np.trapezoid(samples, window))
+
+
 def settled(voltage, vdd, edge):
     target = vdd if edge == "rise" else 0.0
     return abs(float(voltage[-1]) - target) <= SETTLED_FRACTION * vdd

@@ -24,6 +24,7 @@ class InputPin:
     capacitance: float
     rise_capacitance: float
     fall_capacitance: float
+    max_transition: float         # library time unit
 
 
 @dataclass
@@ -31,6 +32,7 @@ class OutputPin:
     name: str
     function: str
     max_capacitance: float
+    max_transition: float         # library time unit
     timing: list[TimingGroup] = field(default_factory=list)
 
 

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .characterise import describe_worst
+from .characterise import describe_worst, state_changes
 
 
 def characterisation_report(run, run_id, written):
@@ -21,7 +21,21 @@ def characterisation_report(run, run_id, written):
             lines.append(f"| {plan.name} | {arc.related_pin} {arc.input_edge} to {arc.output_pin} "
                          f"{arc.output_edge}{when} | {len(arc.slews)} x {len(arc.loads)} | {arc.evaluations} | "
                          f"{describe_worst(arc)} | {arc.status} |")
-    lines += ["", "| cell | pin | rise (pF) | fall (pF) | capacitance (pF) |", "|---|---|---|---|---|"]
+    changing = [(plan, arc, state_changes(plan, arc)) for plan in run.plans.values() if not plan.failure
+                for arc in plan.arcs]
+    changing = [(plan, arc, counts) for plan, arc, counts in changing if counts]
+    lines += ["", f"At each point the delay and the transition are taken from the side state whose delay is "
+              f"slowest there. In {len(changing)} of {sum(len(plan.arcs) for plan in run.plans.values())} "
+              "arcs (each a delay and a transition table) that state changes across the grid:", ""]
+    if changing:
+        lines += ["| cell | arc | grid points by slowest side state |", "|---|---|---|"]
+        for plan, arc, counts in changing:
+            held = "; ".join(f"{state}: {count}" for state, count in counts.items())
+            lines.append(f"| {plan.name} | {arc.related_pin} {arc.input_edge} to {arc.output_pin} "
+                         f"{arc.output_edge} | {held} |")
+    lines += ["", "Pin capacitance is the charge that the input source delivers over its ramp, divided by the "
+              "swing, for each edge.", "",
+              "| cell | pin | rise (pF) | fall (pF) | capacitance (pF) |", "|---|---|---|---|---|"]
     for model in written:
         for pin in model.inputs:
             lines.append(f"| {model.name} | {pin.name} | {pin.rise_capacitance:.6f} | {pin.fall_capacitance:.6f} "

@@ -7,8 +7,9 @@ import pytest
 
 from ipolate import decks, spice
 from ipolate.characterise import (
-    MAX_BREAKPOINTS, MAX_DOUBLINGS, ArcTable, Characterisation, PointRecord, arc_bound, choose_axis,
-    measure_record, needs_breakpoint, point_key, refine, stop_time, table_values, verification_points,
+    MAX_BREAKPOINTS, MAX_DOUBLINGS, ArcTable, Characterisation, PointRecord, arc_bound, batch_parts, choose_axis,
+    measure_record, point_cost, split_batch, time_step, needs_breakpoint, point_key, refine, slowest_state, state_grid, stop_time, table_values,
+    verification_points,
 )
 from ipolate.lookup import bilinear
 from ipolate.measure import Thresholds
@@ -165,7 +166,7 @@ def stubbed_run(monkeypatch, settles_at, error=None):
             for slew, load, attempt in job.points:
                 attempts.append(attempt)
                 records.append(PointRecord("cell", 0, job.state, "rise", "fall", "A", "Y", slew, load, attempt,
-                                           1e-9 * 2 ** attempt, 20e-12, "point.raw", 1.8, delay=1e-10,
+                                           1e-9 * 2 ** attempt, 20e-12, 0.2e-9, "point.raw", 1.8, delay=1e-10,
                                            transition=2e-10, settled=attempt >= settles_at))
             yield job, records, None
 
@@ -208,24 +209,47 @@ def test_failed_batch_fails_its_cell(monkeypatch):
 
 # SLOWEST SIDE STATE
 
-def test_table_values_take_the_slowest_state_point_by_point():
-    slews, loads = [0.1, 0.2], [0.01, 0.02]
-    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 2, "rise", "fall", slews, loads)
-    delay = {0: [[0.30, 0.33], [0.40, 0.44]],
-             1: [[0.25, 0.36], [0.41, 0.47]]}
-    transition = {0: [[0.10, 0.21], [0.15, 0.27]],
-                  1: [[0.12, 0.20], [0.17, 0.26]]}
-    results = {}
-    for state in (0, 1):
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                results[point_key("cell", 0, state, "rise", slew, load)] = SimpleNamespace(
-                    delay=delay[state][i][j] * TIME_UNIT, transition=transition[state][i][j] * TIME_UNIT)
+SIDE_SLEWS, SIDE_LOADS = [0.1, 0.2], [0.01, 0.02]
+SIDE_DELAY = ([[0.30, 0.33], [0.40, 0.44]],
+              [[0.25, 0.36], [0.41, 0.47]])
+SIDE_TRANSITION = ([[0.10, 0.21], [0.15, 0.27]],     # state 0 has the larger slew where its delay is smaller
+                   [[0.12, 0.20], [0.17, 0.26]])
 
+
+def two_state_results(order):
+    results = {}
+    for state, source in enumerate(order):
+        for i, slew in enumerate(SIDE_SLEWS):
+            for j, load in enumerate(SIDE_LOADS):
+                results[point_key("cell", 0, state, "rise", slew, load)] = SimpleNamespace(
+                    delay=SIDE_DELAY[source][i][j] * TIME_UNIT, transition=SIDE_TRANSITION[source][i][j] * TIME_UNIT)
+    return results
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delay_and_transition_come_from_the_slowest_state(order):
+    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 2, "rise", "fall", SIDE_SLEWS, SIDE_LOADS)
+    results = two_state_results(order)
     assert table_values(arc, results, TIME_UNIT, "delay") == \
         [[pytest.approx(0.30), pytest.approx(0.36)], [pytest.approx(0.41), pytest.approx(0.47)]]
     assert table_values(arc, results, TIME_UNIT, "transition") == \
-        [[pytest.approx(0.12), pytest.approx(0.21)], [pytest.approx(0.17), pytest.approx(0.27)]]
+        [[pytest.approx(0.10), pytest.approx(0.20)], [pytest.approx(0.17), pytest.approx(0.26)]]
+    first, second = order.index(0), order.index(1)
+    assert state_grid(arc, results) == [[first, second], [second, second]]
+
+
+def test_equal_delays_take_the_first_state():
+    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 2, "rise", "fall", [0.1], [0.01])
+    results = {point_key("cell", 0, state, "rise", 0.1, 0.01): SimpleNamespace(delay=1e-10, transition=value)
+               for state, value in ((0, 1e-10), (1, 3e-10))}
+    assert slowest_state(arc, results, 0.1, 0.01) == 0
+    assert table_values(arc, results, TIME_UNIT, "transition") == [[pytest.approx(0.1)]]
+
+
+def test_missing_side_state_fails():
+    arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 3, "rise", "fall", SIDE_SLEWS, SIDE_LOADS)
+    with pytest.raises(KeyError):
+        table_values(arc, two_state_results((0, 1)), TIME_UNIT, "delay")
 
 
 # BILINEAR LOOKUP
@@ -284,7 +308,7 @@ def test_o21ai_4_slow_a2_edge_gives_a_negative_delay(tmp_path):
                                    vdd))
     spice.run_ngspice(deck)
     record = PointRecord(cell, arc.group, 0, "rise", "fall", "A2", "Y", slew, load, 0, point["stop"],
-                         point["ramp_start"], "a2.raw", vdd)
+                         point["ramp_start"], point["ramp_end"], "a2.raw", vdd)
     measure_record(record, run.thresholds, tmp_path)
 
     kit_delay, _ = plan.kit_tables[(arc.group, "fall")]
@@ -292,3 +316,74 @@ def test_o21ai_4_slow_a2_edge_gives_a_negative_delay(tmp_path):
           f"kit {bilinear(kit_delay, slew, load) * 1e3:.2f} ps")
     assert record.settled
     assert record.delay < 0
+
+
+# BATCHES
+
+def costed(*costs):
+    return [{"stop": cost * 1e-12, "step": 1e-12, "name": number} for number, cost in enumerate(costs)]
+
+
+def test_time_step_is_a_twentieth_of_the_expected_slew_within_its_range():
+    assert time_step(100e-12) == pytest.approx(5e-12)
+    assert time_step(9e-12) == pytest.approx(0.5e-12)
+    assert time_step(1e-9) == pytest.approx(20e-12)
+    assert time_step(-1e-12) == pytest.approx(0.5e-12)
+
+
+def test_split_batch_balances_cost_and_keeps_order():
+    points = costed(10, 1, 1, 8, 1, 1)
+    parts = split_batch(points, 2)
+    assert [[point["name"] for point in part] for part in parts] == [[0, 4], [1, 2, 3, 5]]
+    assert sorted(point["name"] for part in parts for point in part) == list(range(6))
+
+
+@pytest.mark.parametrize("costs", [(5, 1), (1, 5)])
+def test_split_batch_puts_the_costliest_point_alone(costs):
+    parts = split_batch(costed(*costs), 2)
+    assert sorted(sum(point_cost(point) for point in part) for part in parts) == [1, 5]
+
+
+def test_batch_parts_spread_a_round_over_the_workers():
+    points = costed(*[10] * 64)
+    assert batch_parts(points, round_cost=640, workers=8) == 4         # 64 points, at least 16 a batch
+    assert batch_parts(points, round_cost=6400, workers=8) == 2
+    assert batch_parts(points, round_cost=64000, workers=8) == 1
+    assert batch_parts(points, round_cost=640, workers=1) == 1
+    assert batch_parts(costed(*[10] * 15), round_cost=150, workers=8) == 1
+
+
+# SIDE STATES IN NGSPICE
+
+MUX_CASES = [("rise", 0.1225, 0.00735), ("fall", 0.1225, 0.00735),     # A0 edge, ns, pF
+             ("rise", 1.5, 0.0005), ("fall", 1.5, 0.0005)]
+
+
+@pytest.mark.spice
+def test_mux2i_2_a0_slew_belongs_to_the_written_delay(tmp_path):
+    cell = "sky130_fd_sc_hd__mux2i_2"
+    extracted_netlist(cell)
+    run = Characterisation([cell], CORNER, tmp_path, netlist_dir=EXTRACTED)
+    run.run_dir.mkdir(parents=True, exist_ok=True)
+    plan = run.plans[cell]
+    number = {arc.input_edge: k for k, arc in enumerate(plan.arcs) if arc.related_pin == "A0"}
+    wanted = {}
+    for edge, slew, load in MUX_CASES:
+        for state in range(plan.arcs[number[edge]].states):
+            wanted.setdefault((cell, number[edge], state), []).append((slew, load, 0))
+    run.simulate(wanted, "mux2i_2 A0")
+    assert plan.failure is None
+
+    for edge, slew, load in MUX_CASES:
+        arc = plan.arcs[number[edge]]
+        assert arc.states == 2
+        states = [run.results[point_key(cell, arc.group, state, edge, slew, load)] for state in range(2)]
+        slowest = max(states, key=lambda record: record.delay)
+        delay = table_values(arc, run.results, run.time_unit, "delay", [slew], [load])[0][0]
+        transition = table_values(arc, run.results, run.time_unit, "transition", [slew], [load])[0][0]
+        print(f"mux2i_2 A0 {edge} at {slew} ns, {load} pF: states "
+              + ", ".join(f"{record.delay * 1e12:.2f} / {record.transition * 1e12:.2f} ps" for record in states)
+              + f"; written {delay * 1e3:.2f} / {transition * 1e3:.2f} ps")
+        assert delay == pytest.approx(slowest.delay / run.time_unit, rel=1e-12)
+        assert transition == pytest.approx(slowest.transition / run.time_unit, rel=1e-12)
+        assert max(record.transition for record in states) > slowest.transition

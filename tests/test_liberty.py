@@ -222,6 +222,20 @@ def test_threshold_limits_pass_at_the_edge(tmp_path):
     assert header_from_group(read_header(path)).slew_upper_threshold_pct_fall == 100.0
 
 
+def test_cell_in_comment_or_string_does_not_end_the_header():
+    path = CASES / "commented_cell.lib"
+    header_group = read_header(path)
+    assert header_group.attribute("left_out") == "not_a_cell, quoted_cell     cell (quoted_cell) {"
+    header = header_from_group(header_group)
+    assert (header.slew_derate_from_library, header.voltage) == (1.0, 1.8)
+    assert cell_pins(read_cell(path, "commented_inv")) == (["A"], ["Y"])
+
+
+def test_cell_in_a_comment_is_not_read():
+    with pytest.raises(LibertyError, match="no cell not_a_cell"):
+        read_cell(CASES / "commented_cell.lib", "not_a_cell")
+
+
 def test_header_follows_file_change(tmp_path):
     path = tmp_path / "changing.lib"
     path.write_text(TINY.read_text())
@@ -434,8 +448,8 @@ def test_kit_cell_parses_only_its_block(kit_lib, monkeypatch):
 def tiny_model() -> CellModel:
     return CellModel(
         name="tiny_buf", area=3.75, footprint="tiny_buf",
-        inputs=[InputPin("A", 0.00212345678912, 0.0022, 0.0020)],
-        outputs=[OutputPin("X", "(A)", 0.33, [
+        inputs=[InputPin("A", 0.00212345678912, 0.0022, 0.0020, 0.61)],
+        outputs=[OutputPin("X", "(A)", 0.33, 0.47, [
             made_up_timing("A", "positive_unate", None, (8, 8), 0.0),
             made_up_timing("A", "positive_unate", "!A", (3, 4), -0.25),
         ])],
@@ -540,7 +554,7 @@ def broken_models():
     sense = tiny_model()
     sense.outputs[0].timing[0].timing_sense = "positive"
     stranger = tiny_model()
-    stranger.inputs.append(InputPin("B", 0.001, 0.001, 0.001))
+    stranger.inputs.append(InputPin("B", 0.001, 0.001, 0.001, 0.61))
     bare = tiny_model()
     bare.outputs[0].timing.clear()
     return [
@@ -562,6 +576,80 @@ def test_bad_model_fails(tmp_path, model, problem):
     assert not (tmp_path / "out.lib").exists()
 
 
+# LIMITS
+
+def test_pin_limits_written(tmp_path):
+    cell = read_cell(write_tiny(tmp_path / "out.lib"), "tiny_buf")
+    assert cell.group("pin", "A").attribute("max_transition") == "0.61"
+    output = cell.group("pin", "X")
+    assert (output.attribute("max_capacitance"), output.attribute("max_transition")) == ("0.33", "0.47")
+
+
+def test_default_max_transition_derived(tmp_path):
+    path = write_tiny(tmp_path / "out.lib")
+    kit = read_header(TINY)
+    kit_value = kit.attribute("default_max_transition")
+    written = read_header(path)
+    assert [value for name, value in written.attributes if name == "default_max_transition"] == ["0.893871739"]
+    assert written.number("default_max_transition") == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
+    assert not re.search(rf"^\s*\w+ : {re.escape(kit_value)};$", path.read_text(), re.MULTILINE)
+
+    # same place as in the kit header
+    kit_names = [name for name, _ in kit.attributes]
+    names = [name for name, _ in written.attributes]
+    assert names[names.index("default_max_transition") - 1] == kit_names[kit_names.index("default_max_transition") - 1]
+
+
+@pytest.mark.parametrize("group, kind", [(0, "fall_transition"), (1, "cell_rise")])
+def test_default_max_transition_is_the_largest_slew(tmp_path, group, kind):
+    model = tiny_model()
+    model.outputs[0].timing[group].tables[kind].index_1[-1] = 2.75
+    path = write_tiny(tmp_path / "out.lib", model)
+    assert read_header(path).number("default_max_transition") == 2.75
+
+
+def test_default_max_transition_written_without_kit_default(tmp_path):
+    path = tiny_variant(tmp_path, "default_max_transition : 1.5;", "", "nodefault.lib")
+    written = write_library(tmp_path / "out.lib", read_header(path), tiny_model(), read_cell(TINY, "tiny_buf"), GENERATOR)
+    assert read_header(written).number("default_max_transition") == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
+
+
+def test_kit_default_max_transition_not_copied(kit_lib, tmp_path):
+    (model, kit_cell), _ = kit_models(kit_lib)
+    header = read_header(kit_lib)
+    path = write_library(tmp_path / "out.lib", header, model, kit_cell, GENERATOR)
+    written = read_header(path).number("default_max_transition")
+    assert written == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
+    assert written != header.number("default_max_transition")
+
+
+@pytest.mark.parametrize("pin, name, value, problem", [
+    ("A", "max_transition", None, "tiny_buf pin A: max_transition is missing"),
+    ("A", "max_transition", math.nan, "tiny_buf pin A: max_transition is nan, not finite"),
+    ("A", "max_transition", -0.61, "tiny_buf pin A: max_transition is -0.61, not positive"),
+    ("X", "max_transition", math.inf, "tiny_buf pin X: max_transition is inf, not finite"),
+    ("X", "max_transition", 0.0, "tiny_buf pin X: max_transition is 0.0, not positive"),
+    ("X", "max_transition", "0.47", "tiny_buf pin X: max_transition '0.47' is not a number"),
+    ("X", "max_capacitance", None, "tiny_buf pin X: max_capacitance is missing"),
+    ("X", "max_capacitance", -math.inf, "tiny_buf pin X: max_capacitance is -inf, not finite"),
+    ("X", "max_capacitance", -0.0, "tiny_buf pin X: max_capacitance is -0.0, not positive"),
+])
+def test_bad_limit_fails(tmp_path, pin, name, value, problem):
+    model = tiny_model()
+    setattr(model.inputs[0] if pin == "A" else model.outputs[0], name, value)
+    with pytest.raises(ValueError, match=re.escape(problem)):
+        write_tiny(tmp_path / "out.lib", model)
+    assert not (tmp_path / "out.lib").exists()
+
+
+@pytest.mark.parametrize("pin, name", [("A", "max_transition"), ("X", "max_transition"), ("X", "max_capacitance")])
+def test_small_limit_passes(tmp_path, pin, name):
+    model = tiny_model()
+    setattr(model.inputs[0] if pin == "A" else model.outputs[0], name, 1e-12)
+    cell = read_cell(write_tiny(tmp_path / "out.lib", model), "tiny_buf")
+    assert cell.group("pin", pin).number(name) == 1e-12
+
+
 def test_writer_needs_full_header(tmp_path):
     path = tiny_variant(tmp_path, "slew_derate_from_library : 0.5;", "")
     with pytest.raises(LibertyError, match="slew_derate_from_library"):
@@ -572,11 +660,11 @@ def test_writer_needs_full_header(tmp_path):
 
 def kit_models(kit_lib: Path) -> list[tuple[CellModel, object]]:
     buf = CellModel("sky130_fd_sc_hd__buf_8", 15.0144, "sky130_fd_sc_hd__buf",
-                    [InputPin("A", 0.0071, 0.0073, 0.0069)],
-                    [OutputPin("X", "(A)", 5.0, [made_up_timing("A", "positive_unate", None, (8, 8), 0.05)])])
+                    [InputPin("A", 0.0071, 0.0073, 0.0069, 0.85)],
+                    [OutputPin("X", "(A)", 5.0, 1.9, [made_up_timing("A", "positive_unate", None, (8, 8), 0.05)])])
     nand = CellModel("sky130_fd_sc_hd__nand3b_1", 7.5072, None,
-                     [InputPin(name, 0.0017, 0.0018, 0.0016) for name in ("A_N", "B", "C")],
-                     [OutputPin("Y", "(A_N) | (!B) | (!C)", 0.1, [
+                     [InputPin(name, 0.0017, 0.0018, 0.0016, 0.85) for name in ("A_N", "B", "C")],
+                     [OutputPin("Y", "(A_N) | (!B) | (!C)", 0.1, 1.3, [
                          made_up_timing("A_N", "positive_unate", None, (8, 8), 0.03),
                          made_up_timing("B", "negative_unate", "A_N&C", (9, 8), 0.02),
                          made_up_timing("C", "negative_unate", None, (8, 9), 0.01),

@@ -1,19 +1,26 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from ipolate import decks, spice
-from ipolate.characterise import Characterisation, PointRecord, measure_record
+from ipolate.characterise import (Characterisation, CharacteriseError, PointRecord, capacitance_point,
+                                  measure_record, pin_capacitance)
 from ipolate.measure import crossing
 
+CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
 CELL = "sky130_fd_sc_hd__buf_8"
 CORNER = "tt_025C_1v80"
+IDEAL = "ideal_capacitor"
+IDEAL_FARADS = 5e-15
 RESISTANCE = 100e3              # ohm, R C well above the internal delays of buf_8
 STEP_AT = 20e-12
 RC_STEP = 2e-12
 RC_STOP = 10e-9
+MEASURE_LIMIT = 0.02            # second simulation against the written figure
+TIME_CONSTANT_LIMIT = 0.15
 
 
 @pytest.fixture(scope="module")
@@ -22,26 +29,85 @@ def buf_8(tmp_path_factory):
         from ipolate.extract import extract
         extract(CELL, out_dir=EXTRACTED)
     run = Characterisation([CELL], CORNER, tmp_path_factory.mktemp("pincap"), netlist_dir=EXTRACTED)
-    return run, run.plans[CELL]
+    run.run_dir.mkdir(parents=True, exist_ok=True)
+    plan = run.plans[CELL]
+    wanted = {(CELL, number, 0): [(*capacitance_point(plan, arc), 0)]
+              for number, arc in enumerate(plan.arcs) if arc.related_pin == "A"}
+    run.simulate(wanted, "pin capacitance")
+    assert plan.failure is None
+    return run, plan, run.input_capacitance(plan, "A")
 
 
-def charge_capacitance(run, plan, arc, folder):
-    kit_delay, _ = plan.kit_tables[(arc.group, arc.output_edge)]
-    slew = kit_delay.index_1[len(kit_delay.index_1) // 2]
-    load = kit_delay.index_2[len(kit_delay.index_2) // 2]
-    point = run._point(plan, arc, slew, load, 0)
+def edge_arc(plan, edge):
+    return next(arc for arc in plan.arcs if arc.related_pin == "A" and arc.input_edge == edge)
+
+
+# WRITTEN FIGURE
+
+@pytest.mark.spice
+def test_rise_and_fall_capacitance_differ(buf_8):
+    _, _, capacitance = buf_8
+    print(f"buf_8 A: rise {capacitance['rise'] * 1e3:.3f} fF, fall {capacitance['fall'] * 1e3:.3f} fF")
+    assert abs(capacitance["rise"] / capacitance["fall"] - 1) > 0.01
+
+
+def test_capacitance_without_a_measured_charge_fails():
+    record = PointRecord(CELL, 0, 0, "rise", "rise", "A", "X", 0.2, 0.05, 0, 1e-9, 20e-12, 0.4e-9, "p.raw", 1.8)
+    with pytest.raises(CharacteriseError, match="no input charge"):
+        pin_capacitance(record, 1e-12)
+
+
+# IDEAL CAPACITOR
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ideal_capacitor_gives_its_own_value(buf_8, tmp_path, edge):
+    run, plan, _ = buf_8
+    netlist = CASES / f"{IDEAL}.spice"
+    point = run._point(plan, edge_arc(plan, edge), *capacitance_point(plan, edge_arc(plan, edge)), 0)
     vdd = run.header.voltage
-    deck = folder / f"arc_{arc.input_edge}.sp"
-    deck.write_text(decks.arc_deck(CELL, run.corner, str(run.kit.models()), str(plan.netlist), plan.ports, "A", "X",
-                                   arc.input_edge, 0, {}, [dict(point, load=point["load_farads"],
-                                                                raw=f"arc_{arc.input_edge}.raw")], vdd))
+    deck = tmp_path / f"ideal_{edge}.sp"
+    deck.write_text(decks.arc_deck(IDEAL, run.corner, str(run.kit.models()), str(netlist),
+                                   decks.subckt_ports(netlist, IDEAL), "A", "Y", edge, 0, {},
+                                   [dict(point, load=point["load_farads"], raw=f"ideal_{edge}.raw")], vdd))
     spice.run_ngspice(deck)
-    record = PointRecord(CELL, arc.group, 0, arc.input_edge, arc.output_edge, "A", "X", slew, load, 0,
-                         point["stop"], point["ramp_start"], f"arc_{arc.input_edge}.raw", vdd)
-    measure_record(record, run.thresholds, folder)
-    assert record.settled
-    return abs(record.charge) / vdd, point["load_farads"]
+    record = PointRecord(IDEAL, 0, 0, edge, edge, "A", "Y", point["slew"], point["load"], 0, point["stop"],
+                         point["ramp_start"], point["ramp_end"], f"ideal_{edge}.raw", vdd)
+    measure_record(record, run.thresholds, tmp_path)
+    assert pin_capacitance(record, 1.0) == pytest.approx(IDEAL_FARADS, rel=1e-3)
 
+
+# SECOND SIMULATION, SAME QUANTITY
+
+def measured_capacitance(run, plan, edge, folder):
+    """Charge through a current sense over the same ramp, integrated by ngspice's own measure."""
+    arc = edge_arc(plan, edge)
+    point = run._point(plan, arc, *capacitance_point(plan, arc), 0)
+    vdd = run.header.voltage
+    deck = folder / f"measure_{edge}.sp"
+    deck.write_text(decks.fill(
+        "pincap_meas.sp", cell=CELL, pin="A", input_edge=edge, corner=run.corner.name, models=run.kit.models(),
+        process=run.corner.process, netlist=plan.netlist, temperature=f"{run.corner.temperature:g}",
+        vdd=f"{vdd:g}", side_sources="", pwl=decks.pwl_text(point["pwl"]), pin_node=decks.node("A"),
+        output_node=decks.node("X"), load=f"{point['load_farads']:.6e}",
+        ports=" ".join(decks.node(port) for port in plan.ports), step=f"{point['step']:.4e}",
+        stop=f"{point['stop']:.6e}", start=f"{point['ramp_start']:.6e}", end=f"{point['ramp_end']:.6e}"))
+    result = spice.run_ngspice(deck)
+    found = re.findall(r"^ipolate_charge\s+(\S+)\s*$", result.log.read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{result.log}: no single ipolate_charge line"
+    return abs(float(found[0])) / vdd / run.capacitance_unit
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ngspice_measure_gives_the_written_capacitance(buf_8, tmp_path, edge):
+    run, plan, capacitance = buf_8
+    second = measured_capacitance(run, plan, edge, tmp_path)
+    print(f"buf_8 A {edge}: written {capacitance[edge] * 1e3:.4f} fF, ngspice measure {second * 1e3:.4f} fF")
+    assert abs(second / capacitance[edge] - 1) <= MEASURE_LIMIT
+
+
+# TIME CONSTANT THROUGH A SERIES RESISTOR
 
 def time_constant_capacitance(run, plan, edge, load_farads, folder):
     vdd = run.header.voltage
@@ -65,13 +131,11 @@ def time_constant_capacitance(run, plan, edge, load_farads, folder):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss on signoff/pending: 5.82 fF from the time constant, 7.34 fF by charge"))])
-def test_charge_and_time_constant_capacitance_agree(buf_8, tmp_path, edge):
-    run, plan = buf_8
-    arc = next(arc for arc in plan.arcs if arc.related_pin == "A" and arc.input_edge == edge)
-    from_charge, load_farads = charge_capacitance(run, plan, arc, tmp_path)
-    from_time_constant = time_constant_capacitance(run, plan, edge, load_farads, tmp_path)
-    print(f"buf_8 A {edge}: charge over swing {from_charge * 1e15:.3f} fF, "
-          f"R C time constant {from_time_constant * 1e15:.3f} fF")
-    assert abs(from_time_constant / from_charge - 1) <= 0.15
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_time_constant_near_the_written_capacitance(buf_8, tmp_path, edge):
+    run, plan, capacitance = buf_8
+    load_farads = capacitance_point(plan, edge_arc(plan, edge))[1] * run.capacitance_unit
+    from_time_constant = time_constant_capacitance(run, plan, edge, load_farads, tmp_path) / run.capacitance_unit
+    print(f"buf_8 A {edge}: written {capacitance[edge] * 1e3:.3f} fF, "
+          f"R C time constant {from_time_constant * 1e3:.3f} fF")
+    assert abs(from_time_constant / capacitance[edge] - 1) <= TIME_CONSTANT_LIMIT

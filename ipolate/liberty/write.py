@@ -1,4 +1,5 @@
 import math
+import numbers
 from pathlib import Path
 
 from ipolate.liberty.read import Group, LibertyError, Quoted, header_from_group
@@ -37,6 +38,18 @@ def _number(value: float) -> str:
 
 def _numbers(values: list[float]) -> Quoted:
     return Quoted(", ".join(_number(value) for value in values))
+
+
+def _limit(value, name: str, where: str) -> str:
+    if value is None:
+        raise ValueError(f"{where}: {name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{where}: {name} {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {name} is {value}, not finite")
+    if value <= 0.0:
+        raise ValueError(f"{where}: {name} is {value}, not positive")
+    return _number(float(value))
 
 
 def _template_name(table: Table) -> str:
@@ -98,13 +111,14 @@ def _copied(kit_group: Group, names: tuple[str, ...]) -> list[tuple[str, object]
     return [(name, value) for name, value in kit_group.attributes if name in names]
 
 
-def _input_pin(kit_cell: Group, pin: InputPin) -> Group:
+def _input_pin(kit_cell: Group, cell: str, pin: InputPin) -> Group:
     kit_pin = _kit_pin(kit_cell, pin.name)
     attributes = [
         ("direction", Quoted("input")),
         ("capacitance", _number(pin.capacitance)),
         ("rise_capacitance", _number(pin.rise_capacitance)),
         ("fall_capacitance", _number(pin.fall_capacitance)),
+        ("max_transition", _limit(pin.max_transition, "max_transition", f"{cell} pin {pin.name}")),
     ]
     attributes += _copied(kit_pin, ("related_ground_pin", "related_power_pin"))
     return Group("pin", [Quoted(pin.name)], attributes)
@@ -112,10 +126,12 @@ def _input_pin(kit_cell: Group, pin: InputPin) -> Group:
 
 def _output_pin(kit_cell: Group, cell: str, pin: OutputPin) -> Group:
     kit_pin = _kit_pin(kit_cell, pin.name)
+    where = f"{cell} pin {pin.name}"
     attributes = [
         ("direction", Quoted("output")),
         ("function", Quoted(pin.function)),
-        ("max_capacitance", _number(pin.max_capacitance)),
+        ("max_capacitance", _limit(pin.max_capacitance, "max_capacitance", where)),
+        ("max_transition", _limit(pin.max_transition, "max_transition", where)),
     ]
     attributes += _copied(kit_pin, ("power_down_function", "related_ground_pin", "related_power_pin"))
     timing = [_timing_group(cell, pin.name, group) for group in pin.timing]
@@ -129,7 +145,7 @@ def _cell_group(cell: CellModel, kit_cell: Group) -> Group:
     attributes += _copied(kit_cell, ("driver_waveform_fall", "driver_waveform_rise"))
 
     groups = list(kit_cell.groups_of("pg_pin"))
-    groups += [_input_pin(kit_cell, pin) for pin in cell.inputs]
+    groups += [_input_pin(kit_cell, cell.name, pin) for pin in cell.inputs]
     groups += [_output_pin(kit_cell, cell.name, pin) for pin in cell.outputs]
     return Group("cell", [Quoted(cell.name)], attributes, groups)
 
@@ -147,13 +163,28 @@ def _tables(cell: CellModel) -> list[Table]:
     return [table for pin in cell.outputs for timing in pin.timing for table in timing.tables.values()]
 
 
+def _header_attributes(header_group: Group, cell: CellModel) -> list[tuple[str, object]]:
+    # The kit's default belongs to its own tables, so ours takes its place
+    derived = _number(max(max(table.index_1) for table in _tables(cell)))
+    attributes = []
+    for name, value in header_group.attributes:
+        if name == "default_max_transition":
+            value = derived
+        elif name == "define" or not _header_attribute(name, value):
+            continue
+        attributes.append((name, value))
+    if ("default_max_transition", derived) not in attributes:
+        attributes.append(("default_max_transition", derived))
+    return attributes
+
+
 def library_group(header_group: Group, cell: CellModel, kit_cell_group: Group) -> Group:
     header = header_from_group(header_group)
     if not cell.outputs or not any(pin.timing for pin in cell.outputs):
         raise ValueError(f"{cell.name}: cell model has no timing group to write")
+    cell_group = _cell_group(cell, kit_cell_group)
 
-    attributes = [(name, value) for name, value in header_group.attributes
-                  if name != "define" and _header_attribute(name, value)]
+    attributes = _header_attributes(header_group, cell)
     groups = [header_group.group("operating_conditions", header.default_operating_conditions)]
     for waveform in header_group.groups_of("normalized_driver_waveform"):
         if waveform.args:
@@ -168,7 +199,7 @@ def library_group(header_group: Group, cell: CellModel, kit_cell_group: Group) -
             ("index_1", [_numbers(range(1, rows + 1))]),
             ("index_2", [_numbers(range(1, columns + 1))]),
         ]))
-    groups.append(_cell_group(cell, kit_cell_group))
+    groups.append(cell_group)
 
     name = f"ipolate_{cell.name}_{header.default_operating_conditions}"
     library = Group("library", [Quoted(name)], attributes, groups)

@@ -1,0 +1,239 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from ipolate.kit import Kit
+from ipolate.liberty.read import cell_area, cell_function, cell_pins, read_cell, read_header, table_from_group
+from ipolate.liberty.write import write_library
+from ipolate.model import TABLE_KINDS, CellModel, InputPin, OutputPin, TimingGroup
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNER = "tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__buf_8"
+COMMITTED = Path(__file__).resolve().parent.parent / "liberty" / CORNER / f"{CELL}.lib"
+INSTANCE = "buffer"
+PAST = 1.002
+
+TOP = f"""module top (A, X);
+  input A;
+  output X;
+  {CELL} {INSTANCE} (.A(A), .X(X));
+endmodule
+"""
+
+SECTIONS = {"max slew": "Slew", "max capacitance": "Cap"}
+ROW = re.compile(r"(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \(VIOLATED\)")
+
+
+# LIBRARY UNDER TEST
+
+def rebuilt(source: Path, path: Path) -> Path:
+    cell = read_cell(source, CELL)
+    header = read_header(source)
+    inputs, outputs = cell_pins(cell)
+    model = CellModel(CELL, cell_area(cell), cell.attribute("cell_footprint", None))
+
+    slews = {name: [] for name in inputs}
+    for name in outputs:
+        pin = cell.group("pin", name)
+        timing = []
+        for group in pin.groups_of("timing"):
+            tables = {kind: table_from_group(group.group(kind), header) for kind in TABLE_KINDS}
+            timing.append(TimingGroup(group.attribute("related_pin"), group.attribute("timing_sense"),
+                                      group.attribute("when", None), tables))
+            slews[group.attribute("related_pin")] += [max(table.index_1) for table in tables.values()]
+        transitions = [value for group in timing for kind in ("rise_transition", "fall_transition")
+                       for row in group.tables[kind].values for value in row]
+        model.outputs.append(OutputPin(name, cell_function(cell, name), pin.number("max_capacitance"),
+                                       max(transitions), timing))
+
+    for name in inputs:
+        pin = cell.group("pin", name)
+        model.inputs.append(InputPin(name, pin.number("capacitance"), pin.number("rise_capacitance"),
+                                     pin.number("fall_capacitance"), max(slews[name])))
+
+    kit = Kit().liberty(CORNER)
+    return write_library(path, read_header(kit), model, read_cell(kit, CELL), f"ipolate tests, tables of {source.name}")
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory) -> Path:
+    # The committed library predates pin limits, so its tables are written
+    # again by the current writer. Return COMMITTED once it is rebuilt.
+    return rebuilt(COMMITTED, tmp_path_factory.mktemp("limits") / COMMITTED.name)
+
+
+@dataclass
+class Limits:
+    input_slew: float           # max_transition on A
+    output_slew: float          # max_transition on X
+    load: float                 # max_capacitance on X
+    default_slew: float         # default_max_transition
+    smallest_load: float
+
+
+def limits(library: Path) -> Limits:
+    cell = read_cell(library, CELL)
+    output = cell.group("pin", "X")
+    tables = [table_from_group(table) for timing in output.groups_of("timing") for table in timing.groups]
+    return Limits(cell.group("pin", "A").number("max_transition"), output.number("max_transition"),
+                  output.number("max_capacitance"), read_header(library).number("default_max_transition"),
+                  min(table.index_2[0] for table in tables))
+
+
+# OPENSTA REPORT
+
+def violators(report: str) -> dict[str, dict[str, tuple[float, float, float]]]:
+    found: dict[str, dict[str, tuple[float, float, float]]] = {}
+    section, heading = None, []
+    for number, line in enumerate(report.splitlines(), 1):
+        text = line.strip()
+        if re.search(r"warning|error", text, re.IGNORECASE):
+            raise AssertionError(f"OpenSTA line {number}: {text}")
+        if not text:
+            continue
+        if text in SECTIONS:
+            if text in found:
+                raise AssertionError(f"report line {number}: second {text} section")
+            if heading:
+                raise AssertionError(f"report line {number}: {section} section has no heading")
+            section = text
+            found[section] = {}
+            heading = [rf"Pin\s+Limit\s+{SECTIONS[section]}\s+Slack", r"-+"]
+            continue
+        if section is None:
+            raise AssertionError(f"report line {number} stands ahead of any section: {text}")
+        if heading:
+            if not re.fullmatch(heading.pop(0), text):
+                raise AssertionError(f"report line {number} is not the {section} heading: {text}")
+            continue
+
+        match = ROW.fullmatch(text)
+        if match is None:
+            raise AssertionError(f"report line {number} is not understood: {text}")
+        pin = match.group(1)
+        limit, value, slack = (float(match.group(index)) for index in (2, 3, 4))
+        if pin in found[section]:
+            raise AssertionError(f"report line {number}: {pin} appears twice under {section}")
+        # Each column is rounded to four digits.
+        if slack >= 0.0 or abs(limit - value - slack) > 2e-4:
+            raise AssertionError(f"report line {number}: slack {slack} does not follow from {limit} and {value}")
+        found[section][pin] = (limit, value, slack)
+
+    empty = [name for name, rows in found.items() if not rows]
+    if empty:
+        raise AssertionError(f"report has no rows under {', '.join(empty)}")
+    return found
+
+
+def check_types(library: Path, run_dir: Path, slew: float, load: float) -> dict:
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
+    (run_dir / "top.v").write_text(TOP)
+    script = run_dir / "limits.tcl"
+    script.write_text(
+        f"read_liberty {library}\n"
+        "read_verilog top.v\n"
+        "link_design top\n"
+        f"set_input_transition {slew:.9g} [get_ports A]\n"
+        f"set_load {load:.9g} [get_ports X]\n"
+        "report_check_types -max_slew -max_capacitance -violators -digits 4\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not result.stderr.strip(), result.stderr
+    print(result.stdout)
+    return violators(result.stdout)
+
+
+def test_report_parses():
+    found = violators((CASES / "check_types_report.txt").read_text())
+    assert found == {
+        "max slew": {f"{INSTANCE}/X": (3.25, 3.3125, -0.0625), f"{INSTANCE}/A": (2.5, 2.51, -0.01)},
+        "max capacitance": {f"{INSTANCE}/X": (0.75, 0.76, -0.01)},
+    }
+    assert violators("") == {}
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("2.5100   -0.0100 (VIOLATED)", "2.5100   -0.0100", "line 6 is not understood"),
+    ("max capacitance", "max fanout", "line 8 is not understood"),
+    ("max slew\n", "Warning: limits.tcl line 5, port X not found.\nmax slew\n",
+     "OpenSTA line 1: Warning"),
+    ("max slew\n", "", "line 2 stands ahead of any section"),
+    ("Pin                                      Limit       Cap", "Pin  Limit  Slew", "not the max capacitance heading"),
+    ("2.5100   -0.0100", "2.5100   -0.1100", "slack -0.11 does not follow"),
+    ("2.5100   -0.0100", "2.4900    0.0100", "slack 0.01 does not follow"),
+    ("buffer/A", "buffer/X", "buffer/X appears twice under max slew"),
+    ("buffer/X                                0.7500    0.7600   -0.0100 (VIOLATED)\n", "",
+     "no rows under max capacitance"),
+])
+def test_garbled_report_fails(old, new, problem):
+    text = (CASES / "check_types_report.txt").read_text()
+    assert text.count(old) == 1, f"{old!r} is not unique in the report"
+    with pytest.raises(AssertionError, match=problem):
+        violators(text.replace(old, new))
+
+
+# LIMITS IN OPENSTA
+
+@pytest.mark.spice
+def test_tools_read_library(library, tmp_path):
+    sta, yosys = shutil.which("sta"), shutil.which("yosys")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
+    assert yosys is not None, "yosys is not on PATH"
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=120)
+    assert result.returncode == 0 and not (result.stdout + result.stderr).strip(), result.stdout + result.stderr
+
+    result = subprocess.run([yosys, "-p", f"read_liberty -lib {library}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    assert "Imported 1 cell types" in output, output
+
+
+@pytest.mark.spice
+def test_slow_input_into_large_load_passes(library, tmp_path):
+    found = limits(library)
+    assert 2.0 < found.input_slew and 2.0 < found.load
+    assert check_types(library, tmp_path, 2.0, 2.0) == {}
+
+
+@pytest.mark.spice
+def test_corner_of_the_tables_passes(library, tmp_path):
+    found = limits(library)
+    assert found.default_slew == found.input_slew
+    assert check_types(library, tmp_path, found.default_slew, found.load) == {}
+
+
+@pytest.mark.spice
+def test_input_slew_past_the_range_flags_the_input(library, tmp_path):
+    found = limits(library)
+    report = check_types(library, tmp_path, found.input_slew * PAST, found.smallest_load)
+    assert set(report) == {"max slew"} and set(report["max slew"]) == {f"{INSTANCE}/A"}
+    limit, slew, _ = report["max slew"][f"{INSTANCE}/A"]
+    assert limit == pytest.approx(found.input_slew, abs=1e-4)
+    assert slew == pytest.approx(found.input_slew * PAST, abs=1e-4)
+
+
+@pytest.mark.spice
+def test_load_past_the_range_flags_the_output(library, tmp_path):
+    found = limits(library)
+    report = check_types(library, tmp_path, found.default_slew, found.load * PAST)
+    assert set(report["max capacitance"]) == {f"{INSTANCE}/X"}
+    limit, load, _ = report["max capacitance"][f"{INSTANCE}/X"]
+    assert limit == pytest.approx(found.load, abs=1e-4)
+    assert load == pytest.approx(found.load * PAST, abs=1e-4)
+
+    # Past the last load the transition runs above the largest in the tables.
+    assert set(report["max slew"]) == {f"{INSTANCE}/X"}
+    assert report["max slew"][f"{INSTANCE}/X"][0] == pytest.approx(found.output_slew, abs=1e-4)
