@@ -88,3 +88,50 @@ not built yet says so, and that part stands on ``signoff/pending``.
        with far-end delay and slew gated at 5% or 2 ps on unseen nets.
      - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``; the model is not
        built yet (``release2:driver-model``).
+   * - Pin capacitance from charge over the whole run is equal on both edges by construction, so every
+       falling input edge was loaded about 10% too heavily (buf_8 A 7.343 fF on both edges, where the
+       ramp alone gives 6.672 fF falling).
+     - high
+     - Charge over the input ramp only, for each edge.
+     - ``tests/test_pincap.py``: rise and fall of buf_8 A differ by more than 1%, an ideal 5 fF
+       capacitor gives 5 fF on both edges, and ngspice's own ``meas`` over the same window agrees
+       within 2% on each edge.
+   * - No pin had ``max_transition`` and the kit's ``default_max_transition`` of 1.5 ns was copied, so
+       OpenSTA flagged buf_8 X at 2.64 ns for a 2 ns input into 2 pF, inside our tables.
+     - high
+     - ``max_transition`` on every pin and ``default_max_transition`` from our own tables.
+     - ``tests/test_limits.py``: 2 ns into 2 pF passes, and a slew or load 0.2% past the
+       characterised range is flagged.
+   * - Delay and slew of one point were each taken from whichever side state was slowest for that
+       quantity, so mux2i_2 A0 was written with 90.96 ps and 67.85 ps, a pair of no real state.
+     - medium
+     - Both from the state whose delay is slowest at that point, recorded in the manifest.
+     - ``tests/test_characterise.py::test_mux2i_2_a0_slew_belongs_to_the_written_delay`` and the
+       unit tests of ``table_values`` in both state orders.
+   * - The quick header reader took a ``cell (`` inside a comment as the end of the header, and the
+       cell reader found a cell inside a comment.
+     - low
+     - Both readers skip comments, and the header reader skips strings too.
+     - ``tests/test_liberty.py::test_cell_in_comment_or_string_does_not_end_the_header``,
+       ``tests/test_liberty.py::test_cell_in_a_comment_is_not_read``.
+   * - ``ipolate path`` ran Magic on a missing netlist instead of failing, so it could time a netlist
+       that the sign-off never simulated.
+     - low
+     - It fails and names the missing file, before OpenSTA runs.
+     - ``tests/test_path.py::test_missing_netlist_fails_without_extraction``.
+   * - A failed ``ipolate characterise`` (cell ``nokit_1``) or ``ipolate path`` left an empty run folder.
+     - low
+     - A set-up that fails removes its folder and keeps the remembered sample run.
+     - ``tests/test_cli.py::test_unknown_cell_leaves_no_run``,
+       ``tests/test_path.py::test_main_fails_on_missing_library``.
+   * - Three pending rows called a fault of the specification a "brief fault".
+     - low
+     - Reworded as the specification's faults.
+     - ``signoff/pending``.
+   * - The CI sample ran at 36% parallel efficiency on 8 workers, because 15 batches waited on the
+       slowest, and the step limit followed the input ramp where the output is far slower.
+     - medium
+     - Batches balanced by cost within each round, and a step of a twentieth of the expected output
+       slew, which moved no point by more than 0.063 of the arc bound.
+     - ``make bench`` on the sample (``reports/ci_run.md``), ``ipolate compare`` on the two library
+       runs, and the batch tests in ``tests/test_characterise.py``.

@@ -22,16 +22,33 @@ Arcs
 
 Timing groups follow from each output's Liberty function. For every input we find the side states in
 which it controls the output (the Boolean difference). An input that controls the output in one sense
-gets one group holding every such side state, and its tables keep the slowest state point by point. An
-input that controls it in both senses (the xnor2 inputs, the mux2i select) gets one group per sense,
-each with a ``when`` condition that is true exactly on its side states.
+gets one group holding every such side state. An input that controls it in both senses (the xnor2
+inputs, the mux2i select) gets one group per sense, each with a ``when`` condition that is true exactly
+on its side states.
+
+Every side state of a group is simulated at every point. At each point the delay and the transition are
+both taken from the state whose delay is the largest there (the first state listed wins a tie), so that a
+written slew belongs to the arrival it is written with. Taking the larger slew of any state instead would
+pair a delay with a slew of another state: for mux2i_2 A0 rising at 0.1225 ns into 7.35 fF the two states
+give 90.96 ps with 60.24 ps and 80.61 ps with 67.84 ps
+(``tests/test_characterise.py::test_mux2i_2_a0_slew_belongs_to_the_written_delay``). The run's manifest
+records the state of each grid point (``slowest_states`` of each arc), and the characterisation report
+lists every table whose slowest state changes across its grid.
 
 Runs
 ----
 
-A batch is one cell, group, side state and input edge. It loads the models once and then holds each
-point as an ``alter`` of the input source and the load, a ``tran`` and a ``write`` of a raw file. Each
-ngspice process is single-threaded, and each worker has its own folder under ``build/runs/RUN/``.
+A batch holds points of one cell, group, side state and input edge. It loads the models once and then
+holds each point as an ``alter`` of the input source and the load, a ``tran`` and a ``write`` of a raw
+file. Each ngspice process is single-threaded, and each worker has its own folder under
+``build/runs/RUN/``.
+
+Each refinement round waits for its slowest batch, so the points of a round are dealt into batches of
+about equal cost, counted in transient steps (the stop time over the step limit). A side state's points
+are split where they hold more than one worker's share of the round, but never into batches of fewer
+than 25,000 steps, because loading the models costs about as much CPU as that many steps. A least-squares
+fit over the 41 batches of run ``20261220-966ceaf-characterise-1`` (buf_8 and nand3b_1 on 8 workers)
+gave 5.6 CPU seconds a batch and 0.22 ms a step. The costliest batches are started first.
 
 * The stop time is the end of the input ramp, plus the kit's delay at that point, plus five Elmore time
   constants of the driver and load, plus three unloaded output slews. The driver resistance comes from
@@ -39,8 +56,13 @@ ngspice process is single-threaded, and each worker has its own folder under ``b
 * A point whose output is not within 2% of its rail at the stop time runs again with the stop time
   doubled, at most twice. A point that is still unsettled, has no crossing, or whose run reports any
   ngspice error fails its cell, and the cell is not written.
-* The time step is a twentieth of the faster of the input ramp and the kit's output slew, between
-  0.5 ps and 20 ps.
+* The step limit is a twentieth of the output slew that the kit's table gives at that point, between
+  0.5 ps and 20 ps. The corners of the input ramp are breakpoints of its source, so the ramp needs no
+  step limit of its own. Against the earlier limit (a twentieth of the faster of input ramp and kit
+  slew) every delay and slew of the six cells at tt_025C_1v80 moved by at most 0.063 of the arc bound
+  (mux2i_2 S, +1.17 ps on 373 ps), within our own bound of a tenth. That is ``ipolate compare`` of
+  run ``20261220-6b9a23a-characterise-1`` (the code at 6b9a23a) with the library run
+  ``20261220-966ceaf-library-1``, on the 10,968 points that both hold.
 
 Measurement
 -----------
@@ -52,9 +74,21 @@ into 0.5 fF (about -18 ps), but on our C-only netlist that point gives +16.2 ps
 crossing in the expected direction is taken, which passes over an early glitch. Slew is the time between
 the slew thresholds divided by the derate.
 
-Pin capacitance is the charge that the input source delivers over the whole run divided by the supply,
-at the middle breakpoints of the kit's slew and load index. ``rise_capacitance`` and
-``fall_capacitance`` come from the two edges and ``capacitance`` is their mean.
+Pin capacitance is the charge that the input source delivers over its own transition, from the start
+to the end of the driver waveform, divided by the swing. It is taken at the middle breakpoints of the
+kit's slew and load index, in the first side state of the pin's group. ``rise_capacitance`` and
+``fall_capacitance`` come from the two edges and ``capacitance`` is their mean. Charge over the whole
+run would make the two edges equal by construction, because both runs start and end in settled states.
+A second simulation integrates the current through a sense source over the same window with ngspice's
+own ``meas`` and must agree within 2% on each edge (``tests/test_pincap.py``).
+
+Pin limits
+----------
+
+Each input pin gets ``max_transition`` at the largest input slew in its tables, and each output pin
+``max_transition`` at the largest transition in its own tables and ``max_capacitance`` at the largest
+load. ``default_max_transition`` is the largest input slew of the cell's tables. None of them is copied
+from the kit.
 
 Grid and refinement
 -------------------

@@ -23,8 +23,7 @@ MAX_BREAKPOINTS = 12
 MAX_DOUBLINGS = 2
 STEPS_PER_EDGE = 20
 STEP_RANGE = (0.5e-12, 20e-12)
-BATCHES_PER_WORKER = 2
-MIN_BATCH_POINTS = 16
+MIN_BATCH_STEPS = 25000     # transient steps that cost about as much CPU as loading the models
 
 
 class CharacteriseError(RuntimeError):
@@ -137,12 +136,15 @@ def split_batch(points, parts):
 
 
 def batch_parts(points, round_cost, workers):
-    """How many batches one side state's points go into, so that a round spreads over every worker."""
+    """How many batches one side state's points go into, so that a round spreads over every worker.
+
+    A batch is split only where it holds more than a worker's share of the round, and never into parts
+    cheaper than loading the models again."""
     if workers <= 1:
         return 1
-    share = round_cost / (workers * BATCHES_PER_WORKER)
-    wanted = math.ceil(sum(point_cost(point) for point in points) / share)
-    return max(1, min(wanted, len(points) // MIN_BATCH_POINTS))
+    cost = sum(point_cost(point) for point in points)
+    wanted = math.ceil(cost / (round_cost / workers))
+    return max(1, min(wanted, int(cost // MIN_BATCH_STEPS)))
 
 
 # POINTS AND BATCHES
@@ -434,6 +436,7 @@ class Characterisation:
         self.results = {}
         self.records = []
         self.batches = 0
+        self.batch_times = []
         self.cpu_seconds = 0.0
         self.ngspice_wall_seconds = 0.0
         self.wall_seconds = 0.0
@@ -491,6 +494,9 @@ class Characterisation:
                 records, cpu, wall = outcome
                 self.cpu_seconds += cpu
                 self.ngspice_wall_seconds += wall
+                self.batch_times.append({"batch": job.batch, "label": progress.label, "points": len(job.points),
+                                         "cost": sum(point_cost(point) for point in job.points),
+                                         "cpu_seconds": cpu, "wall_seconds": wall})
             yield job, (outcome[0] if outcome else None), error
 
     def simulate(self, wanted, label):
@@ -575,15 +581,10 @@ class Characterisation:
         for pin in plan.inputs:
             capacitance = self.input_capacitance(plan, pin)
             rise, fall = capacitance["rise"], capacitance["fall"]
-            model.inputs.append(InputPin(pin, (rise + fall) / 2, rise, fall,
-                                         max_transition=max(max(arc.slews) for arc in plan.arcs
-                                                            if arc.related_pin == pin)))
+            largest_slew = max(max(arc.slews) for arc in plan.arcs if arc.related_pin == pin)
+            model.inputs.append(InputPin(pin, (rise + fall) / 2, rise, fall, largest_slew))
         for output in plan.outputs:
-            pin = OutputPin(output, liberty_read.cell_function(plan.kit_cell, output),
-                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output),
-                            max_transition=max(max(map(max, table_values(arc, self.results, self.time_unit,
-                                                                         "transition")))
-                                               for arc in plan.arcs if arc.output_pin == output))
+            groups = []
             for index, group in enumerate(plan.groups):
                 if group.output_pin != output:
                     continue
@@ -591,13 +592,15 @@ class Characterisation:
                 for arc in plan.arcs:
                     if arc.group != index:
                         continue
-                    delay_kind, transition_kind = arc.kinds
-                    timing.tables[delay_kind] = Table(list(arc.slews), list(arc.loads),
-                                                      table_values(arc, self.results, self.time_unit, "delay"))
-                    timing.tables[transition_kind] = Table(list(arc.slews), list(arc.loads),
-                                                           table_values(arc, self.results, self.time_unit,
-                                                                        "transition"))
-                pin.timing.append(timing)
+                    for kind, quantity in zip(arc.kinds, ("delay", "transition")):
+                        timing.tables[kind] = Table(list(arc.slews), list(arc.loads),
+                                                    table_values(arc, self.results, self.time_unit, quantity))
+                groups.append(timing)
+            transitions = [value for timing in groups for kind, table in timing.tables.items()
+                           if kind.endswith("_transition") for row in table.values for value in row]
+            pin = OutputPin(output, liberty_read.cell_function(plan.kit_cell, output),
+                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output),
+                            max(transitions), groups)
             model.outputs.append(pin)
         return model
 
@@ -636,7 +639,7 @@ class Characterisation:
                 "points": [asdict(record) for record in self.records],
                 "timing": {"batches": self.batches, "cpu_seconds": self.cpu_seconds,
                            "ngspice_wall_seconds": self.ngspice_wall_seconds, "wall_seconds": self.wall_seconds,
-                           "workers": self.workers}}
+                           "workers": self.workers, "batch_times": self.batch_times}}
 
 
 def describe_worst(arc):

@@ -7,8 +7,8 @@ import pytest
 
 from ipolate import decks, spice
 from ipolate.characterise import (
-    MAX_BREAKPOINTS, MAX_DOUBLINGS, ArcTable, Characterisation, PointRecord, arc_bound, batch_parts, choose_axis,
-    measure_record, point_cost, split_batch, time_step, needs_breakpoint, point_key, refine, slowest_state, state_grid, stop_time, table_values,
+    MAX_BREAKPOINTS, MAX_DOUBLINGS, MIN_BATCH_STEPS, ArcTable, Characterisation, PointRecord, arc_bound, batch_parts, choose_axis,
+    measure_record, point_cost, split_batch, state_changes, time_step, needs_breakpoint, point_key, refine, slowest_state, state_grid, stop_time, table_values,
     verification_points,
 )
 from ipolate.lookup import bilinear
@@ -345,12 +345,17 @@ def test_split_batch_puts_the_costliest_point_alone(costs):
 
 
 def test_batch_parts_spread_a_round_over_the_workers():
-    points = costed(*[10] * 64)
-    assert batch_parts(points, round_cost=640, workers=8) == 4         # 64 points, at least 16 a batch
-    assert batch_parts(points, round_cost=6400, workers=8) == 2
-    assert batch_parts(points, round_cost=64000, workers=8) == 1
-    assert batch_parts(points, round_cost=640, workers=1) == 1
-    assert batch_parts(costed(*[10] * 15), round_cost=150, workers=8) == 1
+    points = costed(*[5000] * 64)                                       # 320,000 steps
+    assert batch_parts(points, round_cost=320000, workers=8) == 8
+    assert batch_parts(points, round_cost=640000, workers=8) == 4
+    assert batch_parts(points, round_cost=2560000, workers=8) == 1
+    assert batch_parts(points, round_cost=320000, workers=1) == 1
+
+
+@pytest.mark.parametrize("steps, parts", [(49999, 1), (50000, 2), (24999, 1)])
+def test_batch_parts_are_never_cheaper_than_a_model_load(steps, parts):
+    assert MIN_BATCH_STEPS == 25000
+    assert batch_parts(costed(steps / 2, steps / 2), round_cost=steps, workers=8) == parts
 
 
 # SIDE STATES IN NGSPICE
@@ -387,3 +392,12 @@ def test_mux2i_2_a0_slew_belongs_to_the_written_delay(tmp_path):
         assert delay == pytest.approx(slowest.delay / run.time_unit, rel=1e-12)
         assert transition == pytest.approx(slowest.transition / run.time_unit, rel=1e-12)
         assert max(record.transition for record in states) > slowest.transition
+
+
+def test_state_changes_count_the_points_of_each_state():
+    plan = SimpleNamespace(groups=[SimpleNamespace(side_states=[{"A1": 0, "S": 0}, {"A1": 1, "S": 0}])])
+    arc = ArcTable("cell", 0, "Y", "A0", "negative_unate", None, 2, "rise", "fall", [0.1, 0.2], [0.01, 0.02])
+    arc.slowest_states = [[1, 0], [0, 0]]
+    assert state_changes(plan, arc) == {"A1=0, S=0": 3, "A1=1, S=0": 1}
+    arc.slowest_states = [[1, 1], [1, 1]]
+    assert state_changes(plan, arc) is None

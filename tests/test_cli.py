@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from ipolate import characterise, cli, runs
-from ipolate.liberty.read import LibertyError
+from ipolate.liberty.read import LibertyError, read_cell, read_header, table_from_group
 
 
 def test_missing_kit_liberty_writes_nothing(tmp_path, capsys):
@@ -65,6 +65,26 @@ def test_remeasure_rebuilds_the_cell(small_run, tmp_path):
     out = tmp_path / "lib"
     assert cli.main(["remeasure", str(small_run), "--out", str(out)]) == 0
     assert (out / "tt_025C_1v80" / "sky130_fd_sc_hd__buf_8.lib").is_file()
+
+
+@pytest.mark.spice
+def test_pin_limits_are_the_ends_of_the_written_tables(small_run, tmp_path):
+    out = tmp_path / "lib"
+    assert cli.main(["remeasure", str(small_run), "--out", str(out)]) == 0
+    library = out / "tt_025C_1v80" / "sky130_fd_sc_hd__buf_8.lib"
+    cell = read_cell(library, "sky130_fd_sc_hd__buf_8")
+    output = cell.group("pin", "X")
+    tables = {table.kind: table_from_group(table) for timing in output.groups_of("timing")
+              for table in timing.groups}
+    assert sorted(tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    slews = [slew for table in tables.values() for slew in table.index_1]
+    transitions = [value for kind in ("rise_transition", "fall_transition") for row in tables[kind].values
+                   for value in row]
+    assert cell.group("pin", "A").number("max_transition") == pytest.approx(max(slews), rel=1e-9)
+    assert read_header(library).number("default_max_transition") == pytest.approx(max(slews), rel=1e-9)
+    assert output.number("max_transition") == pytest.approx(max(transitions), rel=1e-9)
+    assert output.number("max_capacitance") == pytest.approx(
+        max(load for table in tables.values() for load in table.index_2), rel=1e-9)
 
 
 @pytest.mark.spice

@@ -6,10 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ipolate.kit import Kit
-from ipolate.liberty.read import cell_area, cell_function, cell_pins, read_cell, read_header, table_from_group
-from ipolate.liberty.write import write_library
-from ipolate.model import TABLE_KINDS, CellModel, InputPin, OutputPin, TimingGroup
+from ipolate.liberty.read import read_cell, read_header, table_from_group
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -31,40 +28,9 @@ ROW = re.compile(r"(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \(VIOLATED
 
 # LIBRARY UNDER TEST
 
-def rebuilt(source: Path, path: Path) -> Path:
-    cell = read_cell(source, CELL)
-    header = read_header(source)
-    inputs, outputs = cell_pins(cell)
-    model = CellModel(CELL, cell_area(cell), cell.attribute("cell_footprint", None))
-
-    slews = {name: [] for name in inputs}
-    for name in outputs:
-        pin = cell.group("pin", name)
-        timing = []
-        for group in pin.groups_of("timing"):
-            tables = {kind: table_from_group(group.group(kind), header) for kind in TABLE_KINDS}
-            timing.append(TimingGroup(group.attribute("related_pin"), group.attribute("timing_sense"),
-                                      group.attribute("when", None), tables))
-            slews[group.attribute("related_pin")] += [max(table.index_1) for table in tables.values()]
-        transitions = [value for group in timing for kind in ("rise_transition", "fall_transition")
-                       for row in group.tables[kind].values for value in row]
-        model.outputs.append(OutputPin(name, cell_function(cell, name), pin.number("max_capacitance"),
-                                       max(transitions), timing))
-
-    for name in inputs:
-        pin = cell.group("pin", name)
-        model.inputs.append(InputPin(name, pin.number("capacitance"), pin.number("rise_capacitance"),
-                                     pin.number("fall_capacitance"), max(slews[name])))
-
-    kit = Kit().liberty(CORNER)
-    return write_library(path, read_header(kit), model, read_cell(kit, CELL), f"ipolate tests, tables of {source.name}")
-
-
 @pytest.fixture(scope="module")
-def library(tmp_path_factory) -> Path:
-    # The committed library predates pin limits, so its tables are written
-    # again by the current writer. Return COMMITTED once it is rebuilt.
-    return rebuilt(COMMITTED, tmp_path_factory.mktemp("limits") / COMMITTED.name)
+def library() -> Path:
+    return COMMITTED
 
 
 @dataclass

@@ -41,6 +41,7 @@ The raw files are read by a short reader of our own rather than spicelib.
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
+| `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make signoff` | `signoff run signoff/ipolate.toml` |
 | `make ci` | what CI runs |
 
