@@ -23,12 +23,16 @@ def characterisation_report(run, run_id, written):
                          f"{describe_worst(arc)} | {arc.status} |")
     changing = [(plan, arc, state_changes(plan, arc)) for plan in run.plans.values() if not plan.failure
                 for arc in plan.arcs]
+    arcs = len(changing)
     changing = [(plan, arc, counts) for plan, arc, counts in changing if counts]
-    lines += ["", f"At each point the delay and the transition are taken from the side state whose delay is "
-              f"slowest there. In {len(changing)} of {sum(len(plan.arcs) for plan in run.plans.values())} "
-              "arcs (each a delay and a transition table) that state changes across the grid:", ""]
-    if changing:
-        lines += ["| cell | arc | grid points by slowest side state |", "|---|---|---|"]
+    lines += ["", "At each point the delay and the transition are taken from the side state whose delay is "
+              "slowest there."]
+    if not changing:
+        lines[-1] += f" That state is the same over the whole grid in each of the {arcs} arcs."
+    else:
+        lines[-1] += (f" In {len(changing)} of {arcs} arcs (each a delay and a transition table) it changes "
+                      "across the grid:")
+        lines += ["", "| cell | arc | grid points by slowest side state |", "|---|---|---|"]
         for plan, arc, counts in changing:
             held = "; ".join(f"{state}: {count}" for state, count in counts.items())
             lines.append(f"| {plan.name} | {arc.related_pin} {arc.input_edge} to {arc.output_pin} "
