@@ -5,7 +5,8 @@ import pytest
 
 from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_header
-from ipolate.measure import MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp, waveform_seconds
+from ipolate.measure import (MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp, waveform_seconds,
+                             window_integral)
 
 VDD = 1.8
 RC = 1e-9
@@ -209,3 +210,22 @@ def test_kit_waveform_and_straight_ramp_agree(kit_header, edge):
     for level in (0.2, 0.5, 0.8):
         assert pwl_crossing(shaped, level * VDD, rising) == \
             pytest.approx(pwl_crossing(straight, level * VDD, rising), rel=1e-5, abs=0)
+
+
+# CHARGE OVER A WINDOW
+
+def test_window_integral_of_a_ramp_between_samples():
+    time = np.linspace(0.0, 1.0, 11)
+    current = 2.0 * time                        # integral from a to b is b^2 - a^2
+    assert window_integral(time, current, 0.25, 0.85) == pytest.approx(0.85 ** 2 - 0.25 ** 2, rel=1e-12)
+    assert window_integral(time, current, 0.0, 1.0) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, end, problem", [
+    (0.5, 0.5, "empty"), (0.6, 0.4, "empty"), (math.nan, 0.5, "not finite"),
+    (-1e-9, 0.5, "outside the run"), (0.5, 1.0 + 1e-9, "outside the run"),
+])
+def test_window_integral_outside_or_empty_fails(start, end, problem):
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError, match=problem):
+        window_integral(time, np.ones_like(time), start, end)

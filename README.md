@@ -47,6 +47,22 @@ The raw files are read by a short reader of our own rather than spicelib.
 
 `JOBS=N` sets the number of ngspice workers (default: `nproc`). Each run gets a folder under `build/runs/` named by date, commit and counter, holding its decks, raw files, logs and `manifest.json`.
 
+## Cost
+
+`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80, 1,692 points). The figures below are from the sample runs named in the first row. CPU seconds for the same work have varied by a fifth between runs on this machine.
+
+| figure | 8 workers | 2 workers |
+|---|---|---|
+| run | `20261220-4f0700a-sample-1` (`make sample`) | `20261220-4f0700a-sample-1` (CI, two cores) |
+| batches | 22 | 15 |
+| elapsed seconds | 50.2 | 91.8 |
+| ngspice CPU seconds | 265.3 | 167.7 |
+| CPU seconds a point, less model loading | 0.079 | 0.045 |
+| CPU seconds to load the models | 6.00 | 6.15 |
+| parallel efficiency | 66.0% | 91.4% |
+
+Before batches were split across workers, the code at 6b9a23a ran the same sample on 8 workers in 90.4 s, with 15 batches and a parallel efficiency of 36.3%. The full library at tt_025C_1v80 (11,016 points) took 168 s on 8 workers in run `20261220-923a6a6-library-1`.
+
 ## Method
 
 The method and its limits are described in `doc/method.rst`. The design review is kept in `doc/design_review.rst`.
