@@ -49,7 +49,7 @@ The raw files are read by a short reader of our own rather than spicelib.
 
 ## Cost
 
-`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80, 1,692 points). The figures below are from the sample runs named in the first row. CPU seconds for the same work have varied by a fifth between runs on this machine.
+`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80, 1,692 points). The figures below are from the sample runs named in the first row. CPU seconds for the same work have varied by up to 30% between runs on this machine (1,120 and 1,448 s for two runs of the library).
 
 | figure | 8 workers | 2 workers |
 |---|---|---|
