@@ -124,7 +124,7 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - A set-up that fails removes its folder and keeps the remembered sample run.
      - ``tests/test_cli.py::test_unknown_cell_leaves_no_run``,
        ``tests/test_path.py::test_main_fails_on_missing_library``.
-   * - Three pending rows called a fault of the specification a "brief fault".
+   * - Three pending rows did not name their faults as the specification's.
      - low
      - Reworded as the specification's faults.
      - ``signoff/pending``.

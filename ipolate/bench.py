@@ -4,7 +4,7 @@ import tempfile
 from pathlib import Path
 
 from . import decks, spice
-from .characterise import arc_bound, load_manifest, point_key
+from .characterise import arc_bound, latest_attempts, load_manifest
 from .kit import Corner, Kit
 
 MOVE_LIMIT = 0.1            # of the arc bound, for a change of method against an earlier run
@@ -51,14 +51,7 @@ def bench(run_dir):
 # TWO RUNS OF THE SAME POINTS
 
 def settled_points(manifest):
-    """Latest settled attempt of every point, by its key."""
-    latest = {}
-    for point in manifest["points"]:
-        key = point_key(point["cell"], point["group"], point["state"], point["input_edge"], point["slew"],
-                        point["load"])
-        if key not in latest or point["attempt"] > latest[key]["attempt"]:
-            latest[key] = point
-    return {key: point for key, point in latest.items() if point["settled"]}
+    return {key: point for key, point in latest_attempts(manifest).items() if point["settled"]}
 
 
 def compare_runs(before_dir, after_dir):

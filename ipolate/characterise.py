@@ -668,6 +668,17 @@ def state_changes(plan, arc):
     return {describe_state(side_states[state]): count for state, count in sorted(counts.items())}
 
 
+def latest_attempts(manifest):
+    """The fields of each point's last attempt in a run's manifest, by point key."""
+    latest = {}
+    for fields in manifest["points"]:
+        key = point_key(fields["cell"], fields["group"], fields["state"], fields["input_edge"], fields["slew"],
+                        fields["load"])
+        if key not in latest or fields["attempt"] > latest[key]["attempt"]:
+            latest[key] = fields
+    return latest
+
+
 def load_manifest(run_dir):
     path = Path(run_dir) / "manifest.json"
     if not path.is_file():
@@ -687,13 +698,8 @@ def remeasure(run_dir, kit=None):
         plan = run.plans[cell]
         plan.failure = entry["failure"]
         plan.arcs = [ArcTable(**dict(arc, status="open", evaluations=0)) for arc in entry["arcs"]]
-    latest = {}
-    for fields in manifest["points"]:
+    for key, fields in latest_attempts(manifest).items():
         record = PointRecord(**fields)
-        key = point_key(record.cell, record.group, record.state, record.input_edge, record.slew, record.load)
-        if key not in latest or record.attempt > latest[key].attempt:
-            latest[key] = record
-    for key, record in latest.items():
         if record.cell not in run.plans or run.plans[record.cell].failure:
             continue
         try:
