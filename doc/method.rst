@@ -123,3 +123,11 @@ The path is an input port, buf_8, nand3b_1 driven on B (A_N at 0 and C at 1), an
 load. The input slew and the load are the geometric middles of buf_8's kit index. OpenSTA times it with
 our Liberty and ngspice simulates the three extracted cells with the same input edge, for both edges.
 The gate is 10% on the arrival at the output and fails CI when it is missed.
+
+Taking pin capacitance per edge over the input ramp lowered the falling capacitance of buf_8 A from 7.34
+to 6.67 fF, which is the load that nand3b_1 sees on the rising input's path. OpenSTA now puts that arrival
+2.74% early against ngspice (0.380781 against 0.391526 ns, run ``20261220-4f0700a-path-1``), where the
+capacitance from charge over the whole run gave 0.51% early (run ``20261220-a43f23e-path-2``). The falling
+input reads 0.51% early. A likely cause is the charge that buf_8 A still draws after its input ramp has
+ended, which nand3b_1 supplies in ngspice and no lumped capacitance in Liberty holds. That charge has not
+been measured on the path.
