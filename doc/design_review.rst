@@ -89,21 +89,24 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``; the model is not
        built yet (``release2:driver-model``).
    * - Pin capacitance from charge over the whole run is equal on both edges by construction, so every
-       falling input edge was loaded about 10% too heavily (buf_8 A 7.343 fF on both edges, where the
-       ramp alone gives 6.672 fF falling).
+       falling input edge was loaded about 10% too heavily (buf_8 A 7.343 fF on both edges in run
+       ``20261220-6796552-library-1``, where the ramp alone gives 6.672 fF falling in run
+       ``20261220-923a6a6-library-1``).
      - high
      - Charge over the input ramp only, for each edge.
      - ``tests/test_pincap.py``: rise and fall of buf_8 A differ by more than 1%, an ideal 5 fF
        capacitor gives 5 fF on both edges, and ngspice's own ``meas`` over the same window agrees
        within 2% on each edge.
    * - No pin had ``max_transition`` and the kit's ``default_max_transition`` of 1.5 ns was copied, so
-       OpenSTA flagged buf_8 X at 2.64 ns for a 2 ns input into 2 pF, inside our tables.
+       OpenSTA flagged buf_8 X at 2.64 ns for a 2 ns input into 2 pF, inside our tables (library of
+       run ``20261220-6796552-library-1``).
      - high
      - ``max_transition`` on every pin and ``default_max_transition`` from our own tables.
      - ``tests/test_limits.py``: 2 ns into 2 pF passes, and a slew or load 0.2% past the
        characterised range is flagged.
    * - Delay and slew of one point were each taken from whichever side state was slowest for that
-       quantity, so mux2i_2 A0 was written with 90.96 ps and 67.85 ps, a pair of no real state.
+       quantity, so mux2i_2 A0 rising at 0.1225 ns into 7.35 fF would be written with 90.96 ps and
+       67.84 ps, a pair of no real state (``test_mux2i_2_a0_slew_belongs_to_the_written_delay``).
      - medium
      - Both from the state whose delay is slowest at that point, recorded in the manifest.
      - ``tests/test_characterise.py::test_mux2i_2_a0_slew_belongs_to_the_written_delay`` and the
@@ -128,10 +131,12 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - low
      - Reworded as the specification's faults.
      - ``signoff/pending``.
-   * - The CI sample ran at 36% parallel efficiency on 8 workers, because 15 batches waited on the
-       slowest, and the step limit followed the input ramp where the output is far slower.
+   * - The CI sample ran at 36.3% parallel efficiency on 8 workers (code at 6b9a23a, 90.4 s), because
+       15 batches waited on the slowest, and the step limit followed the input ramp where the output is
+       far slower.
      - medium
-     - Batches balanced by cost within each round, and a step of a twentieth of the expected output
-       slew, which moved no point by more than 0.063 of the arc bound.
+     - Batches balanced by cost within each round (66.0% and 50.2 s, run
+       ``20261220-4f0700a-sample-1``), and a step of a twentieth of the expected output slew, which
+       moved no point by more than 0.063 of the arc bound.
      - ``make bench`` on the sample (``reports/ci_run.md``), ``ipolate compare`` on the two library
        runs, and the batch tests in ``tests/test_characterise.py``.

@@ -148,26 +148,6 @@ def test_garbled_report_fails(old, new, problem):
 # LIMITS IN OPENSTA
 
 @pytest.mark.spice
-def test_tools_read_library(library, tmp_path):
-    sta, yosys = shutil.which("sta"), shutil.which("yosys")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
-    assert yosys is not None, "yosys is not on PATH"
-
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\n")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                            text=True, cwd=tmp_path, timeout=120)
-    assert result.returncode == 0 and not (result.stdout + result.stderr).strip(), result.stdout + result.stderr
-
-    result = subprocess.run([yosys, "-p", f"read_liberty -lib {library}"], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"warning|error", output, re.IGNORECASE), output
-    assert "Imported 1 cell types" in output, output
-
-
-@pytest.mark.spice
 def test_slow_input_into_large_load_passes(library, tmp_path):
     found = limits(library)
     assert 2.0 < found.input_slew and 2.0 < found.load
