@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract library sample remeasure-sample path bench signoff ci
+.PHONY: install test extract library sample remeasure-sample path dcalc bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -34,6 +34,9 @@ remeasure-sample:
 # GATES AND FIGURES
 path: extract
 	$(IPOLATE) path
+
+dcalc:
+	$(IPOLATE) dcalc -j $(JOBS) $(CELLS)
 
 bench:
 	$(IPOLATE) bench sample

@@ -35,7 +35,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
        o21ai_4 A2 near 2.1 fF crosses zero.
      - high
      - Always ``-digits 6``, with a floor of 0.005 ps where the delay crosses zero.
-     - Not built yet (``study:lookup-vs-dcalc``).
+     - ``make dcalc`` in CI (both points are fixed cases); ``tests/test_dcalc.py::test_kit_cases_agree_with_report_dcalc``
+       and ``test_two_printed_digits_would_fail_the_xnor2_1_case``.
    * - A locked pending list could not take a cell that misses.
      - high
      - Only the limits file is locked. A test fails CI when a pending row holds an accuracy gate open.
@@ -78,9 +79,13 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - No gate sees the resistance in a written SPEF, so a 2 kohm resistor written as 2 ohm would pass
        every gate.
      - high
-     - One RC net's far-end delay and slew from OpenSTA and ngspice are compared with a hand
-       calculation, and any OpenSTA warning on any SPEF fails.
-     - Not built yet (``study:spef-writer``).
+     - Every OpenSTA session compares the pi model that OpenSTA reduces from each SPEF with the net's own
+       moments, and any line it does not know, a warning included, fails the run. One RC net's far-end
+       delay and slew from OpenSTA and ngspice against a hand calculation comes with the RC sweep.
+     - ``tests/test_spef.py::test_opensta_reads_each_shape_without_a_warning`` and
+       ``test_pi_net_read_back_by_opensta_is_two_kiloohms``,
+       ``tests/test_sta.py::test_resistance_off_by_two_fails``; the far-end case is not built yet
+       (``study:spef-far-end``).
    * - Adding the Elmore delay to the driver-pin delay puts the far end of a 0.1 pF, 20 kohm, 0.1 pF
        net 33% late (2.07 ns against 1.56 ns).
      - high
@@ -140,3 +145,18 @@ not built yet says so, and that part stands on ``signoff/pending``.
        moved no point by more than 0.063 of the arc bound.
      - ``make bench`` on the sample (``reports/ci_run.md``), ``ipolate compare`` on the two library
        runs, and the batch tests in ``tests/test_characterise.py``.
+   * - A lumped SPEF with its capacitance on the output port's node gave OpenSTA no load at the driver,
+       with no warning (xnor2_1 read ``total_output_net_capacitance = 0``), because the port's node was not
+       joined to the driver pin.
+     - high
+     - The capacitance sits on the driver pin, joined to the port through 0 ohm, and every session checks
+       OpenSTA's pi model against the net.
+     - ``tests/test_spef.py::test_opensta_finds_the_output_net_fully_annotated``, ``make dcalc``.
+   * - A run folder whose path held a space broke the request lines of the OpenSTA session.
+     - low
+     - Requests name their files relative to the run folder.
+     - ``tests/test_sta.py::test_run_folder_with_a_space_works``.
+   * - The pi model of a ladder of 1000 or more sections passed Python's recursion limit.
+     - low
+     - The moments are summed from the far end without recursion.
+     - ``tests/test_nets.py::test_ladder_of_two_thousand_sections_gives_a_pi_model``.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import characterise, runs
 from .extract import ExtractError
-from .kit import KitError
+from .kit import Kit, KitError
 from .liberty.read import LibertyError
 from .report import characterisation_report, write_report
 
@@ -144,6 +144,21 @@ def command_compare(args):
     return 0 if within else 1
 
 
+def command_dcalc(args):
+    from . import dcalc
+    cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
+    libraries = dcalc.LIBRARIES if args.lib == "both" else (args.lib,)
+    return dcalc.main(cells, args.corner, libraries, args.jobs, args.report)
+
+
+def command_explain(args):
+    from . import dcalc
+    cell = Kit().full_name(args.cell)
+    print(dcalc.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.load, args.lib, args.corner),
+          end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ipolate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -191,6 +206,25 @@ def main(argv=None):
     compare.add_argument("before")
     compare.add_argument("after")
     compare.set_defaults(handler=command_compare)
+
+    gate = commands.add_parser("dcalc", help="bilinear lookup against OpenSTA report_dcalc on lumped loads")
+    gate.add_argument("cells", nargs="*")
+    gate.add_argument("--corner", default=SAMPLE_CORNER)
+    gate.add_argument("--lib", choices=("kit", "own", "both"), default="both")
+    gate.add_argument("--report", help="also write the summary to this file")
+    gate.add_argument("-j", "--jobs", type=int, default=jobs)
+    gate.set_defaults(handler=command_dcalc)
+
+    explain = commands.add_parser("explain", help="table entries, weights and lookup beside report_dcalc")
+    explain.add_argument("cell")
+    explain.add_argument("from_pin", metavar="FROM")
+    explain.add_argument("to_pin", metavar="TO")
+    explain.add_argument("edge", choices=("rise", "fall"), help="edge at TO")
+    explain.add_argument("--slew", required=True, help="input slew, 10ps or in the library time unit")
+    explain.add_argument("--load", required=True, help="load, 6.96fF or in the library capacitance unit")
+    explain.add_argument("--lib", choices=("kit", "own"), default="kit")
+    explain.add_argument("--corner", default=SAMPLE_CORNER)
+    explain.set_defaults(handler=command_explain)
 
     args = parser.parse_args(argv)
     try:

@@ -369,6 +369,7 @@ def read_cell(path, cell_name: str) -> Group:
 
 _TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 _CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+_RESISTANCE_UNITS = {"ohm": 1.0, "kohm": 1e3}
 
 
 @dataclass
@@ -397,6 +398,7 @@ class Header:
     temperature: float
     default_operating_conditions: str
     driver_waveform: DriverWaveform | None
+    resistance_unit: float | None = None     # ohms, from pulling_resistance_unit
 
 
 _THRESHOLDS = (
@@ -413,6 +415,16 @@ def _time_unit(group: Group) -> float:
     if match is None or match.group(2).lower() not in _TIME_UNITS:
         raise LibertyError(f"{group.where()}: time_unit {text!r} is not a known time unit")
     return float(match.group(1)) * _TIME_UNITS[match.group(2).lower()]
+
+
+def _resistance_unit(group: Group) -> float | None:
+    text = group.attribute("pulling_resistance_unit", None)
+    if text is None:
+        return None
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", text)
+    if match is None or match.group(2).lower() not in _RESISTANCE_UNITS:
+        raise LibertyError(f"{group.where()}: pulling_resistance_unit {text!r} is not a known resistance unit")
+    return float(match.group(1)) * _RESISTANCE_UNITS[match.group(2).lower()]
 
 
 def _capacitance_unit(group: Group) -> float:
@@ -462,6 +474,7 @@ def header_from_group(group: Group) -> Header:
         temperature=conditions.number("temperature"),
         default_operating_conditions=corner,
         driver_waveform=waveform,
+        resistance_unit=_resistance_unit(group),
     )
 
 
@@ -596,3 +609,44 @@ def cell_pins(cell_group: Group) -> tuple[list[str], list[str]]:
 
 def cell_area(cell_group: Group) -> float:
     return cell_group.number("area")
+
+
+# TIMING ARCS
+
+@dataclass
+class LibertyArc:
+    cell: str
+    output_pin: str
+    related_pin: str
+    timing_sense: str
+    when: str | None
+    line: int                      # of the timing group
+    tables: dict[str, Table]       # by kind, each of TABLE_KINDS
+
+
+def timing_arcs(cell_group: Group, header_group: Group | None = None) -> list[LibertyArc]:
+    """Every combinational timing group of the cell, split by related pin, with its four tables."""
+    cell = cell_group.args[0] if cell_group.args else "?"
+    arcs = []
+    for pin in cell_group.groups_of("pin"):
+        if pin.attribute("direction", None) != "output":
+            continue
+        for timing in pin.groups_of("timing"):
+            if timing.attribute("timing_type", "combinational").startswith(_CONSTRAINT_TYPES):
+                continue
+            sense = timing.attribute("timing_sense", None)
+            if sense is None:
+                raise LibertyError(f"{timing.where()}: timing group of {cell} pin {pin.args[0]} has no timing_sense")
+            tables = {}
+            for kind in TABLE_KINDS:
+                group = timing.group(kind, default=None)
+                if group is None:
+                    raise LibertyError(f"{timing.where()}: timing group of {cell} pin {pin.args[0]} has no {kind}")
+                tables[kind] = table_from_group(group, header_group)
+            when = timing.attribute("when", None)
+            for related in timing.attribute("related_pin").split():
+                for name in pin.args:
+                    arcs.append(LibertyArc(cell, name, related, sense, when, timing.line, tables))
+    if not arcs:
+        raise LibertyError(f"{cell_group.where()}: {cell} has no combinational timing group")
+    return arcs

@@ -1,0 +1,255 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spef import write_spef
+
+REPO = Path(__file__).resolve().parent.parent
+SCRIPT = REPO / "tcl" / "dcalc.tcl"
+TOP = "ipolate_top"
+INSTANCE = "u0"
+DIGITS = 6
+EDGES = {"^": "rise", "v": "fall"}
+
+# REPORT_DCALC LINES
+_NUMBER = r"(-?\d+\.\d+)"
+_REQUEST = re.compile(r"^ipolate_request (\S+)$")
+_DONE = re.compile(r"^ipolate_done$")
+_LIBRARY = re.compile(r"^Library: (\S+)$")
+_CELL = re.compile(r"^Cell: (\S+)$")
+_SENSE = re.compile(r"^Arc sense: (\S+)$")
+_TYPE = re.compile(r"^Arc type: (\S+)$")
+_ARC = re.compile(r"^(\S+) ([v^]) -> (\S+) ([v^])$")
+_PI = re.compile(rf"^Pi model C2={_NUMBER} Rpi={_NUMBER} C1={_NUMBER}, Ceff={_NUMBER}$")
+_PVT = re.compile(rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$")
+_ROW_AXIS = re.compile(rf"^-+ (\S+) = {_NUMBER}$")
+_COLUMN_AXIS = re.compile(rf"^\|\s+(\S+) = {_NUMBER}$")
+_COLUMNS = re.compile(rf"^\|\s+{_NUMBER}\s+{_NUMBER}$")
+_RULE = re.compile(r"^v\s+-+$")
+_ROW = re.compile(rf"^{_NUMBER} \|\s+{_NUMBER}\s+{_NUMBER}$")
+_TABLE_VALUE = re.compile(rf"^Table value = {_NUMBER}$")
+_SCALE = re.compile(rf"^PVT scale factor = {_NUMBER}$")
+_DELAY = re.compile(rf"^Delay = {_NUMBER}$")
+_SLEW = re.compile(rf"^Slew = {_NUMBER}$")
+_DRIVER_SLEW = re.compile(rf"^Driver waveform slew = {_NUMBER}$")
+_DOTS = re.compile(r"^\.+$")
+
+
+class StaError(RuntimeError):
+    pass
+
+
+@dataclass
+class PrintedTable:
+    row_variable: str             # as OpenSTA prints the bracket, rows first
+    row_value: float
+    column_variable: str
+    column_value: float
+    rows: tuple[float, float]
+    columns: tuple[float, float]
+    values: tuple[tuple[float, float], tuple[float, float]]
+    table_value: float
+    scale: float
+
+
+@dataclass
+class DcalcArc:
+    library: str
+    cell: str
+    sense: str
+    arc_type: str
+    from_pin: str
+    from_edge: str                # rise or fall
+    to_pin: str
+    to_edge: str
+    pi: tuple[float, float, float, float] | None    # C2 (near), Rpi, C1 (far), Ceff
+    delay: float
+    slew: float
+    driver_waveform_slew: float
+    delay_table: PrintedTable
+    slew_table: PrintedTable
+
+
+@dataclass
+class Request:
+    key: str                      # no spaces
+    related_pin: str
+    output_pin: str
+    slew: float                   # library time unit
+    net: object                   # nets.Net
+    arcs: list[DcalcArc] = field(default_factory=list)
+
+
+# PARSER
+
+class _Lines:
+    def __init__(self, text):
+        self.lines = text.splitlines()
+        self.index = 0
+
+    def fail(self, problem):
+        where = f"line {self.index + 1}" if self.index < len(self.lines) else "the end"
+        shown = f": {self.lines[self.index]!r}" if self.index < len(self.lines) else ""
+        raise StaError(f"report_dcalc output, {where}: {problem}{shown}")
+
+    def peek(self):
+        return self.lines[self.index] if self.index < len(self.lines) else None
+
+    def take(self, pattern, what):
+        line = self.peek()
+        match = pattern.match(line) if line is not None else None
+        if match is None:
+            self.fail(f"expected {what}")
+        self.index += 1
+        return match
+
+    def numbers(self, pattern, what):
+        return tuple(float(value) for value in self.take(pattern, what).groups())
+
+
+def _printed_table(lines):
+    row_variable, row_value = lines.take(_ROW_AXIS, "the row axis of a table").groups()
+    column_variable, column_value = lines.take(_COLUMN_AXIS, "the column axis of a table").groups()
+    columns = lines.numbers(_COLUMNS, "two column breakpoints")
+    lines.take(_RULE, "the rule under the column breakpoints")
+    first = lines.numbers(_ROW, "a table row")
+    second = lines.numbers(_ROW, "a table row")
+    table_value = lines.numbers(_TABLE_VALUE, "Table value")[0]
+    scale = lines.numbers(_SCALE, "PVT scale factor")[0]
+    return PrintedTable(row_variable, float(row_value), column_variable, float(column_value), (first[0], second[0]),
+                        columns, (first[1:], second[1:]), table_value, scale)
+
+
+def _arc(lines, library, cell, sense, arc_type):
+    from_pin, from_edge, to_pin, to_edge = lines.take(_ARC, "an arc such as 'A ^ -> Y v'").groups()
+    pi = None
+    if lines.peek() is not None and lines.peek().startswith("Pi model"):
+        pi = lines.numbers(_PI, "the pi model line")
+    lines.numbers(_PVT, "the P V T line")
+    delay_table = _printed_table(lines)
+    delay = lines.numbers(_DELAY, "Delay")[0]
+    lines.take(re.compile(r"^$"), "a blank line after Delay")
+    slew_table = _printed_table(lines)
+    slew = lines.numbers(_SLEW, "Slew")[0]
+    driver_slew = lines.numbers(_DRIVER_SLEW, "Driver waveform slew")[0]
+    lines.take(re.compile(r"^$"), "a blank line after the slew")
+    lines.take(_DOTS, "the dotted line that ends an arc")
+    lines.take(re.compile(r"^$"), "a blank line after the dotted line")
+    return DcalcArc(library, cell, sense, arc_type, from_pin, EDGES[from_edge], to_pin, EDGES[to_edge], pi,
+                    delay, slew, driver_slew, delay_table, slew_table)
+
+
+def parse_dcalc(text):
+    """Arcs of each request, by key, from the output of tcl/dcalc.tcl. Any line not understood fails."""
+    lines = _Lines(text)
+    reports = {}
+    while True:
+        line = lines.peek()
+        if line is None:
+            lines.fail("ipolate_done is missing, so the session did not finish")
+        if _DONE.match(line):
+            lines.index += 1
+            break
+        key = lines.take(_REQUEST, "ipolate_request KEY").group(1)
+        if key in reports:
+            lines.fail(f"request {key} is reported twice")
+        arcs = []
+        while lines.peek() is not None and _LIBRARY.match(lines.peek()):
+            library = lines.take(_LIBRARY, "Library").group(1)
+            cell = lines.take(_CELL, "Cell").group(1)
+            sense = lines.take(_SENSE, "Arc sense").group(1)
+            arc_type = lines.take(_TYPE, "Arc type").group(1)
+            arcs.append(_arc(lines, library, cell, sense, arc_type))
+            while lines.peek() is not None and _ARC.match(lines.peek()):
+                arcs.append(_arc(lines, library, cell, sense, arc_type))
+        if not arcs:
+            lines.fail(f"request {key} has no arc")
+        reports[key] = arcs
+    if lines.peek() is not None:
+        lines.fail("text after ipolate_done")
+    return reports
+
+
+# CHECKS OF THE NET THAT OPENSTA SAW
+
+def _near(printed, expected):
+    return abs(printed - expected) <= 10.0 ** -DIGITS + 1e-4 * abs(expected)
+
+
+def check_pi(request, arc, header):
+    """OpenSTA's pi model against the net's own moments, in the library's units."""
+    if arc.pi is None:
+        raise StaError(f"request {request.key}: OpenSTA printed no pi model, so no SPEF was applied")
+    near, resistance, far = request.net.pi_model()
+    expected = (near / header.capacitance_unit, resistance / header.resistance_unit, far / header.capacitance_unit)
+    printed = arc.pi[:3]
+    if not all(_near(value, want) for value, want in zip(printed, expected)):
+        shown = ", ".join(f"{name} {value:g} (net {want:.6g})"
+                          for name, value, want in zip(("C2", "Rpi", "C1"), printed, expected))
+        raise StaError(f"request {request.key}: OpenSTA's pi model differs from the net written: {shown}")
+
+
+# SESSION
+
+def verilog_top(cell, inputs, outputs):
+    ports = inputs + outputs
+    lines = [f"module {TOP} ({', '.join(ports)});"]
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {name};" for name in outputs]
+    connections = ", ".join(f".{name}({name})" for name in ports)
+    lines += [f"  {cell} {INSTANCE} ({connections});", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def run_dcalc(libraries, cell, inputs, outputs, requests, run_dir, header, units):
+    """One OpenSTA session for a batch of requests on one cell; fills each request's arcs."""
+    run_dir = Path(run_dir).resolve()
+    spef_dir = run_dir / "spef"
+    spef_dir.mkdir(parents=True, exist_ok=True)
+    verilog = run_dir / "top.v"
+    verilog.write_text(verilog_top(cell, inputs, outputs))
+    ports = {name: "I" for name in inputs} | {name: "O" for name in outputs}
+
+    lines = []
+    for request in requests:
+        if not re.fullmatch(r"[\w.-]+", request.key):
+            raise StaError(f"request key {request.key!r} must be a single word")
+        spef = write_spef(spef_dir / f"{request.key}.spef", TOP, ports, request.output_pin,
+                          f"{INSTANCE}:{request.output_pin}", request.net, units)
+        lines.append(f"{request.key} {TOP} {verilog.name} {spef.relative_to(run_dir)} {request.slew:.9g} "
+                     f"{request.related_pin} {request.output_pin}")
+    requests_file = run_dir / "requests.txt"
+    requests_file.write_text("\n".join(lines) + "\n")
+
+    environment = dict(os.environ, IPOLATE_LIBERTY="\n".join(str(Path(path).resolve()) for path in libraries),
+                       IPOLATE_REQUESTS=str(requests_file))
+    try:
+        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=run_dir,
+                                   env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as error:
+        raise StaError("sta (OpenSTA) is not on PATH") from error
+    log = run_dir / "dcalc.sta.log"
+    log.write_text(completed.stdout)
+    if completed.returncode != 0:
+        errors = [line.strip() for line in completed.stdout.splitlines() if "error" in line.lower()]
+        raise StaError(f"OpenSTA failed: {'; '.join(errors[:3]) or f'exit code {completed.returncode}'} "
+                       f"(log {log})")
+    try:
+        reports = parse_dcalc(completed.stdout)
+    except StaError as error:
+        raise StaError(f"{error} (log {log})") from None
+
+    missing = [request.key for request in requests if request.key not in reports]
+    if missing or len(reports) != len(requests):
+        raise StaError(f"OpenSTA reported {len(reports)} of {len(requests)} requests (log {log})")
+    for request in requests:
+        request.arcs = reports[request.key]
+        for arc in request.arcs:
+            if (arc.cell, arc.from_pin, arc.to_pin) != (cell, request.related_pin, request.output_pin):
+                raise StaError(f"request {request.key}: OpenSTA reported {arc.cell} {arc.from_pin} to "
+                               f"{arc.to_pin} (log {log})")
+            check_pi(request, arc, header)
+    return requests

@@ -19,7 +19,7 @@ make test       # runs the tests
 |---|---|
 | ngspice 45 | every simulation, in batch mode |
 | Magic | C-only extraction of the kit's layouts |
-| OpenSTA (`sta`) | the timed path, and reading every Liberty file written |
+| OpenSTA (`sta`) | the timed path, `report_dcalc` on our SPEF, and reading every Liberty file written |
 | Yosys | reading the Liberty files written |
 | sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
 | `signoff` | the project's sign-off |
@@ -40,6 +40,8 @@ The raw files are read by a short reader of our own rather than spicelib.
 | `make sample` | the CI sample into `build/liberty/CORNER/` |
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
+| `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for every listed cell on the kit's tables and ours, failing beyond 1% or 0.005 ps |
+| `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make signoff` | `signoff run signoff/ipolate.toml` |
@@ -65,4 +67,4 @@ Before batches were split across workers, the code at 6b9a23a ran the same sampl
 
 ## Method
 
-The method and its limits are described in `doc/method.rst`. The design review is kept in `doc/design_review.rst`.
+The characterisation method and its limits are described in `doc/method.rst`, the delay study in `doc/study.rst`. The design review is kept in `doc/design_review.rst`.
