@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_g
                            read_header)
 from .measure import RAMP_START, Thresholds, crossing, ramp, settled, waveform_seconds
 from .spice import read_raw, run_ngspice
+from .sta import run_script
 
 REPO = Path(__file__).resolve().parent.parent
 SCRIPT = REPO / "tcl" / "path.tcl"
@@ -170,22 +169,10 @@ def middle(index):
 # OPENSTA
 
 def run_sta(libraries, netlist, slew, load, run_dir):
-    environment = dict(os.environ, IPOLATE_LIBERTY="\n".join(str(Path(path).resolve()) for path in libraries),
-                       IPOLATE_NETLIST=str(netlist), IPOLATE_TOP=TOP, IPOLATE_SLEW=f"{slew:.9g}",
-                       IPOLATE_LOAD=f"{load:.9g}")
-    try:
-        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=run_dir,
-                                   env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise PathError("sta (OpenSTA) is not on PATH") from error
-    log = Path(run_dir) / "path.sta.log"
-    log.write_text(completed.stdout)
-    if completed.returncode != 0:
-        errors = [line.strip() for line in completed.stdout.splitlines() if "error" in line.lower()]
-        detail = "; ".join(errors[:3]) or f"exit code {completed.returncode}"
-        raise PathError(f"OpenSTA failed: {detail} (log {log})")
-    return parse_report(completed.stdout)
+    variables = {"IPOLATE_NETLIST": str(netlist), "IPOLATE_TOP": TOP, "IPOLATE_SLEW": f"{slew:.9g}",
+                 "IPOLATE_LOAD": f"{load:.9g}"}
+    output, _ = run_script(SCRIPT, libraries, variables, run_dir, "path.sta.log", PathError)
+    return parse_report(output)
 
 
 # NGSPICE

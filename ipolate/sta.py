@@ -193,6 +193,25 @@ def check_pi(request, arc, header):
 
 # SESSION
 
+def run_script(script, libraries, variables, run_dir, log_name, error=StaError):
+    """Output of OpenSTA on a Tcl script, given the Liberty files and further IPOLATE_ variables."""
+    environment = dict(os.environ, IPOLATE_LIBERTY="\n".join(str(Path(path).resolve()) for path in libraries),
+                       **variables)
+    try:
+        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
+                                   env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as exception:
+        raise error("sta (OpenSTA) is not on PATH") from exception
+    log = Path(run_dir) / log_name
+    log.write_text(completed.stdout)
+    if completed.returncode != 0:
+        errors = [line.strip() for line in completed.stdout.splitlines() if "error" in line.lower()]
+        detail = "; ".join(errors[:3]) or f"exit code {completed.returncode}"
+        raise error(f"OpenSTA failed: {detail} (log {log})")
+    return completed.stdout, log
+
+
 def verilog_top(cell, inputs, outputs):
     ports = inputs + outputs
     lines = [f"module {TOP} ({', '.join(ports)});"]
@@ -223,22 +242,10 @@ def run_dcalc(libraries, cell, inputs, outputs, requests, run_dir, header, units
     requests_file = run_dir / "requests.txt"
     requests_file.write_text("\n".join(lines) + "\n")
 
-    environment = dict(os.environ, IPOLATE_LIBERTY="\n".join(str(Path(path).resolve()) for path in libraries),
-                       IPOLATE_REQUESTS=str(requests_file))
+    output, log = run_script(SCRIPT, libraries, {"IPOLATE_REQUESTS": str(requests_file)}, run_dir,
+                             "dcalc.sta.log")
     try:
-        completed = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=run_dir,
-                                   env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise StaError("sta (OpenSTA) is not on PATH") from error
-    log = run_dir / "dcalc.sta.log"
-    log.write_text(completed.stdout)
-    if completed.returncode != 0:
-        errors = [line.strip() for line in completed.stdout.splitlines() if "error" in line.lower()]
-        raise StaError(f"OpenSTA failed: {'; '.join(errors[:3]) or f'exit code {completed.returncode}'} "
-                       f"(log {log})")
-    try:
-        reports = parse_dcalc(completed.stdout)
+        reports = parse_dcalc(output)
     except StaError as error:
         raise StaError(f"{error} (log {log})") from None
 
