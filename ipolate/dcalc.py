@@ -130,7 +130,7 @@ class Batch:
     inputs: list
     outputs: list
     comparisons: list
-    requests: dict                # key to Request
+    requests: dict                # (related pin, output pin, slew, load) to Request
 
 
 def plan_batch(library, cell, liberty, cases=CASES):
@@ -162,8 +162,7 @@ def plan_batch(library, cell, liberty, cases=CASES):
                             library, cell, arc.related_pin, arc.output_pin, arc.timing_sense, arc.when,
                             input_edge, output_edge, kind, point, slew, load,
                             interpolate(table, slew, load).value, time_unit=header.time_unit))
-    return Batch(library, cell, Path(liberty), header, inputs, outputs, comparisons,
-                 {handle: request for handle, request in requests.items()})
+    return Batch(library, cell, Path(liberty), header, inputs, outputs, comparisons, requests)
 
 
 def reported_arc(request, comparison):
@@ -249,8 +248,8 @@ def summary(comparisons, run_id, left_out=()):
             items = [item for item in comparisons if (item.library, item.cell) == (library, cell)]
             bad = sum(not item.passes for item in items)
             largest = worst(items)
-            relative = max(abs(item.error) for item in items if abs(item.dcalc) * LIMIT >=
-                           FLOOR_PS * 1e-12 / item.time_unit)
+            relative = max((abs(item.error) for item in items
+                            if abs(item.dcalc) * LIMIT >= FLOOR_PS * 1e-12 / item.time_unit), default=0.0)
             difference = max(abs(item.difference) * item.time_unit * 1e12 for item in items)
             lines.append(f"| {library} | {cell} | {len(items)} | {bad} | {100.0 * relative:.4f}% | "
                          f"{difference:.4f} | {largest.share:.3f} |")
