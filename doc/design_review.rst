@@ -146,7 +146,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - ``make bench`` on the sample (``reports/ci_run.md``), ``ipolate compare`` on the two library
        runs, and the batch tests in ``tests/test_characterise.py``.
    * - A lumped SPEF with its capacitance on the output port's node gave OpenSTA no load at the driver,
-       with no warning (xnor2_1 read ``total_output_net_capacitance = 0``), because the port's node was not
+       with no warning (xnor2_1 read ``total_output_net_capacitance = 0`` in a trial OpenSTA session
+       before the writer was built, of which no run folder was kept), because the port's node was not
        joined to the driver pin.
      - high
      - The capacitance sits on the driver pin, joined to the port through 0 ohm, and every session checks

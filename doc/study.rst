@@ -42,8 +42,8 @@ OpenSTA session
 ``ipolate/sta.py`` runs one OpenSTA session for a batch of requests on one cell (``tcl/dcalc.tcl``).
 Each request reads a one-cell Verilog top again, links it, reads its SPEF, sets the input slew with
 ``set_input_transition`` and calls ``report_dcalc -digits 6``. The default of two digits prints 10 ps
-steps in a 1 ns library, so the 64.5 ps of xnor2_1 B rising to Y falling at 10 ps and 6.96 fF would read
-60 ps.
+steps in a 1 ns library, so the 64.5 ps of xnor2_1 B rising to Y falling at 10 ps and 6.96 fF (64.526 ps
+in run ``20261220-cdcba6b-dcalc-1``) would read 60 ps.
 
 The output is parsed line by line. Every line must be one that the parser knows (the arc header, the pi
 model, the printed bracket, ``Delay``, ``Slew``), so an OpenSTA warning, for instance from a SPEF that
@@ -56,7 +56,8 @@ Pure capacitance gate
 
 On a lumped load our lookup must agree with ``report_dcalc`` within 1%, or 0.005 ps where that is
 larger. The floor is five steps of the printed resolution. It is needed where the delay crosses zero:
-the kit's o21ai_4 A2 rising at 1.5 ns reads -0.21 ps at 2.1 fF and +0.85 ps at 2.2 fF.
+the kit's o21ai_4 A2 rising at 1.5 ns reads -0.213 ps at 2.1 fF and +0.850 ps at 2.2 fF in run
+``20261220-cdcba6b-dcalc-1``.
 
 ``make dcalc`` checks every timing group of the six cells on the kit's tables and on ours, for each
 output edge, delay and transition. The points are placed on each table's own axes:

@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from ipolate import sta
-from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_header
 from ipolate.nets import DRIVER, FAR, ladder, lumped, pi
 from ipolate.spef import SpefError, SpefUnits, spef_text, unit_line, write_spef
@@ -13,7 +12,6 @@ from ipolate.sta import Request, StaError, run_dcalc, verilog_top
 
 CASES = Path(__file__).resolve().parent / "cases"
 WRONG_C_UNIT = CASES / "spef_wrong_c_unit.spef"
-CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__xnor2_1"
 INPUTS = ["A", "B"]
 OUTPUTS = ["Y"]
@@ -30,16 +28,6 @@ SMALL_UNITS = SpefUnits(1e-12, 1e-15, 1.0)
 TIME = (("NS", 1e-9), ("PS", 1e-12))
 CAPACITANCE = (("PF", 1e-12), ("FF", 1e-15))
 RESISTANCE = (("KOHM", 1e3), ("OHM", 1.0))
-
-
-@pytest.fixture(scope="module")
-def liberty():
-    return Kit().liberty(CORNER)
-
-
-@pytest.fixture(scope="module")
-def header(liberty):
-    return header_from_group(read_header(liberty))
 
 
 def net_spef(net, units=KIT_UNITS, net_name="Y"):

@@ -4,14 +4,11 @@ from pathlib import Path
 import pytest
 
 from ipolate import nets
-from ipolate.kit import Kit
-from ipolate.liberty.read import header_from_group, read_header
 from ipolate.spef import SpefUnits
 from ipolate.sta import Request, StaError, check_pi, parse_dcalc, run_dcalc, verilog_top
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = "dcalc_xnor2_1_b.txt"
-CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__xnor2_1"
 INPUTS = ["A", "B"]
 OUTPUTS = ["Y"]
@@ -41,16 +38,6 @@ def edited(old, new, count=1):
     text = case_text()
     assert text.count(old) >= count
     return text.replace(old, new, count)
-
-
-@pytest.fixture(scope="module")
-def liberty():
-    return Kit().liberty(CORNER)
-
-
-@pytest.fixture(scope="module")
-def header(liberty):
-    return header_from_group(read_header(liberty))
 
 
 @pytest.fixture(scope="module")
