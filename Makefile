@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract library sample remeasure-sample path dcalc bench signoff ci
+.PHONY: install test extract library sample remeasure-sample path dcalc study study-sample bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -37,6 +37,12 @@ path: extract
 
 dcalc:
 	$(IPOLATE) dcalc -j $(JOBS) $(CELLS)
+
+study: extract
+	$(IPOLATE) study -j $(JOBS) --report reports/study.md
+
+study-sample: extract
+	$(IPOLATE) study --sample -j $(JOBS)
 
 bench:
 	$(IPOLATE) bench sample

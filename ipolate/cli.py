@@ -151,6 +151,17 @@ def command_dcalc(args):
     return dcalc.main(cells, args.corner, libraries, args.jobs, args.report)
 
 
+def command_study(args):
+    from . import study, sweep
+    if args.sample:
+        cells = sorted({cell for cell, _, _ in sweep.SAMPLE.arcs})
+    else:
+        cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
+    if args.write_sample and not args.sample:
+        raise ValueError("--write-sample goes with --sample")
+    return study.main(cells, args.sample, args.jobs, args.report, args.write_sample)
+
+
 def command_explain(args):
     from . import dcalc
     cell = Kit().full_name(args.cell)
@@ -214,6 +225,16 @@ def main(argv=None):
     gate.add_argument("--report", help="also write the summary to this file")
     gate.add_argument("-j", "--jobs", type=int, default=jobs)
     gate.set_defaults(handler=command_dcalc)
+
+    sweep_command = commands.add_parser("study", help="RC sweep: lookup, OpenSTA and ngspice from lumped to "
+                                                      "strongly resistive nets")
+    sweep_command.add_argument("cells", nargs="*")
+    sweep_command.add_argument("--sample", action="store_true", help="CI's fixed sample, compared with "
+                                                                     "reports/study_sample.csv")
+    sweep_command.add_argument("--report", help="write the report here and its figures to reports/study")
+    sweep_command.add_argument("--write-sample", help="write the sample's figures to this file")
+    sweep_command.add_argument("-j", "--jobs", type=int, default=jobs)
+    sweep_command.set_defaults(handler=command_study)
 
     explain = commands.add_parser("explain", help="table entries, weights and lookup beside report_dcalc")
     explain.add_argument("cell")

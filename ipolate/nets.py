@@ -67,6 +67,30 @@ class Net:
         c_far = y2 * y2 / y3
         return y1 - c_far, -y3 * y3 / y2 ** 3, c_far
 
+    def elmore(self, node=FAR):
+        """Elmore delay in seconds from the driver pin to a node: each resistance on the way times the
+        capacitance beyond it."""
+        parent = {child: (near, resistance) for near, child, resistance in self.resistors}
+        if node != DRIVER and node not in parent:
+            raise NetError(f"node {node} is not in the net")
+        below = {}
+        for near, child, _ in reversed(self.resistors):
+            below[child] = below.get(child, 0.0) + sum(value for name, value in self.capacitors if name == child)
+            below[near] = below.get(near, 0.0) + below[child]
+        delay = 0.0
+        while node != DRIVER:
+            near, resistance = parent[node]
+            delay += resistance * below[node]
+            node = near
+        return delay
+
+    def element_values(self, prefix="w"):
+        """(SPICE element name, value) of each element, named as in spice_lines, for alter lines."""
+        values = [(f"{'v' if resistance == 0.0 else 'r'}{prefix}{index}", resistance)
+                  for index, (_, _, resistance) in enumerate(self.resistors, 1)]
+        values += [(f"c{prefix}{index}", value) for index, (_, value) in enumerate(self.capacitors, 1)]
+        return values
+
     def spice_lines(self, driver_node, far_node, prefix="w"):
         names = {DRIVER: driver_node, FAR: far_node}
         lines = []

@@ -40,8 +40,17 @@ def spef_text(design, ports, net_name, driver_pin, net, units):
 
     ports maps each top port to its direction, I or O. The other nets are left unannotated.
     """
-    if ports.get(net_name) != "O":
-        raise SpefError(f"net {net_name} must be an output port of {design}, the far end of the net")
+    return spef_nets_text(design, ports, [(net_name, driver_pin, net)], units)
+
+
+def spef_nets_text(design, ports, entries, units):
+    """SPEF for several nets, each (output port name, driver pin INSTANCE:PIN, net)."""
+    names = [name for name, _, _ in entries]
+    if len(set(names)) != len(names):
+        raise SpefError(f"a net is named twice in {design}")
+    for net_name, _, _ in entries:
+        if ports.get(net_name) != "O":
+            raise SpefError(f"net {net_name} must be an output port of {design}, the far end of the net")
     lines = [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{design}"',
@@ -61,14 +70,19 @@ def spef_text(design, ports, net_name, driver_pin, net, units):
         "*PORTS",
     ]
     lines += [f"{port} {direction}" for port, direction in ports.items()]
+    for net_name, driver_pin, net in entries:
+        lines += [""] + _net_lines(net_name, driver_pin, net, units)
+    lines.append("")
+    return "\n".join(lines)
 
+
+def _net_lines(net_name, driver_pin, net, units):
     names = {DRIVER: driver_pin, FAR: net_name}
 
     def node(name):
         return names.get(name, f"{net_name}:{name}")
 
-    lines += [
-        "",
+    lines = [
         f"*D_NET {net_name} {net.total_capacitance / units.capacitance:.9g}",
         "*CONN",
         f"*P {net_name} O",
@@ -80,8 +94,8 @@ def spef_text(design, ports, net_name, driver_pin, net, units):
     lines.append("*RES")
     lines += [f"{index} {node(near)} {node(far)} {value / units.resistance:.9g}"
               for index, (near, far, value) in enumerate(net.resistors, 1)]
-    lines += ["*END", ""]
-    return "\n".join(lines)
+    lines.append("*END")
+    return lines
 
 
 def write_spef(path, design, ports, net_name, driver_pin, net, units):

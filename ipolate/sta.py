@@ -8,6 +8,9 @@ from .spef import write_spef
 
 REPO = Path(__file__).resolve().parent.parent
 SCRIPT = REPO / "tcl" / "dcalc.tcl"
+STUDY_SCRIPT = REPO / "tcl" / "study.tcl"
+STUDY_TOP = "study"
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
 TOP = "ipolate_top"
 INSTANCE = "u0"
 DIGITS = 6
@@ -35,6 +38,21 @@ _DELAY = re.compile(rf"^Delay = {_NUMBER}$")
 _SLEW = re.compile(rf"^Slew = {_NUMBER}$")
 _DRIVER_SLEW = re.compile(rf"^Driver waveform slew = {_NUMBER}$")
 _DOTS = re.compile(r"^\.+$")
+
+
+# REPORT_CHECKS LINES
+_PATH = re.compile(r"^ipolate_path (\S+)$")
+_NO_PATHS = re.compile(r"^No paths found\.$")
+_START = re.compile(r"^Startpoint: (\S+) \(input port\)$")
+_END = re.compile(r"^Endpoint: (\S+) \(output port\)$")
+_GROUP = re.compile(r"^Path Group: unconstrained$")
+_PATH_TYPE = re.compile(r"^Path Type: max$")
+_HEADING = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
+_DASHES = re.compile(r"^-+$")
+_EXTERNAL = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER} ([v^]) input external delay$")
+_POINT = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} ([v^]) (\S+) \((.+)\)$")
+_ARRIVAL = re.compile(rf"^\s+{_NUMBER}\s+data arrival time$")
+_UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)$")
 
 
 class StaError(RuntimeError):
@@ -67,7 +85,7 @@ class DcalcArc:
     pi: tuple[float, float, float, float] | None    # C2 (near), Rpi, C1 (far), Ceff
     delay: float
     slew: float
-    driver_waveform_slew: float
+    driver_waveform_slew: float | None
     delay_table: PrintedTable
     slew_table: PrintedTable
 
@@ -122,7 +140,7 @@ def _printed_table(lines):
                         columns, (first[1:], second[1:]), table_value, scale)
 
 
-def _arc(lines, library, cell, sense, arc_type):
+def _arc(lines, library, cell, sense, arc_type, driver_slew_printed=True):
     from_pin, from_edge, to_pin, to_edge = lines.take(_ARC, "an arc such as 'A ^ -> Y v'").groups()
     pi = None
     if lines.peek() is not None and lines.peek().startswith("Pi model"):
@@ -133,7 +151,9 @@ def _arc(lines, library, cell, sense, arc_type):
     lines.take(re.compile(r"^$"), "a blank line after Delay")
     slew_table = _printed_table(lines)
     slew = lines.numbers(_SLEW, "Slew")[0]
-    driver_slew = lines.numbers(_DRIVER_SLEW, "Driver waveform slew")[0]
+    driver_slew = None
+    if driver_slew_printed:
+        driver_slew = lines.numbers(_DRIVER_SLEW, "Driver waveform slew")[0]
     lines.take(re.compile(r"^$"), "a blank line after the slew")
     lines.take(_DOTS, "the dotted line that ends an arc")
     lines.take(re.compile(r"^$"), "a blank line after the dotted line")
@@ -260,3 +280,188 @@ def run_dcalc(libraries, cell, inputs, outputs, requests, run_dir, header, units
                                f"{arc.to_pin} (log {log})")
             check_pi(request, arc, header)
     return requests
+
+
+# STUDY SESSIONS
+
+@dataclass
+class PinTiming:
+    edge: str                     # rise or fall
+    arrival: float                # library time unit, from the input's threshold crossing
+    slew: float
+
+
+@dataclass
+class StudyRequest:
+    key: str                      # no spaces
+    related_pin: str
+    output_pin: str
+    side_levels: dict             # pin to 0 or 1, tied in the netlist
+    sense: str
+    input_edge: str
+    output_edge: str
+    slew: float                   # library time unit
+    net: object                   # nets.Net
+
+
+@dataclass
+class StudyResult:
+    arcs: list[DcalcArc]
+    driver: PinTiming | None      # None where OpenSTA found no path
+    far: PinTiming | None
+
+    def arc_of(self, request):
+        matches = [arc for arc in self.arcs if (arc.sense, arc.from_edge, arc.to_edge) ==
+                   (request.sense, request.input_edge, request.output_edge)]
+        if len(matches) != 1:
+            raise StaError(f"request {request.key}: report_dcalc gives {len(matches)} {request.sense} arcs "
+                           f"{request.input_edge} to {request.output_edge}, expected one")
+        return matches[0]
+
+
+def study_verilog(cell, requests, inputs):
+    """One instance a request, each with its own input and output port and its side inputs tied."""
+    ports = [name for index in range(1, len(requests) + 1) for name in (f"i{index}", f"o{index}")]
+    lines = [f"module {STUDY_TOP} ({', '.join(ports)});"]
+    for index, request in enumerate(requests, 1):
+        lines += [f"  input i{index};", f"  output o{index};"]
+        connections = [f".{request.related_pin}(i{index})"]
+        for pin in inputs:
+            if pin == request.related_pin:
+                continue
+            if pin not in request.side_levels:
+                raise StaError(f"request {request.key}: no level for side input {pin}")
+            connections.append(f".{pin}(1'b{int(request.side_levels[pin])})")
+        connections.append(f".{request.output_pin}(o{index})")
+        lines.append(f"  {cell} u{index} ({', '.join(connections)});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def _path(lines, key, input_port, output_port, instance, output_pin):
+    """Driver pin and far end of one report_checks path, or None for 'No paths found.'"""
+    if lines.peek() is not None and _NO_PATHS.match(lines.peek()):
+        lines.index += 1
+        return None, None
+    if lines.take(_START, "Startpoint").group(1) != input_port:
+        lines.fail(f"request {key}: path does not start at {input_port}")
+    if lines.take(_END, "Endpoint").group(1) != output_port:
+        lines.fail(f"request {key}: path does not end at {output_port}")
+    lines.take(_GROUP, "Path Group: unconstrained")
+    lines.take(_PATH_TYPE, "Path Type: max")
+    lines.take(re.compile(r"^$"), "a blank line after Path Type")
+    lines.take(_HEADING, "the column heading")
+    lines.take(_DASHES, "a dashed rule")
+    lines.take(_EXTERNAL, "input external delay")
+    points = {}
+    while lines.peek() is not None and _POINT.match(lines.peek()):
+        slew, _, arrival, edge, name, kind = lines.take(_POINT, "a path point").groups()
+        points[name] = (kind, PinTiming(EDGES[edge], float(arrival), float(slew)))
+    arrival = lines.numbers(_ARRIVAL, "data arrival time")[0]
+    lines.take(_DASHES, "a dashed rule")
+    lines.take(_UNCONSTRAINED, "(Path is unconstrained)")
+    while lines.peek() == "":
+        lines.index += 1
+    expected = [input_port, f"{instance}/{output_pin}", output_port]
+    if list(points) != expected:
+        lines.fail(f"request {key}: path runs through {', '.join(points)}, expected {', '.join(expected)}")
+    if points[input_port][0] != "in" or points[output_port][0] != "out":
+        lines.fail(f"request {key}: the path's ports are not marked (in) and (out)")
+    far = points[output_port][1]
+    if abs(far.arrival - arrival) > 10.0 ** -DIGITS:
+        lines.fail(f"request {key}: data arrival {arrival} differs from {output_port} at {far.arrival}")
+    if points[input_port][1].arrival != 0.0:
+        lines.fail(f"request {key}: the input arrives at {points[input_port][1].arrival}, not 0")
+    return points[expected[1]][1], far
+
+
+def parse_study(text, requests, calculator="dmp_ceff_elmore"):
+    """StudyResult of each request, by key, from the output of tcl/study.tcl.
+
+    Any line not understood fails, and so does any warning."""
+    lines = _Lines(text)
+    by_key = {request.key: (index, request) for index, request in enumerate(requests, 1)}
+    results = {}
+    while True:
+        line = lines.peek()
+        if line is None:
+            lines.fail("ipolate_done is missing, so the session did not finish")
+        if _DONE.match(line):
+            lines.index += 1
+            break
+        key = lines.take(_REQUEST, "ipolate_request KEY").group(1)
+        if key not in by_key or key in results:
+            lines.fail(f"request {key} is unknown or reported twice")
+        index, request = by_key[key]
+        arcs = []
+        while lines.peek() is not None and _LIBRARY.match(lines.peek()):
+            library = lines.take(_LIBRARY, "Library").group(1)
+            cell = lines.take(_CELL, "Cell").group(1)
+            sense = lines.take(_SENSE, "Arc sense").group(1)
+            arc_type = lines.take(_TYPE, "Arc type").group(1)
+            # arnoldi prints no driver waveform slew
+            printed = calculator != "arnoldi"
+            arcs.append(_arc(lines, library, cell, sense, arc_type, printed))
+            while lines.peek() is not None and _ARC.match(lines.peek()):
+                arcs.append(_arc(lines, library, cell, sense, arc_type, printed))
+        if not arcs:
+            lines.fail(f"request {key} has no arc")
+        for arc in arcs:
+            if (arc.from_pin, arc.to_pin) != (request.related_pin, request.output_pin):
+                lines.fail(f"request {key}: report_dcalc gives an arc {arc.from_pin} to {arc.to_pin}, expected "
+                           f"{request.related_pin} to {request.output_pin}")
+        if lines.take(_PATH, "ipolate_path KEY").group(1) != key:
+            lines.fail(f"the path does not belong to request {key}")
+        driver, far = _path(lines, key, f"i{index}", f"o{index}", f"u{index}", request.output_pin)
+        results[key] = StudyResult(arcs, driver, far)
+        for where, timing in (("driver pin", driver), ("far end", far)):
+            if timing is not None and timing.edge != request.output_edge:
+                lines.fail(f"request {key}: the {where} has a {timing.edge} edge, expected {request.output_edge}")
+    if lines.peek() is not None:
+        lines.fail("text after ipolate_done")
+    missing = [request.key for request in requests if request.key not in results]
+    if missing:
+        raise StaError(f"OpenSTA reported {len(results)} of {len(requests)} requests; first missing {missing[0]}")
+    return results
+
+
+def write_study_inputs(cell, inputs, requests, folder, units):
+    """Netlist, SPEF and request file of one cell's study session, shared by every library and calculator."""
+    from .spef import spef_nets_text
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = {}
+    entries = []
+    lines = []
+    for index, request in enumerate(requests, 1):
+        if not re.fullmatch(r"[\w.-]+", request.key):
+            raise StaError(f"request key {request.key!r} must be a single word")
+        ports[f"i{index}"] = "I"
+        ports[f"o{index}"] = "O"
+        entries.append((f"o{index}", f"u{index}:{request.output_pin}", request.net))
+        lines.append(f"{request.key} u{index} {request.related_pin} {request.output_pin} i{index} o{index} "
+                     f"{request.slew:.9g} {request.sense} {request.input_edge} {request.output_edge}")
+    (folder / "study.v").write_text(study_verilog(cell, requests, inputs))
+    (folder / "study.spef").write_text(spef_nets_text(STUDY_TOP, ports, entries, units))
+    (folder / "requests.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_study(libraries, calculator, folder, requests, header, log_name):
+    """One OpenSTA session on the inputs that write_study_inputs left in folder."""
+    if calculator not in CALCULATORS:
+        raise StaError(f"unknown delay calculator {calculator}; known: {', '.join(CALCULATORS)}")
+    folder = Path(folder)
+    for name in ("study.v", "study.spef", "requests.txt"):
+        if not (folder / name).is_file():
+            raise StaError(f"{folder / name} is missing")
+    variables = {"IPOLATE_VERILOG": "study.v", "IPOLATE_TOP": STUDY_TOP, "IPOLATE_SPEF": "study.spef",
+                 "IPOLATE_CALCULATOR": calculator, "IPOLATE_REQUESTS": "requests.txt"}
+    output, log = run_script(STUDY_SCRIPT, libraries, variables, folder, log_name)
+    warnings = [line for line in output.splitlines() if re.match(r"^(Warning|Error)\b", line)]
+    if warnings:
+        raise StaError(f"OpenSTA {calculator}: {warnings[0]} ({len(warnings)} warnings or errors, log {log})")
+    try:
+        return parse_study(output, requests, calculator)
+    except StaError as error:
+        raise StaError(f"{error} (log {log})") from None

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ipolate.nets import NetError, ladder, lumped, pi
+from ipolate.nets import DRIVER, NetError, ladder, lumped, pi
 
 PI_NET = (2e-15, 2e3, 5e-15)            # C near, R, C far
 LADDER = (5e3, 20e-15)                  # R, C of the whole line, ten sections
@@ -124,3 +124,49 @@ def test_ladder_spice_lines():
 def test_zero_resistor_becomes_a_zero_volt_source():
     assert pi(1e-15, 0.0, 3e-15).spice_lines("y", "load", prefix="n") == [
         "Vn1 y load 0", "Cn1 y 0 1e-15", "Cn2 load 0 3e-15"]
+
+
+# ELMORE DELAY
+
+def test_pi_net_elmore_is_r_times_c_far():
+    _, resistance, far = PI_NET
+    assert pi(*PI_NET).elmore() == close(resistance * far)
+
+
+def test_ten_section_ladder_elmore_is_0_55_rc():
+    # Node k of the L ladder sees (11 - k) C/10 beyond its resistor of R/10, so the far end sums 55 R C / 100.
+    resistance, capacitance = LADDER
+    assert ladder(*LADDER).elmore() == close(0.55 * resistance * capacitance)
+
+
+def test_lumped_net_has_no_elmore_delay():
+    assert lumped(6.96e-15).elmore() == 0.0
+
+
+def test_inner_ladder_node_elmore():
+    # r c k (21 - k) / 2 with r = 500 ohm and c = 2 fF, at node 3
+    assert ladder(*LADDER).elmore("3") == close(500.0 * 2e-15 * 27)
+
+
+def test_driver_pin_has_no_elmore_delay():
+    assert ladder(*LADDER).elmore(DRIVER) == 0.0
+
+
+def test_elmore_of_an_unknown_node_fails():
+    with pytest.raises(NetError, match="node 10 is not in the net"):
+        ladder(*LADDER).elmore("10")
+
+
+# ELEMENT VALUES FOR ALTER
+
+@pytest.mark.parametrize("net", [lumped(6.96e-15), pi(*PI_NET), ladder(*LADDER), pi(1e-15, 0.0, 3e-15)],
+                         ids=["lumped", "pi", "ladder", "pi_short"])
+def test_element_values_name_the_spice_elements(net):
+    # ngspice lowercases element names, and alter lines take them lowercased
+    lines = [line.split() for line in net.spice_lines("y", "load", prefix="n")]
+    assert [name for name, _ in net.element_values(prefix="n")] == [fields[0].lower() for fields in lines]
+    assert [value for _, value in net.element_values(prefix="n")] == [float(fields[3]) for fields in lines]
+
+
+def test_zero_ohm_resistor_is_a_v_element():
+    assert lumped(6.96e-15).element_values() == [("vw1", 0.0), ("cw1", 6.96e-15)]

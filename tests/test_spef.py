@@ -7,7 +7,7 @@ import pytest
 from ipolate import sta
 from ipolate.liberty.read import header_from_group, read_header
 from ipolate.nets import DRIVER, FAR, ladder, lumped, pi
-from ipolate.spef import SpefError, SpefUnits, spef_text, unit_line, write_spef
+from ipolate.spef import SpefError, SpefUnits, spef_nets_text, spef_text, unit_line, write_spef
 from ipolate.sta import Request, StaError, run_dcalc, verilog_top
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -202,3 +202,58 @@ def test_opensta_finds_the_output_net_fully_annotated(liberty, tmp_path, shape):
     assert completed.stdout.splitlines() == ["Found 2 unannotated drivers.", " A", " B",
                                              "Found 0 partially unannotated drivers."]
     assert completed.stderr == ""
+
+
+# SEVERAL NETS
+
+STUDY_PORTS = {"i1": "I", "o1": "O", "i2": "I", "o2": "O"}
+STUDY_ENTRIES = [("o1", "u1:Y", SHAPES["pi"]), ("o2", "u2:Y", SHAPES["ladder"])]
+
+
+def nets_spef(entries=STUDY_ENTRIES):
+    return spef_nets_text(sta.STUDY_TOP, STUDY_PORTS, entries, KIT_UNITS)
+
+
+def d_net(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"*D_NET {name} "))
+    return lines[start:lines.index("*END", start) + 1]
+
+
+def test_two_nets_share_one_port_list():
+    lines = nets_spef().splitlines()
+    assert lines.count("*PORTS") == 1
+    start = lines.index("*PORTS") + 1
+    assert lines[start:start + 5] == ["i1 I", "o1 O", "i2 I", "o2 O", ""]
+    assert [line.split()[1] for line in lines if line.startswith("*D_NET")] == ["o1", "o2"]
+
+
+def test_each_net_has_its_own_pins():
+    text = nets_spef()
+    assert d_net(text, "o1") == ["*D_NET o1 0.007", "*CONN", "*P o1 O", "*I u1:Y O", "*CAP", "1 u1:Y 0.002",
+                                 "2 o1 0.005", "*RES", "1 u1:Y o1 2", "*END"]
+    ladder_net = d_net(text, "o2")
+    assert ladder_net[:4] == ["*D_NET o2 0.02", "*CONN", "*P o2 O", "*I u2:Y O"]
+    resistors = section("\n".join(ladder_net), "*RES", "*END")
+    assert (resistors[0], resistors[-1]) == ("1 u2:Y o2:1 0.5", "10 o2:9 o2 0.5")
+    assert not any("u1" in line or "o1" in line for line in ladder_net)
+
+
+def test_net_named_twice_fails():
+    with pytest.raises(SpefError, match="a net is named twice in study"):
+        nets_spef([("o1", "u1:Y", SHAPES["pi"]), ("o1", "u2:Y", SHAPES["ladder"])])
+
+
+def test_net_on_an_input_port_fails():
+    with pytest.raises(SpefError, match="net i2 must be an output port of study"):
+        nets_spef([("o1", "u1:Y", SHAPES["pi"]), ("i2", "u2:Y", SHAPES["ladder"])])
+
+
+def test_one_net_text_is_unchanged():
+    assert without_comments_and_date(net_spef(SHAPES["pi"])) == [
+        '*SPEF "IEEE 1481-1998"', '*DESIGN "ipolate_top"', '*VENDOR "ipolate"', '*PROGRAM "ipolate"',
+        '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+        "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY", "",
+        "*PORTS", "A I", "B I", "Y O", "",
+        "*D_NET Y 0.007", "*CONN", "*P Y O", "*I u0:Y O", "*CAP", "1 u0:Y 0.002", "2 Y 0.005",
+        "*RES", "1 u0:Y Y 2", "*END"]

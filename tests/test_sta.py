@@ -1,11 +1,14 @@
+import dataclasses
+import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
-from ipolate import nets
+from ipolate import nets, sta
 from ipolate.spef import SpefUnits
-from ipolate.sta import Request, StaError, check_pi, parse_dcalc, run_dcalc, verilog_top
+from ipolate.sta import (PinTiming, Request, StaError, check_pi, parse_dcalc, parse_study, run_dcalc,
+                         run_study, study_verilog, verilog_top, write_study_inputs)
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = "dcalc_xnor2_1_b.txt"
@@ -231,3 +234,239 @@ def test_top_has_one_instance_with_every_pin_by_name():
     instances = re.findall(rf"^\s*{CELL} (\w+) \((.*)\);$", text, re.M)
     assert [name for name, _ in instances] == ["u0"]
     assert re.findall(r"\.(\w+)\((\w+)\)", instances[0][1]) == [("A", "A"), ("B", "B"), ("Y", "Y")]
+
+
+# STUDY SESSION CASES
+
+def session_script():
+    spec = importlib.util.spec_from_file_location("make_study_sessions", CASES / "make_study_sessions.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SESSIONS = session_script()
+STUDY_REQUESTS = SESSIONS.REQUESTS
+DMP_CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole")
+PI_FAR_POINT = "   0.256423    0.120332    0.268900 ^ o1 (out)"
+
+
+def study_text(calculator):
+    return (CASES / f"study_session_{calculator}.txt").read_text()
+
+
+def study_edited(old, new, calculator="dmp_ceff_elmore"):
+    text = study_text(calculator)
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def study(calculator):
+    return parse_study(study_text(calculator), STUDY_REQUESTS, calculator)
+
+
+def test_session_script_is_on_the_cell_of_the_cases():
+    assert (SESSIONS.CELL, SESSIONS.INPUTS) == (CELL, INPUTS)
+    assert [request.key for request in STUDY_REQUESTS] == ["pi", "ladder", "lumped"]
+
+
+@pytest.mark.parametrize("calculator", sta.CALCULATORS)
+def test_each_study_case_gives_four_arcs_a_request(calculator):
+    results = study(calculator)
+    assert list(results) == ["pi", "ladder", "lumped"]
+    assert [len(result.arcs) for result in results.values()] == [4, 4, 4]
+
+
+def test_elmore_case_pi_request_figures():
+    result = study("dmp_ceff_elmore")["pi"]
+    assert result.driver == PinTiming("rise", 0.148568, 0.093329)
+    assert result.far == PinTiming("rise", 0.2689, 0.256423)
+
+
+def test_elmore_case_ladder_request_falls():
+    result = study("dmp_ceff_elmore")["ladder"]
+    assert result.driver == PinTiming("fall", 0.092303, 0.062692)
+    assert result.far == PinTiming("fall", 0.228059, 0.281756)
+
+
+def test_two_pole_case_lumped_request_has_no_path():
+    result = study("dmp_ceff_two_pole")["lumped"]
+    assert (result.driver, result.far) == (None, None)
+    assert len(result.arcs) == 4
+
+
+def test_two_pole_case_pi_far_end_keeps_the_driver_slew():
+    result = study("dmp_ceff_two_pole")["pi"]
+    assert result.far == PinTiming("rise", 0.298568, 0.093329)
+
+
+def test_arnoldi_case_has_no_pi_model_and_no_driver_waveform_slew():
+    results = study("arnoldi")
+    assert all(arc.pi is None and arc.driver_waveform_slew is None
+               for result in results.values() for arc in result.arcs)
+    assert results["pi"].driver == PinTiming("rise", 0.147567, 0.107015)
+    assert results["pi"].far == PinTiming("rise", 0.27638, 0.279222)
+
+
+@pytest.mark.parametrize("calculator", DMP_CALCULATORS)
+def test_dmp_report_dcalc_agrees_with_the_path_at_the_driver_pin(calculator):
+    results = study(calculator)
+    for request in STUDY_REQUESTS:
+        result = results[request.key]
+        if result.driver is None:
+            continue
+        arc = result.arc_of(request)
+        assert (arc.delay, arc.driver_waveform_slew) == (result.driver.arrival, result.driver.slew)
+
+
+# ARC OF A REQUEST
+
+def test_arc_of_picks_by_sense_and_edges():
+    pi_request = STUDY_REQUESTS[0]
+    result = study("dmp_ceff_elmore")["pi"]
+    arc = result.arc_of(pi_request)
+    assert (arc.sense, arc.from_edge, arc.to_edge, arc.delay) == ("positive_unate", "rise", "rise", 0.148568)
+    other = dataclasses.replace(pi_request, sense="negative_unate", output_edge="fall")
+    assert result.arc_of(other).delay == 0.089376
+
+
+def test_arc_of_without_a_match_fails():
+    request = dataclasses.replace(STUDY_REQUESTS[0], output_edge="fall")
+    with pytest.raises(StaError, match="gives 0 positive_unate arcs rise to fall, expected one"):
+        study("dmp_ceff_elmore")["pi"].arc_of(request)
+
+
+# MALFORMED STUDY OUTPUT
+
+def test_study_number_in_another_format_fails():
+    text = study_edited(PI_FAR_POINT, PI_FAR_POINT.replace("0.268900", "2.689000e-01"))
+    with pytest.raises(StaError, match="expected data arrival time"):
+        parse_study(text, STUDY_REQUESTS)
+
+
+def test_study_deleted_line_fails():
+    with pytest.raises(StaError, match="expected Path Type: max"):
+        parse_study(study_edited("Path Type: max\n", ""), STUDY_REQUESTS)
+
+
+def test_study_request_reported_twice_fails():
+    with pytest.raises(StaError, match="request pi is unknown or reported twice"):
+        parse_study(study_edited("ipolate_request ladder\n", "ipolate_request pi\n"), STUDY_REQUESTS)
+
+
+def test_study_unknown_request_fails():
+    with pytest.raises(StaError, match="request wire9 is unknown"):
+        parse_study(study_edited("ipolate_request ladder\n", "ipolate_request wire9\n"), STUDY_REQUESTS)
+
+
+def test_study_missing_done_fails():
+    with pytest.raises(StaError, match="ipolate_done is missing"):
+        parse_study(study_edited("ipolate_done\n", ""), STUDY_REQUESTS)
+
+
+def test_study_text_after_done_fails():
+    with pytest.raises(StaError, match="text after ipolate_done"):
+        parse_study(study_text("dmp_ceff_elmore") + "ipolate_request late\n", STUDY_REQUESTS)
+
+
+def test_study_request_missing_from_the_session_fails():
+    extra = dataclasses.replace(STUDY_REQUESTS[0], key="extra")
+    with pytest.raises(StaError, match="reported 3 of 4 requests; first missing extra"):
+        parse_study(study_text("dmp_ceff_elmore"), STUDY_REQUESTS + [extra])
+
+
+def test_study_path_through_another_instance_fails():
+    text = study_edited(f"u1/Y ({CELL})", f"u2/Y ({CELL})")
+    with pytest.raises(StaError, match="request pi: path runs through i1, u2/Y, o1, expected i1, u1/Y, o1"):
+        parse_study(text, STUDY_REQUESTS)
+
+
+def test_study_arc_from_another_pin_fails():
+    text = study_edited("B ^ -> Y ^\n", "A ^ -> Y ^\n")
+    with pytest.raises(StaError):
+        parse_study(text, STUDY_REQUESTS)["pi"].arc_of(STUDY_REQUESTS[0])
+
+
+def test_study_dmp_arc_without_driver_waveform_slew_fails():
+    with pytest.raises(StaError):
+        parse_study(study_edited("Driver waveform slew = 0.093329\n", ""), STUDY_REQUESTS)
+
+
+def test_study_far_end_on_the_other_edge_fails():
+    text = study_edited(PI_FAR_POINT, PI_FAR_POINT.replace("^", "v"))
+    with pytest.raises(StaError, match="request pi: the far end has a fall edge, expected rise"):
+        parse_study(text, STUDY_REQUESTS)
+
+
+# STUDY NETLIST AND INPUTS
+
+def test_study_netlist_ties_side_inputs():
+    text = study_verilog(CELL, STUDY_REQUESTS, INPUTS)
+    assert text.splitlines()[0] == "module study (i1, o1, i2, o2, i3, o3);"
+    assert re.findall(rf"^\s*{CELL} (\w+) \((.*)\);$", text, re.M) == [
+        ("u1", ".B(i1), .A(1'b1), .Y(o1)"), ("u2", ".B(i2), .A(1'b0), .Y(o2)"), ("u3", ".B(i3), .A(1'b0), .Y(o3)")]
+
+
+def test_study_netlist_without_a_side_level_fails():
+    request = dataclasses.replace(STUDY_REQUESTS[0], side_levels={})
+    with pytest.raises(StaError, match="request pi: no level for side input A"):
+        study_verilog(CELL, [request], INPUTS)
+
+
+def test_study_request_file_lines(header, tmp_path):
+    write_study_inputs(CELL, INPUTS, STUDY_REQUESTS, tmp_path, SpefUnits.from_header(header))
+    assert (tmp_path / "requests.txt").read_text().splitlines() == [
+        "pi u1 B Y i1 o1 0.1 positive_unate rise rise",
+        "ladder u2 B Y i2 o2 0.2 negative_unate rise fall",
+        "lumped u3 B Y i3 o3 0.2 negative_unate rise fall"]
+
+
+def test_study_with_an_unknown_calculator_fails(liberty, header, tmp_path):
+    with pytest.raises(StaError, match="unknown delay calculator elmore"):
+        run_study([liberty], "elmore", tmp_path, STUDY_REQUESTS, header, "study.log")
+
+
+@pytest.mark.parametrize("name", ["study.spef", "study.v", "requests.txt"])
+def test_study_folder_without_an_input_fails(liberty, header, tmp_path, name):
+    write_study_inputs(CELL, INPUTS, STUDY_REQUESTS, tmp_path, SpefUnits.from_header(header))
+    (tmp_path / name).unlink()
+    with pytest.raises(StaError, match=f"{name} is missing"):
+        run_study([liberty], "dmp_ceff_elmore", tmp_path, STUDY_REQUESTS, header, "study.log")
+    assert not (tmp_path / "study.log").exists()
+
+
+# OPENSTA STUDY SESSIONS
+
+def study_folder(header, folder, old=None, new=None):
+    write_study_inputs(CELL, INPUTS, STUDY_REQUESTS, folder, SpefUnits.from_header(header))
+    if old is not None:
+        spef = folder / "study.spef"
+        text = spef.read_text()
+        assert old in text
+        spef.write_text(text.replace(old, new))
+    return folder
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("calculator", sta.CALCULATORS)
+def test_study_session_matches_its_case(liberty, header, tmp_path, calculator):
+    results = run_study([liberty], calculator, study_folder(header, tmp_path), STUDY_REQUESTS, header, "study.log")
+    assert (tmp_path / "study.log").read_text() == study_text(calculator)
+    assert results == study(calculator)
+
+
+@pytest.mark.spice
+def test_study_spef_in_femtofarads_passes_opensta_but_fails_the_pi_check(liberty, header, tmp_path):
+    # OpenSTA reads the capacitances a thousand times too small without a word; only the pi check sees it.
+    folder = study_folder(header, tmp_path, "*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    results = run_study([liberty], "dmp_ceff_elmore", folder, STUDY_REQUESTS, header, "study.log")
+    for request in STUDY_REQUESTS:
+        with pytest.raises(StaError, match=f"request {request.key}: OpenSTA's pi model differs"):
+            check_pi(request, results[request.key].arc_of(request), header)
+
+
+@pytest.mark.spice
+def test_study_session_warning_fails(liberty, header, tmp_path):
+    folder = study_folder(header, tmp_path, "u2:Y", "u2:Z")
+    with pytest.raises(StaError, match=r"dmp_ceff_elmore: Warning 1647: study.spef line \d+, pin u2:Z not found"):
+        run_study([liberty], "dmp_ceff_elmore", folder, STUDY_REQUESTS, header, "study.log")

@@ -1,0 +1,539 @@
+import math
+import multiprocessing
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import characterise, decks, measure, nets, spice, sta
+from .kit import Corner, Kit, KitError
+from .liberty import read as liberty_read
+from .lookup import bilinear, interpolate
+from .spef import SpefUnits
+
+REPO = Path(__file__).resolve().parent.parent
+SHAPES = ("pi", "ladder")
+PI_NEAR_SHARE = 0.5               # of the total capacitance, on the driver side of a pi net
+CAPACITANCE_SHARES = (0.1, 0.4, 0.8)            # of the arc's largest load index
+RESISTANCE_SPAN = 20.0            # a twentieth to twenty times the driver resistance
+RESISTANCE_STEPS = 10             # logarithmic steps, so eleven resistances
+SLEW_INTERVALS = (1, -2)          # kit slew intervals whose geometric middle is an input slew
+LIBRARIES = ("kit", "own")
+PIN_QUANTITIES = ("delay", "slew")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def multiples(span=RESISTANCE_SPAN, steps=RESISTANCE_STEPS):
+    """Resistances as multiples of the driver resistance, from 1/span to span in equal log steps."""
+    return [span ** (2.0 * k / steps - 1.0) for k in range(steps + 1)]
+
+
+FULL_MULTIPLES = tuple(multiples())
+
+
+@dataclass(frozen=True)
+class Selection:
+    """Which arcs, capacitances, resistances and shapes a sweep covers."""
+    arcs: tuple = ()              # (cell, related pin, input edge); empty for every arc
+    shares: tuple = CAPACITANCE_SHARES
+    multiples: tuple = FULL_MULTIPLES
+    shapes: tuple = SHAPES
+
+
+FULL = Selection()
+SAMPLE = Selection(arcs=(("sky130_fd_sc_hd__buf_8", "A", "rise"), ("sky130_fd_sc_hd__xnor2_1", "B", "fall")),
+                   shares=(0.4,), multiples=(0.2, 1.0, 5.0))
+
+
+# NETS
+
+def study_net(shape, capacitance, resistance):
+    if shape == "lumped" or resistance == 0.0:
+        return nets.lumped(capacitance)
+    if shape == "pi":
+        return nets.pi(PI_NEAR_SHARE * capacitance, resistance, (1.0 - PI_NEAR_SHARE) * capacitance)
+    if shape == "ladder":
+        return nets.ladder(resistance, capacitance)
+    raise SweepError(f"unknown net shape {shape}")
+
+
+def driver_capacitance(net):
+    return sum(value for node, value in net.capacitors if node == nets.DRIVER)
+
+
+# ARCS
+
+@dataclass
+class StudyArc:
+    cell: str
+    group: int
+    related_pin: str
+    output_pin: str
+    sense: str
+    input_edge: str
+    output_edge: str
+    side_states: list             # pin to 0 or 1, one dict a state
+    tables: dict                  # (library, quantity) to Table
+    netlist: str
+    ports: list
+
+    @property
+    def name(self):
+        short = self.cell.split("__")[-1]
+        return f"{short} {self.related_pin} {self.input_edge} to {self.output_pin} {self.output_edge}"
+
+    @property
+    def largest_load(self):
+        return float(self.tables[("kit", "delay")].index_2[-1])
+
+    def slews(self):
+        """Input slews in the library unit: geometric middles of two intervals of the kit's slew index."""
+        index = self.tables[("kit", "delay")].index_1
+        return [math.sqrt(index[k] * index[k + 1]) for k in (k % (len(index) - 1) for k in SLEW_INTERVALS)]
+
+
+def own_table(group_tables, arc, kind):
+    matches = [timing for timing in group_tables
+               if (timing.related_pin, timing.output_pin, timing.timing_sense) ==
+               (arc.related_pin, arc.output_pin, arc.timing_sense)]
+    if len(matches) != 1:
+        raise SweepError(f"our library holds {len(matches)} {arc.timing_sense} groups {arc.related_pin} to "
+                         f"{arc.output_pin} of {arc.cell}, expected one")
+    return matches[0].tables[kind]
+
+
+def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selection=FULL):
+    kit = kit or Kit()
+    lib = kit.liberty(corner)
+    header_group = liberty_read.read_header(lib)
+    own_dir = Path(own_dir or REPO / "liberty" / corner)
+    netlist_dir = Path(netlist_dir or REPO / "build" / "extracted")
+    found = []
+    for cell in cells:
+        plan = characterise.plan_cell(kit.full_name(cell), lib, header_group, netlist_dir)
+        own_lib = own_dir / f"{plan.name}.lib"
+        if not own_lib.is_file():
+            raise SweepError(f"{own_lib} is missing; the driver resistance comes from our own slew table")
+        own_groups = liberty_read.timing_arcs(liberty_read.read_cell(own_lib, plan.name))
+        for arc in plan.arcs:
+            if selection.arcs and (plan.name, arc.related_pin, arc.input_edge) not in selection.arcs:
+                continue
+            kit_delay, kit_transition = plan.kit_tables[(arc.group, arc.output_edge)]
+            tables = {("kit", "delay"): kit_delay, ("kit", "slew"): kit_transition,
+                      ("own", "delay"): own_table(own_groups, arc, f"cell_{arc.output_edge}"),
+                      ("own", "slew"): own_table(own_groups, arc, f"{arc.output_edge}_transition")}
+            found.append(StudyArc(plan.name, arc.group, arc.related_pin, arc.output_pin, arc.timing_sense,
+                                  arc.input_edge, arc.output_edge, plan.groups[arc.group].side_states, tables,
+                                  str(plan.netlist.resolve()), plan.ports))
+    if selection.arcs:
+        named = {(arc.cell, arc.related_pin, arc.input_edge) for arc in found}
+        missing = [" ".join(entry) for entry in selection.arcs if entry not in named]
+        if missing:
+            raise SweepError(f"no such arc to sweep: {', '.join(missing)}")
+    return found
+
+
+def driver_resistance(transition, slew, thresholds, edge, time_unit, capacitance_unit):
+    """Ohms, from the slope of a slew table over its last load interval, over ln((1 - lower) / (1 - upper)).
+
+    A table's slew is the threshold crossing time divided by the derate, so the derate is taken back."""
+    loads = transition.index_2
+    slope = (bilinear(transition, slew, loads[-1]) - bilinear(transition, slew, loads[-2])) / (loads[-1] - loads[-2])
+    if not slope > 0.0:
+        raise SweepError(f"slew table falls over its last load interval at slew {slew:g}, so it gives no driver "
+                         "resistance")
+    lower, upper = thresholds.slew_band(edge)
+    return slope * thresholds.derate / math.log((1 - lower) / (1 - upper)) * time_unit / capacitance_unit
+
+
+# POINTS
+
+@dataclass
+class SweepPoint:
+    arc: str
+    slew: float                   # library time unit
+    share: float                  # of the largest load index
+    capacitance: float            # F
+    shape: str                    # lumped, pi or ladder
+    multiple: float               # of the driver resistance, 0 for lumped
+    resistance: float             # ohm
+    driver_resistance: float      # ohm
+    state: int = 0
+    attempt: int = 0
+    stop: float = 0.0
+    step: float = 0.0
+    ramp_start: float = 0.0
+    raw: str = ""
+    driver_delay: float = float("nan")        # s
+    driver_slew: float = float("nan")
+    far_delay: float = float("nan")
+    far_slew: float = float("nan")
+    settled: bool = False
+    error: str = ""
+
+    @property
+    def net(self):
+        return study_net(self.shape, self.capacitance, self.resistance)
+
+    @property
+    def place(self):
+        return (self.arc, self.slew, self.share)
+
+
+class Sweep:
+    def __init__(self, cells, corner="tt_025C_1v80", run_dir=None, workers=None, kit=None, own_dir=None,
+                 netlist_dir=None, selection=FULL):
+        self.kit = kit or Kit()
+        self.corner = Corner.from_name(corner)
+        self.lib = self.kit.liberty(corner)
+        self.header = liberty_read.header_from_group(liberty_read.read_header(self.lib))
+        if abs(self.header.voltage - self.corner.voltage) > 1e-6:
+            raise KitError(f"{self.lib} operates at {self.header.voltage} V, not at corner {corner}")
+        self.thresholds = measure.Thresholds.from_header(self.header)
+        self.waveform = measure.waveform_seconds(self.header)
+        self.time_unit = self.header.time_unit
+        self.capacitance_unit = self.header.capacitance_unit
+        self.own_dir = Path(own_dir or REPO / "liberty" / corner)
+        self.selection = selection
+        self.arcs = {arc.name: arc for arc in study_arcs(cells, corner, self.kit, self.own_dir, netlist_dir,
+                                                         selection)}
+        self.run_dir = Path(run_dir) if run_dir else None
+        self.workers = workers or os.cpu_count() or 1
+        self.points = []
+        self.failures = []
+        self.sta = {}             # (library, calculator, point index) to StudyResult
+        self.dcalc_differences = []
+        self.cost = {"ngspice_points": 0, "ngspice_runs": 0, "cpu_seconds": 0.0, "ngspice_wall_seconds": 0.0,
+                     "sta_sessions": 0, "sta_wall_seconds": 0.0, "wall_seconds": 0.0}
+
+    # PLAN
+
+    def resistance_points(self, arc, slew, share, state):
+        capacitance = share * arc.largest_load * self.capacitance_unit
+        resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds, arc.output_edge,
+                                       self.time_unit, self.capacitance_unit)
+        return [SweepPoint(arc.name, slew, share, capacitance, shape, multiple, multiple * resistance, resistance,
+                           state) for shape in self.selection.shapes for multiple in self.selection.multiples]
+
+    def lumped_points(self, arc):
+        points = []
+        for slew in arc.slews():
+            for share in self.selection.shares:
+                capacitance = share * arc.largest_load * self.capacitance_unit
+                resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds,
+                                               arc.output_edge, self.time_unit, self.capacitance_unit)
+                points += [SweepPoint(arc.name, slew, share, capacitance, "lumped", 0.0, 0.0, resistance, state)
+                           for state in range(len(arc.side_states))]
+        return points
+
+    # NGSPICE
+
+    def _prepare(self, point):
+        arc = self.arcs[point.arc]
+        kit_delay, kit_transition = arc.tables[("kit", "delay")], arc.tables[("kit", "slew")]
+        pwl = measure.ramp(point.slew * self.time_unit, self.header.voltage, arc.input_edge, self.thresholds,
+                           self.waveform, measure.RAMP_START)
+        net = point.net
+        load = point.capacitance / self.capacitance_unit
+        stop = characterise.stop_time(kit_delay, kit_transition, point.slew, load, pwl[-1][0], self.time_unit,
+                                      self.thresholds, arc.output_edge) + 5.0 * net.elmore()
+        # The driver pin of a resistive net is as fast as the capacitance on its own node lets it be.
+        seen = max(driver_capacitance(net) / self.capacitance_unit, float(kit_transition.index_2[0]))
+        point.step = characterise.time_step(bilinear(kit_transition, point.slew, seen) * self.time_unit)
+        point.stop = stop * 2 ** point.attempt
+        point.ramp_start = pwl[0][0]
+        return {"net": net, "pwl": pwl, "step": point.step, "stop": point.stop}
+
+    def _jobs(self, indices):
+        groups = {}
+        for index in indices:
+            point = self.points[index]
+            groups.setdefault((point.arc, point.state, point.shape), []).append(index)
+        entries = {key: [dict(self._prepare(self.points[index]), index=index) for index in members]
+                   for key, members in groups.items()}
+        round_cost = sum(characterise.point_cost(entry) for members in entries.values() for entry in members)
+        jobs = []
+        for (name, state, shape), members in sorted(entries.items()):
+            arc = self.arcs[name]
+            side = {pin: self.header.voltage * level for pin, level in arc.side_states[state].items()}
+            for part in characterise.split_batch(members, characterise.batch_parts(members, round_cost,
+                                                                                    self.workers)):
+                jobs.append(NetJob(len(jobs) + 1, arc.cell, self.corner.name, self.corner.process,
+                                   self.corner.temperature, str(self.kit.models()), arc.netlist, arc.ports,
+                                   arc.related_pin, arc.output_pin, arc.input_edge, arc.output_edge, state, shape,
+                                   side, self.header.voltage, asdict(self.thresholds), part))
+        return sorted(jobs, key=lambda job: -sum(characterise.point_cost(entry) for entry in job.points))
+
+    def simulate(self, indices, label):
+        """ngspice on the given points, doubling the stop time of an unsettled point at most twice."""
+        attempt = 0
+        while indices:
+            jobs = self._jobs(indices)
+            arguments = [(job, str(self.run_dir), f"{label}{attempt}") for job in jobs]
+            progress = characterise.Progress(len(jobs), f"{label} try {attempt}")
+            retry = []
+            if self.workers == 1 or len(jobs) == 1:
+                outcomes = map(_run_net_job_safe, arguments)
+                retry = self._collect(outcomes, progress)
+            else:
+                with multiprocessing.Pool(min(self.workers, len(jobs))) as pool:
+                    retry = self._collect(pool.imap_unordered(_run_net_job_safe, arguments), progress)
+            for index in retry:
+                point = self.points[index]
+                if point.attempt >= characterise.MAX_DOUBLINGS:
+                    point.error = f"not settled after {characterise.MAX_DOUBLINGS} doublings of the stop time"
+                    self.failures.append(describe_point(point))
+            indices = [index for index in retry if not self.points[index].error]
+            for index in indices:
+                self.points[index].attempt += 1
+            attempt += 1
+
+    def _collect(self, outcomes, progress):
+        retry = []
+        for job, results, error, cpu, wall in outcomes:
+            progress.step()
+            self.cost["ngspice_runs"] += 1
+            self.cost["cpu_seconds"] += cpu
+            self.cost["ngspice_wall_seconds"] += wall
+            if error:
+                for entry in job.points:
+                    self.points[entry["index"]].error = error
+                self.failures.append(f"batch {job.batch} ({job.cell} {job.related_pin} {job.input_edge}, "
+                                     f"{job.shape}): {error}")
+                continue
+            for index, raw, driver, far in results:
+                point = self.points[index]
+                point.raw = raw
+                self.cost["ngspice_points"] += 1
+                if driver.settled and far.settled:
+                    point.driver_delay, point.driver_slew = driver.delay, driver.slew
+                    point.far_delay, point.far_slew = far.delay, far.slew
+                    point.settled = True
+                else:
+                    retry.append(index)
+        return retry
+
+    def choose_states(self):
+        """The side state whose lumped delay is slowest at each slew and capacitance, as our table takes it."""
+        chosen = {}
+        for point in self.points:
+            if point.shape != "lumped" or not point.settled:
+                continue
+            best = chosen.get(point.place)
+            if best is None or (point.driver_delay, -point.state) > (best.driver_delay, -best.state):
+                chosen[point.place] = point
+        return chosen
+
+    def run(self):
+        start = time.monotonic()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        for arc in self.arcs.values():
+            self.points += self.lumped_points(arc)
+        self.simulate(list(range(len(self.points))), "lumped")
+        if self.failures:
+            raise SweepError(self.failure_text())
+
+        chosen = self.choose_states()
+        # Only the chosen state's lumped point stays a point of the study
+        self.points = [point for point in self.points if chosen[point.place] is point]
+        first = len(self.points)
+        for point in list(self.points):
+            self.points += self.resistance_points(self.arcs[point.arc], point.slew, point.share, point.state)
+        self.simulate(list(range(first, len(self.points))), "rc")
+        if self.failures:
+            raise SweepError(self.failure_text())
+        self._finish(start)
+        return self
+
+    def run_points(self, points):
+        """ngspice and OpenSTA on points given whole, with their side state already set."""
+        start = time.monotonic()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.points = list(points)
+        self.simulate(list(range(len(self.points))), "points")
+        if self.failures:
+            raise SweepError(self.failure_text())
+        self._finish(start)
+        return self
+
+    def _finish(self, start):
+        sta_start = time.monotonic()
+        self.run_sta()
+        self.cost["sta_wall_seconds"] = time.monotonic() - sta_start
+        self.cost["wall_seconds"] = time.monotonic() - start
+
+    def failure_text(self):
+        shown = "; ".join(self.failures[:5])
+        return f"{len(self.failures)} ngspice failures, so the sweep has no result: {shown}"
+
+    # OPENSTA
+
+    def requests(self, cell):
+        requests = []
+        for index, point in enumerate(self.points):
+            arc = self.arcs[point.arc]
+            if arc.cell != cell:
+                continue
+            requests.append((index, sta.StudyRequest(f"p{index}", arc.related_pin, arc.output_pin,
+                                                     arc.side_states[point.state], arc.sense, arc.input_edge,
+                                                     arc.output_edge, point.slew, point.net)))
+        return requests
+
+    def libraries(self, library, cell):
+        if library == "kit":
+            return [self.lib]
+        return [self.own_dir / f"{cell}.lib"]
+
+    def run_sta(self):
+        units = SpefUnits.from_header(self.header)
+        sessions = []
+        for cell in sorted({arc.cell for arc in self.arcs.values()}):
+            indexed = self.requests(cell)
+            inputs, _ = liberty_read.cell_pins(liberty_read.read_cell(self.lib, cell))
+            folder = sta.write_study_inputs(cell, inputs, [request for _, request in indexed],
+                                            self.run_dir / "sta" / cell, units)
+            for library in LIBRARIES:
+                for calculator in sta.CALCULATORS:
+                    sessions.append((library, calculator, cell, folder, indexed))
+
+        def session(entry):
+            library, calculator, cell, folder, indexed = entry
+            results = sta.run_study(self.libraries(library, cell), calculator, folder,
+                                    [request for _, request in indexed], self.header, f"{library}_{calculator}.log")
+            return entry, results
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            for (library, calculator, cell, folder, indexed), results in pool.map(session, sessions):
+                self.cost["sta_sessions"] += 1
+                for index, request in indexed:
+                    result = results[request.key]
+                    self.check_session(library, calculator, index, request, result)
+                    self.sta[(library, calculator, index)] = result
+
+    def check_session(self, library, calculator, index, request, result):
+        """report_dcalc against the timing graph: equal under both dmp calculators, recorded under arnoldi."""
+        arc = result.arc_of(request)
+        if calculator == "arnoldi":
+            if result.driver is not None:
+                self.dcalc_differences.append((library, index, arc.delay - result.driver.arrival,
+                                               arc.slew - result.driver.slew))
+            return
+        sta.check_pi(request, arc, self.header)
+        if result.driver is None:
+            return
+        limit = 2.0 * 10.0 ** -sta.DIGITS
+        if abs(arc.delay - result.driver.arrival) > limit or abs(arc.driver_waveform_slew - result.driver.slew) > limit:
+            raise SweepError(f"{library} {calculator} request {request.key}: report_dcalc gives delay {arc.delay} "
+                             f"and driver slew {arc.driver_waveform_slew}, the path {result.driver.arrival} and "
+                             f"{result.driver.slew}")
+
+    # VALUES
+
+    def lookup(self, library, point, quantity):
+        arc = self.arcs[point.arc]
+        table = arc.tables[(library, quantity)]
+        return interpolate(table, point.slew, point.capacitance / self.capacitance_unit).value * self.time_unit
+
+    def values(self, index):
+        """Every method's four figures at one point, in seconds; None where OpenSTA found no path."""
+        point = self.points[index]
+        rows = {"ngspice": {("driver", "delay"): point.driver_delay, ("driver", "slew"): point.driver_slew,
+                            ("far", "delay"): point.far_delay, ("far", "slew"): point.far_slew}}
+        for library in LIBRARIES:
+            delay, slew = self.lookup(library, point, "delay"), self.lookup(library, point, "slew")
+            rows[f"lookup {library}"] = {("driver", "delay"): delay, ("driver", "slew"): slew,
+                                         ("far", "delay"): delay, ("far", "slew"): slew}
+            for calculator in sta.CALCULATORS:
+                result = self.sta.get((library, calculator, index))
+                if result is None and self.sta:
+                    raise SweepError(f"no OpenSTA result for point {index} ({library}, {calculator})")
+                figures = {}
+                for pin, timing in (("driver", result.driver if result else None),
+                                    ("far", result.far if result else None)):
+                    figures[(pin, "delay")] = None if timing is None else timing.arrival * self.time_unit
+                    figures[(pin, "slew")] = None if timing is None else timing.slew * self.time_unit
+                rows[f"{calculator} {library}"] = figures
+        return rows
+
+
+def describe_point(point):
+    return (f"{point.arc} at slew {point.slew:.5g}, {point.capacitance * 1e15:.4g} fF, {point.shape} "
+            f"{point.resistance:.5g} ohm: {point.error}")
+
+
+# WORKERS
+
+@dataclass
+class NetJob:
+    batch: int
+    cell: str
+    corner: str
+    process: str
+    temperature: float
+    models: str
+    netlist: str
+    ports: list
+    related_pin: str
+    output_pin: str
+    input_edge: str
+    output_edge: str
+    state: int
+    shape: str
+    side_levels: dict
+    vdd: float
+    thresholds: dict
+    points: list = field(default_factory=list)      # dicts: index, net, pwl, step, stop
+
+
+def measure_net(waves, related_pin, output_pin, vdd, thresholds, input_edge, output_edge, ramp_start):
+    """Delay and slew at the driver pin and at the far end, each as a measure.EdgeResult."""
+    node_in = f"v({decks.node(related_pin)})"
+    node_out = f"v({decks.node(output_pin)})"
+    node_far = f"v({decks.FAR_NODE})"
+    missing = [name for name in ("time", node_in, node_out, node_far) if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the raw file")
+    results = []
+    for node in (node_out, node_far):
+        results.append(measure.measure_edge(waves["time"], waves[node_in], waves[node], vdd, thresholds,
+                                            input_edge, output_edge, ramp_start))
+    return results
+
+
+def run_net_job(job, run_dir, label):
+    folder = characterise._worker_folder(run_dir)
+    stem = f"{label}_b{job.batch:05d}"
+    points = []
+    for number, entry in enumerate(job.points):
+        points.append(dict(entry, raw=f"{stem}_p{number:03d}.raw"))
+    title = {"cell": job.cell, "corner": job.corner, "related_pin": job.related_pin, "input_edge": job.input_edge,
+             "output_pin": job.output_pin, "shape": job.shape, "state": job.state}
+    libraries, driver = decks.cell_driver(job.models, job.process, job.netlist, job.cell, job.ports)
+    deck = folder / f"{stem}.sp"
+    deck.write_text(decks.net_deck(title, libraries, driver, job.temperature, job.vdd, job.related_pin,
+                                   job.output_pin, job.side_levels, points))
+    result = spice.run_ngspice(deck, folder)
+    thresholds = measure.Thresholds(**job.thresholds)
+    measured = []
+    for point in points:
+        waves = spice.read_raw(folder / point["raw"])
+        try:
+            driver, far = measure_net(waves, job.related_pin, job.output_pin, job.vdd, thresholds, job.input_edge,
+                                      job.output_edge, point["pwl"][0][0])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{point['raw']}: {error}") from None
+        measured.append((point["index"], f"{folder.name}/{point['raw']}", driver, far))
+    return measured, result.cpu_seconds, result.wall_seconds
+
+
+def _run_net_job_safe(arguments):
+    job, run_dir, label = arguments
+    try:
+        measured, cpu, wall = run_net_job(job, run_dir, label)
+        return job, measured, None, cpu, wall
+    except (spice.SpiceError, measure.MeasureError, decks.DeckError, OSError) as error:
+        return job, None, str(error), 0.0, 0.0

@@ -1,0 +1,466 @@
+import json
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ipolate.measure import Thresholds
+from ipolate.study import (
+    BANDS, CASE_FILTER_LIMIT, SAMPLE_FIELDS, CaseFigure, Error, Results, StudyError, band, case_verdicts, departure,
+    filtered_far_end, knee_of, knees, median_size, read_sample, sample_misses, sample_rows, summarise, wire_bounds,
+    worst, write_sample,
+)
+from ipolate.sweep import SweepPoint
+
+PS = 1e-12
+ARC = "buf_8 A rise to X rise"
+HEADING = ",".join(SAMPLE_FIELDS)
+ROW = "buf_8 A rise to X rise,0.1,0.4,pi,1,ngspice,driver,delay"
+
+
+# BANDS
+
+@pytest.mark.parametrize("multiple, expected", [
+    (0.0, "R = 0"), (0.05, "R up to R_drv"), (1.0, "R up to R_drv"),
+    (1.0000001, "R above R_drv"), (20.0, "R above R_drv"),
+])
+def test_band_splits_at_zero_and_at_the_driver_resistance(multiple, expected):
+    assert band(multiple) == expected
+
+
+# DEPARTURE
+
+@pytest.mark.parametrize("value_ps, past", [
+    (105.01, True), (104.99, False),               # 5% of 100 ps is the larger, above
+    (94.99, True), (95.01, False),                 # and below
+    (12.01, True), (11.99, False),                 # 2 ps is the larger against 10 ps, above
+    (7.99, True), (8.01, False),                   # and below
+])
+def test_departure_passes_one_past_5_percent_or_2_ps_the_larger(value_ps, past):
+    lumped = 100.0 if value_ps > 50.0 else 10.0
+    assert (departure(value_ps * PS, lumped * PS) > 1.0) is past
+
+
+# KNEE OF ONE SWEEP
+
+def test_knee_is_interpolated_in_log_r():
+    # (1 - 0.4) / (1.3 - 0.4) = 2/3 of the way from ln 400 to ln 3200: 400 * 8^(2/3) = 1600 ohm
+    assert knee_of([100.0, 400.0, 3200.0], [0.1, 0.4, 1.3]) == (pytest.approx(1600.0, rel=1e-9), "inside")
+
+
+def test_a_departure_of_exactly_one_is_not_past():
+    resistance, where = knee_of([100.0, 400.0, 1600.0], [0.5, 1.0, 3.0])
+
+    assert resistance == pytest.approx(400.0, rel=1e-9) and where == "inside"
+
+
+def test_a_departure_just_over_one_is_past():
+    # (1 - 0.5) / (1.0001 - 0.5) of the way from ln 100 to ln 400
+    resistance, where = knee_of([100.0, 400.0, 1600.0], [0.5, 1.0001, 3.0])
+
+    assert resistance == pytest.approx(100.0 * 4.0 ** (0.5 / 0.5001), rel=1e-9) and where == "inside"
+    assert resistance < 400.0
+
+
+def test_no_departure_past_one_is_beyond_the_sweep():
+    assert knee_of([100.0, 400.0, 1600.0], [0.1, 0.5, 1.0]) == (None, "beyond")
+
+
+def test_first_point_already_past_is_below_the_sweep():
+    assert knee_of([100.0, 400.0], [1.5, 3.0]) == (100.0, "below")
+
+
+@pytest.mark.parametrize("resistances, departures", [
+    ([100.0, 400.0, 1600.0], [0.1, 0.5]),         # unequal lengths
+    ([100.0], [0.5]),                              # one point
+    ([0.0, 400.0], [0.1, 2.0]),                    # zero resistance
+    ([-100.0, 400.0], [0.1, 2.0]),                 # negative resistance
+    ([400.0, 100.0], [0.1, 2.0]),                  # falling
+    ([400.0, 400.0], [0.1, 2.0]),                  # repeated
+    ([100.0, 400.0], [math.nan, 2.0]),             # departure not a number
+])
+def test_garbled_sweep_fails(resistances, departures):
+    with pytest.raises(StudyError):
+        knee_of(resistances, departures)
+
+
+def test_resistance_that_is_not_a_number_fails():
+    with pytest.raises(StudyError):
+        knee_of([math.nan, 400.0], [0.1, 2.0])
+
+
+# KNEE OF A PLACE
+
+def sweep_point(shape, resistance, delay_departure, slew_departure):
+    # lumped delay 100 ps and slew 200 ps, so one departure is 5 ps of delay or 10 ps of slew
+    return SweepPoint(ARC, 0.1, 0.4, 50e-15, shape, resistance / 800.0, resistance, 800.0,
+                      driver_delay=(100.0 + 5.0 * delay_departure) * PS,
+                      driver_slew=(200.0 + 10.0 * slew_departure) * PS)
+
+
+def place_of(delay_departures, slew_departures):
+    points = [sweep_point("lumped", 0.0, 0.0, 0.0)]
+    points += [sweep_point("pi", resistance, delay, slew)
+               for resistance, delay, slew in zip((100.0, 400.0, 1600.0), delay_departures, slew_departures)]
+    return SimpleNamespace(points=points)
+
+
+def test_knee_is_the_slews_where_the_delay_never_departs():
+    # slew: halfway in log R from 400 to 1600 is 800 ohm, one driver resistance
+    [(place, shape, driver, knee)] = knees(place_of([0.1, 0.2, -0.3], [0.2, 0.5, 1.5]))
+
+    assert (place, shape, driver) == ((ARC, 0.1, 0.4), "pi", 800.0)
+    assert (knee.quantity, knee.where) == ("slew", "inside")
+    assert knee.resistance == pytest.approx(800.0, rel=1e-9)
+    assert knee.multiple == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first", ["delay", "slew"])
+def test_knee_is_the_smaller_resistance_of_delay_and_slew(first):
+    # early: halfway in log R from 100 to 400, 200 ohm; late: 800 ohm as above
+    early, late = [0.4, 1.6, 3.0], [0.2, 0.5, 1.5]
+    departures = (early, late) if first == "delay" else (late, early)
+    [(_, _, _, knee)] = knees(place_of(*departures))
+
+    assert knee.quantity == first
+    assert knee.resistance == pytest.approx(200.0, rel=1e-9)
+
+
+def test_no_departure_at_a_place_is_beyond():
+    [(_, _, _, knee)] = knees(place_of([0.1, 0.2, 0.3], [0.1, -0.2, 0.3]))
+
+    assert (knee.resistance, knee.multiple, knee.where) == (None, None, "beyond")
+
+
+# WORST AND MEDIAN
+
+def error(value_ps, reference_ps=100.0, method="lookup kit", band_name="R up to R_drv"):
+    return Error(0, ARC, method, "driver", "delay", band_name, None if value_ps is None else value_ps * PS,
+                 reference_ps * PS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_largest_size_of_either_sign_in_either_order(order):
+    items = [error(103.0), error(95.0)]            # +3% and -5%
+    picked = worst([items[index] for index in order])
+
+    assert picked.relative == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_a_larger_positive_error_in_either_order(order):
+    items = [error(106.0), error(95.0)]            # +6% and -5%
+    picked = worst([items[index] for index in order])
+
+    assert picked.relative == pytest.approx(0.06)
+
+
+def test_worst_of_a_tie_is_the_first():
+    items = [error(104.0), error(96.0)]
+
+    assert worst(items) is items[0]
+    assert worst(items[::-1]) is items[1]
+
+
+def test_worst_of_nothing_is_none():
+    assert worst([]) is None
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_median_is_of_the_size_of_the_errors(order):
+    items = [error(101.0), error(96.0), error(110.0)]          # sizes 1%, 4% and 10%
+
+    assert median_size([items[index] for index in order]) == pytest.approx(0.04)
+
+
+def test_median_of_nothing_is_nan():
+    assert math.isnan(median_size([]))
+
+
+# SUMMARY
+
+def test_summary_counts_no_delay_points_but_leaves_them_out_of_median_and_worst():
+    found = [error(102.0), error(None), error(93.0), error(101.0, band_name="R = 0")]
+    rows = {(row.method, row.pin, row.quantity, row.band): row for row in summarise(found)}
+    row = rows[("lookup kit", "driver", "delay", "R up to R_drv")]
+
+    assert (row.count, row.no_delay) == (3, 1)
+    assert row.median == pytest.approx(0.045)
+    assert row.worst is found[2]
+    assert rows[("lookup kit", "driver", "delay", "R = 0")].count == 1
+
+
+def test_summary_of_a_band_with_no_delay_at_all_has_no_worst():
+    row = next(row for row in summarise([error(None)])
+               if (row.method, row.pin, row.quantity, row.band) == ("lookup kit", "driver", "delay", "R up to R_drv"))
+
+    assert (row.count, row.no_delay, row.worst) == (1, 1, None)
+    assert math.isnan(row.median)
+
+
+def test_summary_has_a_row_for_every_band_even_when_empty():
+    rows = summarise([])
+
+    assert {row.band for row in rows} == set(BANDS)
+    assert all(row.count == 0 for row in rows)
+
+
+# SAMPLE COMPARISON
+
+KEY = ("buf_8 A rise to X rise", "0.1", "0.4", "pi", "1", "ngspice", "driver", "delay")
+
+
+@pytest.mark.parametrize("measured, committed, misses", [
+    (202.01, 200.0, True), (201.99, 200.0, False),             # 1% of 200 ps is the larger, above
+    (197.99, 200.0, True), (198.01, 200.0, False),             # and below
+    (10.51, 10.0, True), (10.49, 10.0, False),                 # 0.5 ps is the larger against 10 ps, above
+    (9.49, 10.0, True), (9.51, 10.0, False),                   # and below
+])
+def test_sample_limit_is_1_percent_or_half_a_ps_the_larger(measured, committed, misses):
+    assert bool(sample_misses({KEY: measured}, {KEY: committed})) is misses
+
+
+def test_sample_row_only_measured_misses():
+    [miss] = sample_misses({KEY: 10.0}, {})
+
+    assert "not in the committed figures" in miss
+
+
+def test_sample_row_only_committed_misses():
+    [miss] = sample_misses({}, {KEY: 10.0})
+
+    assert "not measured" in miss
+
+
+@pytest.mark.parametrize("measured, committed", [(None, 10.0), (10.0, None)])
+def test_sample_no_path_against_a_figure_misses(measured, committed):
+    assert len(sample_misses({KEY: measured}, {KEY: committed})) == 1
+
+
+def test_sample_no_path_on_both_sides_matches():
+    assert sample_misses({KEY: None}, {KEY: None}) == []
+
+
+# SAMPLE FILE
+
+def results():
+    # every figure set, since a NaN left at its default never equals itself after a reload
+    points = [SweepPoint(ARC, 0.1, 0.4, 50e-15, "lumped", 0.0, 0.0, 800.0, 0, 1, 2e-9, 1e-12, 0.1e-9, "lumped/0.raw",
+                         100.5 * PS, 60.0 * PS, 100.5 * PS, 61.125 * PS, True),
+              SweepPoint(ARC, 0.1, 0.4, 50e-15, "pi", 1.0, 800.0, 800.0, 0, 0, 2e-9, 1e-12, 0.1e-9, "pi/0.raw",
+                         103.25 * PS, 70.0 * PS, 180.0 * PS, 150.75 * PS, True)]
+    table = [{"ngspice": {("driver", "delay"): 100.5 * PS, ("far", "slew"): 61.125 * PS},
+              "lookup kit": {("driver", "delay"): 98.0625 * PS, ("far", "slew"): 60.5 * PS}},
+             {"ngspice": {("driver", "delay"): 103.25 * PS, ("far", "slew"): 150.75 * PS},
+              "dmp_ceff_elmore kit": {("driver", "delay"): None, ("far", "slew"): None}}]
+    cost = {"ngspice_points": 2, "cpu_seconds": 3.5}
+    return Results("study-sample-1", "tt_025C_1v80", points, table, cost, [["kit", 1, 0.25e-12, -0.5e-12]], 2)
+
+
+def test_sample_round_trips(tmp_path):
+    path = tmp_path / "sample.csv"
+    expected = sample_rows(results())
+    write_sample(results(), path)
+    rows = read_sample(path)
+
+    assert rows.keys() == expected.keys()
+    assert len(rows) == 8
+    for key, value in expected.items():
+        assert rows[key] == (None if value is None else pytest.approx(value, abs=1e-9))
+    assert rows[("buf_8 A rise to X rise", "0.1", "0.4", "pi", "1", "dmp_ceff_elmore kit", "far", "slew")] is None
+
+
+def test_sample_comment_lines_are_skipped(tmp_path):
+    path = tmp_path / "sample.csv"
+    path.write_text(f"# one\n{HEADING}\n# two\n{ROW},12.5\n\n# three\n")
+
+    assert read_sample(path) == {KEY: 12.5}
+
+
+def test_missing_sample_fails(tmp_path):
+    with pytest.raises(StudyError, match="is missing"):
+        read_sample(tmp_path / "sample.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"arc,slew,value_ps\n{ROW},12.5\n", "not the heading"),
+    (f"{HEADING}\nbuf_8 A rise to X rise,0.1,0.4,pi,1,ngspice,driver,12.5\n", "has 8 fields"),
+    (f"{HEADING}\n{ROW},twelve\n", "has value 'twelve'"),
+    (f"{HEADING}\n{ROW},12.5\n{ROW},12.6\n", "repeats"),
+])
+def test_garbled_sample_fails(tmp_path, text, message):
+    path = tmp_path / "sample.csv"
+    path.write_text(text)
+
+    with pytest.raises(StudyError, match=message):
+        read_sample(path)
+
+
+def test_nan_in_the_sample_fails(tmp_path):
+    path = tmp_path / "sample.csv"
+    path.write_text(f"{HEADING}\n{ROW},nan\n")
+
+    with pytest.raises(StudyError):
+        read_sample(path)
+
+
+# RESULTS FILE
+
+def test_results_round_trip(tmp_path):
+    path = tmp_path / "study.json"
+    saved = results()
+    saved.save(path)
+    loaded = Results.load(path)
+
+    assert (loaded.run_id, loaded.corner, loaded.workers) == ("study-sample-1", "tt_025C_1v80", 2)
+    assert loaded.points == saved.points
+    assert loaded.table == saved.table
+    assert loaded.values(1)["dmp_ceff_elmore kit"][("far", "slew")] is None
+    assert loaded.cost == saved.cost
+    assert loaded.dcalc_differences == saved.dcalc_differences
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(StudyError, match="is missing"):
+        Results.load(tmp_path / "study.json")
+
+
+@pytest.mark.parametrize("text", [
+    '{"run": "study-1", "corner"',                                                     # cut short
+    json.dumps({"run": "study-1", "corner": "tt_025C_1v80", "workers": 1, "points": []}),  # no table
+    json.dumps({"run": "study-1", "corner": "tt_025C_1v80", "workers": 1, "table": [], "cost": {},
+                "dcalc_differences": [], "points": [{"arc": ARC, "colour": "red"}]}),      # unknown field
+    "[]",
+])
+def test_garbled_results_fail(tmp_path, text):
+    path = tmp_path / "study.json"
+    path.write_text(text)
+
+    with pytest.raises(StudyError):
+        Results.load(path)
+
+
+def test_results_with_a_table_row_that_is_not_a_mapping_fail(tmp_path):
+    path = tmp_path / "study.json"
+    path.write_text(json.dumps({"run": "study-1", "corner": "tt_025C_1v80", "workers": 1, "points": [],
+                                "table": [{"ngspice": [1.0, 2.0]}], "cost": {}, "dcalc_differences": []}))
+
+    with pytest.raises(StudyError):
+        Results.load(path)
+
+
+# HAND BOUNDS OF CASE 2
+
+TAU = 100 * PS
+SLEW_20_80 = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_wire_bounds_match_hand_values(edge):
+    driver_slew = 50 * PS
+    delay, slew = wire_bounds(driver_slew, TAU, SLEW_20_80, edge)
+
+    assert delay == pytest.approx((math.log(2) * TAU, TAU), rel=1e-12)
+    assert slew == pytest.approx((math.log(4) * TAU, driver_slew + math.log(4) * TAU), rel=1e-12)
+
+
+def test_wire_slew_bound_takes_a_driver_slew_slower_than_the_pole():
+    _, slew = wire_bounds(300 * PS, TAU, SLEW_20_80, "rise")
+
+    assert slew == pytest.approx((300 * PS, 300 * PS + math.log(4) * TAU), rel=1e-12)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_a_factor_of_two_in_the_pole_moves_the_bounds_off_a_passing_figure(scale):
+    driver_slew, wire_delay, far_slew = 50 * PS, 85 * PS, 160 * PS
+
+    def within(tau):
+        delay, slew = wire_bounds(driver_slew, tau, SLEW_20_80, "rise")
+        return delay[0] <= wire_delay <= delay[1], slew[0] <= far_slew <= slew[1]
+
+    assert within(TAU) == (True, True)
+    assert within(scale * TAU) == (False, False)
+
+
+# POLE FILTER
+
+def test_filtered_ramp_matches_the_closed_form():
+    ramp = 3 * TAU
+    time = np.linspace(0.0, ramp, 3001)
+    far = filtered_far_end(time, time / ramp, TAU)
+
+    expected = (time + TAU * np.expm1(-time / TAU)) / ramp
+    assert far == pytest.approx(expected, rel=1e-6, abs=0.0)
+
+
+def step_samples():
+    # A ramp of 1e-8 tau stands in for the step: its shift of the response and the rounding of its
+    # steep slope both stay near 1e-8 of full swing.
+    edge = 1e-8 * TAU
+    time = np.concatenate(([0.0], edge + np.linspace(0.0, 10 * TAU, 10001)))
+    driver = np.concatenate(([0.0], np.ones(10001)))
+    return time, filtered_far_end(time, driver, TAU)
+
+
+def test_filtered_step_matches_the_closed_form():
+    time, far = step_samples()
+    late = time >= 0.1 * TAU
+
+    assert far[late] == pytest.approx(-np.expm1(-time[late] / TAU), rel=1e-6, abs=0.0)
+
+
+def test_filtered_step_crosses_half_at_ln_2_tau():
+    time, far = step_samples()
+
+    assert np.interp(0.5, far, time) == pytest.approx(math.log(2) * TAU, rel=1e-5)
+
+
+def test_filtered_step_at_a_repeated_time_sample_leaves_the_far_end_in_place():
+    time = np.array([0.0, 0.0, 0.5, 1.0]) * TAU
+    far = filtered_far_end(time, [0.0, 1.0, 1.0, 1.0], TAU)
+
+    assert far == pytest.approx(-np.expm1(-time / TAU), rel=1e-9, abs=1e-12)
+
+
+# CASE VERDICTS
+
+@pytest.mark.parametrize("value_ps, passes", [
+    (70.0, True), (69.99, False), (100.0, True), (100.01, False), (None, False),
+])
+def test_case_figure_passes_only_inside_its_bounds(value_ps, passes):
+    figure = CaseFigure("ngspice", "wire delay", None if value_ps is None else value_ps * PS, 70 * PS, 100 * PS)
+
+    assert figure.passes is passes
+
+
+def test_case_verdict_fails_a_checked_figure_outside_its_bounds():
+    case = [CaseFigure("ngspice", "wire delay", 101 * PS, 70 * PS, 100 * PS),
+            CaseFigure("dmp_ceff_elmore kit", "far slew", 150 * PS, 140 * PS, 190 * PS)]
+    [problem] = case_verdicts(case, {})
+
+    assert problem.startswith("ngspice wire delay")
+
+
+def test_case_verdict_fails_a_checked_figure_without_a_value():
+    case = [CaseFigure("dmp_ceff_elmore own", "far slew", None, math.nan, math.nan)]
+
+    assert len(case_verdicts(case, {})) == 1
+
+
+@pytest.mark.parametrize("method", ["dmp_ceff_two_pole kit", "arnoldi own", "lookup kit"])
+def test_unchecked_methods_never_fail_the_case(method):
+    case = [CaseFigure(method, "wire delay", 500 * PS, 70 * PS, 100 * PS),
+            CaseFigure(method, "far slew", None, math.nan, math.nan)]
+
+    assert case_verdicts(case, {}) == []
+
+
+@pytest.mark.parametrize("simulated_ps, fails", [
+    (101.01, True), (100.99, False), (98.99, True), (99.01, False),
+])
+def test_case_filter_check_fails_past_its_limit(simulated_ps, fails):
+    assert CASE_FILTER_LIMIT == 0.01
+    problems = case_verdicts([], {"delay": (simulated_ps * PS, 100 * PS)})
+
+    assert bool(problems) is fails

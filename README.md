@@ -1,6 +1,6 @@
 # ipolate
 
-ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs on Magic-extracted netlists and writes Liberty that OpenSTA and Yosys read. The same netlists, decks and measurement code will serve a delay study that asks how far a delay read from Liberty holds once an RC wire hangs on the output.
+ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs on Magic-extracted netlists and writes Liberty that OpenSTA and Yosys read. The same netlists, decks and measurement code serve a delay study that asks how far a delay read from Liberty holds once an RC wire hangs on the output: our bilinear lookup, OpenSTA on SPEF and ngspice, side by side.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ make test       # runs the tests
 | Yosys | reading the Liberty files written |
 | sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
 | `signoff` | the project's sign-off |
-| Python 3.11 with NumPy | measurement and table building |
+| Python 3.11 with NumPy, SciPy and matplotlib | measurement, table building, the study's knee search and histograms |
 
 The raw files are read by a short reader of our own rather than spicelib.
 
@@ -41,6 +41,8 @@ The raw files are read by a short reader of our own rather than spicelib.
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
 | `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for every listed cell on the kit's tables and ours, failing beyond 1% or 0.005 ps |
+| `make study` | the RC sweep of every arc of the listed cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
+| `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
