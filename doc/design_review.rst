@@ -29,8 +29,11 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - The knee resistance measured the kit table's own offset (buf_8 A rise is about 10% off ngspice
        at R = 0), giving 0 ohm.
      - high
-     - The knee is taken on ngspice alone, against the same total capacitance lumped at the pin.
-     - Not built yet (``study:knee-resistance`` on the pending list).
+     - The knee is taken on ngspice alone, against the same total capacitance lumped at the pin, by
+       log-R interpolation between non-zero sweep points.
+     - ``make study`` (``reports/study.md``); ``tests/test_study.py``: a hand-worked knee, departures
+       just past and just inside 5% and 2 ps, no knee in range, and the first quantity to depart in
+       both orders.
    * - ``report_dcalc`` prints two digits, so xnor2_1 B falling at 6.96 fF (64.5 ps) reads 60 ps, and
        o21ai_4 A2 near 2.1 fF crosses zero.
      - high
@@ -68,8 +71,11 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - A fixed 20 kohm top never made the sweep strongly resistive for xnor2_1 rising, which has 15 to
        21 kohm of its own.
      - medium
-     - Each arc sweeps from a twentieth to twenty times its own driver resistance.
-     - Not built yet (``study:rc-sweep``).
+     - Each arc sweeps from a twentieth to twenty times its own driver resistance, from our own slew
+       table with the slew derate taken back.
+     - ``make study`` (xnor2_1 A falling to Y rising reaches 300 kohm from 15 kohm of its own);
+       ``tests/test_sweep.py``: eleven resistances with the driver resistance in the middle, and the
+       driver resistance from a hand-made table, with a derate of 0.5 too.
    * - One effective capacitance matched at the delay threshold gives a driver-pin slew 32% low on a
        0.1 pF, 1 kohm, 0.1 pF net driven through 1 kohm.
      - high
@@ -80,12 +86,14 @@ not built yet says so, and that part stands on ``signoff/pending``.
        every gate.
      - high
      - Every OpenSTA session compares the pi model that OpenSTA reduces from each SPEF with the net's own
-       moments, and any line it does not know, a warning included, fails the run. One RC net's far-end
-       delay and slew from OpenSTA and ngspice against a hand calculation comes with the RC sweep.
+       moments, and any line it does not know, a warning included, fails the run. Second-review case 2
+       holds one pi net's wire delay and far-end slew from ngspice and OpenSTA to hand bounds, and
+       ngspice's far end to its own driver pin passed through the pole.
      - ``tests/test_spef.py::test_opensta_reads_each_shape_without_a_warning`` and
        ``test_pi_net_read_back_by_opensta_is_two_kiloohms``,
-       ``tests/test_sta.py::test_resistance_off_by_two_fails``; the far-end case is not built yet
-       (``study:spef-far-end``).
+       ``tests/test_sta.py::test_resistance_off_by_two_fails``; case 2 in ``make study-sample`` in CI,
+       ``tests/test_study.py`` (a doubled and a halved pole fall outside the bounds), and the planted
+       fault ``deck_resistance_in_kilohm``.
    * - Adding the Elmore delay to the driver-pin delay puts the far end of a 0.1 pF, 20 kohm, 0.1 pF
        net 33% late (2.07 ns against 1.56 ns).
      - high
@@ -161,3 +169,40 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - low
      - The moments are summed from the far end without recursion.
      - ``tests/test_nets.py::test_ladder_of_two_thousand_sections_gives_a_pi_model``.
+   * - After ``dmp_ceff_elmore`` had timed a design, switching the same session to
+       ``dmp_ceff_two_pole`` gave every wire a delay of zero (0.000 ns where a fresh session gave
+       0.150 ns on a 30 kohm, 5 fF pi net).
+     - medium
+     - One OpenSTA session a library and calculator, with the calculator set before anything is timed.
+     - ``tests/test_sta.py::test_study_session_matches_its_case`` for each calculator, whose two-pole
+       case has non-zero wire delays.
+   * - OpenSTA keeps the worst slew of every arc that reaches a pin, so on the kit's xnor2_1 (no
+       ``when`` on its B groups) the driver-pin slew after B rising was 0.231 ns, B falling's, not the
+       arc's own 0.093 ns, and the far end inherited it.
+     - high
+     - Side inputs are tied in the netlist and the timing edges of the other sense from the same pin
+       are disabled.
+     - ``tests/test_sta.py::test_elmore_case_pi_request_figures`` (0.093329 ns at the driver pin) and
+       ``test_study_session_matches_its_case``.
+   * - Under ``arnoldi``, ``report_dcalc`` prints the table value at the total capacitance, not the
+       delay that the timing graph holds (0.175884 against 0.147567 ns on a 30 kohm pi net).
+     - medium
+     - The graph's figures from ``report_checks`` are used for every calculator. Under both dmp
+       calculators ``report_dcalc`` must equal them at every point, and the arnoldi differences are
+       counted in the report.
+     - ``ipolate/sweep.py`` checks every point of every run; ``reports/study.md``.
+   * - ``dmp_ceff_two_pole`` finds no path through a lumped net written with a 0 ohm resistor to the
+       port, so it has no figure at R = 0.
+     - low
+     - Counted as points without a delay, by method and band, in the report and the histograms, never
+       dropped.
+     - ``tests/test_sta.py::test_two_pole_case_lumped_request_has_no_path``; ``reports/study.md``.
+   * - Test inputs that the study's readers let through: a ``report_dcalc`` arc on another pin, a dmp
+       arc without its driver waveform slew, ``nan`` as a committed sample figure, a NaN resistance in
+       a knee, a garbled results file, and a repeated time sample in the filtered far end.
+     - low
+     - Each now fails with a clear message, or in the last case holds the far end.
+     - ``tests/test_sta.py::test_study_arc_from_another_pin_fails`` and
+       ``test_study_dmp_arc_without_driver_waveform_slew_fails``, ``tests/test_study.py::test_nan_in_the_sample_fails``,
+       ``test_resistance_that_is_not_a_number_fails``, ``test_results_with_a_table_row_that_is_not_a_mapping_fail``
+       and ``test_filtered_step_at_a_repeated_time_sample_leaves_the_far_end_in_place``.

@@ -2,9 +2,10 @@ Delay study
 ===========
 
 The study compares three ways of finding a driver's delay and slew on a net: our own bilinear lookup in
-a Liberty table, OpenSTA's ``report_dcalc`` on the net as SPEF, and ngspice with the extracted cell
-driving the same network. This note covers the first two and the check that ties them together on purely
-capacitive loads. The RC sweep and the ngspice side are not built yet and stand on ``signoff/pending``.
+a Liberty table, OpenSTA on the net as SPEF, and ngspice with the extracted cell driving the same
+network. The first sections cover the lookup, the SPEF and the check that ties the lookup to
+``report_dcalc`` on purely capacitive loads. The RC sweep that sets all three against each other
+follows.
 
 Tables
 ------
@@ -104,3 +105,106 @@ the run named in it is committed as ``reports/dcalc_tt_025C_1v80.md``. The gate 
 Three planted faults are caught by ``make dcalc CELLS=sky130_fd_sc_hd__xnor2_1`` in a copy of the
 project: the interpolator with its axes swapped, every SPEF capacitance 1000 times too large (caught by
 the pi model check), and the ``cell_rise`` table read for a falling output.
+
+RC sweep
+--------
+
+Every timing arc of the listed cells is swept (40 arcs of the six cells, counting each input edge of a
+timing group). An arc is driven at two input slews, the geometric middles of the second and of the
+second-to-last interval of the kit's slew index (35.0 ps and 427 ps for most cells), so that neither
+lies on a breakpoint. The total capacitance is 10%, 40% and 80% of the arc's largest load index. Each
+capacitance is hung on the output as a lumped load, as a pi net with half of it on each side of the
+resistor, and as the ten-section ladder. The resistance takes eleven values, from a twentieth to twenty
+times the arc's driver resistance in ten equal logarithmic steps, so that one of them is the driver
+resistance itself. The driver resistance comes from our own slew table at that input slew: the slope
+over its last load interval, times the slew derate, divided by ln((1 - lower)/(1 - upper)), which is
+ln 4 for the kit's 20% and 80% thresholds. The lumped load is the R = 0 point of both shapes.
+
+The side state is chosen as our characterisation chooses it. Every side state that sensitises the arc
+is simulated on the lumped load at each slew and capacitance, and the one with the slowest delay is kept
+for the whole resistance sweep there.
+
+ngspice
+~~~~~~~
+
+``decks/net.sp`` holds one batch: the extracted cell with its side inputs, the input ramp, and the net's
+elements between the driver pin and the far end (node ``wfar``). Each point of ``decks/net_point.sp``
+alters the net's resistors and capacitors and the input ramp, runs a transient and writes a raw file,
+so a batch is one arc, side state and shape. The stop time is the characterisation's Elmore estimate at
+the total capacitance plus five times the net's own Elmore delay to the far end. The largest step is a
+twentieth of the kit's output slew at the capacitance on the driver pin's own node, or at the smallest
+load index for a ladder, which has none there, because a resistive net lets the driver pin switch as
+fast as that node allows. Delay and slew are measured at both the driver pin and the far end. A point
+that has not settled is run again with twice the stop time, at most twice, and any ngspice error, a
+missing crossing or a point still unsettled stops the run with no result.
+
+OpenSTA
+~~~~~~~
+
+All points of one cell go into one design, ``tcl/study.tcl``: an instance a point with its own input
+and output port, its side inputs tied to constants in the netlist, and its net in one SPEF file. The
+design is read once for each library (the kit's Liberty and ours) and each delay calculator
+(``dmp_ceff_elmore``, the default, ``dmp_ceff_two_pole`` and ``arnoldi``), so the sweep takes 36
+sessions. Each session sets the calculator before anything is timed: switched to ``dmp_ceff_two_pole``
+after the default had timed a design, OpenSTA gave every wire a delay of zero.
+
+The slew that OpenSTA keeps on a pin is the worst over every arc that reaches it. On the kit's xnor2_1,
+whose B groups have no ``when``, the slew at Y after B rising was the 0.231 ns of B falling to Y rising
+rather than the 0.093 ns of the arc asked for, and the far end inherited it. The side inputs are
+therefore tied, and the timing edges from the same pin with the other sense are disabled with
+``set_disable_timing``.
+
+Driver-pin and far-end figures are read from ``report_checks -digits 6`` in the same session, which
+shows the timing graph's delay and slew at the driver pin and at the output port. ``report_dcalc
+-digits 6`` is read too. Under both dmp calculators its delay and driver waveform slew must equal the
+graph's, and its pi model must equal the one from the net's moments, at every point. Under ``arnoldi``
+it prints the table value at the total capacitance, which is not what the graph holds, so the graph's
+figures are used for every calculator and the differences are counted in the report. A point for which
+``report_checks`` finds no path has no figure for that method. Such points are counted by method and
+band in the report and in the titles of the histograms. Any warning fails the session.
+
+Results
+~~~~~~~
+
+Each method's delay and slew at the driver pin and at the far end are compared with ngspice at the same
+pin, as a relative error. The lookup has no wire, so its far-end figure is its driver-pin figure. The
+errors are split into three bands: R = 0, which is the table's own offset, R up to the driver resistance,
+and R above it. ``reports/study.md`` gives the median size and the worst of each band with the count of
+points and the largest difference in ps, the median signed driver-pin delay error of the lookup and of
+``dmp_ceff_elmore`` on the kit's tables and ours (the R = 0 row on our tables is our table's offset, so
+the growth across the bands is the lumped load's share), and one histogram a method and pin in
+``reports/study/``.
+
+The knee is taken on ngspice alone. At each arc, slew, capacitance and shape, the departure of the
+driver-pin delay or slew on the RC net from the lumped load is divided by 5% of the lumped value or
+2 ps, the larger. The knee is where that ratio first passes 1, by linear interpolation in log R between
+the two sweep points around it, found with SciPy's ``brentq``. A net that never departs within the sweep
+is reported as beyond it, and one that departs at the first point as at or below it. The report gives
+each arc's smallest knee, in ohm and in driver resistances, and the median and least knee by shape and
+capacitance.
+
+Second-review case 2
+~~~~~~~~~~~~~~~~~~~~
+
+buf_8 A rising at the first study slew drives a pi net of 50 fF, 2 kohm and 50 fF. Seen from the driver
+pin, the far end is one pole of R times C far, 100 ps. A hand calculation bounds the wire delay (far end
+less driver pin at 50%) between ln 2 times the pole, for a step, and the pole itself, for a slow ramp,
+and the far-end slew between the larger of the driver-pin slew and the pole's own step slew (ln 4 times
+the pole) and their sum. The bounds are applied to ngspice and to ``dmp_ceff_elmore`` on both libraries,
+each from its own driver-pin figures, and a factor of 2 in R or C moves the figures out of them. A second
+calculation passes ngspice's own driver-pin waveform through the pole, exactly for each straight segment
+between samples, and must give ngspice's far-end delay and slew within 1%. The other calculators are
+shown beside them. ``dmp_ceff_two_pole`` gives the Elmore delay itself as the wire delay and no slew
+degradation along the wire.
+
+CI sample
+~~~~~~~~~
+
+``make study-sample`` runs buf_8 A rising and both xnor2_1 B falling arcs, at both slews, 40% of the
+largest load, the pi and ladder shapes and R of 0 and 0.2, 1 and 5 times the driver resistance (42
+points), with every method. Every figure must lie within 1% or 0.5 ps, the larger, of
+``reports/study_sample.csv``, which ``ipolate study --sample --write-sample`` wrote from the run named in
+its first line. Second-review case 2 is run and checked with it. The planted fault
+``deck_resistance_in_kilohm`` alters every wire resistor of the net deck to its value in kilohm, and the
+second calculation of case 2 catches it.
+

@@ -159,6 +159,9 @@ def command_study(args):
         cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
     if args.write_sample and not args.sample:
         raise ValueError("--write-sample goes with --sample")
+    if args.again:
+        folder = Path(args.again) if Path(args.again).is_dir() else runs.RUNS / args.again
+        return study.report_again(folder, args.report)
     return study.main(cells, args.sample, args.jobs, args.report, args.write_sample)
 
 
@@ -233,6 +236,8 @@ def main(argv=None):
                                                                      "reports/study_sample.csv")
     sweep_command.add_argument("--report", help="write the report here and its figures to reports/study")
     sweep_command.add_argument("--write-sample", help="write the sample's figures to this file")
+    sweep_command.add_argument("--again", metavar="RUN", help="the report again from an earlier run, without "
+                                                              "simulating")
     sweep_command.add_argument("-j", "--jobs", type=int, default=jobs)
     sweep_command.set_defaults(handler=command_study)
 

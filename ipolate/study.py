@@ -1,7 +1,7 @@
 import csv
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -299,6 +299,9 @@ class Results:
     cost: dict
     dcalc_differences: list       # (library, point, delay difference, slew difference) under arnoldi
     workers: int
+    time_unit: float = 1e-9       # s, of the library's slews
+    case: list = field(default_factory=list)            # CaseFigure
+    case_filter: dict = field(default_factory=dict)     # quantity to (ngspice, filtered) in s
 
     def values(self, index):
         return self.table[index]
@@ -306,7 +309,7 @@ class Results:
     @classmethod
     def from_sweep(cls, run_id, run):
         return cls(run_id, run.corner.name, run.points, [run.values(index) for index in range(len(run.points))],
-                   dict(run.cost), list(run.dcalc_differences), run.workers)
+                   dict(run.cost), list(run.dcalc_differences), run.workers, run.time_unit)
 
     def save(self, path):
         import json
@@ -315,7 +318,10 @@ class Results:
                   for method, figures in row.items()} for row in self.table]
         Path(path).write_text(json.dumps({"run": self.run_id, "corner": self.corner, "workers": self.workers,
                                           "points": [asdict(point) for point in self.points], "table": table,
-                                          "cost": self.cost, "dcalc_differences": self.dcalc_differences}))
+                                          "cost": self.cost, "dcalc_differences": self.dcalc_differences,
+                                          "time_unit": self.time_unit,
+                                          "case": [asdict(figure) for figure in self.case],
+                                          "case_filter": self.case_filter}))
 
     @classmethod
     def load(cls, path):
@@ -328,8 +334,10 @@ class Results:
             table = [{method: {tuple(key.split(" ")): value for key, value in figures.items()}
                       for method, figures in row.items()} for row in data["table"]]
             points = [sweep.SweepPoint(**fields) for fields in data["points"]]
+            case = [CaseFigure(**fields) for fields in data["case"]]
+            case_filter = {quantity: tuple(pair) for quantity, pair in data["case_filter"].items()}
             return cls(data["run"], data["corner"], points, table, data["cost"], data["dcalc_differences"],
-                       data["workers"])
+                       data["workers"], data["time_unit"], case, case_filter)
         except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise StudyError(f"{path}: {error}") from None
 
@@ -475,7 +483,9 @@ def _size(fraction):
 
 def _where(results, item):
     point = results.points[item.point]
-    return f"{point.arc}, {point.shape} {point.multiple:.3g} R_drv, {point.share:g} of the largest load"
+    net = "lumped" if point.shape == "lumped" else f"{point.shape} {point.multiple:.3g} R_drv"
+    return (f"{point.arc}, {net}, {point.share:g} of the largest load, "
+            f"slew {point.slew * results.time_unit * 1e12:.0f} ps")
 
 
 def cost_lines(results):
@@ -506,10 +516,12 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
              "second-to-last interval of the kit's slew index. The total capacitance is 10%, 40% and 80% of the "
              "arc's largest load index, as a lumped load, a pi net with half of it on each side, and a ladder of "
              "ten sections. The resistance runs from a twentieth to twenty times the arc's driver resistance "
-             "(R_drv, from the slope of our own slew table over its last load interval, divided by ln 4) in ten "
+             "(R_drv, from the slope of our own slew table over its last load interval, times the slew derate, "
+             "divided by ln 4 for the kit's 20% and 80% slew thresholds) in ten "
              "logarithmic steps. The side state is the one whose lumped delay is slowest at that slew and "
              "capacitance, as our tables take it.", ""]
     lines += cost_lines(results) + [""]
+    lines += findings(rows, knees(results))
 
     lines += ["## Errors against ngspice", "",
               "Errors are relative to ngspice at the same pin. The lookup has no wire, so its far-end figure is its "
@@ -619,6 +631,38 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
     return "\n".join(lines)
 
 
+def _median_of(rows, method, pin, quantity, name):
+    for row in rows:
+        if (row.method, row.pin, row.quantity, row.band) == (method, pin, quantity, name):
+            return row.median
+    return math.nan
+
+
+def findings(rows, knee_list):
+    above = BANDS[2]
+    lookup = [_median_of(rows, f"lookup {library}", "driver", "delay", above) for library in sweep.LIBRARIES]
+    elmore = [_median_of(rows, f"dmp_ceff_elmore {library}", "driver", "delay", above)
+              for library in sweep.LIBRARIES]
+    lookup_far = [_median_of(rows, f"lookup {library}", "far", "delay", above) for library in sweep.LIBRARIES]
+    elmore_far = [_median_of(rows, f"dmp_ceff_elmore {library}", "far", "delay", above)
+                  for library in sweep.LIBRARIES]
+    inside = [knee.multiple for _, _, _, knee in knee_list if knee.multiple is not None]
+    beyond = sum(knee.multiple is None for _, _, _, knee in knee_list)
+    lines = ["## Findings", "",
+             f"- Above the driver resistance the lumped lookup misses ngspice's driver-pin delay by a median of "
+             f"{_size(lookup[0])} on the kit's tables and {_size(lookup[1])} on ours, where OpenSTA's default "
+             f"calculator misses by {_size(elmore[0])} and {_size(elmore[1])}.",
+             f"- At the far end in the same band the lookup misses by {_size(lookup_far[0])} and "
+             f"{_size(lookup_far[1])}, and `dmp_ceff_elmore` by {_size(elmore_far[0])} and {_size(elmore_far[1])}."]
+    if inside:
+        lines.append(f"- The knee lies between {min(inside):.3g} and {max(inside):.3g} driver resistances over "
+                     f"{len(inside)} nets (median {np.median(inside):.3g}), and {beyond} of {len(knee_list)} "
+                     "nets do not depart within the sweep.")
+    lines += ["- A shielded driver pin can switch within a few ps at the top of the sweep, so relative errors "
+              "there run to thousands of percent. The largest difference in ps is given beside each worst.", ""]
+    return lines
+
+
 def slowest_arcs(results):
     shares = sorted({point.share for point in results.points})
     share = 0.4 if 0.4 in shares else shares[-1]
@@ -660,6 +704,25 @@ def case_lines(case, case_filter):
 
 # COMMAND
 
+def write_report(results, run_dir, report_path=None):
+    found = errors(results)
+    figures_dir = FIGURES if report_path else Path(run_dir) / "figures"
+    histograms(found, figures_dir)
+    text = report(results, found, knees(results), results.case, results.case_filter, figures_dir)
+    (Path(run_dir) / "summary.md").write_text(text)
+    if report_path:
+        Path(report_path).write_text(text)
+    return text
+
+
+def report_again(run_dir, report_path=None):
+    """The report and histograms again from a run's study.json, without simulating."""
+    results = Results.load(Path(run_dir) / "study.json")
+    write_report(results, run_dir, report_path)
+    print(f"report of run {results.run_id}" + (f" written to {report_path}" if report_path else ""))
+    return 0 if not case_verdicts(results.case, results.case_filter) else 1
+
+
 def case_verdicts(case, case_filter):
     problems = [f"{figure.method} {figure.quantity} {_ps(figure.value)} ps outside {figure.low * 1e12:.2f} to "
                 f"{figure.high * 1e12:.2f} ps" for figure in case if figure.checked and not figure.passes]
@@ -684,15 +747,9 @@ def main(cells, sample=False, workers=1, report_path=None, write_sample_path=Non
         return 1
     results = Results.from_sweep(run_id, run)
     results.cost["case_cpu_seconds"] = case_run.cost["cpu_seconds"]
+    results.case, results.case_filter = case, case_filter
     results.save(run_dir / "study.json")
-    found = errors(results)
-    knee_list = knees(results)
-    figures_dir = FIGURES if report_path else run_dir / "figures"
-    histograms(found, figures_dir)
-    text = report(results, found, knee_list, case, case_filter, figures_dir)
-    (run_dir / "summary.md").write_text(text)
-    if report_path:
-        Path(report_path).write_text(text)
+    write_report(results, run_dir, report_path)
     for line in cost_lines(results):
         print(line)
 
