@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract library sample remeasure-sample path dcalc study study-sample bench signoff ci
+.PHONY: install test extract library sample remeasure-sample path dcalc study study-sample routed-nets bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -40,6 +40,13 @@ dcalc:
 
 study: extract
 	$(IPOLATE) study -j $(JOBS) --report reports/study.md
+
+# The flow routes its own gcd example in build/gcd, outside CI, in about five minutes
+routed-nets: install
+	mkdir -p build/gcd
+	$(MAKE) -C build/gcd -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_HOME)/designs/sky130hd/gcd/config.mk \
+		NUM_CORES=$(JOBS)
+	$(IPOLATE) routed build/gcd/results/sky130hd/gcd/base/6_final.spef --out tests/fixtures/gcd_nets.spef
 
 study-sample: extract
 	$(IPOLATE) study --sample -j $(JOBS)

@@ -183,6 +183,18 @@ is reported as beyond it, and one that departs at the first point as at or below
 each arc's smallest knee, in ohm and in driver resistances, and the median and least knee by shape and
 capacitance.
 
+Routed nets
+~~~~~~~~~~~
+
+The installed OpenROAD flow routes its own sky130hd gcd example, and ``make routed-nets`` (about five
+minutes, outside CI) runs it in ``build/gcd`` and keeps the nets that our cells drive in
+``tests/fixtures/gcd_nets.spef``: 11 of its 504 nets, driven by xnor2_1, o21ai_4 and buf_8. Coupling
+capacitance is grounded at the net's own node. The routed SPEF carries no pin capacitance, so each sink's
+``capacitance`` from the kit's Liberty is added at its node before the net is simulated, looked up or
+written as SPEF. The resistors are ordered from the driver pin outwards, a loop fails, and the far end
+is the sink with the largest Elmore delay. ``make study`` runs every arc of the driving cell at both
+slews into each net, with the same methods, and reports the nets apart from the sweep's bands.
+
 Second-review case 2
 ~~~~~~~~~~~~~~~~~~~~
 

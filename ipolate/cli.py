@@ -165,6 +165,20 @@ def command_study(args):
     return study.main(cells, args.sample, args.jobs, args.report, args.write_sample)
 
 
+def command_routed(args):
+    from . import routed
+    cells = set(listed_cells(load_config()))
+    found = routed.read_spef(args.spef)
+    selected = routed.driven_by(found, cells)
+    if not selected:
+        raise ValueError(f"no net of {args.spef} is driven by a listed cell")
+    Path(args.out).write_text(routed.fixture_text(args.spef, selected, args.command))
+    for name, net in selected.items():
+        print(f"{name}: {net.driver[2]} {net.driver[0]}, {len(net.sinks)} sinks")
+    print(f"wrote {len(selected)} of {len(found)} nets to {args.out}")
+    return 0
+
+
 def command_explain(args):
     from . import dcalc
     cell = Kit().full_name(args.cell)
@@ -240,6 +254,13 @@ def main(argv=None):
                                                               "simulating")
     sweep_command.add_argument("-j", "--jobs", type=int, default=jobs)
     sweep_command.set_defaults(handler=command_study)
+
+    routed_command = commands.add_parser("routed", help="the nets of a routed SPEF that listed cells drive, as a "
+                                                         "fixture for the study")
+    routed_command.add_argument("spef")
+    routed_command.add_argument("--out", required=True)
+    routed_command.add_argument("--command", default="make routed-nets", help="named in the fixture's first line")
+    routed_command.set_defaults(handler=command_routed)
 
     explain = commands.add_parser("explain", help="table entries, weights and lookup beside report_dcalc")
     explain.add_argument("cell")

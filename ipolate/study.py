@@ -55,8 +55,11 @@ class Error:
 
 
 def errors(study):
+    """Errors of every method at every point of the sweep; routed nets are reported on their own."""
     found = []
     for index, point in enumerate(study.points):
+        if point.net_name:
+            continue
         values = study.values(index)
         for method in METHODS:
             for pin in PINS:
@@ -146,10 +149,10 @@ def knee_of(resistances, departures):
 
 def knees(study):
     """Knee of every arc, slew, capacitance and shape, on ngspice alone."""
-    lumped = {point.place: point for point in study.points if point.shape == "lumped"}
+    lumped = {point.place: point for point in study.points if point.shape == "lumped" and not point.net_name}
     groups = {}
     for point in study.points:
-        if point.shape != "lumped":
+        if point.shape != "lumped" and not point.net_name:
             groups.setdefault((point.place, point.shape), []).append(point)
     found = []
     for (place, shape), points in sorted(groups.items()):
@@ -333,13 +336,18 @@ class Results:
             data = json.loads(path.read_text())
             table = [{method: {tuple(key.split(" ")): value for key, value in figures.items()}
                       for method, figures in row.items()} for row in data["table"]]
-            points = [sweep.SweepPoint(**fields) for fields in data["points"]]
+            points = [sweep.SweepPoint(**dict(fields, elements=_tuples(fields["elements"])))
+                      for fields in data["points"]]
             case = [CaseFigure(**fields) for fields in data["case"]]
             case_filter = {quantity: tuple(pair) for quantity, pair in data["case_filter"].items()}
             return cls(data["run"], data["corner"], points, table, data["cost"], data["dcalc_differences"],
                        data["workers"], data["time_unit"], case, case_filter)
         except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise StudyError(f"{path}: {error}") from None
+
+
+def _tuples(value):
+    return tuple(_tuples(item) for item in value) if isinstance(value, list) else value
 
 
 # SAMPLE FIGURES
@@ -618,6 +626,7 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
             lines.append(f"| {cell} | {arc} | {delay * 1e12:.1f} | {ohms} | {times} |")
         lines.append("")
 
+    lines += routed_lines(results, knee_list)
     lines += case_lines(case, case_filter)
     lines += ["## Histograms", "",
               f"One figure a method and pin. Rows are delay and slew, columns the three bands. The axis runs "
@@ -663,15 +672,85 @@ def findings(rows, knee_list):
     return lines
 
 
+ROUTED_METHODS = ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own")
+
+
+@dataclass
+class RoutedRow:
+    net: str
+    cell: str
+    points: int
+    capacitance: float            # F, with the sinks' pins
+    resistance: float             # ohm, driver pin to far end
+    multiple: float               # largest over the arcs and slews, of the driver resistance
+    departure: float              # largest, of the knee limit, ngspice driver pin against lumped
+    wire_delay: float             # s, largest ngspice far end less driver pin
+    worst: dict                   # method to the far-end delay error of largest size
+
+
+def routed_rows(results):
+    lumped = {(point.place, point.net_name): point for point in results.points
+              if point.shape == "lumped" and point.net_name}
+    rows = {}
+    for index, point in enumerate(results.points):
+        if point.shape != "routed":
+            continue
+        reference = lumped[(point.place, point.net_name)]
+        values = results.values(index)
+        ratio = max(departure(getattr(point, f"driver_{quantity}"), getattr(reference, f"driver_{quantity}"))
+                    for quantity in QUANTITIES)
+        entry = rows.setdefault(point.net_name, RoutedRow(point.net_name, point.arc.split()[0], 0,
+                                                          point.capacitance, point.resistance, 0.0, 0.0, 0.0, {}))
+        entry.points += 1
+        entry.multiple = max(entry.multiple, point.multiple)
+        entry.departure = max(entry.departure, ratio)
+        entry.wire_delay = max(entry.wire_delay, point.far_delay - point.driver_delay)
+        for method in ROUTED_METHODS:
+            value = values[method][("far", "delay")]
+            error = None if value is None else (value - point.far_delay) / abs(point.far_delay)
+            kept = entry.worst.get(method)
+            if error is None or kept is None or abs(error) > abs(kept):
+                entry.worst[method] = error if kept is not None or error is not None else None
+    return list(rows.values())
+
+
+def routed_lines(results, knee_list):
+    rows = routed_rows(results)
+    if not rows:
+        return []
+    least = {}
+    for (arc, _, _), _, _, knee in knee_list:
+        cell = arc.split()[0]
+        if knee.multiple is not None:
+            least[cell] = min(least.get(cell, math.inf), knee.multiple)
+    lines = ["## Routed nets", "",
+             f"The {len(rows)} nets of the routed gcd block (`tests/fixtures/gcd_nets.spef`) that our cells drive "
+             "are simulated as extracted, with coupling capacitance grounded and each sink's pin capacitance from "
+             "the kit's Liberty, for every arc of the driver at both slews. The far end is the sink with the "
+             "largest Elmore delay. The departure is ngspice's driver-pin change against the same capacitance "
+             "lumped, over the knee limit (5% or 2 ps), and the errors are of the far-end delay, each the "
+             "largest over the net's arcs and slews.", "",
+             "| net | driver | C with pins (fF) | R to far end (ohm) | R / R_drv | least knee of the cell (R_drv) | "
+             "departure | ngspice wire delay (ps) | " + " | ".join(ROUTED_METHODS) + " |",
+             "|---|---|---|---|---|---|---|---|" + "---|" * len(ROUTED_METHODS)]
+    for row in sorted(rows, key=lambda row: row.net):
+        knee = least.get(row.cell, math.nan)
+        lines.append(f"| {row.net} | {row.cell} | {row.capacitance * 1e15:.2f} | {row.resistance:.1f} | "
+                     f"{row.multiple:.3g} | {knee:.3g} | {row.departure:.3f} | {row.wire_delay * 1e12:.2f} | "
+                     + " | ".join(_pct(row.worst.get(method)) for method in ROUTED_METHODS) + " |")
+    lines.append("")
+    return lines
+
+
 def slowest_arcs(results):
-    shares = sorted({point.share for point in results.points})
+    shares = sorted({point.share for point in results.points if not point.net_name})
     share = 0.4 if 0.4 in shares else shares[-1]
     found = {}
     for point in results.points:
-        if point.shape != "lumped" or point.share != share:
+        if point.shape != "lumped" or point.share != share or point.net_name:
             continue
         cell = point.arc.split()[0]
-        slews = [other.slew for other in results.points if other.arc == point.arc]
+        slews = [other.slew for other in results.points if other.arc == point.arc and not other.net_name]
         if point.slew != max(slews):
             continue
         if cell not in found or point.driver_delay > found[cell][1]:
@@ -703,6 +782,17 @@ def case_lines(case, case_filter):
 
 
 # COMMAND
+
+ROUTED_FIXTURE = REPO / "tests" / "fixtures" / "gcd_nets.spef"
+
+
+def routed_cases(path, corner, kit=None):
+    from . import routed
+    from .kit import Kit
+    found = routed.read_spef(path)
+    sinks = {cell for net in found.values() for _, _, cell in net.sinks if cell}
+    capacitance = routed.pin_capacitances((kit or Kit()).liberty(corner), sinks)
+    return [routed.study_case(net, capacitance) for net in found.values()]
 
 def write_report(results, run_dir, report_path=None):
     found = errors(results)
@@ -737,7 +827,9 @@ def main(cells, sample=False, workers=1, report_path=None, write_sample_path=Non
     run_id, run_dir = runs.new_run("study-sample" if sample else "study")
     print(f"run {run_id}")
     try:
-        run = sweep.Sweep(cells, corner, run_dir / "sweep", workers, selection=sweep.SAMPLE if sample else sweep.FULL)
+        cases = [] if sample else routed_cases(ROUTED_FIXTURE, corner)
+        run = sweep.Sweep(cells, corner, run_dir / "sweep", workers, selection=sweep.SAMPLE if sample else sweep.FULL,
+                          routed=cases)
         run.run()
         case_run = run_case(run_dir / "case", workers)
         case = case_figures(case_run)

@@ -174,9 +174,15 @@ class SweepPoint:
     far_slew: float = float("nan")
     settled: bool = False
     error: str = ""
+    net_name: str = ""            # a routed net, and the lumped points at its capacitance
+    elements: tuple = ()          # (capacitors, resistors) of a routed net
 
     @property
     def net(self):
+        if self.shape == "routed":
+            capacitors, resistors = self.elements
+            return nets.Net("routed", tuple(tuple(entry) for entry in capacitors),
+                            tuple(tuple(entry) for entry in resistors))
         return study_net(self.shape, self.capacitance, self.resistance)
 
     @property
@@ -186,7 +192,7 @@ class SweepPoint:
 
 class Sweep:
     def __init__(self, cells, corner="tt_025C_1v80", run_dir=None, workers=None, kit=None, own_dir=None,
-                 netlist_dir=None, selection=FULL):
+                 netlist_dir=None, selection=FULL, routed=()):
         self.kit = kit or Kit()
         self.corner = Corner.from_name(corner)
         self.lib = self.kit.liberty(corner)
@@ -201,6 +207,7 @@ class Sweep:
         self.selection = selection
         self.arcs = {arc.name: arc for arc in study_arcs(cells, corner, self.kit, self.own_dir, netlist_dir,
                                                          selection)}
+        self.routed = list(routed)           # routed.RoutedCase
         self.run_dir = Path(run_dir) if run_dir else None
         self.workers = workers or os.cpu_count() or 1
         self.points = []
@@ -219,16 +226,30 @@ class Sweep:
         return [SweepPoint(arc.name, slew, share, capacitance, shape, multiple, multiple * resistance, resistance,
                            state) for shape in self.selection.shapes for multiple in self.selection.multiples]
 
-    def lumped_points(self, arc):
+    def lumped_points(self, arc, capacitances=None, net_name=""):
         points = []
+        largest = arc.largest_load * self.capacitance_unit
         for slew in arc.slews():
-            for share in self.selection.shares:
-                capacitance = share * arc.largest_load * self.capacitance_unit
-                resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds,
-                                               arc.output_edge, self.time_unit, self.capacitance_unit)
-                points += [SweepPoint(arc.name, slew, share, capacitance, "lumped", 0.0, 0.0, resistance, state)
+            resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds, arc.output_edge,
+                                           self.time_unit, self.capacitance_unit)
+            loads = [(capacitance / largest, capacitance) for capacitance in capacitances or []] or \
+                [(share, share * largest) for share in self.selection.shares]
+            for share, capacitance in loads:
+                points += [SweepPoint(arc.name, slew, share, capacitance, "lumped", 0.0, 0.0, resistance, state,
+                                      net_name=net_name)
                            for state in range(len(arc.side_states))]
         return points
+
+    def routed_arcs(self, case):
+        return [arc for arc in self.arcs.values() if (arc.cell, arc.output_pin) == (case.cell, case.output_pin)]
+
+    def routed_point(self, case, lumped):
+        from .routed import path_resistance
+        net = case.net
+        resistance = path_resistance(net)
+        return SweepPoint(lumped.arc, lumped.slew, lumped.share, lumped.capacitance, "routed",
+                          resistance / lumped.driver_resistance, resistance, lumped.driver_resistance, lumped.state,
+                          net_name=case.name, elements=(net.capacitors, net.resistors))
 
     # NGSPICE
 
@@ -252,12 +273,15 @@ class Sweep:
         groups = {}
         for index in indices:
             point = self.points[index]
-            groups.setdefault((point.arc, point.state, point.shape), []).append(index)
+            # A routed net has elements of its own, so it is a batch of its own
+            shape = point.shape if point.shape != "routed" else f"routed {point.net_name}"
+            groups.setdefault((point.arc, point.state, shape), []).append(index)
         entries = {key: [dict(self._prepare(self.points[index]), index=index) for index in members]
                    for key, members in groups.items()}
         round_cost = sum(characterise.point_cost(entry) for members in entries.values() for entry in members)
         jobs = []
-        for (name, state, shape), members in sorted(entries.items()):
+        for (name, state, batch_shape), members in sorted(entries.items()):
+            shape = batch_shape.split()[0]
             arc = self.arcs[name]
             side = {pin: self.header.voltage * level for pin, level in arc.side_states[state].items()}
             for part in characterise.split_batch(members, characterise.batch_parts(members, round_cost,
@@ -323,9 +347,10 @@ class Sweep:
         for point in self.points:
             if point.shape != "lumped" or not point.settled:
                 continue
-            best = chosen.get(point.place)
+            key = (point.place, point.net_name)
+            best = chosen.get(key)
             if best is None or (point.driver_delay, -point.state) > (best.driver_delay, -best.state):
-                chosen[point.place] = point
+                chosen[key] = point
         return chosen
 
     def run(self):
@@ -333,16 +358,26 @@ class Sweep:
         self.run_dir.mkdir(parents=True, exist_ok=True)
         for arc in self.arcs.values():
             self.points += self.lumped_points(arc)
+        for case in self.routed:
+            arcs = self.routed_arcs(case)
+            if not arcs:
+                raise SweepError(f"routed net {case.name}: no swept arc drives {case.cell} {case.output_pin}")
+            for arc in arcs:
+                self.points += self.lumped_points(arc, [case.net.total_capacitance], case.name)
         self.simulate(list(range(len(self.points))), "lumped")
         if self.failures:
             raise SweepError(self.failure_text())
 
         chosen = self.choose_states()
         # Only the chosen state's lumped point stays a point of the study
-        self.points = [point for point in self.points if chosen[point.place] is point]
+        self.points = [point for point in self.points if chosen[(point.place, point.net_name)] is point]
         first = len(self.points)
+        cases = {case.name: case for case in self.routed}
         for point in list(self.points):
-            self.points += self.resistance_points(self.arcs[point.arc], point.slew, point.share, point.state)
+            if point.net_name:
+                self.points.append(self.routed_point(cases[point.net_name], point))
+            else:
+                self.points += self.resistance_points(self.arcs[point.arc], point.slew, point.share, point.state)
         self.simulate(list(range(first, len(self.points))), "rc")
         if self.failures:
             raise SweepError(self.failure_text())

@@ -42,6 +42,7 @@ The raw files are read by a short reader of our own rather than spicelib.
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
 | `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for every listed cell on the kit's tables and ours, failing beyond 1% or 0.005 ps |
 | `make study` | the RC sweep of every arc of the listed cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
+| `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that our cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
