@@ -206,3 +206,19 @@ not built yet says so, and that part stands on ``signoff/pending``.
        ``test_study_dmp_arc_without_driver_waveform_slew_fails``, ``tests/test_study.py::test_nan_in_the_sample_fails``,
        ``test_resistance_that_is_not_a_number_fails``, ``test_results_with_a_table_row_that_is_not_a_mapping_fail``
        and ``test_filtered_step_at_a_repeated_time_sample_leaves_the_far_end_in_place``.
+   * - The routed gcd SPEF carries no pin capacitance (``PIN_CAP NONE``), so a routed net simulated as
+       written misses its sinks (on net299, driven by buf_8, the sinks are 19.9 of 30.8 fF).
+     - medium
+     - Each sink's ``capacitance`` from the kit's Liberty is added at its node, coupling is grounded at
+       the net's own node, and the far end is the sink with the largest Elmore delay.
+     - ``tests/test_routed.py::test_sink_pin_capacitance_is_added_at_the_sinks`` and
+       ``test_far_end_is_the_sink_of_largest_elmore_delay`` in both orders; ``make study``.
+   * - Routed test inputs that the reader let through: a bidirectional port written back as an input,
+       a unit scale or value that is not a number, and ``*D`` with no cell. A method without a figure at
+       a routed net's last point also wiped the net's worst error.
+     - low
+     - Each fails with the file and line, the port keeps its direction, and a missing figure is skipped.
+     - ``tests/test_routed.py::test_fixture_text_keeps_a_bidirectional_port``,
+       ``test_a_unit_scale_that_is_not_a_number_is_refused``, ``test_a_pin_with_no_cell_after_d_is_refused``
+       and ``test_a_missing_figure_leaves_the_other_points_error``.
+

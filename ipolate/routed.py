@@ -10,6 +10,9 @@ _HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DES
            "*DELIMITER", "*BUS_DELIMITER", "*L_UNIT")
 
 
+_PORT_DIRECTION = {"I": "O", "O": "I", "B": "B"}     # a port's direction, and its pin's on the net
+
+
 class RoutedError(ValueError):
     pass
 
@@ -36,16 +39,97 @@ class RoutedNet:
 
 # READER
 
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+        self.units = {}
+        self.names = {}
+        self.found = {}
+        self.net = None
+        self.section = None
+
+    def name(self, word):
+        head, _, tail = word.partition(":")
+        head = self.names.get(head, head) if head.startswith("*") else head
+        return f"{head}:{tail}" if tail else head
+
+    def line(self, words, fail):
+        keyword = words[0]
+        if keyword[1:] in _UNITS:
+            unit = keyword[1:]
+            if len(words) != 3 or words[2] not in _UNITS[unit]:
+                fail(f"{keyword} is not understood")
+            self.units[unit] = float(words[1]) * _UNITS[unit][words[2]]
+        elif keyword in _HEADER:
+            pass
+        elif keyword in ("*NAME_MAP", "*PORTS"):
+            self.section = keyword
+        elif keyword == "*D_NET":
+            if self.net is not None:
+                fail("a net begins before the last one ended")
+            if len(words) != 3:
+                fail("a D_NET line needs a name and a total capacitance")
+            missing = [unit for unit in _UNITS if unit not in self.units]
+            if missing:
+                fail(f"no {', '.join(missing)} before the first net")
+            self.net = RoutedNet(self.name(words[1]), float(words[2]) * self.units["C_UNIT"])
+            self.section = None
+        elif keyword in ("*CONN", "*CAP", "*RES"):
+            if self.net is None:
+                fail(f"{keyword} outside a net")
+            self.section = keyword
+        elif keyword == "*END":
+            if self.net is None:
+                fail("*END outside a net")
+            self.found[self.net.name] = self.net
+            self.net = None
+            self.section = None
+        elif self.section == "*NAME_MAP":
+            if len(words) != 2 or not keyword.startswith("*"):
+                fail("a NAME_MAP line needs an index and a name")
+            self.names[keyword] = words[1]
+        elif self.section == "*PORTS":
+            pass
+        elif self.section == "*CONN":
+            self.connection(words, fail)
+        elif self.section == "*CAP":
+            if len(words) not in (3, 4):
+                fail("a CAP line needs one or two nodes and a value")
+            value = float(words[-1]) * self.units["C_UNIT"]
+            own = [node for node in map(self.name, words[1:-1]) if _on_net(node, self.net)]
+            if not own:
+                fail(f"no node of net {self.net.name} on the line")
+            self.net.capacitance[own[0]] = self.net.capacitance.get(own[0], 0.0) + value
+        elif self.section == "*RES":
+            if len(words) != 4:
+                fail("a RES line needs two nodes and a value")
+            self.net.resistors.append((self.name(words[1]), self.name(words[2]),
+                                       float(words[3]) * self.units["R_UNIT"]))
+        else:
+            fail("line outside any section")
+
+    def connection(self, words, fail):
+        keyword = words[0]
+        if keyword not in ("*I", "*P") or len(words) < 3 or words[2] not in _PORT_DIRECTION:
+            fail("a CONN line needs *I or *P, a pin and a direction")
+        cell = None
+        if "*D" in words:
+            if words.index("*D") + 1 >= len(words):
+                fail("*D names no cell")
+            cell = words[words.index("*D") + 1]
+        if keyword == "*P" and cell is not None:
+            fail("a port has no cell")
+        # A port that is an input drives the net
+        direction = words[2] if keyword == "*I" else _PORT_DIRECTION[words[2]]
+        self.net.pins.append((self.name(words[1]), direction, cell))
+
+
 def read_spef(path):
     """Nets of a routed SPEF by name, with NAME_MAP names restored and the units applied."""
     path = Path(path)
     if not path.is_file():
         raise RoutedError(f"{path} is missing")
-    units = {}
-    names = {}
-    found = {}
-    net = None
-    section = None
+    reader = _Reader(path)
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split("//", 1)[0].strip()
         if not line:
@@ -54,83 +138,15 @@ def read_spef(path):
         def fail(problem):
             raise RoutedError(f"{path} line {number}: {problem}: {raw.strip()!r}")
 
-        words = line.split()
-
-        def name(word):
-            head, _, tail = word.partition(":")
-            head = names.get(head, head) if head.startswith("*") else head
-            return f"{head}:{tail}" if tail else head
-
-        keyword = words[0]
-        if keyword[1:] in _UNITS:
-            unit = keyword[1:]
-            if len(words) != 3 or words[2] not in _UNITS[unit]:
-                fail(f"{keyword} is not understood")
-            units[unit] = float(words[1]) * _UNITS[unit][words[2]]
-            continue
-        if keyword in _HEADER:
-            continue
-        if keyword in ("*NAME_MAP", "*PORTS"):
-            section = keyword
-            continue
-        if keyword == "*D_NET":
-            if net is not None:
-                fail("a net begins before the last one ended")
-            if len(words) != 3:
-                fail("a D_NET line needs a name and a total capacitance")
-            missing = [unit for unit in _UNITS if unit not in units]
-            if missing:
-                fail(f"no {', '.join(missing)} before the first net")
-            net = RoutedNet(name(words[1]), float(words[2]) * units["C_UNIT"])
-            section = None
-            continue
-        if keyword in ("*CONN", "*CAP", "*RES"):
-            if net is None:
-                fail(f"{keyword} outside a net")
-            section = keyword
-            continue
-        if keyword == "*END":
-            if net is None:
-                fail("*END outside a net")
-            found[net.name] = net
-            net = None
-            section = None
-            continue
-
-        if section == "*NAME_MAP":
-            if len(words) != 2 or not keyword.startswith("*"):
-                fail("a NAME_MAP line needs an index and a name")
-            names[keyword] = words[1]
-        elif section == "*PORTS":
-            continue
-        elif section == "*CONN":
-            if keyword not in ("*I", "*P") or len(words) < 3 or words[2] not in ("I", "O", "B"):
-                fail("a CONN line needs *I or *P, a pin and a direction")
-            cell = words[words.index("*D") + 1] if "*D" in words else None
-            # A port that is an input drives the net
-            direction = words[2] if keyword == "*I" else {"I": "O", "O": "I", "B": "B"}[words[2]]
-            if keyword == "*P" and cell is not None:
-                fail("a port has no cell")
-            net.pins.append((name(words[1]), direction, cell))
-        elif section == "*CAP":
-            if len(words) not in (3, 4):
-                fail("a CAP line needs one or two nodes and a value")
-            value = float(words[-1]) * units["C_UNIT"]
-            nodes = [name(word) for word in words[1:-1]]
-            own = [node for node in nodes if _on_net(node, net)]
-            if not own:
-                fail(f"no node of net {net.name} on the line")
-            node = own[0]
-            net.capacitance[node] = net.capacitance.get(node, 0.0) + value
-        elif section == "*RES":
-            if len(words) != 4:
-                fail("a RES line needs two nodes and a value")
-            net.resistors.append((name(words[1]), name(words[2]), float(words[3]) * units["R_UNIT"]))
-        else:
-            fail("line outside any section")
-    if net is not None:
-        raise RoutedError(f"{path}: net {net.name} has no *END")
-    return found
+        try:
+            reader.line(line.split(), fail)
+        except RoutedError:
+            raise
+        except ValueError as error:
+            fail(f"a number is not understood ({error})")
+    if reader.net is not None:
+        raise RoutedError(f"{path}: net {reader.net.name} has no *END")
+    return reader.found
 
 
 def _on_net(node, net):
@@ -252,7 +268,7 @@ def fixture_text(source, selected, command):
              "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
     for name, net in selected.items():
         lines += [f"*D_NET {name} {net.total / 1e-12:.9g}", "*CONN"]
-        lines += [f"*I {pin} {direction} *D {cell}" if cell else f"*P {pin} {'O' if direction == 'I' else 'I'}"
+        lines += [f"*I {pin} {direction} *D {cell}" if cell else f"*P {pin} {_PORT_DIRECTION[direction]}"
                   for pin, direction, cell in net.pins]
         lines.append("*CAP")
         lines += [f"{index} {node} {value / 1e-12:.9g}" for index, (node, value) in

@@ -707,10 +707,13 @@ def routed_rows(results):
         entry.wire_delay = max(entry.wire_delay, point.far_delay - point.driver_delay)
         for method in ROUTED_METHODS:
             value = values[method][("far", "delay")]
-            error = None if value is None else (value - point.far_delay) / abs(point.far_delay)
             kept = entry.worst.get(method)
-            if error is None or kept is None or abs(error) > abs(kept):
-                entry.worst[method] = error if kept is not None or error is not None else None
+            if value is None:
+                entry.worst.setdefault(method, None)
+                continue
+            error = (value - point.far_delay) / abs(point.far_delay)
+            if kept is None or abs(error) > abs(kept):
+                entry.worst[method] = error
     return list(rows.values())
 
 
