@@ -195,6 +195,22 @@ written as SPEF. The resistors are ordered from the driver pin outwards, a loop 
 is the sink with the largest Elmore delay. ``make study`` runs every arc of the driving cell at both
 slews into each net, with the same methods, and reports the nets apart from the sweep's bands.
 
+Findings
+~~~~~~~~
+
+The figures below are from run ``20261220-b955a4a-study-1``, whose report is ``reports/study.md``.
+
+- The knee lies between 0.153 and 3.36 driver resistances over the 480 swept nets, with a median of
+  0.332, and every net departs within the sweep. It falls as the capacitance grows and comes earlier on
+  the ladder than on the pi (median 0.186 against 0.294 driver resistances at 80% of the largest load).
+- Above the driver resistance the lumped lookup misses ngspice's driver-pin delay by a median of 47.5%
+  on the kit's tables and 48.4% on ours, where ``dmp_ceff_elmore`` misses by 8.8% and 3.1%. At the far
+  end the lookup misses by 49.9% and 48.2% and ``dmp_ceff_elmore`` by 3.8% and 1.6%.
+- At R = 0 our tables are 0.08% from ngspice at the median and the kit's 7.4%, so on the kit's tables
+  most of the error below the driver resistance is the table's own offset.
+- None of the 11 routed gcd nets departs from its lumped load by the knee limit. The largest departure
+  is 0.39 of it, on net370 (buf_8, 140 ohm to the far end, 21 fF).
+
 Second-review case 2
 ~~~~~~~~~~~~~~~~~~~~
 

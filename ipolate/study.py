@@ -732,7 +732,9 @@ def routed_lines(results, knee_list):
              "the kit's Liberty, for every arc of the driver at both slews. The far end is the sink with the "
              "largest Elmore delay. The departure is ngspice's driver-pin change against the same capacitance "
              "lumped, over the knee limit (5% or 2 ps), and the errors are of the far-end delay, each the "
-             "largest over the net's arcs and slews.", "",
+             "largest over the net's arcs and slews. A departure under 1 means that the lumped load still "
+             "tracks ngspice on that net. The cell's least knee is taken on the swept nets, whose loads are far "
+             "larger, so R / R_drv above it does not by itself put a routed net past its own knee.", "",
              "| net | driver | C with pins (fF) | R to far end (ohm) | R / R_drv | least knee of the cell (R_drv) | "
              "departure | ngspice wire delay (ps) | " + " | ".join(ROUTED_METHODS) + " |",
              "|---|---|---|---|---|---|---|---|" + "---|" * len(ROUTED_METHODS)]

@@ -20,7 +20,6 @@ RESISTANCE_SPAN = 20.0            # a twentieth to twenty times the driver resis
 RESISTANCE_STEPS = 10             # logarithmic steps, so eleven resistances
 SLEW_INTERVALS = (1, -2)          # kit slew intervals whose geometric middle is an input slew
 LIBRARIES = ("kit", "own")
-PIN_QUANTITIES = ("delay", "slew")
 
 
 class SweepError(RuntimeError):

@@ -66,6 +66,8 @@ The raw files are read by a short reader of our own rather than spicelib.
 | CPU seconds to load the models | 6.00 | 6.15 |
 | parallel efficiency | 66.0% | 91.4% |
 
+The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 478 s on 8 workers, 0.595 CPU seconds a point (run `20261220-b955a4a-study-1`). Its CI sample, `make study-sample`, took 85 s on two cores (run `20261220-d3c5b7e-study-sample-1`).
+
 Before batches were split across workers, the code at 6b9a23a ran the same sample on 8 workers in 90.4 s, with 15 batches and a parallel efficiency of 36.3%. The full library at tt_025C_1v80 (11,016 points) took 168 s on 8 workers in run `20261220-923a6a6-library-1`.
 
 ## Method
