@@ -161,6 +161,22 @@ def _arc(lines, library, cell, sense, arc_type, driver_slew_printed=True):
                     delay, slew, driver_slew, delay_table, slew_table)
 
 
+def _request_arcs(lines, key, driver_slew_printed=True):
+    """Every arc that report_dcalc prints for one request, grouped under their library and cell lines."""
+    arcs = []
+    while lines.peek() is not None and _LIBRARY.match(lines.peek()):
+        library = lines.take(_LIBRARY, "Library").group(1)
+        cell = lines.take(_CELL, "Cell").group(1)
+        sense = lines.take(_SENSE, "Arc sense").group(1)
+        arc_type = lines.take(_TYPE, "Arc type").group(1)
+        arcs.append(_arc(lines, library, cell, sense, arc_type, driver_slew_printed))
+        while lines.peek() is not None and _ARC.match(lines.peek()):
+            arcs.append(_arc(lines, library, cell, sense, arc_type, driver_slew_printed))
+    if not arcs:
+        lines.fail(f"request {key} has no arc")
+    return arcs
+
+
 def parse_dcalc(text):
     """Arcs of each request, by key, from the output of tcl/dcalc.tcl. Any line not understood fails."""
     lines = _Lines(text)
@@ -175,18 +191,7 @@ def parse_dcalc(text):
         key = lines.take(_REQUEST, "ipolate_request KEY").group(1)
         if key in reports:
             lines.fail(f"request {key} is reported twice")
-        arcs = []
-        while lines.peek() is not None and _LIBRARY.match(lines.peek()):
-            library = lines.take(_LIBRARY, "Library").group(1)
-            cell = lines.take(_CELL, "Cell").group(1)
-            sense = lines.take(_SENSE, "Arc sense").group(1)
-            arc_type = lines.take(_TYPE, "Arc type").group(1)
-            arcs.append(_arc(lines, library, cell, sense, arc_type))
-            while lines.peek() is not None and _ARC.match(lines.peek()):
-                arcs.append(_arc(lines, library, cell, sense, arc_type))
-        if not arcs:
-            lines.fail(f"request {key} has no arc")
-        reports[key] = arcs
+        reports[key] = _request_arcs(lines, key)
     if lines.peek() is not None:
         lines.fail("text after ipolate_done")
     return reports
@@ -393,19 +398,8 @@ def parse_study(text, requests, calculator="dmp_ceff_elmore"):
         if key not in by_key or key in results:
             lines.fail(f"request {key} is unknown or reported twice")
         index, request = by_key[key]
-        arcs = []
-        while lines.peek() is not None and _LIBRARY.match(lines.peek()):
-            library = lines.take(_LIBRARY, "Library").group(1)
-            cell = lines.take(_CELL, "Cell").group(1)
-            sense = lines.take(_SENSE, "Arc sense").group(1)
-            arc_type = lines.take(_TYPE, "Arc type").group(1)
-            # arnoldi prints no driver waveform slew
-            printed = calculator != "arnoldi"
-            arcs.append(_arc(lines, library, cell, sense, arc_type, printed))
-            while lines.peek() is not None and _ARC.match(lines.peek()):
-                arcs.append(_arc(lines, library, cell, sense, arc_type, printed))
-        if not arcs:
-            lines.fail(f"request {key} has no arc")
+        # arnoldi prints no driver waveform slew
+        arcs = _request_arcs(lines, key, calculator != "arnoldi")
         for arc in arcs:
             if (arc.from_pin, arc.to_pin) != (request.related_pin, request.output_pin):
                 lines.fail(f"request {key}: report_dcalc gives an arc {arc.from_pin} to {arc.to_pin}, expected "

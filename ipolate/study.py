@@ -634,8 +634,8 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
               "and those without an OpenSTA delay.", ""]
     for method in METHODS:
         for pin in PINS:
-            path = Path(figures_dir) / figure_name(method, pin)
-            lines.append(f"![{method}, {pin}]({path.relative_to(REPO / 'reports') if path.is_relative_to(REPO / 'reports') else path})")
+            # Linked from the folder above the figures, where the report is written
+            lines.append(f"![{method}, {pin}]({Path(figures_dir).name}/{figure_name(method, pin)})")
     lines.append("")
     return "\n".join(lines)
 
