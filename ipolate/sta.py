@@ -177,18 +177,23 @@ def _request_arcs(lines, key, driver_slew_printed=True):
     return arcs
 
 
-def parse_dcalc(text):
-    """Arcs of each request, by key, from the output of tcl/dcalc.tcl. Any line not understood fails."""
-    lines = _Lines(text)
-    reports = {}
+def _request_keys(lines):
+    """Key of each request up to ipolate_done, which must end the session."""
     while True:
         line = lines.peek()
         if line is None:
             lines.fail("ipolate_done is missing, so the session did not finish")
         if _DONE.match(line):
             lines.index += 1
-            break
-        key = lines.take(_REQUEST, "ipolate_request KEY").group(1)
+            return
+        yield lines.take(_REQUEST, "ipolate_request KEY").group(1)
+
+
+def parse_dcalc(text):
+    """Arcs of each request, by key, from the output of tcl/dcalc.tcl. Any line not understood fails."""
+    lines = _Lines(text)
+    reports = {}
+    for key in _request_keys(lines):
         if key in reports:
             lines.fail(f"request {key} is reported twice")
         reports[key] = _request_arcs(lines, key)
@@ -387,14 +392,7 @@ def parse_study(text, requests, calculator="dmp_ceff_elmore"):
     lines = _Lines(text)
     by_key = {request.key: (index, request) for index, request in enumerate(requests, 1)}
     results = {}
-    while True:
-        line = lines.peek()
-        if line is None:
-            lines.fail("ipolate_done is missing, so the session did not finish")
-        if _DONE.match(line):
-            lines.index += 1
-            break
-        key = lines.take(_REQUEST, "ipolate_request KEY").group(1)
+    for key in _request_keys(lines):
         if key not in by_key or key in results:
             lines.fail(f"request {key} is unknown or reported twice")
         index, request = by_key[key]
