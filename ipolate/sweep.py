@@ -292,7 +292,9 @@ class Sweep:
         return sorted(jobs, key=lambda job: -sum(characterise.point_cost(entry) for entry in job.points))
 
     def simulate(self, indices, label):
-        """ngspice on the given points, doubling the stop time of an unsettled point at most twice."""
+        """ngspice on the given points, doubling the stop time of an unsettled point at most twice.
+
+        Any failure stops the sweep, so that no point is left without a figure."""
         attempt = 0
         while indices:
             jobs = self._jobs(indices)
@@ -314,6 +316,8 @@ class Sweep:
             for index in indices:
                 self.points[index].attempt += 1
             attempt += 1
+        if self.failures:
+            raise SweepError(self.failure_text())
 
     def _collect(self, outcomes, progress):
         retry = []
@@ -364,8 +368,6 @@ class Sweep:
             for arc in arcs:
                 self.points += self.lumped_points(arc, [case.net.total_capacitance], case.name)
         self.simulate(list(range(len(self.points))), "lumped")
-        if self.failures:
-            raise SweepError(self.failure_text())
 
         chosen = self.choose_states()
         # Only the chosen state's lumped point stays a point of the study
@@ -378,8 +380,6 @@ class Sweep:
             else:
                 self.points += self.resistance_points(self.arcs[point.arc], point.slew, point.share, point.state)
         self.simulate(list(range(first, len(self.points))), "rc")
-        if self.failures:
-            raise SweepError(self.failure_text())
         self._finish(start)
         return self
 
@@ -389,8 +389,6 @@ class Sweep:
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.points = list(points)
         self.simulate(list(range(len(self.points))), "points")
-        if self.failures:
-            raise SweepError(self.failure_text())
         self._finish(start)
         return self
 
