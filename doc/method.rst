@@ -85,10 +85,20 @@ own ``meas`` and must agree within 2% on each edge (``tests/test_pincap.py``).
 Pin limits
 ----------
 
-Each input pin gets ``max_transition`` at the largest input slew in its tables, and each output pin
-``max_transition`` at the largest transition in its own tables and ``max_capacitance`` at the largest
-load. ``default_max_transition`` is the largest input slew of the cell's tables. None of them is copied
-from the kit.
+``default_max_transition`` is the header's own value (1.5 ns at every sky130_fd_sc_hd corner), so that
+every file of a corner carries the same one. Each input pin gets ``max_transition`` at the largest input
+slew in its tables. An output's ``max_capacitance`` is the load at which its slowest transition table, at
+the largest input slew characterised, reaches ``default_max_transition``, capped at the last load index.
+Its ``max_transition`` is the slew there. Because the row of a table at one slew is linear between load
+breakpoints, OpenSTA's slew at that load is exactly the default, and a load just under it gives no
+max-slew violation at a receiving input. The writer refuses an output whose ``max_transition`` exceeds
+the default and an input whose ``max_transition`` is under it. The characterisation report puts each
+pin's limits beside the kit's.
+
+Taking the last load index instead left a2111o_1 at 1.864 ns, nand3b_1 at 1.561 ns and xnor2_1 at
+1.528 ns where every input allows 1.5 ns, and OpenSTA flagged the receiving input of a2111o_1 at 87% of its
+``max_capacitance``. buf_8, whose kit index runs to 5 pF and 5 ns, had also written
+``default_max_transition : 5``, which conflicts with the other files in a merged library.
 
 Grid and refinement
 -------------------
@@ -105,8 +115,27 @@ is 5% or 2 ps, whichever is larger.
 * A table whose worst verification error is then still over the full arc bound is a miss. Its cell is
   left out of the written library and is listed on ``signoff/pending`` with the measured error.
 
-Both tables of an edge (``cell_rise`` with ``rise_transition``, ``cell_fall`` with
-``fall_transition``) share one grid, and either one can add a breakpoint.
+Every timing group of one output and related pin (each sense and ``when``) and all four of its tables
+share one grid, the union of the breakpoints that any of them needed. Every point of it is simulated for
+every side state, never filled by interpolation, and the round and breakpoint limits count on the shared
+grid. The groups are written in the kit's order, which puts the ``negative_unate`` group of a binate pin
+first, and the writer refuses a cell whose groups of one pin pair carry different indexes.
+
+ABC's Liberty reader merges the groups of one related pin by taking the larger value at each point only
+where their indexes are equal, skips a group whose index differs and keeps the first group's sense. With
+a grid per table it dropped the slow ``negative_unate`` group of xnor2_1 B (8 by 8 against 9 by 8) and
+timed that input from the fast group alone, 809.5 ps at the xnor2_1 output where OpenSTA gives
+1.006 ns, with no message from Yosys. ``make abc`` times a small netlist through each binate input with
+ABC and OpenSTA on the same library and holds them to 1%.
+
+Power
+-----
+
+The files hold no ``internal_power`` and no ``leakage_power``. OpenSTA's ``report_power`` then gives zero
+internal and leakage power with no warning, so its total is the switching power of the nets alone.
+For buf_8 into 50 fF, toggling at half a 10 ns clock, it gives 4.050 µW where the kit's library gives
+6.791 µW (``tests/test_power.py``, which holds our internal and leakage power at zero). Power from our
+Liberty must not be used.
 
 Remeasure
 ---------

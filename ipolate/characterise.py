@@ -12,6 +12,7 @@ import numpy as np
 from . import arcs, decks, measure, spice
 from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
+from .liberty.read import LibertyError
 from .lookup import bilinear
 from .model import CellModel, InputPin, OutputPin, Table, TimingGroup
 
@@ -350,18 +351,88 @@ def evaluate(arc, results, time_unit):
     return failing
 
 
-def refine(arc, failing):
-    """Insert the midpoints of the failing intervals, worst first, up to the breakpoint limit."""
+def refine(pair, failing):
+    """Insert the midpoints of the failing intervals, worst first, into the index that every table of the
+    pin pair shares, up to the breakpoint limit."""
+    slews, loads = shared_index(pair)
     added = {"slew": set(), "load": set()}
     for ratio, slew, load, table in sorted(failing, key=lambda item: -item[0]):
         axis, k = choose_axis(table, slew, load)
-        values = arc.slews if axis == "slew" else arc.loads
+        values = slews if axis == "slew" else loads
         if len(values) + len(added[axis]) >= MAX_BREAKPOINTS:
             continue
         added[axis].add(midpoint(values[k], values[k + 1]))
-    arc.slews = sorted(set(arc.slews) | added["slew"])
-    arc.loads = sorted(set(arc.loads) | added["load"])
+    for arc in pair:
+        arc.slews = sorted(set(slews) | added["slew"])
+        arc.loads = sorted(set(loads) | added["load"])
     return bool(added["slew"] or added["load"])
+
+
+# SHARED INDEX
+
+def pin_pair(arc):
+    return (arc.output_pin, arc.related_pin)
+
+
+def pin_pairs(arcs):
+    """Arcs by output and related pin, in the order in which each pair first appears."""
+    pairs = {}
+    for arc in arcs:
+        pairs.setdefault(pin_pair(arc), []).append(arc)
+    return pairs
+
+
+def shared_index(pair):
+    """The index of a pin pair. Every group and edge of the pair must already carry it."""
+    first = pair[0]
+    for arc in pair[1:]:
+        if arc.slews != first.slews or arc.loads != first.loads:
+            raise CharacteriseError(f"{arc.cell} {arc.related_pin} to {arc.output_pin}: the {arc.input_edge} "
+                                    f"arc of group {arc.group} has its own index")
+    return list(first.slews), list(first.loads)
+
+
+def share_index(arcs):
+    """Give every arc of a pin pair the union of their breakpoints.
+
+    ABC merges the groups of one related pin only where their indexes are equal and drops a group whose
+    index differs, so a binate input would be timed from one sense alone."""
+    for pair in pin_pairs(arcs).values():
+        slews = sorted({value for arc in pair for value in arc.slews})
+        loads = sorted({value for arc in pair for value in arc.loads})
+        for arc in pair:
+            arc.slews, arc.loads = list(slews), list(loads)
+
+
+# OUTPUT LIMITS
+
+def row_crossing(loads, row, level):
+    """Smallest load at which a row of a transition table reaches level, or None if it never does."""
+    for k in range(len(loads) - 1):
+        if row[k + 1] >= level:
+            return loads[k] + (level - row[k]) * (loads[k + 1] - loads[k]) / (row[k + 1] - row[k])
+    return None
+
+
+def output_limits(transitions, level, where):
+    """max_capacitance and max_transition of an output pin from its transition tables.
+
+    The capacitance is the load at which the slowest table, at its largest input slew, reaches level
+    (default_max_transition), capped at the last load index, so that no load the pin allows gives a slew that
+    a receiving input refuses. The transition is the slowest table's slew there."""
+    if not transitions:
+        raise CharacteriseError(f"{where}: no transition table to take limits from")
+    capacitance = min(table.index_2[-1] for table in transitions)
+    for table in transitions:
+        row = table.values[-1]
+        if row[0] >= level:
+            raise CharacteriseError(f"{where}: at input slew {table.index_1[-1]:g} the slew is {row[0]:g} at the "
+                                    f"smallest load already, not under {level:g}")
+        crossing = row_crossing(table.index_2, row, level)
+        if crossing is not None:
+            capacitance = min(capacitance, crossing)
+    transition = max(bilinear(table, table.index_1[-1], capacitance) for table in transitions)
+    return capacitance, transition
 
 
 # CELL SET-UP
@@ -391,7 +462,8 @@ def plan_cell(cell, lib, header_group, netlist_dir):
         ports = decks.subckt_ports(netlist, cell)
     groups, arc_list, kit_tables = [], [], {}
     for output in outputs:
-        for group in arcs.arc_groups(output, liberty_read.cell_function(kit_cell, output), inputs):
+        function = liberty_read.cell_function(kit_cell, output)
+        for group in kit_order(kit_cell, header_group, arcs.arc_groups(output, function, inputs)):
             index = len(groups)
             groups.append(group)
             for input_edge in ("rise", "fall"):
@@ -404,7 +476,21 @@ def plan_cell(cell, lib, header_group, netlist_dir):
                 arc_list.append(ArcTable(cell, index, output, group.related_pin, group.timing_sense, group.when,
                                          len(group.side_states), input_edge, output_edge,
                                          initial_axis(delay.index_1), initial_axis(delay.index_2)))
+    share_index(arc_list)
     return CellPlan(cell, kit_cell, inputs, outputs, netlist, ports, groups, arc_list, kit_tables)
+
+
+def kit_order(kit_cell, header_group, groups):
+    """Groups in the order of the kit's timing groups, which writes a binate pin's negative_unate group first."""
+    order = {}
+    for found in liberty_read.timing_arcs(kit_cell, header_group):
+        order.setdefault((found.output_pin, found.related_pin, found.timing_sense), len(order))
+    missing = [group for group in groups if (group.output_pin, group.related_pin, group.timing_sense) not in order]
+    if missing:
+        group = missing[0]
+        raise CharacteriseError(f"{kit_cell.where()}: the kit has no {group.timing_sense} timing group "
+                                f"{group.related_pin} to {group.output_pin}")
+    return sorted(groups, key=lambda group: order[(group.output_pin, group.related_pin, group.timing_sense)])
 
 
 def capacitance_point(plan, arc):
@@ -415,6 +501,16 @@ def capacitance_point(plan, arc):
 
 # RUN
 
+def default_max_transition(header_group, lib):
+    try:
+        value = header_group.number("default_max_transition")
+    except (LibertyError, ValueError) as error:
+        raise KitError(f"{lib}: default_max_transition: {error}") from error
+    if not value > 0.0:
+        raise KitError(f"{lib}: default_max_transition is {value:g}, not positive")
+    return value
+
+
 class Characterisation:
     def __init__(self, cells, corner_name, run_dir, workers=None, kit=None, netlist_dir="build/extracted"):
         self.kit = kit or Kit()
@@ -424,6 +520,7 @@ class Characterisation:
         self.header = liberty_read.header_from_group(self.header_group)
         self._check_corner()
         self.thresholds = measure.Thresholds.from_header(self.header)
+        self.default_max_transition = default_max_transition(self.header_group, self.lib)
         self.time_unit = self.header.time_unit
         self.capacitance_unit = self.header.capacitance_unit
         self.waveform = measure.waveform_seconds(self.header)
@@ -551,21 +648,20 @@ class Characterisation:
             wanted = self._wanted(lambda arc: arc.status == "open")
             if wanted:
                 self.simulate(wanted, f"round {evaluation}")
-            open_arcs = 0
+            open_pairs = 0
             for plan in self.plans.values():
                 if plan.failure:
                     continue
-                for arc in plan.arcs:
-                    if arc.status != "open":
+                for pair in pin_pairs(plan.arcs).values():
+                    if all(arc.status != "open" for arc in pair):
                         continue
-                    failing = evaluate(arc, self.results, self.time_unit)
-                    if not failing:
-                        arc.status = "pass"
-                    elif evaluation == MAX_ROUNDS or not refine(arc, failing):
+                    failing = [entry for arc in pair for entry in evaluate(arc, self.results, self.time_unit)]
+                    if failing and evaluation < MAX_ROUNDS and refine(pair, failing):
+                        open_pairs += 1
+                        continue
+                    for arc in pair:
                         arc.status = "pass" if arc.worst_ratio <= 1.0 else "miss"
-                    else:
-                        open_arcs += 1
-            if not open_arcs:
+            if not open_pairs:
                 break
         self.wall_seconds = time.monotonic() - start
         return self
@@ -596,12 +692,12 @@ class Characterisation:
                         timing.tables[kind] = Table(list(arc.slews), list(arc.loads),
                                                     table_values(arc, self.results, self.time_unit, quantity))
                 groups.append(timing)
-            transitions = [value for timing in groups for kind, table in timing.tables.items()
-                           if kind.endswith("_transition") for row in table.values for value in row]
-            pin = OutputPin(output, liberty_read.cell_function(plan.kit_cell, output),
-                            max(max(arc.loads) for arc in plan.arcs if arc.output_pin == output),
-                            max(transitions), groups)
-            model.outputs.append(pin)
+            transitions = [table for timing in groups for kind, table in timing.tables.items()
+                           if kind.endswith("_transition")]
+            capacitance, transition = output_limits(transitions, self.default_max_transition,
+                                                    f"{plan.name} pin {output}")
+            model.outputs.append(OutputPin(output, liberty_read.cell_function(plan.kit_cell, output), capacitance,
+                                           transition, groups))
         return model
 
     def input_capacitance(self, plan, pin):

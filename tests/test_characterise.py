@@ -7,8 +7,8 @@ import pytest
 
 from ipolate import decks, spice
 from ipolate.characterise import (
-    MAX_BREAKPOINTS, MAX_DOUBLINGS, MIN_BATCH_STEPS, ArcTable, Characterisation, PointRecord, arc_bound, batch_parts, choose_axis,
-    measure_record, point_cost, split_batch, state_changes, time_step, needs_breakpoint, point_key, refine, slowest_state, state_grid, stop_time, table_values,
+    MAX_BREAKPOINTS, MAX_DOUBLINGS, MIN_BATCH_STEPS, ArcTable, Characterisation, CharacteriseError, PointRecord, arc_bound, batch_parts, choose_axis,
+    measure_record, point_cost, split_batch, state_changes, time_step, needs_breakpoint, output_limits, pin_pairs, plan_cell, kit_order, point_key, refine, share_index, shared_index, slowest_state, state_grid, stop_time, table_values,
     verification_points,
 )
 from ipolate.lookup import bilinear
@@ -107,11 +107,90 @@ def failing_everywhere(arc):
 def test_refine_stops_at_the_breakpoint_limit(count, added):
     arc = wide_arc(count)
     before = list(arc.slews)
-    changed = refine(arc, failing_everywhere(arc))
+    changed = refine([arc], failing_everywhere(arc))
     assert len(arc.slews) == MAX_BREAKPOINTS
     assert sorted(set(arc.slews) - set(before)) == sorted(added)
     assert arc.loads == [1.0, 2.0, 3.0]
     assert changed is bool(added)
+
+
+# SHARED INDEX
+
+def pair_arc(group, sense, edge, slews, loads, output="Y", related="B"):
+    output_edge = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+    return ArcTable("cell", group, output, related, sense, "A" if group == 0 else "!A", 1, edge, output_edge,
+                    list(slews), list(loads))
+
+
+def test_share_index_takes_the_union_of_a_pin_pair():
+    arcs = [pair_arc(0, "negative_unate", "rise", [1.0, 2.0, 4.0], [1.0, 3.0]),
+            pair_arc(0, "negative_unate", "fall", [1.0, 4.0], [1.0, 2.0, 3.0]),
+            pair_arc(1, "positive_unate", "rise", [1.0, 3.0, 4.0], [1.0, 3.0]),
+            pair_arc(2, "positive_unate", "rise", [1.0, 5.0], [1.0, 9.0], related="A")]
+    share_index(arcs)
+    for arc in arcs[:3]:
+        assert (arc.slews, arc.loads) == ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0])
+    assert (arcs[3].slews, arcs[3].loads) == ([1.0, 5.0], [1.0, 9.0])
+    assert shared_index(arcs[:3]) == ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0])
+
+
+@pytest.mark.parametrize("moved", [0, 1])
+def test_a_pin_pair_with_two_indexes_fails(moved):
+    arcs = [pair_arc(0, "negative_unate", "rise", [1.0, 2.0], [1.0, 2.0]),
+            pair_arc(1, "positive_unate", "rise", [1.0, 2.0], [1.0, 2.0])]
+    arcs[moved].loads = [1.0, 1.5, 2.0]
+    with pytest.raises(CharacteriseError, match="has its own index"):
+        shared_index(arcs)
+
+
+def test_refining_one_group_moves_every_table_of_the_pin_pair():
+    arcs = [pair_arc(0, "negative_unate", edge, [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) for edge in ("rise", "fall")]
+    arcs += [pair_arc(1, "positive_unate", edge, [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) for edge in ("rise", "fall")]
+    table = grid_table(AXIS, AXIS, lambda s, c: s + c * c)
+    assert refine(arcs, [(3.0, 1.5, 2.5, table)])
+    for arc in arcs:
+        assert (arc.slews, arc.loads) == ([1.0, 2.0, 3.0], [1.0, 2.0, 2.5, 3.0])
+
+
+def shared_grid_run(tmp_path, monkeypatch):
+    """Two groups of one pin pair, one with tables that bilinear interpolation holds exactly and one curved
+    along the load, with every point answered from those formulas."""
+    axis = [0.1, 0.2, 0.4]
+    arcs = [pair_arc(0, "negative_unate", edge, axis, axis) for edge in ("rise", "fall")]
+    arcs += [pair_arc(1, "positive_unate", edge, axis, axis) for edge in ("rise", "fall")]
+    kit = grid_table(axis, axis, lambda s, c: s + c)
+    plan = SimpleNamespace(name="cell", arcs=arcs, failure=None,
+                           kit_tables={(group, edge): (kit, kit) for group in (0, 1) for edge in ("rise", "fall")})
+    run = Characterisation.__new__(Characterisation)
+    run.plans, run.results, run.records = {"cell": plan}, {}, []
+    run.run_dir, run.time_unit = tmp_path, TIME_UNIT
+    asked = []
+
+    def delay(group, slew, load):
+        return slew + load if group == 0 else slew + 40 * load * load
+
+    def simulate(wanted, label):
+        for (cell, number, state), points in wanted.items():
+            arc = arcs[number]
+            for slew, load, _ in points:
+                asked.append((arc.group, arc.input_edge, slew, load))
+                value = delay(arc.group, slew, load) * TIME_UNIT
+                run.results[point_key(cell, arc.group, state, arc.input_edge, slew, load)] = SimpleNamespace(
+                    delay=value, transition=value)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    return run.run(), arcs, asked
+
+
+def test_the_exact_group_gains_the_breakpoints_of_the_curved_one(tmp_path, monkeypatch):
+    run, arcs, asked = shared_grid_run(tmp_path, monkeypatch)
+    slews, loads = shared_index(arcs)
+    assert len(loads) > 3 and slews == [0.1, 0.2, 0.4]
+    assert [arc.evaluations for arc in arcs] == [arcs[0].evaluations] * 4 and arcs[0].evaluations > 1
+    for arc in arcs:
+        grid = {(arc.group, arc.input_edge, s, c) for s in slews for c in loads}
+        assert grid <= set(asked), f"group {arc.group} {arc.input_edge}: grid points not simulated"
+        assert arc.status == "pass"
 
 
 # STOP TIME
@@ -401,3 +480,85 @@ def test_state_changes_count_the_points_of_each_state():
     assert state_changes(plan, arc) == {"A1=0, S=0": 3, "A1=1, S=0": 1}
     arc.slowest_states = [[1, 1], [1, 1]]
     assert state_changes(plan, arc) is None
+
+
+# KIT ORDER OF GROUPS
+
+@pytest.mark.parametrize("cell, expected", [
+    ("sky130_fd_sc_hd__xnor2_1", [("A", "negative_unate"), ("A", "positive_unate"),
+                                  ("B", "negative_unate"), ("B", "positive_unate")]),
+    ("sky130_fd_sc_hd__mux2i_2", [("A0", "negative_unate"), ("A1", "negative_unate"),
+                                  ("S", "negative_unate"), ("S", "positive_unate")]),
+])
+def test_groups_follow_the_kit_and_share_one_index_a_pin_pair(liberty, cell, expected):
+    from ipolate.liberty.read import read_header
+    plan = plan_cell(cell, liberty, read_header(liberty), None)
+    assert [(group.related_pin, group.timing_sense) for group in plan.groups] == expected
+    for pair in pin_pairs(plan.arcs).values():
+        shared_index(pair)
+
+
+def test_group_the_kit_lacks_fails(liberty):
+    from ipolate.arcs import ArcGroup
+    from ipolate.liberty.read import read_cell, read_header
+    kit_cell = read_cell(liberty, "sky130_fd_sc_hd__xnor2_1")
+    extra = ArcGroup("Y", "A", "positive_unate", None, [{"B": 1}])
+    with pytest.raises(CharacteriseError, match="kit has no positive_unate timing group A to Z"):
+        kit_order(kit_cell, read_header(liberty), [extra, ArcGroup("Z", "A", "positive_unate", None, [])])
+
+
+# OUTPUT LIMITS
+
+LIMIT_SLEWS, LIMIT_LOADS = [0.1, 1.5], [0.01, 0.1, 0.2, 0.4]
+
+
+def transition_table(last_row, first_row=(0.05, 0.2, 0.35, 0.6)):
+    return Table(list(LIMIT_SLEWS), list(LIMIT_LOADS), [list(first_row), list(last_row)])
+
+
+def test_limit_between_two_loads():
+    # 1.5 ns lies 0.4 of the way from 1.1 ns at 0.1 pF to 2.1 ns at 0.2 pF
+    capacitance, transition = output_limits([transition_table((0.3, 1.1, 2.1, 3.0))], 1.5, "cell pin Y")
+    assert capacitance == pytest.approx(0.14, rel=1e-12)
+    assert transition == pytest.approx(1.5, rel=1e-12)
+
+
+def test_limit_in_the_last_interval():
+    capacitance, transition = output_limits([transition_table((0.3, 0.6, 1.0, 2.0))], 1.5, "cell pin Y")
+    assert capacitance == pytest.approx(0.3, rel=1e-12)
+    assert transition == pytest.approx(1.5, rel=1e-12)
+
+
+def test_limit_never_reached_is_the_last_load():
+    capacitance, transition = output_limits([transition_table((0.3, 0.6, 1.0, 1.4))], 1.5, "cell pin Y")
+    assert capacitance == LIMIT_LOADS[-1]
+    assert transition == pytest.approx(1.4, rel=1e-12)
+
+
+def test_limit_reached_exactly_at_a_breakpoint():
+    capacitance, _ = output_limits([transition_table((0.3, 0.6, 1.5, 2.0))], 1.5, "cell pin Y")
+    assert capacitance == pytest.approx(0.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_limit_follows_the_slowest_table(order):
+    tables = [transition_table((0.3, 1.1, 2.1, 3.0)), transition_table((0.3, 0.6, 1.0, 2.0))]
+    capacitance, transition = output_limits([tables[k] for k in order], 1.5, "cell pin Y")
+    assert capacitance == pytest.approx(0.14, rel=1e-12)
+    assert transition == pytest.approx(1.5, rel=1e-12)
+
+
+def test_limit_reads_the_largest_input_slew_only():
+    # The first row would reach 1.5 ns at a smaller load, but the limit belongs to the slowest input
+    table = transition_table((0.3, 0.6, 1.0, 2.0), first_row=(0.3, 1.6, 1.7, 1.8))
+    assert output_limits([table], 1.5, "cell pin Y")[0] == pytest.approx(0.3, rel=1e-12)
+
+
+def test_limit_past_the_level_at_the_smallest_load_fails():
+    with pytest.raises(CharacteriseError, match="cell pin Y: at input slew 1.5 the slew is 1.6 at the smallest"):
+        output_limits([transition_table((1.6, 1.7, 2.1, 3.0))], 1.5, "cell pin Y")
+
+
+def test_limit_without_tables_fails():
+    with pytest.raises(CharacteriseError, match="no transition table"):
+        output_limits([], 1.5, "cell pin Y")

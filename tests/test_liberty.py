@@ -448,10 +448,10 @@ def test_kit_cell_parses_only_its_block(kit_lib, monkeypatch):
 def tiny_model() -> CellModel:
     return CellModel(
         name="tiny_buf", area=3.75, footprint="tiny_buf",
-        inputs=[InputPin("A", 0.00212345678912, 0.0022, 0.0020, 0.61)],
+        inputs=[InputPin("A", 0.00212345678912, 0.0022, 0.0020, 1.61)],
         outputs=[OutputPin("X", "(A)", 0.33, 0.47, [
             made_up_timing("A", "positive_unate", None, (8, 8), 0.0),
-            made_up_timing("A", "positive_unate", "!A", (3, 4), -0.25),
+            made_up_timing("A", "positive_unate", "!A", (8, 8), -0.25),
         ])],
     )
 
@@ -511,9 +511,9 @@ def test_written_header_contents(tmp_path):
     assert "wire_load" not in text
     assert "del_3x2" not in text and "load_first_2x3" not in text
     assert 'operating_conditions ("ff_n40C_1v95")' not in text
-    assert text.count("lu_table_template") == 3
+    assert text.count("lu_table_template") == 2
     header = read_header(tmp_path / "out.lib")
-    for name, shape in (("ipolate_del_8x8", 8), ("ipolate_del_3x4", 3)):
+    for name, shape in (("ipolate_del_8x8", 8),):
         template = header.group("lu_table_template", name)
         assert template.attribute("variable_1") == "input_net_transition"
         assert template.attribute("variable_2") == "total_output_net_capacitance"
@@ -580,19 +580,17 @@ def test_bad_model_fails(tmp_path, model, problem):
 
 def test_pin_limits_written(tmp_path):
     cell = read_cell(write_tiny(tmp_path / "out.lib"), "tiny_buf")
-    assert cell.group("pin", "A").attribute("max_transition") == "0.61"
+    assert cell.group("pin", "A").attribute("max_transition") == "1.61"
     output = cell.group("pin", "X")
     assert (output.attribute("max_capacitance"), output.attribute("max_transition")) == ("0.33", "0.47")
 
 
-def test_default_max_transition_derived(tmp_path):
+def test_default_max_transition_is_the_header_value(tmp_path):
     path = write_tiny(tmp_path / "out.lib")
     kit = read_header(TINY)
-    kit_value = kit.attribute("default_max_transition")
     written = read_header(path)
-    assert [value for name, value in written.attributes if name == "default_max_transition"] == ["0.893871739"]
-    assert written.number("default_max_transition") == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
-    assert not re.search(rf"^\s*\w+ : {re.escape(kit_value)};$", path.read_text(), re.MULTILINE)
+    assert [value for name, value in written.attributes if name == "default_max_transition"] == \
+        [kit.attribute("default_max_transition")]
 
     # same place as in the kit header
     kit_names = [name for name, _ in kit.attributes]
@@ -601,26 +599,61 @@ def test_default_max_transition_derived(tmp_path):
 
 
 @pytest.mark.parametrize("group, kind", [(0, "fall_transition"), (1, "cell_rise")])
-def test_default_max_transition_is_the_largest_slew(tmp_path, group, kind):
+def test_default_max_transition_ignores_the_largest_slew(tmp_path, group, kind):
     model = tiny_model()
-    model.outputs[0].timing[group].tables[kind].index_1[-1] = 2.75
+    for timing in model.outputs[0].timing:
+        for table in timing.tables.values():
+            table.index_1[-1] = 2.75
     path = write_tiny(tmp_path / "out.lib", model)
-    assert read_header(path).number("default_max_transition") == 2.75
+    assert read_header(path).number("default_max_transition") == 1.5
 
 
-def test_default_max_transition_written_without_kit_default(tmp_path):
+def test_header_without_default_max_transition_fails(tmp_path):
     path = tiny_variant(tmp_path, "default_max_transition : 1.5;", "", "nodefault.lib")
-    written = write_library(tmp_path / "out.lib", read_header(path), tiny_model(), read_cell(TINY, "tiny_buf"), GENERATOR)
-    assert read_header(written).number("default_max_transition") == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
+    with pytest.raises(LibertyError, match="default_max_transition"):
+        write_library(tmp_path / "out.lib", read_header(path), tiny_model(), read_cell(TINY, "tiny_buf"), GENERATOR)
+    assert not (tmp_path / "out.lib").exists()
 
 
-def test_kit_default_max_transition_not_copied(kit_lib, tmp_path):
+def test_kit_default_max_transition_kept(kit_lib, tmp_path):
     (model, kit_cell), _ = kit_models(kit_lib)
     header = read_header(kit_lib)
     path = write_library(tmp_path / "out.lib", header, model, kit_cell, GENERATOR)
-    written = read_header(path).number("default_max_transition")
-    assert written == pytest.approx(0.01 * 1.9 ** 7, rel=1e-9)
-    assert written != header.number("default_max_transition")
+    assert read_header(path).number("default_max_transition") == header.number("default_max_transition") == 1.5
+
+
+@pytest.mark.parametrize("pin, value, problem", [
+    ("X", 1.5 * (1 + 1e-6), "tiny_buf pin X: max_transition 1.5000015 exceeds default_max_transition 1.5"),
+    ("A", 1.5 * (1 - 1e-6), "tiny_buf pin A: max_transition 1.4999985 is under default_max_transition 1.5"),
+])
+def test_limit_past_the_default_fails(tmp_path, pin, value, problem):
+    model = tiny_model()
+    (model.inputs[0] if pin == "A" else model.outputs[0]).max_transition = value
+    with pytest.raises(ValueError, match=re.escape(problem)):
+        write_tiny(tmp_path / "out.lib", model)
+    assert not (tmp_path / "out.lib").exists()
+
+
+@pytest.mark.parametrize("pin", ["A", "X"])
+def test_limit_at_the_default_passes(tmp_path, pin):
+    model = tiny_model()
+    (model.inputs[0] if pin == "A" else model.outputs[0]).max_transition = 1.5
+    cell = read_cell(write_tiny(tmp_path / "out.lib", model), "tiny_buf")
+    assert cell.group("pin", pin).number("max_transition") == 1.5
+
+
+@pytest.mark.parametrize("group, kind, axis, named", [
+    (0, "cell_rise", "index_2", "cell_fall of the positive_unate group"),     # the first table moved
+    (0, "fall_transition", "index_1", "fall_transition of the positive_unate group"),
+    (1, "cell_rise", "index_2", "cell_rise of the positive_unate group when !A"),
+])
+def test_groups_of_one_pin_pair_on_two_indexes_fail(tmp_path, group, kind, axis, named):
+    model = tiny_model()
+    table = model.outputs[0].timing[group].tables[kind]
+    getattr(table, axis)[-1] *= 1.01
+    with pytest.raises(ValueError, match=f"tiny_buf A to X: {named} has an index of its own"):
+        write_tiny(tmp_path / "out.lib", model)
+    assert not (tmp_path / "out.lib").exists()
 
 
 @pytest.mark.parametrize("pin, name, value, problem", [
@@ -642,7 +675,7 @@ def test_bad_limit_fails(tmp_path, pin, name, value, problem):
     assert not (tmp_path / "out.lib").exists()
 
 
-@pytest.mark.parametrize("pin, name", [("A", "max_transition"), ("X", "max_transition"), ("X", "max_capacitance")])
+@pytest.mark.parametrize("pin, name", [("X", "max_transition"), ("X", "max_capacitance")])
 def test_small_limit_passes(tmp_path, pin, name):
     model = tiny_model()
     setattr(model.inputs[0] if pin == "A" else model.outputs[0], name, 1e-12)
@@ -660,10 +693,10 @@ def test_writer_needs_full_header(tmp_path):
 
 def kit_models(kit_lib: Path) -> list[tuple[CellModel, object]]:
     buf = CellModel("sky130_fd_sc_hd__buf_8", 15.0144, "sky130_fd_sc_hd__buf",
-                    [InputPin("A", 0.0071, 0.0073, 0.0069, 0.85)],
-                    [OutputPin("X", "(A)", 5.0, 1.9, [made_up_timing("A", "positive_unate", None, (8, 8), 0.05)])])
+                    [InputPin("A", 0.0071, 0.0073, 0.0069, 5.0)],
+                    [OutputPin("X", "(A)", 1.1, 1.5, [made_up_timing("A", "positive_unate", None, (8, 8), 0.05)])])
     nand = CellModel("sky130_fd_sc_hd__nand3b_1", 7.5072, None,
-                     [InputPin(name, 0.0017, 0.0018, 0.0016, 0.85) for name in ("A_N", "B", "C")],
+                     [InputPin(name, 0.0017, 0.0018, 0.0016, 1.5) for name in ("A_N", "B", "C")],
                      [OutputPin("Y", "(A_N) | (!B) | (!C)", 0.1, 1.3, [
                          made_up_timing("A_N", "positive_unate", None, (8, 8), 0.03),
                          made_up_timing("B", "negative_unate", "A_N&C", (9, 8), 0.02),

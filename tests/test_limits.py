@@ -148,20 +148,6 @@ def test_garbled_report_fails(old, new, problem):
 # LIMITS IN OPENSTA
 
 @pytest.mark.spice
-def test_slow_input_into_large_load_passes(library, tmp_path):
-    found = limits(library)
-    assert 2.0 < found.input_slew and 2.0 < found.load
-    assert check_types(library, tmp_path, 2.0, 2.0) == {}
-
-
-@pytest.mark.spice
-def test_corner_of_the_tables_passes(library, tmp_path):
-    found = limits(library)
-    assert found.default_slew == found.input_slew
-    assert check_types(library, tmp_path, found.default_slew, found.load) == {}
-
-
-@pytest.mark.spice
 def test_input_slew_past_the_range_flags_the_input(library, tmp_path):
     found = limits(library)
     report = check_types(library, tmp_path, found.input_slew * PAST, found.smallest_load)
@@ -174,12 +160,110 @@ def test_input_slew_past_the_range_flags_the_input(library, tmp_path):
 @pytest.mark.spice
 def test_load_past_the_range_flags_the_output(library, tmp_path):
     found = limits(library)
-    report = check_types(library, tmp_path, found.default_slew, found.load * PAST)
+    assert found.output_slew == pytest.approx(found.default_slew, rel=1e-9)
+    report = check_types(library, tmp_path, found.input_slew, found.load * PAST)
     assert set(report["max capacitance"]) == {f"{INSTANCE}/X"}
     limit, load, _ = report["max capacitance"][f"{INSTANCE}/X"]
     assert limit == pytest.approx(found.load, abs=1e-4)
     assert load == pytest.approx(found.load * PAST, abs=1e-4)
 
-    # Past the last load the transition runs above the largest in the tables.
+    # Past max_capacitance the transition runs above the default
     assert set(report["max slew"]) == {f"{INSTANCE}/X"}
     assert report["max slew"][f"{INSTANCE}/X"][0] == pytest.approx(found.output_slew, abs=1e-4)
+
+
+# RECEIVING INPUT
+
+SHARE = 0.002               # of max_capacitance, either side of it
+RECEIVER = "receiver"
+
+
+def written_cells(folder: Path) -> list[tuple[Path, str]]:
+    paths = sorted(folder.glob("*.lib"))
+    assert paths, f"no Liberty file in {folder}"
+    return [(path, path.stem) for path in paths]
+
+
+def tightest_input(folder: Path) -> tuple[str, str, list[str], str, tuple[float, float], float]:
+    """The input pin of the written library with the smallest max_transition, with its cell's other pins."""
+    found = []
+    for path, name in written_cells(folder):
+        cell = read_cell(path, name)
+        pins = [pin for pin in cell.groups_of("pin")]
+        inputs = [pin.args[0] for pin in pins if pin.attribute("direction") == "input"]
+        output = next(pin.args[0] for pin in pins if pin.attribute("direction") == "output")
+        for pin in pins:
+            if pin.attribute("direction") == "input":
+                found.append((pin.number("max_transition"), name, pin.args[0], inputs, output,
+                              (pin.number("rise_capacitance"), pin.number("fall_capacitance"))))
+    limit, name, pin, inputs, output, capacitance = min(found, key=lambda entry: (entry[0], entry[1], entry[2]))
+    return name, pin, [other for other in inputs if other != pin], output, capacitance, limit
+
+
+def receiving_design(cell: str, inputs: list[str], output: str, receiver: tuple) -> str:
+    name, pin, others, receiver_output, _, _ = receiver
+    ports = [f"i_{port}" for port in inputs] + ["net"] + [f"r_{port}" for port in others] + ["z"]
+    connections = ", ".join(f".{port}(i_{port})" for port in inputs) + f", .{output}(net)"
+    receiving = ", ".join([f".{pin}(net)"] + [f".{port}(r_{port})" for port in others] + [f".{receiver_output}(z)"])
+    return (f"module top ({', '.join(ports)});\n"
+            + "".join(f"  input i_{port};\n" for port in inputs)
+            + "".join(f"  input r_{port};\n" for port in others)
+            + "  output net;\n  output z;\n"
+            + f"  {cell} {INSTANCE} ({connections});\n"
+            + f"  {name} {RECEIVER} ({receiving});\n"
+            + "endmodule\n")
+
+
+def check_receiver(folder: Path, cell_path: Path, cell: str, load: float, run_dir: Path) -> dict:
+    cell_group = read_cell(cell_path, cell)
+    pins = cell_group.groups_of("pin")
+    inputs = [pin.args[0] for pin in pins if pin.attribute("direction") == "input"]
+    output = next(pin.args[0] for pin in pins if pin.attribute("direction") == "output")
+    receiver = tightest_input(folder)
+    (run_dir / "top.v").write_text(receiving_design(cell, inputs, output, receiver))
+    slews = "".join(f"set_input_transition {cell_group.group('pin', port).number('max_transition'):.9g} "
+                    f"[get_ports i_{port}]\n" for port in inputs)
+    slews += "".join(f"set_input_transition {receiver[5]:.9g} [get_ports r_{port}]\n" for port in receiver[2])
+    script = run_dir / "receiver.tcl"
+    script.write_text("".join(f"read_liberty {path}\n" for path, _ in written_cells(folder))
+                      + "read_verilog top.v\nlink_design top\n" + slews
+                      + f"set_load {load:.9g} [get_ports net]\n"
+                      + "report_check_types -max_slew -max_capacitance -violators -digits 4\n")
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not result.stderr.strip(), result.stderr
+    print(result.stdout)
+    return violators(result.stdout)
+
+
+def committed_outputs():
+    folder = COMMITTED.parent
+    return [name for _, name in written_cells(folder)]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cell", committed_outputs())
+def test_load_just_under_max_capacitance_passes_the_receiver(cell, tmp_path):
+    folder = COMMITTED.parent
+    output = next(pin for pin in read_cell(folder / f"{cell}.lib", cell).groups_of("pin")
+                  if pin.attribute("direction") == "output")
+    receiver = tightest_input(folder)
+    load = output.number("max_capacitance") * (1 - SHARE) - max(receiver[4])
+    assert check_receiver(folder, folder / f"{cell}.lib", cell, load, tmp_path) == {}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("cell", committed_outputs())
+def test_load_just_over_max_capacitance_flags_the_receiver(cell, tmp_path):
+    folder = COMMITTED.parent
+    output = next(pin for pin in read_cell(folder / f"{cell}.lib", cell).groups_of("pin")
+                  if pin.attribute("direction") == "output")
+    receiver = tightest_input(folder)
+    load = output.number("max_capacitance") * (1 + SHARE) - min(receiver[4])
+    report = check_receiver(folder, folder / f"{cell}.lib", cell, load, tmp_path)
+    assert f"{RECEIVER}/{receiver[1]}" in report.get("max slew", {})
+    limit, slew, _ = report["max slew"][f"{RECEIVER}/{receiver[1]}"]
+    assert limit == pytest.approx(receiver[5], abs=1e-4) and slew > limit

@@ -163,19 +163,39 @@ def _tables(cell: CellModel) -> list[Table]:
     return [table for pin in cell.outputs for timing in pin.timing for table in timing.tables.values()]
 
 
-def _header_attributes(header_group: Group, cell: CellModel) -> list[tuple[str, object]]:
-    # The kit's default belongs to its own tables, so ours takes its place
-    derived = _number(max(max(table.index_1) for table in _tables(cell)))
-    attributes = []
-    for name, value in header_group.attributes:
-        if name == "default_max_transition":
-            value = derived
-        elif name == "define" or not _header_attribute(name, value):
-            continue
-        attributes.append((name, value))
-    if ("default_max_transition", derived) not in attributes:
-        attributes.append(("default_max_transition", derived))
-    return attributes
+def _header_attributes(header_group: Group) -> list[tuple[str, object]]:
+    return [(name, value) for name, value in header_group.attributes
+            if name != "define" and _header_attribute(name, value)]
+
+
+def _check_limits(cell: CellModel, default: float):
+    """Every output's slew limit within the library default, and every input allowing at least that much, so
+    that no load an output allows gives a slew that a receiving pin refuses."""
+    for pin in cell.outputs:
+        if pin.max_transition > default * (1 + 1e-9):
+            raise ValueError(f"{cell.name} pin {pin.name}: max_transition {_number(pin.max_transition)} exceeds "
+                             f"default_max_transition {_number(default)}")
+    for pin in cell.inputs:
+        if pin.max_transition < default * (1 - 1e-9):
+            raise ValueError(f"{cell.name} pin {pin.name}: max_transition {_number(pin.max_transition)} is under "
+                             f"default_max_transition {_number(default)}, which an output may drive")
+
+
+def _check_shared_index(cell: CellModel):
+    """One index for every group and table of an output and related pin.
+
+    ABC's Liberty reader merges the groups of one related pin only where their indexes are equal, and skips a
+    group whose index differs with no message."""
+    for pin in cell.outputs:
+        seen: dict[str, tuple[list[float], list[float]]] = {}
+        for timing in pin.timing:
+            for kind, table in timing.tables.items():
+                index = (list(table.index_1), list(table.index_2))
+                first = seen.setdefault(timing.related_pin, index)
+                if index != first:
+                    when = f" when {timing.when}" if timing.when else ""
+                    raise ValueError(f"{cell.name} {timing.related_pin} to {pin.name}: {kind} of the "
+                                     f"{timing.timing_sense} group{when} has an index of its own")
 
 
 def library_group(header_group: Group, cell: CellModel, kit_cell_group: Group) -> Group:
@@ -183,8 +203,10 @@ def library_group(header_group: Group, cell: CellModel, kit_cell_group: Group) -
     if not cell.outputs or not any(pin.timing for pin in cell.outputs):
         raise ValueError(f"{cell.name}: cell model has no timing group to write")
     cell_group = _cell_group(cell, kit_cell_group)
+    _check_limits(cell, header_group.number("default_max_transition"))
+    _check_shared_index(cell)
 
-    attributes = _header_attributes(header_group, cell)
+    attributes = _header_attributes(header_group)
     groups = [header_group.group("operating_conditions", header.default_operating_conditions)]
     for waveform in header_group.groups_of("normalized_driver_waveform"):
         if waveform.args:
