@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract library sample remeasure-sample path dcalc study study-sample routed-nets bench signoff ci
+.PHONY: install test extract models library sample remeasure-sample path dcalc study study-sample routed-nets bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -15,30 +15,33 @@ build/.installed: pyproject.toml
 install: build/.installed
 
 # TESTS
-test: install extract
+test: install extract models
 	$(PYTHON) -m pytest -q
 
 # CHARACTERISATION
 extract: install
 	$(IPOLATE) extract -j $(JOBS)
 
-library: extract
+models: install
+	$(IPOLATE) models
+
+library: extract models
 	$(IPOLATE) library -j $(JOBS) $(CELLS)
 
-sample: extract
+sample: extract models
 	$(IPOLATE) sample -j $(JOBS)
 
 remeasure-sample:
 	$(IPOLATE) remeasure sample --out liberty
 
 # GATES AND FIGURES
-path: extract
+path: extract models
 	$(IPOLATE) path
 
 dcalc:
 	$(IPOLATE) dcalc -j $(JOBS) $(CELLS)
 
-study: extract
+study: extract models
 	$(IPOLATE) study -j $(JOBS) --report reports/study.md
 
 # The flow routes its own gcd example in build/gcd, outside CI, in about five minutes
@@ -48,7 +51,7 @@ routed-nets: install
 		NUM_CORES=$(JOBS)
 	$(IPOLATE) routed build/gcd/results/sky130hd/gcd/base/6_final.spef --out tests/fixtures/gcd_nets.spef
 
-study-sample: extract
+study-sample: extract models
 	$(IPOLATE) study --sample -j $(JOBS)
 
 bench:

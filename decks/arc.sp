@@ -1,5 +1,5 @@
 * ipolate arc batch: ${cell} ${related_pin} ${input_edge} to ${output_pin} (${corner}, side state ${state})
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 

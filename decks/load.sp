@@ -1,5 +1,5 @@
 * ipolate model load: ${cell} at ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 vpower vdd 0 ${vdd}

@@ -1,5 +1,5 @@
 * ipolate timed path ${corner}: ${description}
-.lib "${models}" ${process}
+.include "${models}"
 ${includes}
 .temp ${temperature}
 

@@ -1,5 +1,5 @@
 * ipolate pin capacitance by ngspice measure: ${cell} ${pin} ${input_edge} (${corner})
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 

@@ -1,5 +1,5 @@
 * ipolate pin capacitance: ${cell} ${pin} ${input_edge} through ${resistance} ohm (${corner})
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temperature}
 

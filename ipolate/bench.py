@@ -3,7 +3,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from . import decks, spice
+from . import corner_models, decks, spice
 from .characterise import arc_bound, latest_attempts, load_manifest
 from .kit import Corner, Kit
 
@@ -11,15 +11,15 @@ MOVE_LIMIT = 0.1            # of the arc bound, for a change of method against a
 
 
 def model_load_seconds(manifest, kit=None):
-    """CPU seconds of an ngspice run that loads the models and one netlist and does nothing else."""
+    """CPU seconds of an ngspice run that loads the corner model file and one netlist and does nothing else."""
     kit = kit or Kit(manifest["kit"])
     corner = Corner.from_name(manifest["corner"])
     cell = next(iter(manifest["cells"].values()))["name"]
-    netlist = Path("build/extracted") / f"{cell}.spice"
+    netlist = (Path("build/extracted") / f"{cell}.spice").resolve()
+    models = corner_models.ensure(kit, corner.name, [netlist])
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "load.sp"
-        deck.write_text(decks.fill("load.sp", cell=cell, corner=corner.name, models=kit.models(),
-                                   process=corner.process, netlist=netlist.resolve(),
+        deck.write_text(decks.fill("load.sp", cell=cell, corner=corner.name, models=models, netlist=netlist,
                                    temperature=f"{corner.temperature:g}", vdd=f"{corner.voltage:g}"))
         return spice.run_ngspice(deck, folder).cpu_seconds
 
@@ -40,9 +40,9 @@ def bench(run_dir):
     rows = [("run", manifest["run"]), ("points", points), ("batches", timing["batches"]),
             ("workers", timing["workers"]), ("ngspice CPU seconds", f"{timing['cpu_seconds']:.1f}"),
             ("elapsed seconds", f"{timing['wall_seconds']:.1f}"),
-            ("CPU seconds a point, less model loading", f"{per_point:.3f}"),
-            ("CPU seconds to load the models", f"{load:.2f}"),
-            ("share of CPU spent loading models", f"{100 * share:.1f}%"),
+            ("CPU seconds a point, less loading the corner model file", f"{per_point:.3f}"),
+            ("CPU seconds to load the corner model file", f"{load:.2f}"),
+            ("share of CPU spent loading the corner model file", f"{100 * share:.1f}%"),
             ("parallel efficiency", f"{100 * efficiency:.1f}%")]
     width = max(len(name) for name, _ in rows)
     return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, decks, measure, spice
+from . import arcs, corner_models, decks, measure, spice
 from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
 from .lookup import bilinear
@@ -433,6 +433,8 @@ class Characterisation:
         for cell in cells:
             plan = plan_cell(self.kit.full_name(cell), self.lib, self.header_group, netlist_dir)
             self.plans[plan.name] = plan
+        self.models = corner_models.ensure(self.kit, corner_name,
+                                           [plan.netlist for plan in self.plans.values() if plan.netlist])
         self.results = {}
         self.records = []
         self.batches = 0
@@ -471,7 +473,7 @@ class Characterisation:
             side = {pin: self.header.voltage * level for pin, level in group.side_states[state].items()}
             for part in split_batch(entries, batch_parts(entries, round_cost, self.workers)):
                 self.batches += 1
-                jobs.append(Job(self.batches, plan.name, asdict(self.corner), str(self.kit.models()),
+                jobs.append(Job(self.batches, plan.name, asdict(self.corner), str(self.models),
                                 str(plan.netlist.resolve()), plan.ports, arc.related_pin, arc.output_pin,
                                 arc.input_edge, arc.output_edge, state, side, arc.group, self.header.voltage,
                                 asdict(self.thresholds), part))

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from . import characterise, runs
+from .corner_models import FOLDER, CornerModelError, ensure
 from .extract import ExtractError
 from .kit import Kit, KitError
 from .liberty.read import LibertyError
@@ -38,6 +39,10 @@ def load_config(path=CONFIG):
 
 def listed_cells(config):
     return list(config["library"]["cells"])
+
+
+def listed_corners(config):
+    return list(dict.fromkeys(corner["name"] for corner in config.get("corner", [])))
 
 
 def corners_with_lib(config):
@@ -92,6 +97,13 @@ def command_extract(args):
     cells = args.cells or listed_cells(load_config())
     for path in extract_all(cells, args.out, args.jobs):
         print(path)
+    return 0
+
+
+def command_models(args):
+    kit = Kit()
+    for corner in args.corners or listed_corners(load_config()):
+        print(ensure(kit, corner, folder=args.out))
     return 0
 
 
@@ -198,6 +210,12 @@ def main(argv=None):
     extract.add_argument("-j", "--jobs", type=int, default=jobs)
     extract.set_defaults(handler=command_extract)
 
+    models = commands.add_parser("models", help="the kit's model section of each corner, less the devices "
+                                                "no standard cell uses, into build/models")
+    models.add_argument("corners", nargs="*", metavar="CORNER")
+    models.add_argument("--out", default=str(FOLDER))
+    models.set_defaults(handler=command_models)
+
     single = commands.add_parser("characterise", help="characterise the given cells at one corner")
     single.add_argument("cells", nargs="+")
     single.add_argument("--corner", default=SAMPLE_CORNER)
@@ -276,8 +294,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, FileNotFoundError,
-            ValueError) as error:
+    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, CornerModelError,
+            FileNotFoundError, ValueError) as error:
         print(f"ipolate: {error}", file=sys.stderr)
         return 2
 

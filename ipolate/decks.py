@@ -46,8 +46,8 @@ def arc_deck(cell, corner, models, netlist, ports, related_pin, output_pin, inpu
     blocks = [fill("point.sp", load=f"{p['load']:.6e}", pwl=pwl_text(p["pwl"]), step=f"{p['step']:.4e}",
                    stop=f"{p['stop']:.6e}", raw=p["raw"], related_node=node(related_pin),
                    output_node=node(output_pin)) for p in points]
-    return fill("arc.sp", cell=cell, corner=corner.name, models=models, process=corner.process,
-                netlist=netlist, temperature=f"{corner.temperature:g}", vdd=f"{vdd:g}",
+    return fill("arc.sp", cell=cell, corner=corner.name, models=models, netlist=netlist,
+                temperature=f"{corner.temperature:g}", vdd=f"{vdd:g}",
                 related_pin=related_pin, output_pin=output_pin, input_edge=input_edge, state=state,
                 side_sources="\n".join(side_lines), related_node=node(related_pin),
                 output_node=node(output_pin), first_pwl=pwl_text(points[0]["pwl"]),
@@ -61,8 +61,10 @@ FAR_NODE = "wfar"
 
 
 def cell_driver(models, process, netlist, cell, ports):
-    """Library lines and instance line of an extracted cell as the driver of a net deck."""
-    libraries = f'.lib "{models}" {process}\n.include "{netlist}"'
+    """Library lines and instance line of an extracted cell as the driver of a net deck.
+
+    models is the corner's model file, which already holds its process, so process is not used."""
+    libraries = f'.include "{models}"\n.include "{netlist}"'
     return libraries, f"xdut {' '.join(node(port) for port in ports)} {cell}"
 
 

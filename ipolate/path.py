@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import runs
 from .arcs import arc_groups, output_edge, sensitising_state
+from .corner_models import ensure
 from .decks import fill, node, pwl_text, subckt_ports
 from .kit import Corner, Kit
 from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
@@ -213,8 +214,8 @@ def run_spice(plan, kit, corner, header, slew, load, netlists, run_dir):
 
     names = nets(plan)
     description = ", ".join(f"{stage['cell']} {stage['pin']}" for stage in plan)
-    deck = fill("path.sp", corner=corner.name, description=description, models=kit.models(),
-                process=corner.process,
+    models = ensure(kit, corner.name, netlists.values())
+    deck = fill("path.sp", corner=corner.name, description=description, models=models,
                 includes="\n".join(f'.include "{path.resolve()}"' for path in netlists.values()),
                 temperature=f"{header.temperature:g}", vdd=f"{vdd:g}",
                 stages="\n".join(stage_lines(plan, netlists)),

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import characterise, decks, measure, nets, spice, sta
+from . import characterise, corner_models, decks, measure, nets, spice, sta
 from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
 from .lookup import bilinear, interpolate
@@ -206,6 +206,7 @@ class Sweep:
         self.selection = selection
         self.arcs = {arc.name: arc for arc in study_arcs(cells, corner, self.kit, self.own_dir, netlist_dir,
                                                          selection)}
+        self.models = corner_models.ensure(self.kit, corner, sorted({arc.netlist for arc in self.arcs.values()}))
         self.routed = list(routed)           # routed.RoutedCase
         self.run_dir = Path(run_dir) if run_dir else None
         self.workers = workers or os.cpu_count() or 1
@@ -286,7 +287,7 @@ class Sweep:
             for part in characterise.split_batch(members, characterise.batch_parts(members, round_cost,
                                                                                     self.workers)):
                 jobs.append(NetJob(len(jobs) + 1, arc.cell, self.corner.name, self.corner.process,
-                                   self.corner.temperature, str(self.kit.models()), arc.netlist, arc.ports,
+                                   self.corner.temperature, str(self.models), arc.netlist, arc.ports,
                                    arc.related_pin, arc.output_pin, arc.input_edge, arc.output_edge, state, shape,
                                    side, self.header.voltage, asdict(self.thresholds), part))
         return sorted(jobs, key=lambda job: -sum(characterise.point_cost(entry) for entry in job.points))

@@ -303,7 +303,7 @@ def test_o21ai_4_slow_a2_edge_gives_a_negative_delay(tmp_path):
     vdd = run.header.voltage
     side = {pin: vdd * level for pin, level in group.side_states[0].items()}
     deck = tmp_path / "o21ai_4.sp"
-    deck.write_text(decks.arc_deck(cell, run.corner, str(run.kit.models()), str(plan.netlist), plan.ports, "A2",
+    deck.write_text(decks.arc_deck(cell, run.corner, str(run.models), str(plan.netlist), plan.ports, "A2",
                                    "Y", "rise", 0, side, [dict(point, load=point["load_farads"], raw="a2.raw")],
                                    vdd))
     spice.run_ngspice(deck)

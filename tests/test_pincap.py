@@ -67,7 +67,7 @@ def test_ideal_capacitor_gives_its_own_value(buf_8, tmp_path, edge):
     point = run._point(plan, edge_arc(plan, edge), *capacitance_point(plan, edge_arc(plan, edge)), 0)
     vdd = run.header.voltage
     deck = tmp_path / f"ideal_{edge}.sp"
-    deck.write_text(decks.arc_deck(IDEAL, run.corner, str(run.kit.models()), str(netlist),
+    deck.write_text(decks.arc_deck(IDEAL, run.corner, str(run.models), str(netlist),
                                    decks.subckt_ports(netlist, IDEAL), "A", "Y", edge, 0, {},
                                    [dict(point, load=point["load_farads"], raw=f"ideal_{edge}.raw")], vdd))
     spice.run_ngspice(deck)
@@ -86,8 +86,8 @@ def measured_capacitance(run, plan, edge, folder):
     vdd = run.header.voltage
     deck = folder / f"measure_{edge}.sp"
     deck.write_text(decks.fill(
-        "pincap_meas.sp", cell=CELL, pin="A", input_edge=edge, corner=run.corner.name, models=run.kit.models(),
-        process=run.corner.process, netlist=plan.netlist, temperature=f"{run.corner.temperature:g}",
+        "pincap_meas.sp", cell=CELL, pin="A", input_edge=edge, corner=run.corner.name, models=run.models,
+        netlist=plan.netlist, temperature=f"{run.corner.temperature:g}",
         vdd=f"{vdd:g}", side_sources="", pwl=decks.pwl_text(point["pwl"]), pin_node=decks.node("A"),
         output_node=decks.node("X"), load=f"{point['load_farads']:.6e}",
         ports=" ".join(decks.node(port) for port in plan.ports), step=f"{point['step']:.4e}",
@@ -115,7 +115,7 @@ def time_constant_capacitance(run, plan, edge, load_farads, folder):
     deck = folder / f"rc_{edge}.sp"
     deck.write_text(decks.fill(
         "pincap_rc.sp", cell=CELL, pin="A", input_edge=edge, resistance=f"{RESISTANCE:g}", corner=run.corner.name,
-        models=run.kit.models(), process=run.corner.process, netlist=plan.netlist,
+        models=run.models, netlist=plan.netlist,
         temperature=f"{run.corner.temperature:g}", vdd=f"{vdd:g}", side_sources="",
         step_pwl=f"0 {start:g} {STEP_AT:.4e} {start:g} {STEP_AT + 1e-12:.4e} {end:g}",
         pin_node=decks.node("A"), output_node=decks.node("X"), load=f"{load_farads:.6e}",

@@ -1,0 +1,2 @@
+* Stand-in for the kit's process parameters
+.param sw_test_corner = 1

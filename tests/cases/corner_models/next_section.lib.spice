@@ -1,0 +1,9 @@
+.lib tt
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_tt.spice
+.include continuous/models_global.spice
+.include continuous/models_fet.spice
+
+.lib ss
+.param MC_MM_SWITCH=0
+.endl ss

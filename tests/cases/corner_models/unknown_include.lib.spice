@@ -1,0 +1,7 @@
+.lib tt
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_tt.spice
+.include continuous/models_global.spice
+.include continuous/models_fet.spice
+.include sonos_p/begin_of_life/tt.spice
+.endl tt
