@@ -111,14 +111,24 @@ RC sweep
 
 Every timing arc of the listed cells is swept (40 arcs of the six cells, counting each input edge of a
 timing group). An arc is driven at two input slews, the geometric middles of the second and of the
-second-to-last interval of the kit's slew index (35.0 ps and 427 ps for most cells), so that neither
-lies on a breakpoint. The total capacitance is 10%, 40% and 80% of the arc's largest load index. Each
-capacitance is hung on the output as a lumped load, as a pi net with half of it on each side of the
+second-to-last interval of the kit's slew index (35.0 ps and 428.6 ps for most cells), so that neither
+lies on a breakpoint.
+
+The total capacitance is 10%, 40% and 80% of the output pin's ``max_capacitance`` as written in our own
+Liberty file for the cell, for every arc of that output. No study net may lie beyond the limits of the
+library that the study reads, and the limit can sit well inside the kit's load index. buf_8's limit is
+about 1.13 pF where its index runs to 5 pF, and 40% and 80% of the index would load it with 2 and 4 pF.
+A ``max_capacitance`` that is missing, not a number, not positive or beyond the last load of our own
+tables for the arc stops the sweep with the file and pin.
+
+Each capacitance is hung on the output as a lumped load, as a pi net with half of it on each side of the
 resistor, and as the ten-section ladder. The resistance takes eleven values, from a twentieth to twenty
 times the arc's driver resistance in ten equal logarithmic steps, so that one of them is the driver
-resistance itself. The driver resistance comes from our own slew table at that input slew: the slope
-over its last load interval, times the slew derate, divided by ln((1 - lower)/(1 - upper)), which is
-ln 4 for the kit's 20% and 80% thresholds. The lumped load is the R = 0 point of both shapes.
+resistance itself. The driver resistance comes from our own slew table at that input slew, over the
+last load interval inside ``max_capacitance``: from the last load breakpoint below ``max_capacitance``
+to ``max_capacitance`` itself. Its slope, times the slew derate, is divided by ln((1 - lower)/(1 -
+upper)), which is ln 4 for the kit's 20% and 80% thresholds. Where ``max_capacitance`` is the last
+breakpoint, this is the table's last load interval. The lumped load is the R = 0 point of both shapes.
 
 The side state is chosen as our characterisation chooses it. Every side state that sensitises the arc
 is simulated on the lumped load at each slew and capacitance, and the one with the slowest delay is kept
@@ -193,16 +203,19 @@ capacitance is grounded at the net's own node. The routed SPEF carries no pin ca
 ``capacitance`` from the kit's Liberty is added at its node before the net is simulated, looked up or
 written as SPEF. The resistors are ordered from the driver pin outwards, a loop fails, and the far end
 is the sink with the largest Elmore delay. ``make study`` runs every arc of the driving cell at both
-slews into each net, with the same methods, and reports the nets apart from the sweep's bands.
+slews into each net, with the same methods, and reports the nets apart from the sweep's bands. A routed
+net's share is its total capacitance over the driving pin's ``max_capacitance``.
 
 Findings
 ~~~~~~~~
 
-The figures below are from run ``20261220-b955a4a-study-1``, whose report is ``reports/study.md``.
+The figures below are from run ``20261220-b955a4a-study-1``, whose report is ``reports/study.md``. In
+the library that run read, every output pin's ``max_capacitance`` stood at the last load breakpoint of
+our tables, which is also the last of the kit's index.
 
 - The knee lies between 0.153 and 3.36 driver resistances over the 480 swept nets, with a median of
   0.332, and every net departs within the sweep. It falls as the capacitance grows and comes earlier on
-  the ladder than on the pi (median 0.186 against 0.294 driver resistances at 80% of the largest load).
+  the ladder than on the pi (median 0.186 against 0.294 driver resistances at 80% of ``max_capacitance``).
 - Above the driver resistance the lumped lookup misses ngspice's driver-pin delay by a median of 47.5%
   on the kit's tables and 48.4% on ours, where ``dmp_ceff_elmore`` misses by 8.8% and 3.1%. At the far
   end the lookup misses by 49.9% and 48.2% and ``dmp_ceff_elmore`` by 3.8% and 1.6%.
@@ -228,8 +241,8 @@ degradation along the wire.
 CI sample
 ~~~~~~~~~
 
-``make study-sample`` runs buf_8 A rising and both xnor2_1 B falling arcs, at both slews, 40% of the
-largest load, the pi and ladder shapes and R of 0 and 0.2, 1 and 5 times the driver resistance (42
+``make study-sample`` runs buf_8 A rising and both xnor2_1 B falling arcs, at both slews, 40% of
+``max_capacitance``, the pi and ladder shapes and R of 0 and 0.2, 1 and 5 times the driver resistance (42
 points), with every method. Every figure must lie within 1% or 0.5 ps, the larger, of
 ``reports/study_sample.csv``, which ``ipolate study --sample --write-sample`` wrote from the run named in
 its first line. Second-review case 2 is run and checked with it. The planted fault

@@ -277,12 +277,13 @@ def case_point(run):
     arc = run.arcs[next(iter(run.arcs))]
     slew = arc.slews()[0]
     capacitance = CASE_NEAR + CASE_FAR
-    driver = sweep.driver_resistance(arc.tables[("own", "slew")], slew, run.thresholds, arc.output_edge,
-                                     run.time_unit, run.capacitance_unit)
+    driver = sweep.driver_resistance(arc.tables[("own", "slew")], slew, arc.max_capacitance, run.thresholds,
+                                     arc.output_edge, run.time_unit, run.capacitance_unit)
     if abs(sweep.PI_NEAR_SHARE * capacitance - CASE_NEAR) > 1e-21:
         raise StudyError("the case's near capacitance is not the sweep's pi share")
-    return sweep.SweepPoint(arc.name, slew, capacitance / (arc.largest_load * run.capacitance_unit), capacitance,
-                            "pi", CASE_RESISTANCE / driver, CASE_RESISTANCE, driver)
+    share = capacitance / (arc.max_capacitance * run.capacitance_unit)
+    return sweep.SweepPoint(arc.name, slew, share, capacitance, "pi", CASE_RESISTANCE / driver, CASE_RESISTANCE,
+                            driver)
 
 
 def run_case(run_dir, workers, kit=None):
@@ -492,7 +493,7 @@ def _size(fraction):
 def _where(results, item):
     point = results.points[item.point]
     net = "lumped" if point.shape == "lumped" else f"{point.shape} {point.multiple:.3g} R_drv"
-    return (f"{point.arc}, {net}, {point.share:g} of the largest load, "
+    return (f"{point.arc}, {net}, {point.share:g} of max_capacitance, "
             f"slew {point.slew * results.time_unit * 1e12:.0f} ps")
 
 
@@ -522,12 +523,12 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
              f"The run covers {len(arcs)} arcs of {len(cells)} cells ({', '.join(cells)}) at {len(results.points)} "
              "points. Each arc is driven at two input slews, the geometric middles of the second and the "
              "second-to-last interval of the kit's slew index. The total capacitance is 10%, 40% and 80% of the "
-             "arc's largest load index, as a lumped load, a pi net with half of it on each side, and a ladder of "
-             "ten sections. The resistance runs from a twentieth to twenty times the arc's driver resistance "
-             "(R_drv, from the slope of our own slew table over its last load interval, times the slew derate, "
-             "divided by ln 4 for the kit's 20% and 80% slew thresholds) in ten "
-             "logarithmic steps. The side state is the one whose lumped delay is slowest at that slew and "
-             "capacitance, as our tables take it.", ""]
+             "output pin's max_capacitance written in our own Liberty, as a lumped load, a pi net with half of it "
+             "on each side, and a ladder of ten sections. The resistance runs from a twentieth to twenty times the "
+             "arc's driver resistance (R_drv, from the slope of our own slew table over the last load interval "
+             "inside max_capacitance, times the slew derate, divided by ln 4 for the kit's 20% and 80% slew "
+             "thresholds) in ten logarithmic steps. The side state is the one whose lumped delay is slowest at "
+             "that slew and capacitance, as our tables take it.", ""]
     lines += cost_lines(results) + [""]
     lines += findings(rows, knees(results))
 
@@ -592,7 +593,7 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
               "on the RC net departs by more than 5% or 2 ps, the larger, from ngspice with the same total "
               "capacitance lumped at the pin, by interpolation in log R between sweep points. Each arc's row "
               "gives its smallest knee over both slews, the three capacitances and both shapes.", "",
-              "| arc | knee (ohm) | knee (R_drv) | R_drv (ohm) | first to depart | shape | share of largest load | "
+              "| arc | knee (ohm) | knee (R_drv) | R_drv (ohm) | first to depart | shape | share of max_capacitance | "
               "input slew (ns) |", "|---|---|---|---|---|---|---|---|"]
     for arc, (multiple, _, slew, share, shape, driver, knee) in sorted(arc_knees(knee_list).items()):
         ohms, times = knee_text(knee)
@@ -603,7 +604,8 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
                          f"{slew:.4g} |")
     lines.append("")
     lines += ["Knees by shape and capacitance, over every arc and slew:", "",
-              "| shape | share of largest load | nets | beyond the sweep | median knee (R_drv) | least knee (R_drv) |",
+              "| shape | share of max_capacitance | nets | beyond the sweep | median knee (R_drv) | "
+              "least knee (R_drv) |",
               "|---|---|---|---|---|---|"]
     shapes = sorted({shape for _, shape, _, _ in knee_list})
     shares = sorted({place[2] for place, _, _, _ in knee_list})
@@ -618,7 +620,7 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
     slowest = slowest_arcs(results)
     if slowest:
         per_arc = arc_knees(knee_list)
-        lines += ["The slowest arc of each cell (largest lumped ngspice delay at 40% of the largest load and the "
+        lines += ["The slowest arc of each cell (largest lumped ngspice delay at 40% of max_capacitance and the "
                   "slower input slew, or the largest share swept):", "", "| cell | arc | delay (ps) | knee (ohm) | "
                   "knee (R_drv) |", "|---|---|---|---|---|"]
         for cell, (arc, delay) in sorted(slowest.items()):

@@ -9,13 +9,14 @@ from pathlib import Path
 from . import characterise, decks, measure, nets, spice, sta
 from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
+from .liberty.read import LibertyError
 from .lookup import bilinear, interpolate
 from .spef import SpefUnits
 
 REPO = Path(__file__).resolve().parent.parent
 SHAPES = ("pi", "ladder")
 PI_NEAR_SHARE = 0.5               # of the total capacitance, on the driver side of a pi net
-CAPACITANCE_SHARES = (0.1, 0.4, 0.8)            # of the arc's largest load index
+CAPACITANCE_SHARES = (0.1, 0.4, 0.8)            # of the output pin's written max_capacitance
 RESISTANCE_SPAN = 20.0            # a twentieth to twenty times the driver resistance
 RESISTANCE_STEPS = 10             # logarithmic steps, so eleven resistances
 SLEW_INTERVALS = (1, -2)          # kit slew intervals whose geometric middle is an input slew
@@ -79,15 +80,12 @@ class StudyArc:
     tables: dict                  # (library, quantity) to Table
     netlist: str
     ports: list
+    max_capacitance: float        # library unit, written on the output pin of our own Liberty
 
     @property
     def name(self):
         short = self.cell.split("__")[-1]
         return f"{short} {self.related_pin} {self.input_edge} to {self.output_pin} {self.output_edge}"
-
-    @property
-    def largest_load(self):
-        return float(self.tables[("kit", "delay")].index_2[-1])
 
     def slews(self):
         """Input slews in the library unit: geometric middles of two intervals of the kit's slew index."""
@@ -105,6 +103,25 @@ def own_table(group_tables, arc, kind):
     return matches[0].tables[kind]
 
 
+def written_max_capacitance(path, cell_group, pin, tables):
+    """The output pin's max_capacitance in our own Liberty, in the library unit, inside the given tables."""
+    where = f"{path} pin {pin}"
+    try:
+        text = cell_group.group("pin", pin).attribute("max_capacitance")
+    except LibertyError:
+        raise SweepError(f"{where}: no max_capacitance") from None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{where}: max_capacitance {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise SweepError(f"{where}: max_capacitance {text!r} is not a positive number")
+    last = min(float(table.index_2[-1]) for table in tables)
+    if value > last:
+        raise SweepError(f"{where}: max_capacitance {text} lies beyond the last load {last:g} of our own tables")
+    return value
+
+
 def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selection=FULL):
     kit = kit or Kit()
     lib = kit.liberty(corner)
@@ -117,7 +134,8 @@ def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selectio
         own_lib = own_dir / f"{plan.name}.lib"
         if not own_lib.is_file():
             raise SweepError(f"{own_lib} is missing; the driver resistance comes from our own slew table")
-        own_groups = liberty_read.timing_arcs(liberty_read.read_cell(own_lib, plan.name))
+        own_cell = liberty_read.read_cell(own_lib, plan.name)
+        own_groups = liberty_read.timing_arcs(own_cell)
         for arc in plan.arcs:
             if selection.arcs and (plan.name, arc.related_pin, arc.input_edge) not in selection.arcs:
                 continue
@@ -125,9 +143,11 @@ def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selectio
             tables = {("kit", "delay"): kit_delay, ("kit", "slew"): kit_transition,
                       ("own", "delay"): own_table(own_groups, arc, f"cell_{arc.output_edge}"),
                       ("own", "slew"): own_table(own_groups, arc, f"{arc.output_edge}_transition")}
+            limit = written_max_capacitance(own_lib, own_cell, arc.output_pin,
+                                            (tables[("own", "delay")], tables[("own", "slew")]))
             found.append(StudyArc(plan.name, arc.group, arc.related_pin, arc.output_pin, arc.timing_sense,
                                   arc.input_edge, arc.output_edge, plan.groups[arc.group].side_states, tables,
-                                  str(plan.netlist.resolve()), plan.ports))
+                                  str(plan.netlist.resolve()), plan.ports, limit))
     if selection.arcs:
         named = {(arc.cell, arc.related_pin, arc.input_edge) for arc in found}
         missing = [" ".join(entry) for entry in selection.arcs if entry not in named]
@@ -136,17 +156,35 @@ def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selectio
     return found
 
 
-def driver_resistance(transition, slew, thresholds, edge, time_unit, capacitance_unit):
-    """Ohms, from the slope of a slew table over its last load interval, over ln((1 - lower) / (1 - upper)).
+def driver_resistance(transition, slew, limit, thresholds, edge, time_unit, capacitance_unit):
+    """Ohms, from the slope of a slew table over its last load interval inside the limit, over
+    ln((1 - lower) / (1 - upper)).
 
-    A table's slew is the threshold crossing time divided by the derate, so the derate is taken back."""
-    loads = transition.index_2
-    slope = (bilinear(transition, slew, loads[-1]) - bilinear(transition, slew, loads[-2])) / (loads[-1] - loads[-2])
+    The interval runs from the last load breakpoint below the limit (max_capacitance, library unit) to
+    the limit itself. A table's slew is the threshold crossing time divided by the derate, so the
+    derate is taken back."""
+    loads = [float(load) for load in transition.index_2]
+    if limit > loads[-1]:
+        raise SweepError(f"max_capacitance {limit:g} lies beyond the slew table's last load {loads[-1]:g}")
+    below = [load for load in loads if load < limit]
+    if not below:
+        raise SweepError(f"max_capacitance {limit:g} lies at or below the slew table's first load {loads[0]:g}, "
+                         "so no load interval lies inside it")
+    start = below[-1]
+    slope = (bilinear(transition, slew, limit) - bilinear(transition, slew, start)) / (limit - start)
     if not slope > 0.0:
-        raise SweepError(f"slew table falls over its last load interval at slew {slew:g}, so it gives no driver "
-                         "resistance")
+        raise SweepError(f"slew table falls from load {start:g} to max_capacitance {limit:g} at slew {slew:g}, "
+                         "so it gives no driver resistance")
     lower, upper = thresholds.slew_band(edge)
     return slope * thresholds.derate / math.log((1 - lower) / (1 - upper)) * time_unit / capacitance_unit
+
+
+def study_loads(max_capacitance, capacitance_unit, shares=CAPACITANCE_SHARES, capacitances=None):
+    """(share, capacitance in F) pairs: the shares of max_capacitance, or given capacitances with their share."""
+    limit = max_capacitance * capacitance_unit
+    if capacitances:
+        return [(capacitance / limit, capacitance) for capacitance in capacitances]
+    return [(share, share * limit) for share in shares]
 
 
 # POINTS
@@ -155,7 +193,7 @@ def driver_resistance(transition, slew, thresholds, edge, time_unit, capacitance
 class SweepPoint:
     arc: str
     slew: float                   # library time unit
-    share: float                  # of the largest load index
+    share: float                  # of the output pin's written max_capacitance
     capacitance: float            # F
     shape: str                    # lumped, pi or ladder
     multiple: float               # of the driver resistance, 0 for lumped
@@ -219,20 +257,18 @@ class Sweep:
     # PLAN
 
     def resistance_points(self, arc, slew, share, state):
-        capacitance = share * arc.largest_load * self.capacitance_unit
-        resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds, arc.output_edge,
-                                       self.time_unit, self.capacitance_unit)
+        capacitance = share * arc.max_capacitance * self.capacitance_unit
+        resistance = driver_resistance(arc.tables[("own", "slew")], slew, arc.max_capacitance, self.thresholds,
+                                       arc.output_edge, self.time_unit, self.capacitance_unit)
         return [SweepPoint(arc.name, slew, share, capacitance, shape, multiple, multiple * resistance, resistance,
                            state) for shape in self.selection.shapes for multiple in self.selection.multiples]
 
     def lumped_points(self, arc, capacitances=None, net_name=""):
         points = []
-        largest = arc.largest_load * self.capacitance_unit
+        loads = study_loads(arc.max_capacitance, self.capacitance_unit, self.selection.shares, capacitances)
         for slew in arc.slews():
-            resistance = driver_resistance(arc.tables[("own", "slew")], slew, self.thresholds, arc.output_edge,
-                                           self.time_unit, self.capacitance_unit)
-            loads = [(capacitance / largest, capacitance) for capacitance in capacitances or []] or \
-                [(share, share * largest) for share in self.selection.shares]
+            resistance = driver_resistance(arc.tables[("own", "slew")], slew, arc.max_capacitance, self.thresholds,
+                                           arc.output_edge, self.time_unit, self.capacitance_unit)
             for share, capacitance in loads:
                 points += [SweepPoint(arc.name, slew, share, capacitance, "lumped", 0.0, 0.0, resistance, state,
                                       net_name=net_name)

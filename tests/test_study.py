@@ -6,12 +6,13 @@ import numpy as np
 import pytest
 
 from ipolate.measure import Thresholds
+from ipolate.model import Table
 from ipolate.study import (
-    BANDS, CASE_FILTER_LIMIT, SAMPLE_FIELDS, CaseFigure, Error, Results, StudyError, band, case_verdicts, departure,
-    filtered_far_end, knee_of, knees, median_size, read_sample, sample_misses, sample_rows, summarise, wire_bounds,
-    worst, write_sample,
+    BANDS, CASE_FILTER_LIMIT, SAMPLE_FIELDS, CaseFigure, Error, Results, StudyError, _where, band, case_point,
+    case_verdicts, departure, filtered_far_end, knee_of, knees, median_size, read_sample, sample_misses, sample_rows,
+    summarise, wire_bounds, worst, write_sample,
 )
-from ipolate.sweep import SweepPoint
+from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
 PS = 1e-12
 ARC = "buf_8 A rise to X rise"
@@ -464,3 +465,41 @@ def test_case_filter_check_fails_past_its_limit(simulated_ps, fails):
     problems = case_verdicts([], {"delay": (simulated_ps * PS, 100 * PS)})
 
     assert bool(problems) is fails
+
+
+# SHARES OF MAX_CAPACITANCE
+
+# The kit's slew index puts the first study slew at the geometric middle of 0.1 and 0.4 ns, 0.2 ns, which
+# is the first row of our slew table. Along that row the slope is 2 ns/pF from 0.2 to 0.5 pF and 1 ns/pF
+# from 0.5 to 1 pF.
+KIT_DELAY = Table([0.01, 0.1, 0.4, 1.0, 2.0], [0.05, 1.0], [[0.1, 0.2]] * 5)
+OWN_SLEW = Table([0.2, 2.0], [0.05, 0.2, 0.5, 1.0], [[0.1, 0.4, 1.0, 1.5], [0.5, 0.9, 1.6, 2.2]])
+RISE_20_80 = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+
+def case_run(max_capacitance):
+    arc = StudyArc("sky130_fd_sc_hd__buf_8", 0, "A", "X", "positive_unate", "rise", "rise", [{}],
+                   {("kit", "delay"): KIT_DELAY, ("own", "slew"): OWN_SLEW}, "", [], max_capacitance)
+    return SimpleNamespace(arcs={arc.name: arc}, thresholds=RISE_20_80, time_unit=1e-9, capacitance_unit=1e-12)
+
+
+@pytest.mark.parametrize("max_capacitance, slope", [(0.4, 2.0), (1.0, 1.0)])
+def test_case_point_takes_its_share_and_driver_from_max_capacitance(max_capacitance, slope):
+    point = case_point(case_run(max_capacitance))
+    driver = slope * 1e3 / math.log(4)
+    assert point.share == pytest.approx(0.1 / max_capacitance, rel=1e-12)
+    assert point.capacitance == pytest.approx(100e-15, rel=1e-12)
+    assert point.driver_resistance == pytest.approx(driver, rel=1e-9)
+    assert point.multiple == pytest.approx(2e3 / driver, rel=1e-9)
+
+
+def test_case_point_past_our_slew_table_fails():
+    with pytest.raises(SweepError, match="max_capacitance 1.01 lies beyond the slew table's last load 1"):
+        case_point(case_run(1.01))
+
+
+def test_worst_place_names_the_share_of_max_capacitance():
+    point = SweepPoint(ARC, 0.1, 0.4, 1e-12, "pi", 1.0, 3e3, 3e3)
+    results = SimpleNamespace(points=[point], time_unit=1e-9)
+    assert _where(results, SimpleNamespace(point=0)) == \
+        "buf_8 A rise to X rise, pi 1 R_drv, 0.4 of max_capacitance, slew 100 ps"

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,14 +8,19 @@ import pytest
 from scipy.optimize import brentq
 
 from ipolate import decks, nets
+from ipolate.kit import Kit
+from ipolate.liberty.read import header_from_group, read_cell, read_header, timing_arcs
+from ipolate.liberty.write import write_library
+from ipolate.lookup import bilinear
 from ipolate.measure import Thresholds
-from ipolate.model import Table
+from ipolate.model import TABLE_KINDS, CellModel, InputPin, OutputPin, Table, TimingGroup
 from ipolate.spice import read_raw, run_ngspice
-from ipolate.sweep import (SAMPLE, Selection, SweepError, driver_resistance, multiples, study_arcs,
-                           study_net)
+from ipolate.sweep import (SAMPLE, Selection, Sweep, SweepError, driver_resistance, multiples, study_arcs,
+                           study_loads, study_net, written_max_capacitance)
 
 REPO = Path(__file__).resolve().parent.parent
 NETLISTS = REPO / "build" / "extracted"
+TINY = REPO / "tests" / "cases" / "tiny.lib"
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__xnor2_1"
 CAPACITANCE = 20e-15
@@ -24,7 +30,8 @@ RESISTANCE = 5e3
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.3, 0.7, 1.0)
 
 # Slew table in ns over ns and pF. Over the last load interval the slope is 4 ns/pF at slew 0.1 and
-# 3 ns/pF at slew 1.0, so 3.5 ns/pF halfway between them.
+# 3 ns/pF at slew 1.0, so 3.5 ns/pF halfway between them. Over the first it is 0.03 / 0.009 and
+# 0.05 / 0.009 ns/pF, so 40/9 ns/pF halfway.
 SLEW_TABLE = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1],
                    [[0.01, 0.04, 0.4], [0.02, 0.05, 0.41], [0.2, 0.25, 0.52]])
 
@@ -70,28 +77,154 @@ def test_unknown_shape_fails():
 
 # DRIVER RESISTANCE
 
-def test_driver_resistance_from_the_last_load_interval():
-    resistance = driver_resistance(SLEW_TABLE, 0.55, THRESHOLDS, "rise", 1e-9, 1e-12)
+def test_driver_resistance_at_the_last_breakpoint_is_the_last_load_interval():
+    resistance = driver_resistance(SLEW_TABLE, 0.55, 0.1, THRESHOLDS, "rise", 1e-9, 1e-12)
     assert resistance == pytest.approx(3.5 / math.log(4) * 1000, rel=1e-9)
 
 
+def test_driver_resistance_inside_the_last_interval_keeps_its_slope():
+    resistance = driver_resistance(SLEW_TABLE, 0.55, 0.04, THRESHOLDS, "rise", 1e-9, 1e-12)
+    assert resistance == pytest.approx(3.5 / math.log(4) * 1000, rel=1e-9)
+
+
+@pytest.mark.parametrize("limit", [0.005, 0.01])
+def test_driver_resistance_takes_the_interval_below_the_limit(limit):
+    # At a breakpoint the interval is the one below it, never the one above
+    resistance = driver_resistance(SLEW_TABLE, 0.55, limit, THRESHOLDS, "rise", 1e-9, 1e-12)
+    assert resistance == pytest.approx(40 / 9 / math.log(4) * 1000, rel=1e-9)
+
+
 def test_fall_uses_the_fall_slew_band():
-    resistance = driver_resistance(SLEW_TABLE, 0.1, THRESHOLDS, "fall", 1e-9, 1e-12)
+    resistance = driver_resistance(SLEW_TABLE, 0.1, 0.1, THRESHOLDS, "fall", 1e-9, 1e-12)
     assert resistance == pytest.approx(4 / math.log(0.7 / 0.3) * 1000, rel=1e-9)
 
 
 def test_driver_resistance_undoes_the_slew_derate():
     # Under a derate of 0.5 a table slew is twice the threshold time, so the same table means half the resistance.
     thresholds = dataclasses.replace(THRESHOLDS, derate=0.5)
-    resistance = driver_resistance(SLEW_TABLE, 0.55, thresholds, "rise", 1e-9, 1e-12)
+    resistance = driver_resistance(SLEW_TABLE, 0.55, 0.1, thresholds, "rise", 1e-9, 1e-12)
     assert resistance == pytest.approx(0.5 * 3.5 / math.log(4) * 1000, rel=1e-9)
 
 
-def test_slew_falling_over_the_last_interval_fails():
+def test_slew_falling_inside_the_limit_fails():
     table = Table(SLEW_TABLE.index_1, SLEW_TABLE.index_2,
                   [[0.01, 0.04, 0.03], [0.02, 0.05, 0.04], [0.2, 0.25, 0.24]])
-    with pytest.raises(SweepError, match="falls over its last load interval"):
-        driver_resistance(table, 0.55, THRESHOLDS, "rise", 1e-9, 1e-12)
+    with pytest.raises(SweepError, match="falls from load 0.01 to max_capacitance 0.1"):
+        driver_resistance(table, 0.55, 0.1, THRESHOLDS, "rise", 1e-9, 1e-12)
+
+
+def test_limit_just_past_the_last_breakpoint_fails():
+    with pytest.raises(SweepError, match="max_capacitance 0.100001 lies beyond the slew table's last load 0.1"):
+        driver_resistance(SLEW_TABLE, 0.55, 0.100001, THRESHOLDS, "rise", 1e-9, 1e-12)
+
+
+@pytest.mark.parametrize("limit", [0.001, 0.0005])
+def test_limit_at_or_below_the_first_breakpoint_fails(limit):
+    with pytest.raises(SweepError, match="at or below the slew table's first load 0.001"):
+        driver_resistance(SLEW_TABLE, 0.55, limit, THRESHOLDS, "rise", 1e-9, 1e-12)
+
+
+# WRITTEN MAX_CAPACITANCE
+
+# Our own tiny_buf in ns and pF, written by our writer over tiny.lib. Halfway between slews 0.1 and 1.0
+# its rise slew is 0.275, 0.35, 0.47 and 0.57 ns at 0.01, 0.04, 0.08 and 0.16 pF, a slope of 2.5, 3.0
+# and 1.25 ns/pF over the three intervals.
+SLEWS = [0.1, 1.0]
+LOADS = [0.01, 0.04, 0.08, 0.16]
+RISE_SLEW = [[0.05, 0.11, 0.21, 0.29], [0.5, 0.59, 0.73, 0.85]]
+HALFWAY = 0.55
+
+
+def own_tables(delay_loads=LOADS, slew_loads=LOADS):
+    delay = Table(SLEWS, delay_loads, [[0.02 + load for load in delay_loads], [0.3 + load for load in delay_loads]])
+    slew = Table(SLEWS, slew_loads, [row + [row[-1] + 0.1] * (len(slew_loads) - len(LOADS)) for row in RISE_SLEW])
+    return delay, slew
+
+
+def write_own(path, max_capacitance, delay_loads=LOADS, slew_loads=LOADS):
+    delay, slew = own_tables(delay_loads, slew_loads)
+    tables = dict(zip(TABLE_KINDS, (delay, delay, slew, slew)))
+    model = CellModel("tiny_buf", 3.75, "tiny_buf", [InputPin("A", 0.002, 0.0021, 0.0019, 1.0)],
+                      [OutputPin("X", "(A)", max_capacitance, 1.0,
+                                 [TimingGroup("A", "positive_unate", None, tables)])])
+    return write_library(path, read_header(TINY), model, read_cell(TINY, "tiny_buf"), "tests")
+
+
+def read_own(path):
+    cell = read_cell(path, "tiny_buf")
+    (arc,) = timing_arcs(cell)
+    tables = (arc.tables["cell_rise"], arc.tables["rise_transition"])
+    return written_max_capacitance(path, cell, "X", tables), tables[1]
+
+
+def own_thresholds(path):
+    return Thresholds.from_header(header_from_group(read_header(path)))
+
+
+def test_loads_are_shares_of_max_capacitance_between_breakpoints(tmp_path):
+    limit, _ = read_own(write_own(tmp_path / "own.lib", 0.06))
+    loads = study_loads(limit, 1e-12)
+    assert [share for share, _ in loads] == [0.1, 0.4, 0.8]
+    assert [capacitance for _, capacitance in loads] == pytest.approx([6e-15, 24e-15, 48e-15], rel=1e-12)
+
+
+def test_driver_resistance_from_the_interval_below_max_capacitance(tmp_path):
+    # 3.0 ns/pF from 0.04 to 0.06 pF, times the derate of 0.5, over ln 4 for 20 to 80 %
+    path = write_own(tmp_path / "own.lib", 0.06)
+    limit, slew_table = read_own(path)
+    resistance = driver_resistance(slew_table, HALFWAY, limit, own_thresholds(path), "rise", 1e-9, 1e-12)
+    assert resistance == pytest.approx(1500.0 / math.log(4), rel=1e-9)
+
+
+def test_max_capacitance_at_the_last_breakpoint_gives_the_last_interval(tmp_path):
+    # 1.25 ns/pF from 0.08 to 0.16 pF, the figure of the table's last load interval
+    path = write_own(tmp_path / "own.lib", 0.16)
+    limit, slew_table = read_own(path)
+    resistance = driver_resistance(slew_table, HALFWAY, limit, own_thresholds(path), "rise", 1e-9, 1e-12)
+    assert limit == 0.16
+    assert resistance == pytest.approx(625.0 / math.log(4), rel=1e-9)
+    assert [capacitance for _, capacitance in study_loads(limit, 1e-12)] == pytest.approx(
+        [0.016e-12, 0.064e-12, 0.128e-12], rel=1e-12)
+
+
+def test_routed_capacitance_takes_its_share_of_max_capacitance(tmp_path):
+    limit, _ = read_own(write_own(tmp_path / "own.lib", 0.06))
+    assert study_loads(limit, 1e-12, capacitances=[0.03e-12, 0.09e-12]) == [
+        (pytest.approx(0.5, rel=1e-12), 0.03e-12), (pytest.approx(1.5, rel=1e-12), 0.09e-12)]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("            max_capacitance : 0.06;\n", "", "no max_capacitance"),
+    ("max_capacitance : 0.06;", "max_capacitance : 0.0x6;", "max_capacitance '0.0x6' is not a number"),
+    ("max_capacitance : 0.06;", 'max_capacitance : "";', "max_capacitance '' is not a number"),
+    ("max_capacitance : 0.06;", "max_capacitance : 0;", "max_capacitance '0' is not a positive number"),
+    ("max_capacitance : 0.06;", "max_capacitance : -0.06;", "max_capacitance '-0.06' is not a positive number"),
+    ("max_capacitance : 0.06;", "max_capacitance : nan;", "max_capacitance 'nan' is not a positive number"),
+])
+def test_bad_max_capacitance_fails_with_file_and_pin(tmp_path, old, new, problem):
+    path = write_own(tmp_path / "own.lib", 0.06)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SweepError) as error:
+        read_own(path)
+    assert str(error.value) == f"{path} pin X: {problem}"
+
+
+def test_max_capacitance_just_past_the_last_load_fails(tmp_path):
+    path = write_own(tmp_path / "own.lib", 0.1600001)
+    with pytest.raises(SweepError) as error:
+        read_own(path)
+    assert str(error.value) == \
+        f"{path} pin X: max_capacitance 0.1600001 lies beyond the last load 0.16 of our own tables"
+
+
+@pytest.mark.parametrize("delay_loads, slew_loads", [(LOADS, LOADS + [0.2]), (LOADS + [0.2], LOADS)])
+def test_max_capacitance_is_held_to_the_shorter_of_our_tables(tmp_path, delay_loads, slew_loads):
+    read_own(write_own(tmp_path / "inside.lib", 0.16, delay_loads, slew_loads))
+    path = write_own(tmp_path / "past.lib", 0.17, delay_loads, slew_loads)
+    with pytest.raises(SweepError, match="max_capacitance 0.17 lies beyond the last load 0.16 of our own tables"):
+        read_own(path)
 
 
 # ARCS OF THE KIT
@@ -105,6 +238,64 @@ def test_selection_of_an_arc_the_cell_lacks_fails():
     selection = Selection(arcs=((CELL, "C", "rise"),))
     with pytest.raises(SweepError, match=f"no such arc to sweep: {CELL} C rise"):
         study_arcs(["xnor2_1"], CORNER, selection=selection)
+
+
+def written_xnor2_1(folder, committed, limit):
+    """Our committed xnor2_1 written again with max_capacitance at limit(every load breakpoint of its tables)."""
+    cell = read_cell(committed, CELL)
+    groups = timing_arcs(cell)
+    loads = sorted({load for group in groups for table in group.tables.values() for load in table.index_2})
+    inputs, outputs = [], []
+    for pin in cell.groups_of("pin"):
+        if pin.attribute("direction") == "input":
+            inputs.append(InputPin(pin.args[0], pin.number("capacitance"), pin.number("rise_capacitance"),
+                                   pin.number("fall_capacitance"), pin.number("max_transition")))
+        elif pin.attribute("direction") == "output":
+            timing = [TimingGroup(group.related_pin, group.timing_sense, group.when, group.tables)
+                      for group in groups if group.output_pin == pin.args[0]]
+            outputs.append(OutputPin(pin.args[0], pin.attribute("function"), limit(loads),
+                                     pin.number("max_transition"), timing))
+    kit = Kit().liberty(CORNER)
+    model = CellModel(CELL, cell.number("area"), cell.attribute("cell_footprint", None), inputs, outputs)
+    return write_library(folder / f"{CELL}.lib", read_header(kit), model, read_cell(kit, CELL), "tests")
+
+
+COMMITTED = REPO / "liberty" / CORNER / f"{CELL}.lib"
+needs_library = pytest.mark.skipif(not COMMITTED.is_file(), reason=f"no {COMMITTED.name} under liberty/{CORNER}")
+
+
+@needs_netlists
+@needs_library
+def test_sweep_loads_and_driver_resistance_follow_the_written_max_capacitance(tmp_path):
+    # Halfway between two neighbours among the load breakpoints of all our tables, so inside an interval of each
+    written_xnor2_1(tmp_path, COMMITTED, lambda loads: (loads[-3] + loads[-2]) / 2)
+    sweep = Sweep(["xnor2_1"], own_dir=tmp_path, selection=Selection(arcs=((CELL, "B", "fall"),)))
+    assert len(sweep.arcs) == 2
+    for arc in sweep.arcs.values():
+        table = arc.tables[("own", "slew")]
+        start = max(load for load in table.index_2 if load < arc.max_capacitance)
+        assert arc.max_capacitance < table.index_2[-1] and arc.max_capacitance not in table.index_2
+
+        points = [point for point in sweep.lumped_points(arc) if point.state == 0]
+        for slew in arc.slews():
+            at_slew = [point for point in points if point.slew == slew]
+            assert [point.share for point in at_slew] == [0.1, 0.4, 0.8]
+            assert [point.capacitance for point in at_slew] == pytest.approx(
+                [share * arc.max_capacitance * 1e-12 for share in (0.1, 0.4, 0.8)], rel=1e-12)
+
+            slope = (bilinear(table, slew, arc.max_capacitance) - bilinear(table, slew, start)) / \
+                (arc.max_capacitance - start)
+            lower, upper = sweep.thresholds.slew_band(arc.output_edge)
+            expected = slope * sweep.thresholds.derate / math.log((1 - lower) / (1 - upper)) * 1e3
+            assert [point.driver_resistance for point in at_slew] == pytest.approx([expected] * 3, rel=1e-9)
+
+
+@needs_netlists
+@needs_library
+def test_sweep_refuses_our_library_past_its_last_load(tmp_path):
+    path = written_xnor2_1(tmp_path, COMMITTED, lambda loads: loads[-1] * 1.001)
+    with pytest.raises(SweepError, match=f"{re.escape(str(path))} pin Y: max_capacitance .* lies beyond the last load"):
+        Sweep(["xnor2_1"], own_dir=tmp_path, selection=Selection(arcs=((CELL, "B", "fall"),)))
 
 
 @needs_netlists
