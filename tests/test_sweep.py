@@ -144,7 +144,7 @@ def own_tables(delay_loads=LOADS, slew_loads=LOADS):
 def write_own(path, max_capacitance, delay_loads=LOADS, slew_loads=LOADS):
     delay, slew = own_tables(delay_loads, slew_loads)
     tables = dict(zip(TABLE_KINDS, (delay, delay, slew, slew)))
-    model = CellModel("tiny_buf", 3.75, "tiny_buf", [InputPin("A", 0.002, 0.0021, 0.0019, 1.0)],
+    model = CellModel("tiny_buf", 3.75, "tiny_buf", [InputPin("A", 0.002, 0.0021, 0.0019, 1.5)],
                       [OutputPin("X", "(A)", max_capacitance, 1.0,
                                  [TimingGroup("A", "positive_unate", None, tables)])])
     return write_library(path, read_header(TINY), model, read_cell(TINY, "tiny_buf"), "tests")
@@ -220,7 +220,9 @@ def test_max_capacitance_just_past_the_last_load_fails(tmp_path):
 
 
 @pytest.mark.parametrize("delay_loads, slew_loads", [(LOADS, LOADS + [0.2]), (LOADS + [0.2], LOADS)])
-def test_max_capacitance_is_held_to_the_shorter_of_our_tables(tmp_path, delay_loads, slew_loads):
+def test_max_capacitance_is_held_to_the_shorter_of_our_tables(tmp_path, monkeypatch, delay_loads, slew_loads):
+    # Our writer refuses two indexes in one pin pair, so a file from elsewhere is written past that check
+    monkeypatch.setattr("ipolate.liberty.write._check_shared_index", lambda cell: None)
     read_own(write_own(tmp_path / "inside.lib", 0.16, delay_loads, slew_loads))
     path = write_own(tmp_path / "past.lib", 0.17, delay_loads, slew_loads)
     with pytest.raises(SweepError, match="max_capacitance 0.17 lies beyond the last load 0.16 of our own tables"):
