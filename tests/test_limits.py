@@ -257,13 +257,20 @@ def test_load_just_under_max_capacitance_passes_the_receiver(cell, tmp_path):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("cell", committed_outputs())
-def test_load_just_over_max_capacitance_flags_the_receiver(cell, tmp_path):
+def test_load_just_over_max_capacitance_flags_the_receiver_or_the_output(cell, tmp_path):
     folder = COMMITTED.parent
     output = next(pin for pin in read_cell(folder / f"{cell}.lib", cell).groups_of("pin")
                   if pin.attribute("direction") == "output")
     receiver = tightest_input(folder)
     load = output.number("max_capacitance") * (1 + SHARE) - min(receiver[4])
     report = check_receiver(folder, folder / f"{cell}.lib", cell, load, tmp_path)
+    if output.number("max_transition") < receiver[5] * (1 - 1e-9):
+        # Capped at the last load index, where the slew is still short of the default. OpenSTA's violators
+        # list leaves out a max_capacitance overload of under about 1 fF, so the output's own slew limit is
+        # what shows here.
+        assert f"{INSTANCE}/{output.args[0]}" in report.get("max slew", {})
+        assert f"{RECEIVER}/{receiver[1]}" not in report.get("max slew", {})
+        return
     assert f"{RECEIVER}/{receiver[1]}" in report.get("max slew", {})
     limit, slew, _ = report["max slew"][f"{RECEIVER}/{receiver[1]}"]
     assert limit == pytest.approx(receiver[5], abs=1e-4) and slew > limit
