@@ -114,9 +114,9 @@ not built yet says so, and that part stands on ``signoff/pending``.
        OpenSTA flagged buf_8 X at 2.64 ns for a 2 ns input into 2 pF, inside our tables (library of
        run ``20261220-6796552-library-1``).
      - high
-     - ``max_transition`` on every pin and ``default_max_transition`` from our own tables.
-     - ``tests/test_limits.py``: 2 ns into 2 pF passes, and a slew or load 0.2% past the
-       characterised range is flagged.
+     - ``max_transition`` on every pin from our own tables, and the output limits of the row on
+       receiving inputs below.
+     - ``tests/test_limits.py``: an input slew or a load 0.2% past its limit is flagged.
    * - Delay and slew of one point were each taken from whichever side state was slowest for that
        quantity, so mux2i_2 A0 rising at 0.1225 ns into 7.35 fF would be written with 90.96 ps and
        67.84 ps, a pair of no real state (``test_mux2i_2_a0_slew_belongs_to_the_written_delay``).
@@ -221,4 +221,43 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - ``tests/test_routed.py::test_fixture_text_keeps_a_bidirectional_port``,
        ``test_a_unit_scale_that_is_not_a_number_is_refused``, ``test_a_pin_with_no_cell_after_d_is_refused``
        and ``test_a_missing_figure_leaves_the_other_points_error``.
-
+   * - Each table had its own refined index, so the two groups of xnor2_1 B differed (8 by 8 against 9 by
+       8). ABC's Liberty reader merges the groups of one related pin only where their indexes are equal
+       and skipped the slow ``negative_unate`` group, timing the xnor2_1 output at 809.5 ps where
+       OpenSTA gives 1.006 ns. mux2i_2 S had the same fault, and Yosys mapped with no message.
+     - high
+     - One index per output and related pin, shared by every group and table, every point simulated,
+       groups in the kit's order. The writer refuses two indexes in one pin pair.
+     - ``make abc`` in CI: ABC against OpenSTA through xnor2_1 A and B and mux2i_2 S, on our library and
+       the kit's, within 1%, with the old xnor2_1 file as a planted case that must fail;
+       ``tests/test_characterise.py::test_the_exact_group_gains_the_breakpoints_of_the_curved_one``
+       and ``tests/test_liberty.py::test_groups_of_one_pin_pair_on_two_indexes_fail``.
+   * - ``max_capacitance`` was the kit's last load index, so the output ``max_transition`` reached
+       1.864 ns on a2111o_1 where every input allows 1.5 ns, and OpenSTA flagged the receiving input at
+       87% of ``max_capacitance``. buf_8 wrote ``default_max_transition : 5`` against 1.5 in the other
+       files.
+     - medium
+     - ``default_max_transition`` is the header's. An output's ``max_capacitance`` is the load at which
+       its slowest transition table at the largest input slew reaches it, capped at the last load
+       index (buf_8 X 1.131 pF, run ``20261220-7199925-library-1``), and the writer refuses an output
+       limit over it or an input limit under it.
+     - ``tests/test_limits.py``: a load 0.2% under ``max_capacitance`` at the largest input slew gives no
+       violation and 0.2% over flags the receiving input, on every written cell;
+       ``tests/test_characterise.py`` limit cases (between two loads, in the last interval, never, both
+       orders); the limits table of ``reports/characterisation_tt_025C_1v80.md``.
+   * - Loading the corner's whole section of the combined models cost about 3 s of CPU a batch, 57.3%
+       of the CI sample's CPU on 8 workers (run ``20261220-9499949-sample-1``).
+     - medium
+     - ``ipolate models`` writes a model file per corner with the section's parameters,
+       ``models_global`` and ``models_fet`` only, and every deck includes it. A netlist with a device it
+       does not define fails before any ngspice run.
+     - ``tests/test_corner_models.py``: equal delay and slew with both includes at one point of each of the
+       four locked corners; ``ipolate compare`` of the whole library with both includes
+       (runs ``20261220-9499949-characterise-1`` and ``20261220-7199925-library-1``, 12,468 points, no
+       move); ``make bench``.
+   * - The study drove buf_8 with 2 and 4 pF (40% and 80% of its 5 pF index), beyond its written limit of
+       1.131 pF.
+     - low
+     - Study loads are shares of the written ``max_capacitance``, and the driver resistance comes from
+       the last load interval inside it.
+     - ``tests/test_sweep.py`` limit cases with hand-made figures; ``make study`` (``reports/study.md``).

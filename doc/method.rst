@@ -5,9 +5,18 @@ We characterise each cell from its own layout. Magic extracts the kit's ``.mag``
 technology, keeping coupling capacitance and no resistance, into ``build/extracted/CELL.spice``.
 ``signoff`` simulates that same file, so the netlist we characterise is the one that is judged.
 
-Every simulation loads the combined device models (``libs.tech/combined/sky130.lib.spice``) at the
-corner's process section, and sets the corner's supply and temperature. The corner name must agree with
-the default operating conditions of the kit's Liberty for that corner, otherwise the run stops.
+Every simulation includes a model file of the corner, ``build/models/CORNER.spice``, and sets the
+corner's supply and temperature. ``ipolate models`` writes it from the corner's process section of the
+combined device models (``libs.tech/combined/sky130.lib.spice``). It keeps the section's ``.param`` lines,
+its ``continuous/`` parameter files, ``models_global.spice`` and ``models_fet.spice``, and leaves out the
+bipolar, diode, resistor, capacitor, SONOS and SRAM models that no standard cell uses. Loading the whole
+section cost about 3 s of CPU a batch, 57.3% of the CI sample's CPU on 8 workers. An include that the
+writer neither keeps nor knows to be unused stops it, and so does a netlist device that the file does
+not define, before any ngspice run. The whole library at tt_025C_1v80 came out the same with both includes
+(``ipolate compare`` of runs ``20261220-9499949-characterise-1`` and ``20261220-7199925-library-1``, no
+move on any of 12,468 points), and ``tests/test_corner_models.py`` holds one point of each locked corner
+to the whole section. The corner name must agree with the default operating conditions of the kit's
+Liberty for that corner, otherwise the run stops.
 
 Header and stimulus
 -------------------
@@ -46,9 +55,11 @@ file. Each ngspice process is single-threaded, and each worker has its own folde
 Each refinement round waits for its slowest batch, so the points of a round are dealt into batches of
 about equal cost, counted in transient steps (the stop time over the step limit). A side state's points
 are split where they hold more than one worker's share of the round, but never into batches of fewer
-than 25,000 steps, because loading the models costs about as much CPU as that many steps. A least-squares
-fit over the 41 batches of run ``20261220-966ceaf-characterise-1`` (buf_8 and nand3b_1 on 8 workers)
-gave 5.6 CPU seconds a batch and 0.22 ms a step. The costliest batches are started first.
+than 3,000 steps, because starting a batch costs about as much CPU as that many steps. A least-squares
+fit over the 116 batches of the library run ``20261220-7199925-library-1`` (8 workers, corner model
+file) gave 0.53 CPU seconds a batch and 0.19 ms a step. With the whole model section the same fit had
+given 5.6 CPU seconds a batch and 0.22 ms a step (41 batches of run ``20261220-966ceaf-characterise-1``),
+and the floor was 25,000 steps. The costliest batches are started first.
 
 * The stop time is the end of the input ramp, plus the kit's delay at that point, plus five Elmore time
   constants of the driver and load, plus three unloaded output slews. The driver resistance comes from

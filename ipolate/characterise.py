@@ -24,7 +24,7 @@ MAX_BREAKPOINTS = 12
 MAX_DOUBLINGS = 2
 STEPS_PER_EDGE = 20
 STEP_RANGE = (0.5e-12, 20e-12)
-MIN_BATCH_STEPS = 25000     # transient steps that cost about as much CPU as loading the models
+MIN_BATCH_STEPS = 3000      # transient steps that cost about as much CPU as starting a batch
 
 
 class CharacteriseError(RuntimeError):

@@ -431,9 +431,9 @@ def test_batch_parts_spread_a_round_over_the_workers():
     assert batch_parts(points, round_cost=320000, workers=1) == 1
 
 
-@pytest.mark.parametrize("steps, parts", [(49999, 1), (50000, 2), (24999, 1)])
+@pytest.mark.parametrize("steps, parts", [(5999, 1), (6000, 2), (2999, 1)])
 def test_batch_parts_are_never_cheaper_than_a_model_load(steps, parts):
-    assert MIN_BATCH_STEPS == 25000
+    assert MIN_BATCH_STEPS == 3000
     assert batch_parts(costed(steps / 2, steps / 2), round_cost=steps, workers=8) == parts
 
 

@@ -7,11 +7,17 @@ ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs o
 On a fresh machine with the tools below, two commands do all the set-up:
 
 ```
-make sample     # installs the Python packages, extracts the cells, characterises buf_8 and nand3b_1 at tt_025C_1v80
+make sample     # installs the Python packages, extracts the cells, writes the corner model files, characterises buf_8 and nand3b_1 at tt_025C_1v80
 make test       # runs the tests
 ```
 
-`make sample` writes `build/liberty/tt_025C_1v80/`. The committed library under `liberty/` comes from `make library`.
+`make sample` writes `build/liberty/tt_025C_1v80/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
+
+## Library contents
+
+Each cell has its own file under `liberty/CORNER/`, with the kit header's units, thresholds, derate, operating conditions, driver waveform and `default_max_transition`. Every timing group and table of one output and related pin shares one index. The pin limits come from our own tables (see `doc/method.rst`).
+
+The files hold no power data, neither `internal_power` nor `leakage_power`. OpenSTA's `report_power` then reports zero internal and leakage power with no warning, so its total is the switching power of the nets alone (4.050 µW against 6.791 µW with the kit's library for buf_8 into 50 fF, `tests/test_power.py`). Power from these files must not be used.
 
 ## Tools
 
@@ -21,6 +27,7 @@ make test       # runs the tests
 | Magic | C-only extraction of the kit's layouts |
 | OpenSTA (`sta`) | the timed path, `report_dcalc` on our SPEF, and reading every Liberty file written |
 | Yosys | reading the Liberty files written |
+| ABC (`yosys-abc`) | timing the binate inputs with our library, against OpenSTA |
 | sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
 | `signoff` | the project's sign-off |
 | Python 3.11 with NumPy, SciPy and matplotlib | measurement, table building, the study's knee search and histograms |
@@ -36,6 +43,7 @@ The raw files are read by a short reader of our own rather than spicelib.
 | command | what it does |
 |---|---|
 | `make extract` | Magic extraction of every listed cell into `build/extracted/` |
+| `make models` | a model file per locked corner in `build/models/CORNER.spice`: the corner section's `.param` lines, its `continuous/` parameter files, `models_global.spice` and `models_fet.spice`, which every deck includes in place of the whole section |
 | `make library` | every listed cell (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
 | `make sample` | the CI sample into `build/liberty/CORNER/` |
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
