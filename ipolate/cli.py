@@ -6,7 +6,9 @@ from pathlib import Path
 
 from . import characterise, runs
 from .extract import ExtractError
+from .interop import InteropError
 from .kit import Kit, KitError
+from .liberty.merge import MergeError
 from .liberty.read import LibertyError
 from .report import characterisation_report, write_report
 
@@ -187,6 +189,20 @@ def command_explain(args):
     return 0
 
 
+def command_merge(args):
+    from .liberty.merge import MERGED, corner_files, write_merged
+    files = args.files or corner_files(args.corner)
+    out = Path(args.out) if args.out else MERGED / f"{args.corner}.lib"
+    write_merged(files, out, args.corner)
+    print(f"merged {len(files)} files into {out}")
+    return 0
+
+
+def command_abc(args):
+    from . import interop
+    return interop.main(args.corner, args.lib)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ipolate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -273,11 +289,22 @@ def main(argv=None):
     explain.add_argument("--corner", default=SAMPLE_CORNER)
     explain.set_defaults(handler=command_explain)
 
+    merge = commands.add_parser("merge", help="one Liberty file of a corner's cells, for ABC and Yosys")
+    merge.add_argument("files", nargs="*", help="per-cell files, by default liberty/CORNER/*.lib")
+    merge.add_argument("--corner", default=SAMPLE_CORNER)
+    merge.add_argument("--out", help="default build/merged/CORNER.lib")
+    merge.set_defaults(handler=command_merge)
+
+    abc = commands.add_parser("abc", help="ABC stime against OpenSTA through every binate input")
+    abc.add_argument("--corner", default=SAMPLE_CORNER)
+    abc.add_argument("--lib", choices=("kit", "own", "both"), default="both")
+    abc.set_defaults(handler=command_abc)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, FileNotFoundError,
-            ValueError) as error:
+    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, MergeError, InteropError,
+            FileNotFoundError, ValueError) as error:
         print(f"ipolate: {error}", file=sys.stderr)
         return 2
 

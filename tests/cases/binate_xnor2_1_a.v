@@ -1,0 +1,18 @@
+// xnor2_1 A slowed by nand3b_1 and three o21ai_4 inputs, Y loaded by five o21ai_4 inputs.
+module binate_xnor2_1_a (in, drive_side, load_side, b, y, slow1, slow2, slow3, out1, out2, out3, out4, out5);
+  input in, drive_side, load_side, b;
+  output y, slow1, slow2, slow3, out1, out2, out3, out4, out5;
+  wire a;
+
+  sky130_fd_sc_hd__nand3b_1 drive (.A_N(drive_side), .B(in), .C(drive_side), .Y(a));
+  sky130_fd_sc_hd__o21ai_4 slow_load1 (.A1(a), .A2(load_side), .B1(load_side), .Y(slow1));
+  sky130_fd_sc_hd__o21ai_4 slow_load2 (.A1(a), .A2(load_side), .B1(load_side), .Y(slow2));
+  sky130_fd_sc_hd__o21ai_4 slow_load3 (.A1(a), .A2(load_side), .B1(load_side), .Y(slow3));
+
+  sky130_fd_sc_hd__xnor2_1 dut (.A(a), .B(b), .Y(y));
+  sky130_fd_sc_hd__o21ai_4 load1 (.A1(y), .A2(load_side), .B1(load_side), .Y(out1));
+  sky130_fd_sc_hd__o21ai_4 load2 (.A1(y), .A2(load_side), .B1(load_side), .Y(out2));
+  sky130_fd_sc_hd__o21ai_4 load3 (.A1(y), .A2(load_side), .B1(load_side), .Y(out3));
+  sky130_fd_sc_hd__o21ai_4 load4 (.A1(y), .A2(load_side), .B1(load_side), .Y(out4));
+  sky130_fd_sc_hd__o21ai_4 load5 (.A1(y), .A2(load_side), .B1(load_side), .Y(out5));
+endmodule
