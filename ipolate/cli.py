@@ -322,8 +322,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, CornerModelError, MergeError,
-            InteropError,
-            FileNotFoundError, ValueError) as error:
+            InteropError, FileNotFoundError, ValueError) as error:
         print(f"ipolate: {error}", file=sys.stderr)
         return 2
 

@@ -300,9 +300,6 @@ def planted_library(folder):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(raises=MergeError, strict=True,
-                   reason="the committed buf_8 file writes default_max_transition 5 where the other five write 1.5, "
-                          "so the merge refuses the corner until the library is written again")
 def test_unshared_index_fails_on_xnor2_1_b(tmp_path):
     arrivals = {row.netlist: row for row in check([("planted", planted_library(tmp_path))], tmp_path)}
     assert not arrivals["xnor2_1 B"].within
@@ -310,11 +307,6 @@ def test_unshared_index_fails_on_xnor2_1_b(tmp_path):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(raises=(MergeError, AssertionError), strict=True,
-                   reason="committed library (4f0700a): ABC against OpenSTA 1273.5 against 1314.4 ps (-3.12%) through "
-                          "xnor2_1 A, 827.5 against 1315.6 ps (-37.10%) through xnor2_1 B, 1083.3 against 1122.6 ps "
-                          "(-3.50%) through mux2i_2 S; its buf_8 file also writes default_max_transition 5, which "
-                          "the merge refuses")
 def test_own_library_agrees(tmp_path):
     merged = write_merged(corner_files(CORNER, COMMITTED), tmp_path / "merged.lib", CORNER)
     arrivals = check([("own", merged)], tmp_path)
