@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract models library sample remeasure-sample path dcalc study study-sample routed-nets bench signoff ci
+.PHONY: install test extract models library sample remeasure-sample path dcalc abc study study-sample routed-nets bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -40,6 +40,9 @@ path: extract models
 
 dcalc:
 	$(IPOLATE) dcalc -j $(JOBS) $(CELLS)
+
+abc: install
+	$(IPOLATE) abc
 
 study: extract models
 	$(IPOLATE) study -j $(JOBS) --report reports/study.md

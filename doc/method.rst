@@ -137,7 +137,15 @@ where their indexes are equal, skips a group whose index differs and keeps the f
 a grid per table it dropped the slow ``negative_unate`` group of xnor2_1 B (8 by 8 against 9 by 8) and
 timed that input from the fast group alone, 809.5 ps at the xnor2_1 output where OpenSTA gives
 1.006 ns, with no message from Yosys. ``make abc`` times a small netlist through each binate input with
-ABC and OpenSTA on the same library and holds them to 1%.
+ABC and OpenSTA on the same library and holds them to 1%. On the library of run
+``20261220-7199925-library-1`` the two agree to 0.00% through xnor2_1 A and B and mux2i_2 S (run
+``20261220-51e0dca-abc-1``), as they do on the kit's library.
+
+Note that ABC keeps one sense for a binate pin, the first group's, and applies the larger of the groups'
+tables to that sense's input edge. Even on the kit's library it then disagrees with OpenSTA where the
+other input edge arrives later at the pin. The netlists of ``make abc`` (``tests/cases/binate_*.v``) drive
+each binate input from nand3b_1, where the kit's library agrees, so the check shows that ABC reads our
+groups as it reads the kit's, not that ABC times every binate path as OpenSTA does.
 
 Power
 -----

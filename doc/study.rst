@@ -209,17 +209,17 @@ net's share is its total capacitance over the driving pin's ``max_capacitance``.
 Findings
 ~~~~~~~~
 
-The figures below are from run ``20261220-b955a4a-study-1``, whose report is ``reports/study.md``. In
-the library that run read, every output pin's ``max_capacitance`` stood at the last load breakpoint of
-our tables, which is also the last of the kit's index.
+The figures below are from run ``20261220-00322a0-study-1``, whose report is ``reports/study.md``. It
+read the library of run ``20261220-7199925-library-1``, whose output limits stop at the default slew, so
+buf_8 was swept to 80% of 1.131 pF where the earlier study (run ``20261220-b955a4a-study-1``) went to 4 pF.
 
-- The knee lies between 0.153 and 3.36 driver resistances over the 480 swept nets, with a median of
-  0.332, and every net departs within the sweep. It falls as the capacitance grows and comes earlier on
-  the ladder than on the pi (median 0.186 against 0.294 driver resistances at 80% of ``max_capacitance``).
-- Above the driver resistance the lumped lookup misses ngspice's driver-pin delay by a median of 47.5%
-  on the kit's tables and 48.4% on ours, where ``dmp_ceff_elmore`` misses by 8.8% and 3.1%. At the far
-  end the lookup misses by 49.9% and 48.2% and ``dmp_ceff_elmore`` by 3.8% and 1.6%.
-- At R = 0 our tables are 0.08% from ngspice at the median and the kit's 7.4%, so on the kit's tables
+- The knee lies between 0.154 and 3.84 driver resistances over the 480 swept nets, with a median of
+  0.352, and every net departs within the sweep. It falls as the capacitance grows and comes earlier on
+  the ladder than on the pi (median 0.195 against 0.304 driver resistances at 80% of ``max_capacitance``).
+- Above the driver resistance the lumped lookup misses ngspice's driver-pin delay by a median of 44.2%
+  on the kit's tables and 45.0% on ours, where ``dmp_ceff_elmore`` misses by 8.2% and 3.0%. At the far
+  end the lookup misses by 48.2% and 47.1% and ``dmp_ceff_elmore`` by 3.7% and 1.5%.
+- At R = 0 our tables are 0.11% from ngspice at the median and the kit's 7.2%, so on the kit's tables
   most of the error below the driver resistance is the table's own offset.
 - None of the 11 routed gcd nets departs from its lumped load by the knee limit. The largest departure
   is 0.39 of it, on net370 (buf_8, 140 ohm to the far end, 21 fF).

@@ -52,6 +52,8 @@ The raw files are read by a short reader of our own rather than spicelib.
 | `make study` | the RC sweep of every arc of the listed cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that our cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
+| `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
+| `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
