@@ -64,21 +64,21 @@ The raw files are read by a short reader of our own rather than spicelib.
 
 ## Cost
 
-`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80, 1,692 points). The figures below are from the sample runs named in the first row. CPU seconds for the same work have varied by up to 30% between runs on this machine (1,120 and 1,448 s for two runs of the library).
+`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80) and times one load of the models in ngspice. The table puts the sample before the corner model file and the shared index (code at 9499949, whole model section, 1,692 points) beside the sample after them (code at 90d6697, 1,968 points). All four runs were made on this machine with `make sample` and `make bench`, the two-worker runs pinned to two cores with `taskset -c 0,1`. CPU seconds for the same work have varied by up to 30% between runs on this machine (1,120 and 1,448 s for two runs of the library).
 
-| figure | 8 workers | 2 workers |
-|---|---|---|
-| run | `20261220-4f0700a-sample-1` (`make sample`) | `20261220-4f0700a-sample-1` (CI, two cores) |
-| batches | 22 | 15 |
-| elapsed seconds | 50.2 | 91.8 |
-| ngspice CPU seconds | 265.3 | 167.7 |
-| CPU seconds a point, less model loading | 0.079 | 0.045 |
-| CPU seconds to load the models | 6.00 | 6.15 |
-| parallel efficiency | 66.0% | 91.4% |
+| figure | before, 8 workers | after, 8 workers | before, 2 workers | after, 2 workers |
+|---|---|---|---|---|
+| run | `20261220-9499949-sample-1` | `20261220-90d6697-sample-1` | `20261220-9499949-sample-2` | `20261220-90d6697-sample-2` |
+| points | 1,692 | 1,968 | 1,692 | 1,968 |
+| batches | 22 | 31 | 15 | 17 |
+| elapsed seconds | 61.6 | 22.6 | 131.4 | 66.5 |
+| ngspice CPU seconds | 317.0 | 146.5 | 244.3 | 126.7 |
+| CPU seconds a point, less model loading | 0.080 | 0.073 | 0.074 | 0.063 |
+| CPU seconds to load the models | 8.26 | 0.11 | 7.90 | 0.21 |
+| share of CPU spent loading models | 57.3% | 2.3% | 48.5% | 2.8% |
+| parallel efficiency | 64.3% | 81.1% | 93.0% | 95.3% |
 
-The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 478 s on 8 workers, 0.595 CPU seconds a point (run `20261220-b955a4a-study-1`). Its CI sample, `make study-sample`, took 85 s on two cores (run `20261220-d3c5b7e-study-sample-1`).
-
-Before batches were split across workers, the code at 6b9a23a ran the same sample on 8 workers in 90.4 s, with 15 batches and a parallel efficiency of 36.3%. The full library at tt_025C_1v80 (11,016 points) took 168 s on 8 workers in run `20261220-923a6a6-library-1`.
+The shared index adds 16% to the sample's points, and the corner model file takes the loading share from about half the CPU to under 3%. The full library at tt_025C_1v80 (12,468 points) took 100 s on 8 workers in run `20261220-7199925-library-1`, against 168 s for 11,016 points in run `20261220-923a6a6-library-1`. The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 205 s on 7 workers, 0.207 CPU seconds a point (run `20261220-00322a0-study-1`), against 478 s on 8 workers and 0.595 CPU seconds a point before (run `20261220-b955a4a-study-1`).
 
 ## Method
 
