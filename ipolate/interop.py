@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import runs
+from . import runs, sta
 from .kit import Kit, KitError
 from .liberty.merge import MERGED, MergeError, corner_files, write_merged
 
@@ -44,7 +44,7 @@ class Netlist:
 # groups' tables to the input edge of that sense, where OpenSTA times both senses. The two agree only
 # where that edge (a fall, in the kit's order) is the later and slower one at the pin, so every binate
 # input is driven by nand3b_1, whose falling output is the slower. Driven by o21ai_4 instead, mux2i_2 S
-# differs by up to 25% even with the kit's library.
+# misses 1% even with the kit's library.
 NETLISTS = (
     Netlist("sky130_fd_sc_hd__xnor2_1", "A", CASES / "binate_xnor2_1_a.v"),
     Netlist("sky130_fd_sc_hd__xnor2_1", "B", CASES / "binate_xnor2_1_b.v"),
@@ -169,27 +169,15 @@ class AbcTiming:
     path: list[AbcNode]
 
 
-class _Lines:
+class _Lines(sta._Lines):
     def __init__(self, text, tool):
-        self.lines = text.splitlines()
-        self.index = 0
+        super().__init__(text)
         self.tool = tool
 
     def fail(self, problem):
         if self.index < len(self.lines):
             raise InteropError(f"{self.tool} line {self.index + 1}: {problem}: {self.lines[self.index].strip()!r}")
         raise InteropError(f"{self.tool} output ends early: {problem}")
-
-    def peek(self):
-        return self.lines[self.index] if self.index < len(self.lines) else None
-
-    def take(self, pattern, what):
-        line = self.peek()
-        match = pattern.match(line) if line is not None else None
-        if match is None:
-            self.fail(f"expected {what}")
-        self.index += 1
-        return match
 
     def rest_blank(self):
         while self.peek() is not None:

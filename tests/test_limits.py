@@ -97,8 +97,6 @@ def violators(report: str) -> dict[str, dict[str, tuple[float, float, float]]]:
 
 
 def check_types(library: Path, run_dir: Path, slew: float, load: float) -> dict:
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
     (run_dir / "top.v").write_text(TOP)
     script = run_dir / "limits.tcl"
     script.write_text(
@@ -108,6 +106,12 @@ def check_types(library: Path, run_dir: Path, slew: float, load: float) -> dict:
         f"set_input_transition {slew:.9g} [get_ports A]\n"
         f"set_load {load:.9g} [get_ports X]\n"
         "report_check_types -max_slew -max_capacitance -violators -digits 4\n")
+    return run_check_types(script, run_dir)
+
+
+def run_check_types(script: Path, run_dir: Path) -> dict:
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -229,14 +233,7 @@ def check_receiver(folder: Path, cell_path: Path, cell: str, load: float, run_di
                       + "read_verilog top.v\nlink_design top\n" + slews
                       + f"set_load {load:.9g} [get_ports net]\n"
                       + "report_check_types -max_slew -max_capacitance -violators -digits 4\n")
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert not result.stderr.strip(), result.stderr
-    print(result.stdout)
-    return violators(result.stdout)
+    return run_check_types(script, run_dir)
 
 
 def committed_outputs():
