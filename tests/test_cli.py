@@ -47,10 +47,19 @@ def test_missing_run_fails(tmp_path, capsys, monkeypatch):
 
 @pytest.fixture(scope="module")
 def small_run(tmp_path_factory):
-    """buf_8 on the first two breakpoints of each kit axis: 2 x 2 grid, 18 points."""
+    """buf_8 on the last two slews and the first two loads of the kit's index: a 2 x 2 grid.
+
+    The largest slew is kept, because an input's max_transition may not fall under the default."""
     folder = tmp_path_factory.mktemp("run") / "small"
     patch = pytest.MonkeyPatch()
-    patch.setattr(characterise, "initial_axis", lambda axis: [float(x) for x in axis[:2]])
+    share_index = characterise.share_index
+
+    def small_grid(arcs):
+        for arc in arcs:
+            arc.slews, arc.loads = [arc.slews[-3], arc.slews[-1]], arc.loads[:2]
+        share_index(arcs)
+
+    patch.setattr(characterise, "share_index", small_grid)
     try:
         run = characterise.Characterisation(["buf_8"], "tt_025C_1v80", folder, workers=2).run()
     finally:
@@ -81,8 +90,12 @@ def test_pin_limits_are_the_ends_of_the_written_tables(small_run, tmp_path):
     transitions = [value for kind in ("rise_transition", "fall_transition") for row in tables[kind].values
                    for value in row]
     assert cell.group("pin", "A").number("max_transition") == pytest.approx(max(slews), rel=1e-9)
-    assert read_header(library).number("default_max_transition") == pytest.approx(max(slews), rel=1e-9)
-    assert output.number("max_transition") == pytest.approx(max(transitions), rel=1e-9)
+    assert read_header(library).number("default_max_transition") == 1.5
+
+    # Into these small loads no slew reaches the default, so the limits are the ends of the tables
+    assert max(transitions) < 1.5
+    assert output.number("max_transition") == pytest.approx(
+        max(tables[kind].values[-1][-1] for kind in ("rise_transition", "fall_transition")), rel=1e-9)
     assert output.number("max_capacitance") == pytest.approx(
         max(load for table in tables.values() for load in table.index_2), rel=1e-9)
 
