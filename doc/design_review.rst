@@ -229,7 +229,9 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - One index per output and related pin, shared by every group and table, every point simulated,
        groups in the kit's order. The writer refuses two indexes in one pin pair.
      - ``make abc`` in CI: ABC against OpenSTA through xnor2_1 A and B and mux2i_2 S, on our library and
-       the kit's, within 1%, with the old xnor2_1 file as a planted case that must fail;
+       the kit's, within 1% (0.00% on ours, run ``20261220-51e0dca-abc-1``);
+       ``tests/test_interop.py::test_unshared_index_fails_on_xnor2_1_b``, the old xnor2_1 file as a
+       planted case that must fail;
        ``tests/test_characterise.py::test_the_exact_group_gains_the_breakpoints_of_the_curved_one``
        and ``tests/test_liberty.py::test_groups_of_one_pin_pair_on_two_indexes_fail``.
    * - ``max_capacitance`` was the kit's last load index, so the output ``max_transition`` reached
@@ -242,7 +244,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
        index (buf_8 X 1.131 pF, run ``20261220-7199925-library-1``), and the writer refuses an output
        limit over it or an input limit under it.
      - ``tests/test_limits.py``: a load 0.2% under ``max_capacitance`` at the largest input slew gives no
-       violation and 0.2% over flags the receiving input, on every written cell;
+       violation and 0.2% over flags the receiving input, on every written cell, and ngspice gives
+       buf_8 X 1.4999 ns at 5 ns into its 1.131 pF (``test_buf_8_slew_at_max_capacitance_against_ngspice``);
        ``tests/test_characterise.py`` limit cases (between two loads, in the last interval, never, both
        orders); the limits table of ``reports/characterisation_tt_025C_1v80.md``.
    * - Loading the corner's whole section of the combined models cost about 3 s of CPU a batch, 57.3%

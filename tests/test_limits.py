@@ -271,3 +271,40 @@ def test_load_just_over_max_capacitance_flags_the_receiver_or_the_output(cell, t
     assert f"{RECEIVER}/{receiver[1]}" in report.get("max slew", {})
     limit, slew, _ = report["max slew"][f"{RECEIVER}/{receiver[1]}"]
     assert limit == pytest.approx(receiver[5], abs=1e-4) and slew > limit
+
+
+# WRITTEN LIMITS FROM THE TABLES
+
+def test_buf_8_limit_lies_inside_its_kit_index():
+    from ipolate.characterise import output_limits
+    cell = read_cell(COMMITTED, CELL)
+    output = cell.group("pin", "X")
+    transitions = [table_from_group(table) for timing in output.groups_of("timing") for table in timing.groups
+                   if table.kind.endswith("_transition")]
+    default = read_header(COMMITTED).number("default_max_transition")
+    capacitance, transition = output_limits(transitions, default, f"{CELL} pin X")
+    assert min(table.index_2[-1] for table in transitions) == 5.0
+    assert 0.5 < capacitance < 5.0
+    assert output.number("max_capacitance") == pytest.approx(capacitance, rel=1e-9)
+    assert output.number("max_transition") == pytest.approx(transition, rel=1e-9) == default
+
+
+@pytest.mark.spice
+def test_buf_8_slew_at_max_capacitance_against_ngspice(tmp_path):
+    """A second simulation of the written limit: at the largest input slew into max_capacitance the slower
+    output edge takes default_max_transition, within the arc bound."""
+    from ipolate.characterise import Characterisation, arc_bound, point_key
+    output = read_cell(COMMITTED, CELL).group("pin", "X")
+    load = output.number("max_capacitance")
+    slew = read_cell(COMMITTED, CELL).group("pin", "A").number("max_transition")
+    run = Characterisation([CELL], CORNER, tmp_path)
+    run.run_dir.mkdir(parents=True, exist_ok=True)
+    plan = run.plans[CELL]
+    run.simulate({(CELL, number, 0): [(slew, load, 0)] for number in range(len(plan.arcs))}, "buf_8 limit")
+    assert plan.failure is None, plan.failure
+    transitions = {arc.output_edge: run.results[point_key(CELL, arc.group, 0, arc.input_edge, slew, load)].transition
+                   / run.time_unit for arc in plan.arcs}
+    print(f"buf_8 at {slew} ns into {load} pF: rise {transitions['rise']:.4f} ns, fall {transitions['fall']:.4f} ns")
+    slowest = max(transitions.values())
+    written = output.number("max_transition")
+    assert abs(slowest - written) <= arc_bound(slowest, run.time_unit)
