@@ -60,10 +60,8 @@ def arc_deck(cell, corner, models, netlist, ports, related_pin, output_pin, inpu
 FAR_NODE = "wfar"
 
 
-def cell_driver(models, process, netlist, cell, ports):
-    """Library lines and instance line of an extracted cell as the driver of a net deck.
-
-    models is the corner's model file, which already holds its process, so process is not used."""
+def cell_driver(models, netlist, cell, ports):
+    """Model and netlist lines and instance line of an extracted cell as the driver of a net deck."""
     libraries = f'.include "{models}"\n.include "{netlist}"'
     return libraries, f"xdut {' '.join(node(port) for port in ports)} {cell}"
 

@@ -322,10 +322,10 @@ class Sweep:
             side = {pin: self.header.voltage * level for pin, level in arc.side_states[state].items()}
             for part in characterise.split_batch(members, characterise.batch_parts(members, round_cost,
                                                                                     self.workers)):
-                jobs.append(NetJob(len(jobs) + 1, arc.cell, self.corner.name, self.corner.process,
-                                   self.corner.temperature, str(self.models), arc.netlist, arc.ports,
-                                   arc.related_pin, arc.output_pin, arc.input_edge, arc.output_edge, state, shape,
-                                   side, self.header.voltage, asdict(self.thresholds), part))
+                jobs.append(NetJob(len(jobs) + 1, arc.cell, self.corner.name, self.corner.temperature,
+                                   str(self.models), arc.netlist, arc.ports, arc.related_pin, arc.output_pin,
+                                   arc.input_edge, arc.output_edge, state, shape, side, self.header.voltage,
+                                   asdict(self.thresholds), part))
         return sorted(jobs, key=lambda job: -sum(characterise.point_cost(entry) for entry in job.points))
 
     def simulate(self, indices, label):
@@ -541,7 +541,6 @@ class NetJob:
     batch: int
     cell: str
     corner: str
-    process: str
     temperature: float
     models: str
     netlist: str
@@ -581,7 +580,7 @@ def run_net_job(job, run_dir, label):
         points.append(dict(entry, raw=f"{stem}_p{number:03d}.raw"))
     title = {"cell": job.cell, "corner": job.corner, "related_pin": job.related_pin, "input_edge": job.input_edge,
              "output_pin": job.output_pin, "shape": job.shape, "state": job.state}
-    libraries, driver = decks.cell_driver(job.models, job.process, job.netlist, job.cell, job.ports)
+    libraries, driver = decks.cell_driver(job.models, job.netlist, job.cell, job.ports)
     deck = folder / f"{stem}.sp"
     deck.write_text(decks.net_deck(title, libraries, driver, job.temperature, job.vdd, job.related_pin,
                                    job.output_pin, job.side_levels, points))
