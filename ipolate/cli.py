@@ -9,7 +9,7 @@ from .corner_models import FOLDER, CornerModelError, ensure
 from .extract import ExtractError
 from .interop import InteropError
 from .kit import Kit, KitError
-from .liberty.merge import MergeError
+from .liberty.merge import MERGED, MergeError, corner_files, write_merged
 from .liberty.read import LibertyError
 from .report import characterisation_report, write_report
 
@@ -202,7 +202,6 @@ def command_explain(args):
 
 
 def command_merge(args):
-    from .liberty.merge import MERGED, corner_files, write_merged
     files = args.files or corner_files(args.corner)
     out = Path(args.out) if args.out else MERGED / f"{args.corner}.lib"
     write_merged(files, out, args.corner)

@@ -68,11 +68,14 @@ def limits_lines(run, written):
         kit_cell = run.plans[model.name].kit_cell
         for pin in model.outputs + model.inputs:
             kit_pin = kit_cell.group("pin", pin.name)
-            ours = f"{pin.max_capacitance:.6f}" if hasattr(pin, "max_capacitance") else ""
-            kit = kit_pin.attribute("max_capacitance", "") if ours else ""
-            kit = f"{float(kit):.6f}" if kit else ""
-            kit_transition = kit_pin.attribute("max_transition", "")
-            kit_transition = f"{float(kit_transition):.4f}" if kit_transition else "none"
-            lines.append(f"| {model.name} | {pin.name} | {ours} | {kit} | {pin.max_transition:.4f} | "
-                         f"{kit_transition} |")
+            capacitance = ["", ""]
+            if pin in model.outputs:
+                capacitance = [f"{pin.max_capacitance:.6f}", _kit_limit(kit_pin, "max_capacitance", 6)]
+            lines.append(f"| {model.name} | {pin.name} | {' | '.join(capacitance)} | {pin.max_transition:.4f} | "
+                         f"{_kit_limit(kit_pin, 'max_transition', 4)} |")
     return lines
+
+
+def _kit_limit(kit_pin, name, digits):
+    value = kit_pin.attribute(name, None)
+    return f"{float(value):.{digits}f}" if value is not None else "none"

@@ -188,89 +188,95 @@ def written_cells(folder: Path) -> list[tuple[Path, str]]:
     return [(path, path.stem) for path in paths]
 
 
-def tightest_input(folder: Path) -> tuple[str, str, list[str], str, tuple[float, float], float]:
-    """The input pin of the written library with the smallest max_transition, with its cell's other pins."""
+@dataclass
+class Receiver:
+    cell: str
+    pin: str                    # the input with the smallest max_transition
+    others: list[str]           # the cell's other inputs
+    output: str
+    capacitance: tuple[float, float]    # rise and fall
+    limit: float                # max_transition of the pin
+
+
+def pins(cell) -> tuple[list, object]:
+    found = cell.groups_of("pin")
+    return ([pin for pin in found if pin.attribute("direction") == "input"],
+            next(pin for pin in found if pin.attribute("direction") == "output"))
+
+
+def tightest_input(folder: Path) -> Receiver:
+    """The input pin of the written library with the smallest max_transition."""
     found = []
     for path, name in written_cells(folder):
-        cell = read_cell(path, name)
-        pins = [pin for pin in cell.groups_of("pin")]
-        inputs = [pin.args[0] for pin in pins if pin.attribute("direction") == "input"]
-        output = next(pin.args[0] for pin in pins if pin.attribute("direction") == "output")
-        for pin in pins:
-            if pin.attribute("direction") == "input":
-                found.append((pin.number("max_transition"), name, pin.args[0], inputs, output,
-                              (pin.number("rise_capacitance"), pin.number("fall_capacitance"))))
-    limit, name, pin, inputs, output, capacitance = min(found, key=lambda entry: (entry[0], entry[1], entry[2]))
-    return name, pin, [other for other in inputs if other != pin], output, capacitance, limit
+        inputs, output = pins(read_cell(path, name))
+        for pin in inputs:
+            found.append(Receiver(name, pin.args[0], [other.args[0] for other in inputs if other is not pin],
+                                  output.args[0], (pin.number("rise_capacitance"), pin.number("fall_capacitance")),
+                                  pin.number("max_transition")))
+    return min(found, key=lambda receiver: (receiver.limit, receiver.cell, receiver.pin))
 
 
-def receiving_design(cell: str, inputs: list[str], output: str, receiver: tuple) -> str:
-    name, pin, others, receiver_output, _, _ = receiver
-    ports = [f"i_{port}" for port in inputs] + ["net"] + [f"r_{port}" for port in others] + ["z"]
+def receiving_design(cell: str, inputs: list[str], output: str, receiver: Receiver) -> str:
+    ports = [f"i_{port}" for port in inputs] + ["net"] + [f"r_{port}" for port in receiver.others] + ["z"]
     connections = ", ".join(f".{port}(i_{port})" for port in inputs) + f", .{output}(net)"
-    receiving = ", ".join([f".{pin}(net)"] + [f".{port}(r_{port})" for port in others] + [f".{receiver_output}(z)"])
+    receiving = ", ".join([f".{receiver.pin}(net)"] + [f".{port}(r_{port})" for port in receiver.others]
+                          + [f".{receiver.output}(z)"])
     return (f"module top ({', '.join(ports)});\n"
             + "".join(f"  input i_{port};\n" for port in inputs)
-            + "".join(f"  input r_{port};\n" for port in others)
+            + "".join(f"  input r_{port};\n" for port in receiver.others)
             + "  output net;\n  output z;\n"
             + f"  {cell} {INSTANCE} ({connections});\n"
-            + f"  {name} {RECEIVER} ({receiving});\n"
+            + f"  {receiver.cell} {RECEIVER} ({receiving});\n"
             + "endmodule\n")
 
 
-def check_receiver(folder: Path, cell_path: Path, cell: str, load: float, run_dir: Path) -> dict:
-    cell_group = read_cell(cell_path, cell)
-    pins = cell_group.groups_of("pin")
-    inputs = [pin.args[0] for pin in pins if pin.attribute("direction") == "input"]
-    output = next(pin.args[0] for pin in pins if pin.attribute("direction") == "output")
+def check_receiver(folder: Path, cell: str, share: float, run_dir: Path) -> tuple[dict, object, Receiver]:
+    """Every input of the cell at its largest slew, its output net at max_capacitance times (1 + share)
+    including the receiving pin, which is counted at its larger capacitance under the limit and its smaller
+    one over it."""
+    inputs, output = pins(read_cell(folder / f"{cell}.lib", cell))
     receiver = tightest_input(folder)
-    (run_dir / "top.v").write_text(receiving_design(cell, inputs, output, receiver))
-    slews = "".join(f"set_input_transition {cell_group.group('pin', port).number('max_transition'):.9g} "
-                    f"[get_ports i_{port}]\n" for port in inputs)
-    slews += "".join(f"set_input_transition {receiver[5]:.9g} [get_ports r_{port}]\n" for port in receiver[2])
+    pin_capacitance = max(receiver.capacitance) if share < 0 else min(receiver.capacitance)
+    load = output.number("max_capacitance") * (1 + share) - pin_capacitance
+    (run_dir / "top.v").write_text(receiving_design(cell, [pin.args[0] for pin in inputs], output.args[0],
+                                                    receiver))
+    slews = "".join(f"set_input_transition {pin.number('max_transition'):.9g} [get_ports i_{pin.args[0]}]\n"
+                    for pin in inputs)
+    slews += "".join(f"set_input_transition {receiver.limit:.9g} [get_ports r_{port}]\n" for port in receiver.others)
     script = run_dir / "receiver.tcl"
     script.write_text("".join(f"read_liberty {path}\n" for path, _ in written_cells(folder))
                       + "read_verilog top.v\nlink_design top\n" + slews
                       + f"set_load {load:.9g} [get_ports net]\n"
                       + "report_check_types -max_slew -max_capacitance -violators -digits 4\n")
-    return run_check_types(script, run_dir)
+    return run_check_types(script, run_dir), output, receiver
 
 
-def committed_outputs():
-    folder = COMMITTED.parent
-    return [name for _, name in written_cells(folder)]
+def committed_cells():
+    return [name for _, name in written_cells(COMMITTED.parent)]
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("cell", committed_outputs())
+@pytest.mark.parametrize("cell", committed_cells())
 def test_load_just_under_max_capacitance_passes_the_receiver(cell, tmp_path):
-    folder = COMMITTED.parent
-    output = next(pin for pin in read_cell(folder / f"{cell}.lib", cell).groups_of("pin")
-                  if pin.attribute("direction") == "output")
-    receiver = tightest_input(folder)
-    load = output.number("max_capacitance") * (1 - SHARE) - max(receiver[4])
-    assert check_receiver(folder, folder / f"{cell}.lib", cell, load, tmp_path) == {}
+    report, _, _ = check_receiver(COMMITTED.parent, cell, -SHARE, tmp_path)
+    assert report == {}
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("cell", committed_outputs())
+@pytest.mark.parametrize("cell", committed_cells())
 def test_load_just_over_max_capacitance_flags_the_receiver_or_the_output(cell, tmp_path):
-    folder = COMMITTED.parent
-    output = next(pin for pin in read_cell(folder / f"{cell}.lib", cell).groups_of("pin")
-                  if pin.attribute("direction") == "output")
-    receiver = tightest_input(folder)
-    load = output.number("max_capacitance") * (1 + SHARE) - min(receiver[4])
-    report = check_receiver(folder, folder / f"{cell}.lib", cell, load, tmp_path)
-    if output.number("max_transition") < receiver[5] * (1 - 1e-9):
+    report, output, receiver = check_receiver(COMMITTED.parent, cell, SHARE, tmp_path)
+    slews = report.get("max slew", {})
+    if output.number("max_transition") < receiver.limit * (1 - 1e-9):
         # Capped at the last load index, where the slew is still short of the default. OpenSTA's violators
         # list leaves out a max_capacitance overload of under about 1 fF, so the output's own slew limit is
         # what shows here.
-        assert f"{INSTANCE}/{output.args[0]}" in report.get("max slew", {})
-        assert f"{RECEIVER}/{receiver[1]}" not in report.get("max slew", {})
+        assert f"{INSTANCE}/{output.args[0]}" in slews
+        assert f"{RECEIVER}/{receiver.pin}" not in slews
         return
-    assert f"{RECEIVER}/{receiver[1]}" in report.get("max slew", {})
-    limit, slew, _ = report["max slew"][f"{RECEIVER}/{receiver[1]}"]
-    assert limit == pytest.approx(receiver[5], abs=1e-4) and slew > limit
+    assert f"{RECEIVER}/{receiver.pin}" in slews
+    limit, slew, _ = slews[f"{RECEIVER}/{receiver.pin}"]
+    assert limit == pytest.approx(receiver.limit, abs=1e-4) and slew > limit
 
 
 # WRITTEN LIMITS FROM THE TABLES
