@@ -248,8 +248,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
        buf_8 X 1.4999 ns at 5 ns into its 1.131 pF (``test_buf_8_slew_at_max_capacitance_against_ngspice``);
        ``tests/test_characterise.py`` limit cases (between two loads, in the last interval, never, both
        orders); the limits table of ``reports/characterisation_tt_025C_1v80.md``.
-   * - Loading the corner's whole section of the combined models cost about 3 s of CPU a batch, 57.3%
-       of the CI sample's CPU on 8 workers (run ``20261220-9499949-sample-1``).
+   * - Loading the corner's whole section of the combined models cost 8.26 CPU seconds a load, 57.3% of
+       the CI sample's CPU on 8 workers (``make bench`` on run ``20261220-9499949-sample-1``).
      - medium
      - ``ipolate models`` writes a model file per corner with the section's parameters,
        ``models_global`` and ``models_fet`` only, and every deck includes it. A netlist with a device it

@@ -10,7 +10,9 @@ corner's supply and temperature. ``ipolate models`` writes it from the corner's 
 combined device models (``libs.tech/combined/sky130.lib.spice``). It keeps the section's ``.param`` lines,
 its ``continuous/`` parameter files, ``models_global.spice`` and ``models_fet.spice``, and leaves out the
 bipolar, diode, resistor, capacitor, SONOS and SRAM models that no standard cell uses. Loading the whole
-section cost about 3 s of CPU a batch, 57.3% of the CI sample's CPU on 8 workers. An include that the
+section cost 8.26 CPU seconds a load, 57.3% of the CI sample's CPU on 8 workers, and the corner file
+0.11 s, 2.3% (``make bench`` on runs ``20261220-9499949-sample-1`` and ``20261220-90d6697-sample-1``).
+An include that the
 writer neither keeps nor knows to be unused stops it, and so does a netlist device that the file does
 not define, before any ngspice run. The whole library at tt_025C_1v80 came out the same with both includes
 (``ipolate compare`` of runs ``20261220-9499949-characterise-1`` and ``20261220-7199925-library-1``, no
