@@ -224,7 +224,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - Each table had its own refined index, so the two groups of xnor2_1 B differed (8 by 8 against 9 by
        8). ABC's Liberty reader merges the groups of one related pin only where their indexes are equal
        and skipped the slow ``negative_unate`` group, timing the xnor2_1 output at 809.5 ps where
-       OpenSTA gives 1.006 ns. mux2i_2 S had the same fault, and Yosys mapped with no message.
+       OpenSTA gives 1.006 ns (the review's inverter netlist, not repeated here; library of run
+       ``20261220-923a6a6-library-1``). mux2i_2 S had the same fault, and Yosys mapped with no message.
      - high
      - One index per output and related pin, shared by every group and table, every point simulated,
        groups in the kit's order. The writer refuses two indexes in one pin pair.
@@ -235,9 +236,10 @@ not built yet says so, and that part stands on ``signoff/pending``.
        ``tests/test_characterise.py::test_the_exact_group_gains_the_breakpoints_of_the_curved_one``
        and ``tests/test_liberty.py::test_groups_of_one_pin_pair_on_two_indexes_fail``.
    * - ``max_capacitance`` was the kit's last load index, so the output ``max_transition`` reached
-       1.864 ns on a2111o_1 where every input allows 1.5 ns, and OpenSTA flagged the receiving input at
-       87% of ``max_capacitance``. buf_8 wrote ``default_max_transition : 5`` against 1.5 in the other
-       files.
+       1.864 ns on a2111o_1 where every input allows 1.5 ns (library of run
+       ``20261220-923a6a6-library-1``), and the review's OpenSTA run, not repeated here, flagged the
+       receiving input at 87% of ``max_capacitance``. buf_8 wrote ``default_max_transition : 5`` against
+       1.5 in the other files.
      - medium
      - ``default_max_transition`` is the header's. An output's ``max_capacitance`` is the load at which
        its slowest transition table at the largest input slew reaches it, capped at the last load

@@ -109,9 +109,9 @@ the default and an input whose ``max_transition`` is under it. The characterisat
 pin's limits beside the kit's.
 
 Taking the last load index instead left a2111o_1 at 1.864 ns, nand3b_1 at 1.561 ns and xnor2_1 at
-1.528 ns where every input allows 1.5 ns, and OpenSTA flagged the receiving input of a2111o_1 at 87% of its
-``max_capacitance``. buf_8, whose kit index runs to 5 pF and 5 ns, had also written
-``default_max_transition : 5``, which conflicts with the other files in a merged library.
+1.528 ns where every input allows 1.5 ns (library of run ``20261220-923a6a6-library-1``). buf_8, whose
+kit index runs to 5 pF and 5 ns, had also written ``default_max_transition : 5`` there, which conflicts
+with the other files in a merged library.
 
 Grid and refinement
 -------------------
@@ -136,9 +136,10 @@ first, and the writer refuses a cell whose groups of one pin pair carry differen
 
 ABC's Liberty reader merges the groups of one related pin by taking the larger value at each point only
 where their indexes are equal, skips a group whose index differs and keeps the first group's sense. With
-a grid per table it dropped the slow ``negative_unate`` group of xnor2_1 B (8 by 8 against 9 by 8) and
-timed that input from the fast group alone, 809.5 ps at the xnor2_1 output where OpenSTA gives
-1.006 ns, with no message from Yosys. ``make abc`` times a small netlist through each binate input with
+a grid per table (library of run ``20261220-923a6a6-library-1``) it dropped the slow ``negative_unate``
+group of xnor2_1 B (8 by 8 against 9 by 8) and timed that input from the fast group alone, with no
+message from Yosys. That xnor2_1 file is kept as a planted case that the check must fail
+(``tests/test_interop.py::test_unshared_index_fails_on_xnor2_1_b``). ``make abc`` times a small netlist through each binate input with
 ABC and OpenSTA on the same library and holds them to 1%. On the library of run
 ``20261220-7199925-library-1`` the two agree to 0.00% through xnor2_1 A and B and mux2i_2 S (run
 ``20261220-51e0dca-abc-1``), as they do on the kit's library.
