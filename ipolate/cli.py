@@ -5,12 +5,9 @@ import tomllib
 from pathlib import Path
 
 from . import characterise, runs
-from .corner_models import FOLDER, CornerModelError, ensure
-from .extract import ExtractError
-from .interop import InteropError
-from .kit import Kit, KitError
-from .liberty.merge import MERGED, MergeError, corner_files, write_merged
-from .liberty.read import LibertyError
+from .corner_models import FOLDER, ensure
+from .kit import Kit
+from .liberty.merge import MERGED, corner_files, write_merged
 from .report import characterisation_report, write_report
 
 CONFIG = Path("signoff/ipolate.toml")
@@ -49,6 +46,34 @@ def listed_corners(config):
 
 def corners_with_lib(config):
     return [corner["name"] for corner in config.get("corner", []) if corner.get("lib")]
+
+
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"worker count {text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"worker count {count} must be 1 or more")
+    return count
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its usage left out of an error, so that every refusal is one line"""
+
+    def error(self, message):
+        print(f"ipolate: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def refusal(error):
+    """One line for an error of the package or of a file it reads, or None for a fault in the code."""
+    if isinstance(error, OSError):
+        name = error.filename or ""
+        return f"{name}: {error.strerror}" if name and error.strerror else str(error)
+    if type(error).__module__.split(".")[0] == "ipolate" or isinstance(error, ValueError):
+        return " ".join(str(error).split()) or type(error).__name__
+    return None
 
 
 # COMMANDS
@@ -215,14 +240,14 @@ def command_abc(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ipolate")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="ipolate")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     jobs = os.cpu_count() or 1
 
     extract = commands.add_parser("extract", help="Magic extraction of cells into build/extracted")
     extract.add_argument("cells", nargs="*")
     extract.add_argument("--out", default="build/extracted")
-    extract.add_argument("-j", "--jobs", type=int, default=jobs)
+    extract.add_argument("-j", "--jobs", type=workers, default=jobs)
     extract.set_defaults(handler=command_extract)
 
     models = commands.add_parser("models", help="the kit's model section of each corner, less the devices "
@@ -235,18 +260,18 @@ def main(argv=None):
     single.add_argument("cells", nargs="+")
     single.add_argument("--corner", default=SAMPLE_CORNER)
     single.add_argument("--out", default="build/liberty/scratch")
-    single.add_argument("-j", "--jobs", type=int, default=jobs)
+    single.add_argument("-j", "--jobs", type=workers, default=jobs)
     single.set_defaults(handler=command_characterise)
 
     library = commands.add_parser("library", help="every listed cell at every corner that has a lib")
     library.add_argument("cells", nargs="*")
     library.add_argument("--out", default="liberty")
-    library.add_argument("-j", "--jobs", type=int, default=jobs)
+    library.add_argument("-j", "--jobs", type=workers, default=jobs)
     library.set_defaults(handler=command_library)
 
     sample = commands.add_parser("sample", help="CI's sample cells into build/liberty")
     sample.add_argument("--out", default="build/liberty")
-    sample.add_argument("-j", "--jobs", type=int, default=jobs)
+    sample.add_argument("-j", "--jobs", type=workers, default=jobs)
     sample.set_defaults(handler=command_sample)
 
     again = commands.add_parser("remeasure", help="tables and Liberty from an earlier run's raw files")
@@ -273,7 +298,7 @@ def main(argv=None):
     gate.add_argument("--corner", default=SAMPLE_CORNER)
     gate.add_argument("--lib", choices=("kit", "own", "both"), default="both")
     gate.add_argument("--report", help="also write the summary to this file")
-    gate.add_argument("-j", "--jobs", type=int, default=jobs)
+    gate.add_argument("-j", "--jobs", type=workers, default=jobs)
     gate.set_defaults(handler=command_dcalc)
 
     sweep_command = commands.add_parser("study", help="RC sweep: lookup, OpenSTA and ngspice from lumped to "
@@ -285,7 +310,7 @@ def main(argv=None):
     sweep_command.add_argument("--write-sample", help="write the sample's figures to this file")
     sweep_command.add_argument("--again", metavar="RUN", help="the report again from an earlier run, without "
                                                               "simulating")
-    sweep_command.add_argument("-j", "--jobs", type=int, default=jobs)
+    sweep_command.add_argument("-j", "--jobs", type=workers, default=jobs)
     sweep_command.set_defaults(handler=command_study)
 
     routed_command = commands.add_parser("routed", help="the nets of a routed SPEF that listed cells drive, as a "
@@ -320,9 +345,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, LibertyError, ExtractError, characterise.CharacteriseError, CornerModelError, MergeError,
-            InteropError, FileNotFoundError, ValueError) as error:
-        print(f"ipolate: {error}", file=sys.stderr)
+    except Exception as error:
+        line = refusal(error)
+        if line is None:
+            raise
+        print(f"ipolate: {line}", file=sys.stderr)
         return 2
 
 
