@@ -68,7 +68,7 @@ and the floor was 25,000 steps. The costliest batches are started first.
   the slope of the kit's slew table over its last load interval, divided by ``ln((1 - lower) / (1 - upper))``.
 * A point whose output is not within 2% of its rail at the stop time runs again with the stop time
   doubled, at most twice. A point that is still unsettled, has no crossing, or whose run reports any
-  ngspice error fails its cell, and the cell is not written.
+  ngspice error fails the whole run (see Failures and misses below).
 * The step limit is a twentieth of the output slew that the kit's table gives at that point, between
   0.5 ps and 20 ps. The corners of the input ramp are breakpoints of its source, so the ramp needs no
   step limit of its own. Against the earlier limit (a twentieth of the faster of input ramp and kit
@@ -133,6 +133,28 @@ share one grid, the union of the breakpoints that any of them needed. Every poin
 every side state, never filled by interpolation, and the round and breakpoint limits count on the shared
 grid. The groups are written in the kit's order, which puts the ``negative_unate`` group of a binate pin
 first, and the writer refuses a cell whose groups of one pin pair carry different indexes.
+
+Failures and misses
+-------------------
+
+A failure and a miss are different outcomes. A failure is an ngspice error, a point without a crossing,
+a crash or a bad input. It stops the run at once, with one line on stderr that names the cell, the
+batch and the deck, and nothing under ``liberty/``, ``reports/``, ``signoff/`` or ``build/liberty/``
+changes. The run folder keeps the failed deck and its log but gets no ``manifest.json``, so neither
+``remeasure`` nor ``bench`` can take it for a result, and the remembered sample stays where it was.
+Inputs (cell names, netlists, the kit's Liberty, the pending list, the configuration and the committed
+report) are read before a run folder is made.
+
+A run in which every cell has a verdict has passed, and only then are its files moved in, all in one
+final step. The Liberty of each cell is written in the run folder first.
+
+* A passing cell's file replaces the committed one, and any pending row of that cell goes.
+* A missed cell's committed file is removed, and its row ``ipolate:liberty:CELL/CORNER/present`` goes on
+  ``signoff/pending`` with the worst error of each missed arc and the run.
+* The characterisation report has a section for each cell that names its run. A run of some of the cells
+  replaces their sections and keeps the others, so a cell that the run did not cover stays as it was.
+* A sample cell keeps its ``[[rebuilt]]`` table in ``signoff/ipolate.toml`` only while its committed file
+  exists and its last sample run did not miss. A sample miss stands on the list as ``rebuilt:CELL/CORNER``.
 
 ABC's Liberty reader merges the groups of one related pin by taking the larger value at each point only
 where their indexes are equal, skips a group whose index differs and keeps the first group's sense. With

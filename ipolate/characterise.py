@@ -448,7 +448,6 @@ class CellPlan:
     groups: list
     arcs: list
     kit_tables: dict
-    failure: str | None = None
 
 
 def plan_cell(cell, lib, header_group, netlist_dir):
@@ -524,7 +523,7 @@ class Characterisation:
         self.time_unit = self.header.time_unit
         self.capacitance_unit = self.header.capacitance_unit
         self.waveform = measure.waveform_seconds(self.header)
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir) if run_dir is not None else None    # set when the run starts
         self.workers = workers or os.cpu_count() or 1
         self.plans = {}
         for cell in cells:
@@ -593,7 +592,8 @@ class Characterisation:
                 records, cpu, wall = outcome
                 self.cpu_seconds += cpu
                 self.ngspice_wall_seconds += wall
-                self.batch_times.append({"batch": job.batch, "label": progress.label, "points": len(job.points),
+                self.batch_times.append({"batch": job.batch, "cell": job.cell, "label": progress.label,
+                                         "points": len(job.points),
                                          "cost": sum(point_cost(point) for point in job.points),
                                          "cpu_seconds": cpu, "wall_seconds": wall})
             yield job, (outcome[0] if outcome else None), error
@@ -606,8 +606,8 @@ class Characterisation:
             for job, records, error in self._execute(self._jobs(wanted), f"{label} try {attempt}"):
                 plan = self.plans[job.cell]
                 if error:
-                    plan.failure = plan.failure or f"batch {job.batch} ({job.related_pin} {job.input_edge}): {error}"
-                    continue
+                    raise CharacteriseError(f"{job.cell} {job.related_pin} {job.input_edge}, batch {job.batch}: "
+                                            f"{error}")
                 for record in records:
                     self.records.append(record)
                     key = point_key(record.cell, record.group, record.state, record.input_edge, record.slew,
@@ -620,17 +620,16 @@ class Characterisation:
                         retry.setdefault((job.cell, arc_index, record.state), []).append(
                             (record.slew, record.load, attempt + 1))
                     else:
-                        plan.failure = plan.failure or (
-                            f"{record.related_pin} {record.input_edge} at {record.slew:g}, {record.load:g}: "
-                            f"output not settled after {MAX_DOUBLINGS} doublings of the stop time")
-            wanted = {key: points for key, points in retry.items() if not self.plans[key[0]].failure}
+                        raise CharacteriseError(
+                            f"{record.cell} {record.related_pin} {record.input_edge} at {record.slew:g}, "
+                            f"{record.load:g}: output not settled after {MAX_DOUBLINGS} doublings of the stop time "
+                            f"({Path(self.run_dir) / record.raw})")
+            wanted = retry
             attempt += 1
 
     def _wanted(self, arc_filter):
         wanted = {}
         for cell, plan in self.plans.items():
-            if plan.failure:
-                continue
             for arc_index, arc in enumerate(plan.arcs):
                 if not arc_filter(arc):
                     continue
@@ -652,8 +651,6 @@ class Characterisation:
                 self.simulate(wanted, f"round {evaluation}")
             open_pairs = 0
             for plan in self.plans.values():
-                if plan.failure:
-                    continue
                 for pair in pin_pairs(plan.arcs).values():
                     if all(arc.status != "open" for arc in pair):
                         continue
@@ -672,7 +669,7 @@ class Characterisation:
 
     def cell_model(self, cell):
         plan = self.plans[cell]
-        if plan.failure or any(arc.status != "pass" for arc in plan.arcs):
+        if any(arc.status != "pass" for arc in plan.arcs):
             return None
         model = CellModel(plan.name, liberty_read.cell_area(plan.kit_cell),
                           plan.kit_cell.attribute("cell_footprint", None))
@@ -720,9 +717,6 @@ class Characterisation:
     def misses(self):
         rows = []
         for plan in self.plans.values():
-            if plan.failure:
-                rows.append((plan.name, f"failed: {plan.failure}"))
-                continue
             for arc in plan.arcs:
                 if arc.status == "miss":
                     rows.append((plan.name, f"{arc.related_pin} {arc.input_edge} to {arc.output_pin} "
@@ -731,7 +725,7 @@ class Characterisation:
 
     def manifest(self, run_id):
         return {"run": run_id, "corner": self.corner.name, "kit": self.kit.name,
-                "cells": {cell: {"name": plan.name, "failure": plan.failure,
+                "cells": {cell: {"name": plan.name,
                                  "side_states": [group.side_states for group in plan.groups],
                                  "arcs": [asdict(arc) for arc in plan.arcs]} for cell, plan in self.plans.items()},
                 "points": [asdict(record) for record in self.records],
@@ -790,32 +784,31 @@ def load_manifest(run_dir):
 def remeasure(run_dir, kit=None):
     """Tables again from the raw files of an earlier run, with today's measurement code."""
     manifest = load_manifest(run_dir)
-    run = Characterisation(list(manifest["cells"]), manifest["corner"], run_dir, kit=kit or Kit(manifest["kit"]),
-                           netlist_dir=None)
-    for cell, entry in manifest["cells"].items():
-        plan = run.plans[cell]
-        plan.failure = entry["failure"]
-        plan.arcs = [ArcTable(**dict(arc, status="open", evaluations=0)) for arc in entry["arcs"]]
+    manifest_path = Path(run_dir) / "manifest.json"
+    try:
+        cells, corner, kit_name = manifest["cells"], manifest["corner"], manifest["kit"]
+        failed = [cell for cell, entry in cells.items() if entry.get("failure")]
+    except (KeyError, TypeError, AttributeError) as error:
+        raise CharacteriseError(f"{manifest_path}: not a characterisation manifest ({error!r})") from None
+    if failed:
+        raise CharacteriseError(f"{manifest_path}: {', '.join(failed)} failed in that run, so it has no tables")
+    run = Characterisation(list(cells), corner, run_dir, kit=kit or Kit(kit_name), netlist_dir=None)
+    for cell, entry in cells.items():
+        run.plans[cell].arcs = [ArcTable(**dict(arc, status="open", evaluations=0)) for arc in entry["arcs"]]
     for key, fields in latest_attempts(manifest).items():
         record = PointRecord(**fields)
-        if record.cell not in run.plans or run.plans[record.cell].failure:
+        if record.cell not in run.plans:
             continue
-        try:
-            measure_record(record, run.thresholds, run_dir)
-        except (spice.SpiceError, measure.MeasureError) as error:
-            run.plans[record.cell].failure = f"remeasure: {error}"
-            continue
+        measure_record(record, run.thresholds, run_dir)
         run.records.append(record)
         if record.settled:
             run.results[key] = record
     for plan in run.plans.values():
-        if plan.failure:
-            continue
         for arc in plan.arcs:
             try:
                 evaluate(arc, run.results, run.time_unit)
             except KeyError as error:
-                plan.failure = f"remeasure: no settled result for point {error.args[0]}"
-                break
+                raise CharacteriseError(f"{manifest_path}: {plan.name} has no settled result for point "
+                                        f"{error.args[0]}") from None
             arc.status = "pass" if arc.worst_ratio <= 1.0 else "miss"
     return run

@@ -4,11 +4,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterise, runs
+from . import characterise, publish, report, runs
 from .corner_models import FOLDER, ensure
 from .kit import Kit
 from .liberty.merge import MERGED, corner_files, write_merged
-from .report import characterisation_report, write_report
 
 CONFIG = Path("signoff/ipolate.toml")
 SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
@@ -78,45 +77,80 @@ def refusal(error):
 
 # COMMANDS
 
-def write_library(run, run_id, out_dir, report=None):
+def stage(run, folder):
+    """Each cell's Liberty text written in the run folder, or None where the cell missed, and its model."""
     from .liberty.write import write_library as write_cell
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
+    staged = {}
     for name, plan in run.plans.items():
-        target = out_dir / f"{name}.lib"
         model = run.cell_model(name)
-        if model is None:
-            if target.exists():
-                target.unlink()
-            continue
-        write_cell(target, run.header_group, model, plan.kit_cell, GENERATOR)
-        written.append(model)
-    if report:
-        write_report(report, characterisation_report(run, run_id, written))
+        text = None
+        if model is not None:
+            path = Path(folder) / "liberty" / f"{name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_cell(path, run.header_group, model, plan.kit_cell, GENERATOR)
+            text = path.read_text()
+        staged[name] = (text, model)
+    return staged
+
+
+def characterised(runs_planned, label):
+    """Each planned run simulated in a run folder of its own; a failure raises and publishes nothing."""
+    done = []
+    for run in runs_planned:
+        run_id, folder = runs.new_run(label)
+        run.run_dir = folder
+        print(f"run {run_id}: {len(run.plans)} cells at {run.corner.name}")
+        run.run()
+        runs.write_manifest(folder, run.manifest(run_id))
+        done.append((run, run_id, stage(run, folder)))
+    return done
+
+
+def cell_files(publication, run, run_id, staged, out_dir):
+    """Passing cells replace their files and missed cells lose theirs; the misses as (cell, reason)."""
+    reasons = {}
     for cell, reason in run.misses():
+        reasons.setdefault(cell, []).append(reason)
+    missed = []
+    for cell, (text, _) in staged.items():
+        target = Path(out_dir) / f"{cell}.lib"
+        if text is None:
+            publication.delete(target)
+            missed.append((cell, f"missed in run {run_id}: " + "; ".join(reasons.get(cell, ["no model"]))))
+        else:
+            publication.write(target, text)
+    return missed
+
+
+def sample_entries(publication, pending_after):
+    """[[rebuilt]] tables for the sample cells whose committed file stays and whose sample has not missed."""
+    wanted, managed = [], set()
+    for cell in SAMPLE_CELLS:
+        committed = Path("liberty") / SAMPLE_CORNER / f"{cell}.lib"
+        built = Path("build/liberty") / SAMPLE_CORNER / f"{cell}.lib"
+        managed.add(str(built))
+        stays = committed in publication.replace or (committed.is_file() and committed not in publication.remove)
+        if stays and publish.sample_key(cell, SAMPLE_CORNER) not in publish.pending_keys(pending_after):
+            wanted.append((str(committed), str(built)))
+    return managed, wanted
+
+
+def read_listing():
+    """The pending list and the configuration's text, checked before any run."""
+    for path in (publish.PENDING, publish.CONFIG):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run ipolate from the project's checkout")
+    pending = publish.PENDING.read_text()
+    config = publish.CONFIG.read_text()
+    publish.pending_text(pending, publish.PENDING, set(), [])
+    publish.rebuilt_entries(config, publish.CONFIG)
+    return pending, config
+
+
+def report_misses(missed, out_dir, written, total):
+    for cell, reason in missed:
         print(f"MISS {cell}: {reason}")
-        print(f"  pending row: ipolate:liberty:{cell}/{run.corner.name}/present  {reason}")
-    print(f"wrote {len(written)} of {len(run.plans)} cells to {out_dir}")
-    return written
-
-
-def characterise_command(cells, corner, out_dir, workers, label, report=None, remember=None):
-    # A set-up that fails leaves no run folder and keeps the remembered run
-    run_id, folder = runs.new_run(label)
-    try:
-        run = characterise.Characterisation(cells, corner, folder, workers=workers)
-    except BaseException:
-        folder.rmdir()
-        raise
-    if remember:
-        runs.remember(remember, run_id)
-    print(f"run {run_id}: {len(cells)} cells at {corner}")
-    run.run()
-    runs.write_manifest(folder, run.manifest(run_id))
-    write_library(run, run_id, out_dir, report)
-    failed = [plan.name for plan in run.plans.values() if plan.failure]
-    return 1 if failed else 0
+    print(f"wrote {written} of {total} cells to {out_dir}")
 
 
 def command_extract(args):
@@ -135,22 +169,90 @@ def command_models(args):
 
 
 def command_characterise(args):
-    return characterise_command(args.cells, args.corner, args.out, args.jobs, "characterise")
+    run = characterise.Characterisation(args.cells, args.corner, None, workers=args.jobs)
+    (run, run_id, staged), = characterised([run], "characterise")
+    publication = publish.Publication()
+    missed = cell_files(publication, run, run_id, staged, args.out)
+    publication.apply()
+    report_misses(missed, args.out, len(staged) - len(missed), len(staged))
+    return 0
 
 
 def command_library(args):
     config = load_config()
-    cells = args.cells or listed_cells(config)
-    status = 0
+    listed = listed_cells(config)
+    kit = Kit()
+    cells = [kit.full_name(cell) for cell in args.cells] or listed
+    committed = Path(args.out) == Path("liberty")
+    pending, config_text = read_listing() if committed else (None, None)
+    planned, reports = [], {}
     for corner in corners_with_lib(config):
-        status |= characterise_command(cells, corner, Path(args.out) / corner, args.jobs, "library",
-                                       report=Path("reports") / f"characterisation_{corner}.md")
-    return status
+        planned.append(characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit))
+        path = Path("reports") / f"characterisation_{corner}.md"
+        old = path.read_text() if committed and path.is_file() else None
+        if old is not None:
+            try:
+                report.parse(old, path)
+            except report.ReportError:
+                if not set(listed) <= set(cells):
+                    raise
+                old = None
+        reports[corner] = (path, old)
+
+    done = characterised(planned, "library")
+
+    # FINAL STEP
+    publication = publish.Publication()
+    dropped, added = set(), []
+    for run, run_id, staged in done:
+        corner = run.corner.name
+        out_dir = Path(args.out) / corner
+        missed = cell_files(publication, run, run_id, staged, out_dir)
+        report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
+        if not committed:
+            continue
+        dropped |= {publish.present_key(cell, corner) for cell in staged}
+        added += [(publish.present_key(cell, corner), reason) for cell, reason in missed]
+        path, old = reports[corner]
+        sections = {cell: report.cell_section(run, run_id, run.plans[cell], model)
+                    for cell, (_, model) in staged.items()}
+        publication.write(path, report.merged(old, path, corner, run.default_max_transition,
+                                              {run_id: report.run_row(run, run_id)}, sections, listed))
+    if committed:
+        pending_after = publish.pending_text(pending, publish.PENDING, dropped, added)
+        publication.write(publish.PENDING, pending_after)
+        managed, wanted = sample_entries(publication, pending_after)
+        publication.write(publish.CONFIG, publish.rebuilt_text(config_text, publish.CONFIG, managed, wanted))
+    publication.apply()
+    for key, reason in added:
+        print(f"pending: {key}  {reason}")
+    return 0
 
 
 def command_sample(args):
-    return characterise_command(SAMPLE_CELLS, SAMPLE_CORNER, Path(args.out) / SAMPLE_CORNER, args.jobs, "sample",
-                                remember="SAMPLE")
+    default = Path(args.out) == Path("build/liberty")
+    pending, config_text = read_listing() if default else (None, None)
+    run = characterise.Characterisation(SAMPLE_CELLS, SAMPLE_CORNER, None, workers=args.jobs)
+    (run, run_id, staged), = characterised([run], "sample")
+
+    # FINAL STEP
+    publication = publish.Publication()
+    out_dir = Path(args.out) / SAMPLE_CORNER
+    missed = cell_files(publication, run, run_id, staged, out_dir)
+    added = [(publish.sample_key(cell, SAMPLE_CORNER), f"{reason}; its [[rebuilt]] table is left out until a "
+                                                       "sample run passes") for cell, reason in missed]
+    if default:
+        dropped = {publish.sample_key(cell, SAMPLE_CORNER) for cell in staged}
+        pending_after = publish.pending_text(pending, publish.PENDING, dropped, added)
+        publication.write(publish.PENDING, pending_after)
+        managed, wanted = sample_entries(publication, pending_after)
+        publication.write(publish.CONFIG, publish.rebuilt_text(config_text, publish.CONFIG, managed, wanted))
+    publication.write(runs.RUNS / "SAMPLE", run_id + "\n")
+    publication.apply()
+    report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
+    for key, reason in added if default else []:
+        print(f"pending: {key}  {reason}")
+    return 0
 
 
 def command_remeasure(args):
@@ -159,8 +261,13 @@ def command_remeasure(args):
     else:
         folder = Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run
     run = characterise.remeasure(folder)
-    write_library(run, folder.name, Path(args.out) / run.corner.name)
-    return 1 if any(plan.failure for plan in run.plans.values()) else 0
+    staged = stage(run, folder / "remeasured")
+    publication = publish.Publication()
+    out_dir = Path(args.out) / run.corner.name
+    missed = cell_files(publication, run, folder.name, staged, out_dir)
+    publication.apply()
+    report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
+    return 0
 
 
 def command_path(args):

@@ -225,12 +225,12 @@ def test_stop_time_doubles_with_each_attempt():
 
 # UNSETTLED POINTS
 
-def stubbed_run(monkeypatch, settles_at, error=None):
+def stubbed_run(monkeypatch, settles_at, error=None, attempts=None):
     run = Characterisation.__new__(Characterisation)
     arc = ArcTable("cell", 0, "Y", "A", "negative_unate", None, 1, "rise", "fall", [0.1, 0.5], [0.01, 0.1])
-    run.plans = {"cell": SimpleNamespace(name="cell", arcs=[arc], failure=None)}
-    run.results, run.records = {}, []
-    attempts = []
+    run.plans = {"cell": SimpleNamespace(name="cell", arcs=[arc])}
+    run.results, run.records, run.run_dir = {}, [], Path("build/runs/test-run")
+    attempts = [] if attempts is None else attempts
 
     def jobs(wanted):
         return [SimpleNamespace(cell=cell, batch=len(attempts), related_pin="A", input_edge="rise", state=state,
@@ -263,27 +263,25 @@ def test_limits_are_two_doublings_and_twelve_breakpoints():
 def test_point_settled_on_the_last_doubling_is_kept(monkeypatch):
     run, attempts = stubbed_run(monkeypatch, settles_at=2)
     assert attempts == [0, 1, 2]
-    assert run.plans["cell"].failure is None
     assert run.results[point_key("cell", 0, 0, "rise", 0.1, 0.01)].attempt == 2
 
 
-def test_point_unsettled_after_two_doublings_fails_its_cell(monkeypatch):
-    run, attempts = stubbed_run(monkeypatch, settles_at=3)
+def test_point_unsettled_after_two_doublings_fails_the_run(monkeypatch):
+    attempts = []
+    with pytest.raises(CharacteriseError, match="cell A rise at 0.1, 0.01: output not settled after 2 doublings"):
+        stubbed_run(monkeypatch, settles_at=3, attempts=attempts)
     assert attempts == [0, 1, 2]
-    assert "not settled after 2 doublings" in run.plans["cell"].failure
-    assert not run.results
 
 
 def test_settled_point_is_not_run_again(monkeypatch):
     run, attempts = stubbed_run(monkeypatch, settles_at=0)
     assert attempts == [0]
-    assert run.plans["cell"].failure is None
+    assert len(run.results) == 1
 
 
-def test_failed_batch_fails_its_cell(monkeypatch):
-    run, _ = stubbed_run(monkeypatch, settles_at=0, error="ngspice failed on b00001.sp: singular matrix")
-    assert "singular matrix" in run.plans["cell"].failure
-    assert not run.results
+def test_failed_batch_fails_the_run(monkeypatch):
+    with pytest.raises(CharacteriseError, match="cell A rise, batch 0: ngspice failed on b00001.sp: singular matrix"):
+        stubbed_run(monkeypatch, settles_at=0, error="ngspice failed on b00001.sp: singular matrix")
 
 
 # SLOWEST SIDE STATE
@@ -456,8 +454,6 @@ def test_mux2i_2_a0_slew_belongs_to_the_written_delay(tmp_path):
         for state in range(plan.arcs[number[edge]].states):
             wanted.setdefault((cell, number[edge], state), []).append((slew, load, 0))
     run.simulate(wanted, "mux2i_2 A0")
-    assert plan.failure is None
-
     for edge, slew, load in MUX_CASES:
         arc = plan.arcs[number[edge]]
         assert arc.states == 2

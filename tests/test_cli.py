@@ -31,7 +31,7 @@ def test_unknown_cell_leaves_no_run(tmp_path, capsys, monkeypatch):
     runs.RUNS.mkdir()
     runs.remember("SAMPLE", "earlier-sample")
     with pytest.raises(LibertyError, match="nokit_1"):
-        cli.characterise_command(["nokit_1"], "tt_025C_1v80", tmp_path / "lib", 1, "sample", remember="SAMPLE")
+        cli.characterise.Characterisation(["nokit_1"], "tt_025C_1v80", None, workers=1)
     assert runs.recall("SAMPLE") == "earlier-sample"
 
     assert cli.main(["characterise", "nokit_1", "--out", str(tmp_path / "lib"), "-j", "1"]) == 2
@@ -101,7 +101,7 @@ def test_pin_limits_are_the_ends_of_the_written_tables(small_run, tmp_path):
 
 
 @pytest.mark.spice
-def test_garbled_raw_file_fails_its_cell_and_writes_nothing(small_run, tmp_path):
+def test_garbled_raw_file_fails_and_writes_nothing(small_run, tmp_path, capsys):
     copy = tmp_path / "run"
     shutil.copytree(small_run, copy)
     manifest = json.loads((copy / "manifest.json").read_text())
@@ -109,5 +109,23 @@ def test_garbled_raw_file_fails_its_cell_and_writes_nothing(small_run, tmp_path)
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
 
     out = tmp_path / "lib"
-    assert cli.main(["remeasure", str(copy), "--out", str(out)]) == 1
+    assert cli.main(["remeasure", str(copy), "--out", str(out)]) == 2
+    assert raw.name in capsys.readouterr().err
     assert list(out.rglob("*.lib")) == []
+
+
+@pytest.mark.spice
+def test_manifest_of_a_failed_run_cannot_be_remeasured(small_run, tmp_path, capsys):
+    copy = tmp_path / "run"
+    shutil.copytree(small_run, copy)
+    manifest = json.loads((copy / "manifest.json").read_text())
+    manifest["cells"]["sky130_fd_sc_hd__buf_8"]["failure"] = "batch 1: ngspice failed"
+    (copy / "manifest.json").write_text(json.dumps(manifest))
+    assert cli.main(["remeasure", str(copy), "--out", str(tmp_path / "lib")]) == 2
+    assert "sky130_fd_sc_hd__buf_8 failed in that run" in capsys.readouterr().err
+
+
+def test_manifest_that_is_not_a_characterisation_fails(tmp_path, capsys):
+    (tmp_path / "manifest.json").write_text(json.dumps(["a", "list"]))
+    assert cli.main(["remeasure", str(tmp_path), "--out", str(tmp_path / "lib")]) == 2
+    assert "not a characterisation manifest" in capsys.readouterr().err
