@@ -1,4 +1,5 @@
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -37,7 +38,7 @@ def failing_tool(folder, name, message):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / name
-    script.write_text(f"#!/bin/sh\necho '{message}'\nexit 1\n")
+    script.write_text(f"#!/bin/sh\necho {shlex.quote(message)}\nexit 1\n")
     script.chmod(0o755)
     return folder
 
