@@ -40,7 +40,7 @@ not 1, 10 or 100 of a SPEF unit stops the writer.
 OpenSTA session
 ---------------
 
-``ipolate/sta.py`` runs one OpenSTA session for a batch of requests on one cell (``tcl/dcalc.tcl``).
+``ipolate/sta.py`` runs one OpenSTA session for a batch of requests on one cell (``ipolate/tcl/dcalc.tcl``).
 Each request reads a one-cell Verilog top again, links it, reads its SPEF, sets the input slew with
 ``set_input_transition`` and calls ``report_dcalc -digits 6``. The default of two digits prints 10 ps
 steps in a 1 ns library, so the 64.5 ps of xnor2_1 B rising to Y falling at 10 ps and 6.96 fF (64.526 ps
@@ -137,8 +137,8 @@ for the whole resistance sweep there.
 ngspice
 ~~~~~~~
 
-``decks/net.sp`` holds one batch: the extracted cell with its side inputs, the input ramp, and the net's
-elements between the driver pin and the far end (node ``wfar``). Each point of ``decks/net_point.sp``
+``ipolate/templates/net.sp`` holds one batch: the extracted cell with its side inputs, the input ramp, and the net's
+elements between the driver pin and the far end (node ``wfar``). Each point of ``ipolate/templates/net_point.sp``
 alters the net's resistors and capacitors and the input ramp, runs a transient and writes a raw file,
 so a batch is one arc, side state and shape. The stop time is the characterisation's Elmore estimate at
 the total capacitance plus five times the net's own Elmore delay to the far end. The largest step is a
@@ -151,7 +151,7 @@ missing crossing or a point still unsettled stops the run with no result.
 OpenSTA
 ~~~~~~~
 
-All points of one cell go into one design, ``tcl/study.tcl``: an instance a point with its own input
+All points of one cell go into one design, ``ipolate/tcl/study.tcl``: an instance a point with its own input
 and output port, its side inputs tied to constants in the netlist, and its net in one SPEF file. The
 design is read once for each library (the kit's Liberty and ours) and each delay calculator
 (``dmp_ceff_elmore``, the default, ``dmp_ceff_two_pole`` and ``arnoldi``), so the sweep takes 36

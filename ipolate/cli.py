@@ -8,9 +8,9 @@ from . import characterise, runs
 from .corner_models import FOLDER, ensure
 from .kit import Kit
 from .liberty.merge import MERGED, corner_files, write_merged
+from .project import CONFIG, checkout
 from .report import characterisation_report, write_report
 
-CONFIG = Path("signoff/ipolate.toml")
 SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
 SAMPLE_CORNER = "tt_025C_1v80"
 GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted netlists"
@@ -18,8 +18,8 @@ GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted ne
 
 # CONFIGURATION
 
-def load_config(path=CONFIG):
-    path = Path(path)
+def load_config(path=None):
+    path = Path(path) if path else checkout() / CONFIG
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     config = tomllib.loads(path.read_text())
@@ -246,14 +246,14 @@ def main(argv=None):
 
     extract = commands.add_parser("extract", help="Magic extraction of cells into build/extracted")
     extract.add_argument("cells", nargs="*")
-    extract.add_argument("--out", default="build/extracted")
+    extract.add_argument("--out", help="default build/extracted")
     extract.add_argument("-j", "--jobs", type=workers, default=jobs)
     extract.set_defaults(handler=command_extract)
 
     models = commands.add_parser("models", help="the kit's model section of each corner, less the devices "
                                                 "no standard cell uses, into build/models")
     models.add_argument("corners", nargs="*", metavar="CORNER")
-    models.add_argument("--out", default=str(FOLDER))
+    models.add_argument("--out", help=f"default {FOLDER}")
     models.set_defaults(handler=command_models)
 
     single = commands.add_parser("characterise", help="characterise the given cells at one corner")

@@ -5,9 +5,9 @@ from functools import lru_cache
 from pathlib import Path
 
 from .kit import Corner
+from .project import checkout
 
-REPO = Path(__file__).resolve().parent.parent
-FOLDER = REPO / "build" / "models"
+FOLDER = Path("build") / "models"
 DEVICE_PREFIX = "sky130_fd_pr__"
 KEPT = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice")
 REQUIRED = ("continuous/models_global.spice", "continuous/models_fet.spice")
@@ -182,11 +182,12 @@ def check_devices(netlist, model_file):
 
 # ENTRY
 
-def ensure(kit, corner_name, netlists=(), folder=FOLDER):
+def ensure(kit, corner_name, netlists=(), folder=None):
     """The corner's model file, written when missing or stale, with every listed netlist's devices defined."""
     corner = Corner.from_name(corner_name)
     library = kit.models()
-    path = write_if_changed(Path(folder).resolve() / f"{corner.name}.spice", model_text(library, corner))
+    folder = Path(folder).resolve() if folder else checkout() / FOLDER
+    path = write_if_changed(folder / f"{corner.name}.spice", model_text(library, corner))
     for netlist in netlists:
         check_devices(netlist, path)
     return path

@@ -9,10 +9,10 @@ from . import nets, runs
 from .kit import Kit
 from .liberty.read import cell_pins, header_from_group, read_cell, read_header, timing_arcs
 from .lookup import interpolate
+from .project import checkout
 from .spef import SpefUnits
 from .sta import Request, StaError, run_dcalc
 
-REPO = Path(__file__).resolve().parent.parent
 LIMIT = 0.01
 FLOOR_PS = 0.005              # five steps of report_dcalc -digits 6 in a 1 ns library
 LIBRARIES = ("kit", "own")
@@ -193,7 +193,7 @@ def liberty_of(library, cell, corner, kit=None, own_dir=None):
     if library == "kit":
         return (kit or Kit()).liberty(corner)
     if library == "own":
-        return Path(own_dir or REPO / "liberty" / corner) / f"{cell}.lib"
+        return Path(own_dir or checkout() / "liberty" / corner) / f"{cell}.lib"
     raise DcalcError(f"unknown library {library}, expected kit or own")
 
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 from string import Template
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parent / "templates"
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 

@@ -5,8 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .kit import Kit, KitError
+from .project import checkout
 
-SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "extract.tcl"
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "extract.tcl"
+EXTRACTED = Path("build") / "extracted"
 LABEL = re.compile(r"^[fr]?label\s.*\s(\S+)\s*$")
 PORT = re.compile(r"^port\s+(\d+)\b")
 MAGIC_ERROR = re.compile(r"^\s*error\b|error parsing|extract\.tcl:", re.IGNORECASE)
@@ -66,7 +68,7 @@ def check_netlist(netlist, cell, ports):
     return transistors, sum(1 for line in body if CAPACITOR.match(line))
 
 
-def extract(cell, out_dir="build/extracted", kit=None):
+def extract(cell, out_dir=None, kit=None):
     kit = kit or Kit()
     cell = kit.full_name(cell)
     try:
@@ -76,7 +78,7 @@ def extract(cell, out_dir="build/extracted", kit=None):
         raise ExtractError(f"cannot extract {cell}: {error}") from error
     ports = layout_ports(layout)
 
-    out_dir = Path(out_dir).resolve()
+    out_dir = Path(out_dir).resolve() if out_dir else checkout() / EXTRACTED
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}.spice"
     log = out_dir / f"{cell}.magic.log"
@@ -102,8 +104,9 @@ def extract(cell, out_dir="build/extracted", kit=None):
     return netlist
 
 
-def extract_all(cells, out_dir="build/extracted", workers=2, kit=None):
+def extract_all(cells, out_dir=None, workers=2, kit=None):
     kit = kit or Kit()
+    out_dir = out_dir or checkout() / EXTRACTED
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {cell: pool.submit(extract, cell, out_dir, kit) for cell in cells}
     netlists = []

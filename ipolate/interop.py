@@ -10,9 +10,8 @@ from . import runs, sta
 from .kit import Kit, KitError
 from .liberty.merge import MERGED, MergeError, corner_files, write_merged
 
-REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
-SCRIPT = REPO / "tcl" / "interop.tcl"
+CASES = Path("tests") / "cases"
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "interop.tcl"
 LIMIT = 0.01
 TIMEOUT = 300               # s, a tool that hangs fails the check
 OUTPUT = "y"                # port on the output of the cell under test

@@ -11,12 +11,12 @@ from .kit import Corner, Kit
 from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_group, kit_table, read_cell,
                            read_header)
 from .measure import RAMP_START, Thresholds, crossing, ramp, settled, waveform_seconds
+from .project import checkout
 from .spice import read_raw, run_ngspice
 from .sta import run_script
 
-REPO = Path(__file__).resolve().parent.parent
-SCRIPT = REPO / "tcl" / "path.tcl"
-EXTRACTED = REPO / "build" / "extracted"
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "path.tcl"
+EXTRACTED = Path("build") / "extracted"
 LIMIT = 0.10
 TOP = "timed_path"
 EDGES = ("rise", "fall")
@@ -251,9 +251,9 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
     kit = kit or Kit()
     corner = Corner.from_name(corner)
     if libraries is None:
-        libraries = sorted((REPO / "liberty" / corner.name).glob("*.lib"))
+        libraries = sorted((checkout() / "liberty" / corner.name).glob("*.lib"))
         if not libraries:
-            raise PathError(f"no Liberty files in {REPO / 'liberty' / corner.name}")
+            raise PathError(f"no Liberty files in {checkout() / 'liberty' / corner.name}")
     libraries = [Path(library) for library in libraries]
 
     # Thresholds, waveform and the index come from the kit, the timing from the given library

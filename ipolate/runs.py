@@ -3,6 +3,8 @@ import json
 import subprocess
 from pathlib import Path
 
+from .project import checkout
+
 RUNS = Path("build/runs")
 
 
@@ -15,8 +17,15 @@ def short_commit():
 
 
 # RUNS is read at the call, not at import, so that tests can move it.
+def runs_folder(root=None):
+    if root is not None:
+        return root
+    checkout()
+    return RUNS
+
+
 def new_run(label, root=None):
-    root = RUNS if root is None else root
+    root = runs_folder(root)
     stem = f"{datetime.date.today():%Y%m%d}-{short_commit()}-{label}"
     counter = 1
     while (Path(root) / f"{stem}-{counter}").exists():
@@ -27,12 +36,12 @@ def new_run(label, root=None):
 
 
 def remember(name, run_id, root=None):
-    root = RUNS if root is None else root
+    root = runs_folder(root)
     (Path(root) / name).write_text(run_id + "\n")
 
 
 def recall(name, root=None):
-    root = RUNS if root is None else root
+    root = runs_folder(root)
     path = Path(root) / name
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; no {name.lower()} run has been made here")

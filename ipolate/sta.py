@@ -6,9 +6,8 @@ from pathlib import Path
 
 from .spef import write_spef
 
-REPO = Path(__file__).resolve().parent.parent
-SCRIPT = REPO / "tcl" / "dcalc.tcl"
-STUDY_SCRIPT = REPO / "tcl" / "study.tcl"
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "dcalc.tcl"
+STUDY_SCRIPT = Path(__file__).resolve().parent / "tcl" / "study.tcl"
 STUDY_TOP = "study"
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
 TOP = "ipolate_top"

@@ -12,7 +12,6 @@ from . import runs, sta, sweep
 from .kit import KitError
 from .liberty.read import LibertyError
 
-REPO = Path(__file__).resolve().parent.parent
 METHODS = ("lookup kit", "lookup own") + tuple(f"{calculator} {library}" for library in sweep.LIBRARIES
                                                for calculator in sta.CALCULATORS)
 PINS = ("driver", "far")
@@ -22,8 +21,8 @@ KNEE_RELATIVE = 0.05
 KNEE_ABSOLUTE = 2e-12             # s
 SAMPLE_RELATIVE = 0.01
 SAMPLE_ABSOLUTE = 0.5e-12         # s
-SAMPLE_FIGURES = REPO / "reports" / "study_sample.csv"
-FIGURES = REPO / "reports" / "study"
+SAMPLE_FIGURES = Path("reports") / "study_sample.csv"
+FIGURES = Path("reports") / "study"
 
 
 class StudyError(RuntimeError):
@@ -790,7 +789,7 @@ def case_lines(case, case_filter):
 
 # COMMAND
 
-ROUTED_FIXTURE = REPO / "tests" / "fixtures" / "gcd_nets.spef"
+ROUTED_FIXTURE = Path("tests") / "fixtures" / "gcd_nets.spef"
 
 
 def routed_cases(path, corner, kit=None):

@@ -11,9 +11,9 @@ from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
 from .liberty.read import LibertyError
 from .lookup import bilinear, interpolate
+from .project import checkout
 from .spef import SpefUnits
 
-REPO = Path(__file__).resolve().parent.parent
 SHAPES = ("pi", "ladder")
 PI_NEAR_SHARE = 0.5               # of the total capacitance, on the driver side of a pi net
 CAPACITANCE_SHARES = (0.1, 0.4, 0.8)            # of the output pin's written max_capacitance
@@ -126,8 +126,8 @@ def study_arcs(cells, corner, kit=None, own_dir=None, netlist_dir=None, selectio
     kit = kit or Kit()
     lib = kit.liberty(corner)
     header_group = liberty_read.read_header(lib)
-    own_dir = Path(own_dir or REPO / "liberty" / corner)
-    netlist_dir = Path(netlist_dir or REPO / "build" / "extracted")
+    own_dir = Path(own_dir or checkout() / "liberty" / corner)
+    netlist_dir = Path(netlist_dir or checkout() / "build" / "extracted")
     found = []
     for cell in cells:
         plan = characterise.plan_cell(kit.full_name(cell), lib, header_group, netlist_dir)
@@ -240,7 +240,7 @@ class Sweep:
         self.waveform = measure.waveform_seconds(self.header)
         self.time_unit = self.header.time_unit
         self.capacitance_unit = self.header.capacitance_unit
-        self.own_dir = Path(own_dir or REPO / "liberty" / corner)
+        self.own_dir = Path(own_dir or checkout() / "liberty" / corner)
         self.selection = selection
         self.arcs = {arc.name: arc for arc in study_arcs(cells, corner, self.kit, self.own_dir, netlist_dir,
                                                          selection)}

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from ipolate.liberty.read import Group, LibertyError, Quoted, read_library
 from ipolate.liberty.write import library_text
+from ipolate.project import checkout
 
 MERGED = Path("build/merged")
 
@@ -102,7 +103,10 @@ def merge_libraries(paths, name: str) -> Group:
     return Group("library", [Quoted(name)], attributes, merged)
 
 
-def corner_files(corner: str, folder=Path("liberty")) -> list[Path]:
+def corner_files(corner: str, folder=None) -> list[Path]:
+    if folder is None:
+        checkout()
+        folder = Path("liberty")
     files = sorted((Path(folder) / corner).glob("*.lib"))
     if not files:
         raise MergeError(f"no Liberty files in {Path(folder) / corner}")

@@ -40,6 +40,8 @@ The raw files are read by a short reader of our own rather than spicelib.
 
 ## Commands
 
+Every command runs from the checkout's top folder, whether as a `make` target, as `python3 -m ipolate` or as the `ipolate` command that `pip install .` puts on the PATH. The installed command reads and writes `liberty/`, `reports/`, `tests/` and `build/` in the working directory as `python3 -m ipolate` does, and takes its deck templates and Tcl scripts from the installed package. It runs the code it was installed from, so it must be installed again after a change under `ipolate/`. Started in any other folder, it stops with one line saying that the folder is not a checkout.
+
 | command | what it does |
 |---|---|
 | `make extract` | Magic extraction of every listed cell into `build/extracted/` |
