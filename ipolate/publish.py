@@ -4,9 +4,9 @@ import tomllib
 from pathlib import Path
 
 from .pending import ROW
+from .project import CONFIG
 
 PENDING = Path("signoff/pending")
-CONFIG = Path("signoff/ipolate.toml")
 REBUILT = re.compile(r"^\[\[rebuilt\]\]\n(?:[a-z_]+ *= *\"[^\"\n]*\"\n)+", re.MULTILINE)
 FIELD = re.compile(r"^([a-z_]+) *= *\"([^\"\n]*)\"$", re.MULTILINE)
 
