@@ -206,6 +206,11 @@ is the sink with the largest Elmore delay. ``make study`` runs every arc of the 
 slews into each net, with the same methods, and reports the nets apart from the sweep's bands. A routed
 net's share is its total capacitance over the driving pin's ``max_capacitance``.
 
+``ipolate routed`` refuses the whole SPEF before it writes when any net has no driving pin or more than
+one, or when a net it keeps is not one tree from its driver pin that reaches every sink and capacitance.
+The fixture is written to a temporary file beside it and renamed, so a refusal or a crash leaves the
+committed fixture as it was.
+
 Findings
 ~~~~~~~~
 
@@ -245,7 +250,12 @@ CI sample
 ``max_capacitance``, the pi and ladder shapes and R of 0 and 0.2, 1 and 5 times the driver resistance (42
 points), with every method. Every figure must lie within 1% or 0.5 ps, the larger, of
 ``reports/study_sample.csv``, which ``ipolate study --sample --write-sample`` wrote from the run named in
-its first line. Second-review case 2 is run and checked with it. The planted fault
+its first line. Second-review case 2 is run and checked with it. The committed figures are read before
+the sweep starts, and every row must name a point, method, pin and quantity that the sample measures, so
+a garbled figure fails within a second or two and leaves no run folder. Only a run that passes case 2
+and, for the sample, every committed figure writes its report and histograms under ``reports/`` or the
+file given to ``--write-sample``. A run that misses keeps its summary and histograms in its own run
+folder. The planted fault
 ``deck_resistance_in_kilohm`` alters every wire resistor of the net deck to its value in kilohm, and the
 second calculation of case 2 catches it.
 

@@ -192,6 +192,8 @@ def command_dcalc(args):
 
 def command_study(args):
     from . import study, sweep
+    if args.sample and args.cells:
+        raise ValueError(f"--sample sweeps its own cells, so {' '.join(args.cells)} cannot go with it")
     if args.sample:
         cells = sorted({cell for cell, _, _ in sweep.SAMPLE.arcs})
     else:
@@ -207,11 +209,8 @@ def command_study(args):
 def command_routed(args):
     from . import routed
     cells = set(listed_cells(load_config()))
-    found = routed.read_spef(args.spef)
-    selected = routed.driven_by(found, cells)
-    if not selected:
-        raise ValueError(f"no net of {args.spef} is driven by a listed cell")
-    Path(args.out).write_text(routed.fixture_text(args.spef, selected, args.command))
+    found, selected = routed.select(args.spef, cells)
+    routed.write_fixture(args.out, routed.fixture_text(args.spef, selected, args.command))
     for name, net in selected.items():
         print(f"{name}: {net.driver[2]} {net.driver[0]}, {len(net.sinks)} sinks")
     print(f"wrote {len(selected)} of {len(found)} nets to {args.out}")

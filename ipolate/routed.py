@@ -2,7 +2,7 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import nets
+from . import files, nets
 
 _UNITS = {"T_UNIT": {"NS": 1e-9, "PS": 1e-12}, "C_UNIT": {"PF": 1e-12, "FF": 1e-15},
           "R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
@@ -28,8 +28,11 @@ class RoutedNet:
     @property
     def driver(self):
         drivers = [pin for pin in self.pins if pin[1] == "O"]
-        if len(drivers) != 1:
-            raise RoutedError(f"net {self.name} has {len(drivers)} driving pins, expected one")
+        if not drivers:
+            raise RoutedError(f"net {self.name} has no driving pin, expected one")
+        if len(drivers) > 1:
+            raise RoutedError(f"net {self.name} has {len(drivers)} driving pins "
+                              f"({', '.join(pin for pin, _, _ in drivers)}), expected one")
         return drivers[0]
 
     @property
@@ -130,7 +133,7 @@ def read_spef(path):
     if not path.is_file():
         raise RoutedError(f"{path} is missing")
     reader = _Reader(path)
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(files.utf8_text(path, RoutedError).splitlines(), 1):
         line = raw.split("//", 1)[0].strip()
         if not line:
             continue
@@ -166,11 +169,16 @@ class RoutedCase:
     net: object                   # nets.Net
 
 
-def study_case(routed, pin_capacitance):
-    """The routed net as a study net: a tree from the driver pin, sink pin capacitance added from the Liberty,
-    and the sink with the largest Elmore delay as the far end.
+@dataclass
+class Tree:
+    driver: str                   # INSTANCE:PIN
+    cell: str
+    order: list                   # nodes breadth first from the driver pin
+    resistors: list               # (nearer node, further node, ohm)
 
-    pin_capacitance maps (cell, pin) to farads."""
+
+def tree(routed):
+    """The net's resistors as one tree from its driver pin that reaches every sink and capacitance."""
     driver_pin, _, cell = routed.driver
     if cell is None:
         raise RoutedError(f"net {routed.name}: the driver's cell is not named (*D)")
@@ -194,13 +202,34 @@ def study_case(routed, pin_capacitance):
             resistors.append((node, other, resistance))
             queue.append(other)
     if len(resistors) != len(routed.resistors):
+        stray = [(first, second) for first, second, _ in routed.resistors if first not in parent]
+        if stray:
+            raise RoutedError(f"net {routed.name}: resistor {stray[0][0]} {stray[0][1]} is not reached from the "
+                              "driver")
         raise RoutedError(f"net {routed.name}: the resistors hold a loop, so the net is not a tree")
 
+    sinks = routed.sinks
+    if not sinks:
+        raise RoutedError(f"net {routed.name} has no sink")
+    for pin, _, _ in sinks:
+        if pin not in parent:
+            raise RoutedError(f"net {routed.name}: sink {pin} is not reached from the driver")
+    unknown = [node for node in routed.capacitance if node not in parent]
+    if unknown:
+        raise RoutedError(f"net {routed.name}: capacitance on {unknown[0]}, which no resistor reaches")
+    return Tree(driver_pin, cell, order, resistors)
+
+
+def study_case(routed, pin_capacitance):
+    """The routed net as a study net: a tree from the driver pin, sink pin capacitance added from the Liberty,
+    and the sink with the largest Elmore delay as the far end.
+
+    pin_capacitance maps (cell, pin) to farads."""
+    shape = tree(routed)
+    driver_pin, cell, resistors = shape.driver, shape.cell, shape.resistors
     capacitance = dict(routed.capacitance)
     added = 0.0
     for pin, _, sink_cell in routed.sinks:
-        if pin not in parent:
-            raise RoutedError(f"net {routed.name}: sink {pin} is not reached from the driver")
         if sink_cell is None:
             continue                            # an output port, with no load of its own
         key = (sink_cell, pin.split(":")[-1])
@@ -208,12 +237,9 @@ def study_case(routed, pin_capacitance):
             raise RoutedError(f"net {routed.name}: no pin capacitance for {key[0]} pin {key[1]}")
         capacitance[pin] = capacitance.get(pin, 0.0) + pin_capacitance[key]
         added += pin_capacitance[key]
-    unknown = [node for node in capacitance if node not in parent]
-    if unknown:
-        raise RoutedError(f"net {routed.name}: capacitance on {unknown[0]}, which no resistor reaches")
 
     # SPEF names an inner node of a net by a number
-    numbers = {node: str(index) for index, node in enumerate(order[1:], 1)}
+    numbers = {node: str(index) for index, node in enumerate(shape.order[1:], 1)}
 
     def renamed(node, far):
         return nets.DRIVER if node == driver_pin else nets.FAR if node == far else numbers[node]
@@ -221,8 +247,6 @@ def study_case(routed, pin_capacitance):
     trial = nets.Net("routed", tuple((renamed(node, None), value) for node, value in capacitance.items()),
                      tuple((renamed(a, None), renamed(b, None), value) for a, b, value in resistors))
     sinks = [pin for pin, _, _ in routed.sinks]
-    if not sinks:
-        raise RoutedError(f"net {routed.name} has no sink")
     far = max(sinks, key=lambda pin: (trial.elmore(renamed(pin, None)), pin))
     net = nets.Net("routed", tuple((renamed(node, far), value) for node, value in capacitance.items()),
                    tuple((renamed(a, far), renamed(b, far), value) for a, b, value in resistors))
@@ -258,6 +282,32 @@ def pin_capacitances(liberty, cells):
 def driven_by(found, cells):
     return {name: net for name, net in sorted(found.items())
             if any(direction == "O" and cell in cells for _, direction, cell in net.pins)}
+
+
+def select(path, cells):
+    """Every net of a routed SPEF and those that listed cells drive.
+
+    Each net must have exactly one driving pin, and each selected net must be a tree that the study can
+    take, so that a fault shows here rather than when the study reads the fixture."""
+    found = read_spef(path)
+    try:
+        for net in found.values():
+            net.driver                          # raised unless exactly one pin drives the net
+        selected = driven_by(found, cells)
+        for net in selected.values():
+            tree(net)
+    except RoutedError as error:
+        raise RoutedError(f"{path}: {error}") from None
+    if not selected:
+        raise RoutedError(f"{path}: no net is driven by a listed cell")
+    return found, selected
+
+
+def write_fixture(path, text):
+    path = Path(path)
+    if not path.parent.is_dir():
+        raise RoutedError(f"{path}: folder {path.parent} is missing")
+    return files.replace(path, text)
 
 
 def fixture_text(source, selected, command):

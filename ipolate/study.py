@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 from scipy.interpolate import interp1d
 from scipy.optimize import brentq
 
-from . import runs, sta, sweep
+from . import files, runs, sta, sweep
 from .kit import KitError
 from .liberty.read import LibertyError
 
@@ -286,10 +287,10 @@ def case_point(run):
                             driver)
 
 
-def run_case(run_dir, workers, kit=None):
-    run = sweep.Sweep([CASE_CELL], run_dir=run_dir, workers=workers, kit=kit,
-                      selection=sweep.Selection(arcs=(CASE_ARC,)))
-    return run.run_points([case_point(run)])
+def case_sweep(workers, kit=None):
+    """The case's sweep and its one point, set up but not run."""
+    run = sweep.Sweep([CASE_CELL], workers=workers, kit=kit, selection=sweep.Selection(arcs=(CASE_ARC,)))
+    return run, [case_point(run)]
 
 
 # RESULTS OF A RUN
@@ -354,6 +355,12 @@ def _tuples(value):
 # SAMPLE FIGURES
 
 SAMPLE_FIELDS = ("arc", "slew", "share", "shape", "multiple", "method", "pin", "quantity", "value_ps")
+SAMPLE_SHAPES = ("lumped",) + sweep.SHAPES + ("routed",)
+ARC_NAME = re.compile(r"\S+ \S+ (rise|fall) to \S+ (rise|fall)")
+
+
+def sample_key(arc, slew, share, shape, multiple, method, pin, quantity):
+    return (arc, f"{slew:.6g}", f"{share:g}", shape, f"{multiple:g}", method, pin, quantity)
 
 
 def sample_rows(results):
@@ -361,10 +368,21 @@ def sample_rows(results):
     for index, point in enumerate(results.points):
         for method, figures in results.values(index).items():
             for (pin, quantity), value in figures.items():
-                key = (point.arc, f"{point.slew:.6g}", f"{point.share:g}", point.shape, f"{point.multiple:g}",
-                       method, pin, quantity)
+                key = sample_key(point.arc, point.slew, point.share, point.shape, point.multiple, method, pin,
+                                 quantity)
                 rows[key] = None if value is None else value * 1e12
     return rows
+
+
+def planned_rows(run):
+    """Keys of the rows that a planned sweep without routed nets will give, known before any simulation."""
+    if run.routed:
+        raise StudyError("the sample's rows are planned without routed nets")
+    nets = [("lumped", 0.0)] + [(shape, multiple) for shape in run.selection.shapes
+                                for multiple in run.selection.multiples]
+    return {sample_key(point.arc, point.slew, point.share, shape, multiple, method, pin, quantity)
+            for point in run.points for shape, multiple in nets for method in ("ngspice",) + METHODS
+            for pin in PINS for quantity in QUANTITIES}
 
 
 def write_sample(results, path):
@@ -372,32 +390,81 @@ def write_sample(results, path):
              "The CI sample is compared with these figures.", ",".join(SAMPLE_FIELDS)]
     for key, value in sorted(sample_rows(results).items()):
         lines.append(",".join(key) + "," + ("none" if value is None else f"{value:.4f}"))
-    Path(path).write_text("\n".join(lines) + "\n")
+    files.replace(path, "\n".join(lines) + "\n")
 
 
-def read_sample(path):
+def _finite(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def sample_field_problem(column, text):
+    """What is wrong with one field of a sample row, or None."""
+    if column == "arc":
+        return None if ARC_NAME.fullmatch(text) else "is not an arc such as 'buf_8 A rise to X rise'"
+    if column in ("slew", "share", "multiple"):
+        return None if _finite(text) else "is not a number"
+    if column == "value_ps":
+        return None if text == "none" or _finite(text) else "is not a number or none"
+    known = {"shape": SAMPLE_SHAPES, "method": ("ngspice",) + METHODS, "pin": PINS, "quantity": QUANTITIES}[column]
+    return None if text in known else f"is not one of {', '.join(known)}"
+
+
+def read_sample_lines(path):
+    """Committed sample figures by key, each as (line in the file, picoseconds or None for no path)."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} is missing; write it with 'ipolate study --sample --write-sample'")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not lines or lines[0] != ",".join(SAMPLE_FIELDS):
-        raise StudyError(f"{path}: the first line is not the heading {','.join(SAMPLE_FIELDS)}")
-    rows = {}
-    for number, line in enumerate(lines[1:], 2):
+    heading, rows = None, {}
+    for number, line in enumerate(files.utf8_text(path, StudyError).splitlines(), 1):
+        if not line or line.startswith("#"):
+            continue
         fields = next(csv.reader([line]))
+        if heading is None:
+            if tuple(fields) != SAMPLE_FIELDS:
+                missing = [column for column in SAMPLE_FIELDS if column not in fields]
+                detail = f"no column {missing[0]}" if missing else "the columns differ"
+                raise StudyError(f"{path} line {number}: {detail}; the heading must be {','.join(SAMPLE_FIELDS)}")
+            heading = fields
+            continue
+        problems = [(column, text, sample_field_problem(column, text)) for column, text in zip(SAMPLE_FIELDS, fields)]
+        problems = [entry for entry in problems if entry[2]]
         if len(fields) != len(SAMPLE_FIELDS):
-            raise StudyError(f"{path}: row {number} has {len(fields)} fields, expected {len(SAMPLE_FIELDS)}")
-        try:
-            value = None if fields[-1] == "none" else float(fields[-1])
-            if value is not None and not math.isfinite(value):
-                raise ValueError
-        except ValueError:
-            raise StudyError(f"{path}: row {number} has value {fields[-1]!r}") from None
+            column = problems[0][0] if problems else SAMPLE_FIELDS[min(len(fields), len(SAMPLE_FIELDS) - 1)]
+            raise StudyError(f"{path} line {number}: {len(fields)} fields where the heading has "
+                             f"{len(SAMPLE_FIELDS)}, departing from it at column {column}")
+        if problems:
+            column, text, problem = problems[0]
+            raise StudyError(f"{path} line {number}, column {column}: {text!r} {problem}")
         key = tuple(fields[:-1])
         if key in rows:
-            raise StudyError(f"{path}: row {number} repeats {' '.join(key)}")
-        rows[key] = value
+            raise StudyError(f"{path} line {number}: repeats line {rows[key][0]}, {' '.join(key)}")
+        rows[key] = (number, None if fields[-1] == "none" else float(fields[-1]))
+    if heading is None:
+        raise StudyError(f"{path}: no heading {','.join(SAMPLE_FIELDS)}")
     return rows
+
+
+def read_sample(path):
+    return {key: value for key, (_, value) in read_sample_lines(path).items()}
+
+
+def check_sample_rows(path, committed, planned):
+    """The committed rows against those the sample will measure, before any simulation."""
+    for key, (number, _) in sorted(committed.items(), key=lambda item: item[1][0]):
+        if key in planned:
+            continue
+        for index, column in enumerate(SAMPLE_FIELDS[:-1]):
+            if key[index] not in {other[index] for other in planned}:
+                raise StudyError(f"{path} line {number}, column {column}: {key[index]!r} is not one that the "
+                                 "sample measures")
+        raise StudyError(f"{path} line {number}: {' '.join(key)} is not a row that the sample measures")
+    missing = sorted(planned - committed.keys())
+    if missing:
+        raise StudyError(f"{path}: no row for {' '.join(missing[0])}, which the sample measures "
+                         f"({len(missing)} of {len(planned)} rows are missing)")
 
 
 def sample_misses(measured, expected):
@@ -799,25 +866,61 @@ def routed_cases(path, corner, kit=None):
     found = routed.read_spef(path)
     sinks = {cell for net in found.values() for _, _, cell in net.sinks if cell}
     capacitance = routed.pin_capacitances((kit or Kit()).liberty(corner), sinks)
-    return [routed.study_case(net, capacitance) for net in found.values()]
+    try:
+        return [routed.study_case(net, capacitance) for net in found.values()]
+    except routed.RoutedError as error:
+        raise routed.RoutedError(f"{path}: {error}") from None
 
-def write_report(results, run_dir, report_path=None):
+
+def write_summary(results, run_dir):
+    """The report and its histograms in the run folder."""
     found = errors(results)
-    figures_dir = FIGURES if report_path else Path(run_dir) / "figures"
+    figures_dir = Path(run_dir) / "figures"
     histograms(found, figures_dir)
     text = report(results, found, knees(results), results.case, results.case_filter, figures_dir)
     (Path(run_dir) / "summary.md").write_text(text)
-    if report_path:
-        Path(report_path).write_text(text)
     return text
+
+
+def publish(results, run_dir, report_path):
+    """The run's histograms into reports/study and its report to report_path, each file renamed into place."""
+    text = report(results, errors(results), knees(results), results.case, results.case_filter, FIGURES)
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    for method in METHODS:
+        for pin in PINS:
+            name = figure_name(method, pin)
+            files.replace(FIGURES / name, (Path(run_dir) / "figures" / name).read_bytes())
+    files.replace(report_path, text)
+
+
+def check_target(path):
+    if path and not Path(path).parent.is_dir():
+        raise StudyError(f"{path}: folder {Path(path).parent} is missing")
+
+
+def report_problems(problems, run_dir, withheld=()):
+    for problem in problems[:20]:
+        print(f"miss: {problem}", file=sys.stderr)
+    withheld = [str(path) for path in withheld if path]
+    print(f"study: {len(problems)} figures outside their limits (summary {Path(run_dir) / 'summary.md'})"
+          + (f", so {' and '.join(withheld)} "
+             f"{'is left as it was' if len(withheld) == 1 else 'are left as they were'}" if withheld else ""),
+          file=sys.stderr)
 
 
 def report_again(run_dir, report_path=None):
     """The report and histograms again from a run's study.json, without simulating."""
     results = Results.load(Path(run_dir) / "study.json")
-    write_report(results, run_dir, report_path)
+    check_target(report_path)
+    write_summary(results, run_dir)
+    problems = case_verdicts(results.case, results.case_filter)
+    if problems:
+        report_problems(problems, run_dir, [report_path])
+        return 1
+    if report_path:
+        publish(results, run_dir, report_path)
     print(f"report of run {results.run_id}" + (f" written to {report_path}" if report_path else ""))
-    return 0 if not case_verdicts(results.case, results.case_filter) else 1
+    return 0
 
 
 def case_verdicts(case, case_filter):
@@ -831,14 +934,25 @@ def case_verdicts(case, case_filter):
 
 
 def main(cells, sample=False, workers=1, report_path=None, write_sample_path=None, corner="tt_025C_1v80"):
+    # Every input is read and checked before the run folder is made, so that a fault leaves none
+    check_target(report_path)
+    check_target(write_sample_path)
+    compared = sample and not write_sample_path
+    committed = read_sample_lines(SAMPLE_FIGURES) if compared else {}
+    cases = [] if sample else routed_cases(ROUTED_FIXTURE, corner)
+    run = sweep.Sweep(cells, corner, workers=workers, selection=sweep.SAMPLE if sample else sweep.FULL,
+                      routed=cases).plan()
+    if compared:
+        check_sample_rows(SAMPLE_FIGURES, committed, planned_rows(run))
+    case_run, case_points = case_sweep(workers)
+
+    # Sweep and case 2
     run_id, run_dir = runs.new_run("study-sample" if sample else "study")
     print(f"run {run_id}")
+    run.run_dir, case_run.run_dir = run_dir / "sweep", run_dir / "case"
     try:
-        cases = [] if sample else routed_cases(ROUTED_FIXTURE, corner)
-        run = sweep.Sweep(cells, corner, run_dir / "sweep", workers, selection=sweep.SAMPLE if sample else sweep.FULL,
-                          routed=cases)
         run.run()
-        case_run = run_case(run_dir / "case", workers)
+        case_run.run_points(case_points)
         case = case_figures(case_run)
         case_filter = case_filter_check(case_run)
     except (sweep.SweepError, sta.StaError, StudyError, KitError, LibertyError, ValueError, OSError) as error:
@@ -848,23 +962,23 @@ def main(cells, sample=False, workers=1, report_path=None, write_sample_path=Non
     results.cost["case_cpu_seconds"] = case_run.cost["cpu_seconds"]
     results.case, results.case_filter = case, case_filter
     results.save(run_dir / "study.json")
-    write_report(results, run_dir, report_path)
+    write_summary(results, run_dir)
     for line in cost_lines(results):
         print(line)
 
     problems = case_verdicts(case, case_filter)
-    if sample:
-        if write_sample_path:
-            write_sample(results, write_sample_path)
-            print(f"wrote {write_sample_path}")
-        else:
-            problems += sample_misses(sample_rows(results), read_sample(SAMPLE_FIGURES))
-    for problem in problems[:20]:
-        print(f"miss: {problem}", file=sys.stderr)
+    if compared:
+        problems += sample_misses(sample_rows(results), {key: value for key, (_, value) in committed.items()})
     if problems:
-        print(f"study: {len(problems)} figures outside their limits (summary {run_dir / 'summary.md'})",
-              file=sys.stderr)
+        report_problems(problems, run_dir, [report_path, write_sample_path])
         return 1
+
+    # Only a run that passed every check writes under reports/
+    if report_path:
+        publish(results, run_dir, report_path)
+    if write_sample_path:
+        write_sample(results, write_sample_path)
+        print(f"wrote {write_sample_path}")
     print(f"study: {len(results.points)} points, second-review case 2 within its hand bounds"
-          + (", sample within 1% or 0.5 ps of the committed figures" if sample and not write_sample_path else ""))
+          + (", sample within 1% or 0.5 ps of the committed figures" if compared else ""))
     return 0

@@ -236,6 +236,7 @@ class Sweep:
         self.header = liberty_read.header_from_group(liberty_read.read_header(self.lib))
         if abs(self.header.voltage - self.corner.voltage) > 1e-6:
             raise KitError(f"{self.lib} operates at {self.header.voltage} V, not at corner {corner}")
+        self.units = SpefUnits.from_header(self.header)
         self.thresholds = measure.Thresholds.from_header(self.header)
         self.waveform = measure.waveform_seconds(self.header)
         self.time_unit = self.header.time_unit
@@ -393,17 +394,26 @@ class Sweep:
                 chosen[key] = point
         return chosen
 
-    def run(self):
-        start = time.monotonic()
-        self.run_dir.mkdir(parents=True, exist_ok=True)
+    def plan(self):
+        """The lumped points, those of the routed nets too, so that a fault of the inputs shows before any
+        folder is made or simulation run."""
+        points = []
         for arc in self.arcs.values():
-            self.points += self.lumped_points(arc)
+            points += self.lumped_points(arc)
         for case in self.routed:
             arcs = self.routed_arcs(case)
             if not arcs:
                 raise SweepError(f"routed net {case.name}: no swept arc drives {case.cell} {case.output_pin}")
             for arc in arcs:
-                self.points += self.lumped_points(arc, [case.net.total_capacitance], case.name)
+                points += self.lumped_points(arc, [case.net.total_capacitance], case.name)
+        self.points = points
+        return self
+
+    def run(self):
+        start = time.monotonic()
+        if not self.points:
+            self.plan()
+        self.run_dir.mkdir(parents=True, exist_ok=True)
         self.simulate(list(range(len(self.points))), "lumped")
 
         chosen = self.choose_states()
@@ -458,13 +468,12 @@ class Sweep:
         return [self.own_dir / f"{cell}.lib"]
 
     def run_sta(self):
-        units = SpefUnits.from_header(self.header)
         sessions = []
         for cell in sorted({arc.cell for arc in self.arcs.values()}):
             indexed = self.requests(cell)
             inputs, _ = liberty_read.cell_pins(liberty_read.read_cell(self.lib, cell))
             folder = sta.write_study_inputs(cell, inputs, [request for _, request in indexed],
-                                            self.run_dir / "sta" / cell, units)
+                                            self.run_dir / "sta" / cell, self.units)
             for library in LIBRARIES:
                 for calculator in sta.CALCULATORS:
                     sessions.append((library, calculator, cell, folder, indexed))

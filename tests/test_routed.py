@@ -7,7 +7,7 @@ import pytest
 
 from ipolate.nets import FAR
 from ipolate.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
-                            read_spef, study_case)
+                            read_spef, select, study_case, tree, write_fixture)
 from ipolate.study import ROUTED_METHODS, Knee, routed_lines, routed_rows
 from ipolate.sweep import SweepPoint
 
@@ -116,6 +116,18 @@ def test_a_pin_with_no_cell_after_d_is_refused(tmp_path):
         read_spef(garbled(tmp_path, "*I *2:A I *D sky130_fd_sc_hd__buf_6", "*I *2:A I *D"))
 
 
+def test_a_spef_that_is_not_utf8_names_the_line_and_byte(tmp_path):
+    path = tmp_path / "latin.spef"
+    text = SMALL.read_bytes()
+    offset = text.index(b"*CONN")
+    path.write_bytes(text[:offset] + b"\xff" + text[offset:])
+    line = text[:offset].count(b"\n") + 1
+
+    with pytest.raises(RoutedError, match=f"^{re.escape(str(path))} line {line}, byte offset {offset}: 0xff is not "
+                                          "UTF-8"):
+        read_spef(path)
+
+
 # FIXTURE
 
 def test_fixture_holds_eleven_nets(gcd):
@@ -160,12 +172,79 @@ def test_fixture_text_keeps_a_bidirectional_port(tmp_path):
     assert read_spef(path)["io"].pins == net.pins
 
 
+# CHECKS BEFORE THE FIXTURE IS WRITTEN
+
+CASES = TESTS / "cases"
+LISTED = STUDIED | {"sky130_fd_sc_hd__a2111o_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__nand3b_1"}
+
+
+def test_small_spef_passes_with_both_nets(small):
+    found, selected = select(SMALL, LISTED)
+    assert list(selected) == ["core/_07_", "result"]
+    assert len(found) == 2
+
+
+def test_fixture_passes_its_own_checks():
+    _, selected = select(FIXTURE, LISTED)
+    assert len(selected) == 11
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("routed_two_drivers", "net result has 2 driving pins \\(core/_12_:X, core/_50_:X\\), expected one"),
+    ("routed_no_driver", "net core/_07_ has no driving pin, expected one"),
+    ("routed_loop", "net result: the resistors hold a loop"),
+], ids=["two drivers", "no driver", "loop"])
+def test_a_faulty_net_is_refused_naming_the_file(name, problem):
+    path = CASES / f"{name}.spef"
+    with pytest.raises(RoutedError, match=f"^{re.escape(str(path))}: {problem}"):
+        select(path, LISTED)
+
+
+def test_a_net_without_a_driver_is_refused_although_no_listed_cell_drives_it():
+    with pytest.raises(RoutedError, match="core/_07_ has no driving pin"):
+        select(CASES / "routed_no_driver.spef", {"sky130_fd_sc_hd__buf_8"})
+
+
+def test_two_drivers_are_refused_on_a_net_no_listed_cell_drives():
+    with pytest.raises(RoutedError, match="net result has 2 driving pins"):
+        select(CASES / "routed_two_drivers.spef", {"sky130_fd_sc_hd__xnor2_1"})
+
+
+def test_a_loop_on_a_net_that_is_not_selected_is_left_alone():
+    _, selected = select(CASES / "routed_loop.spef", {"sky130_fd_sc_hd__xnor2_1"})
+    assert list(selected) == ["core/_07_"]
+
+
+def test_no_net_of_a_listed_cell_is_refused():
+    with pytest.raises(RoutedError, match="no net is driven by a listed cell"):
+        select(SMALL, {"sky130_fd_sc_hd__buf_6"})
+
+
+def test_a_missing_spef_is_refused_by_select(tmp_path):
+    with pytest.raises(RoutedError, match="none.spef is missing"):
+        select(tmp_path / "none.spef", LISTED)
+
+
+def test_fixture_is_not_written_into_a_missing_folder(tmp_path):
+    with pytest.raises(RoutedError, match="folder .*nowhere is missing"):
+        write_fixture(tmp_path / "nowhere" / "nets.spef", "*SPEF\n")
+    assert not (tmp_path / "nowhere").exists()
+
+
+def test_fixture_replaces_the_whole_file(tmp_path):
+    path = tmp_path / "nets.spef"
+    path.write_text("old text that is longer than the new\n")
+    write_fixture(path, "new\n")
+    assert path.read_text() == "new\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == ["nets.spef"]
+
+
 # STUDY NETS
 
 PIN_CAPACITANCE = {("sky130_fd_sc_hd__nor2_1", "A"): 2 * FF, ("sky130_fd_sc_hd__buf_6", "A"): 4 * FF}
 
 
-def tree(first=300.0, second=50.0):
+def net_tree(first=300.0, second=50.0):
     # u0:X drives w:1 through 100 ohm; u1:A (nor2_1) and u2:A (buf_6) hang off w:1
     return RoutedNet("w", 4.5 * FF,
                      [("u0:X", "O", "sky130_fd_sc_hd__buf_8"), ("u1:A", "I", "sky130_fd_sc_hd__nor2_1"),
@@ -188,19 +267,19 @@ def other_sink(net):
     (50.0, 300.0, "u2:A", 2.5 * PS, 1.15 * PS),
 ])
 def test_far_end_is_the_sink_of_largest_elmore_delay(first, second, far, far_delay, other_delay):
-    case = study_case(tree(first, second), PIN_CAPACITANCE)
+    case = study_case(net_tree(first, second), PIN_CAPACITANCE)
     assert case.far_sink == far
     assert case.net.elmore(FAR) == close(far_delay)
     assert case.net.elmore(other_sink(case.net)) == close(other_delay)
 
 
 def test_case_names_the_driver_and_counts_the_sinks():
-    case = study_case(tree(), PIN_CAPACITANCE)
+    case = study_case(net_tree(), PIN_CAPACITANCE)
     assert (case.name, case.cell, case.output_pin, case.sinks) == ("w", "sky130_fd_sc_hd__buf_8", "X", 2)
 
 
 def test_sink_pin_capacitance_is_added_at_the_sinks():
-    case = study_case(tree(), PIN_CAPACITANCE)
+    case = study_case(net_tree(), PIN_CAPACITANCE)
     capacitors = dict(case.net.capacitors)
     assert capacitors[FAR] == close(3 * FF)
     assert capacitors[other_sink(case.net)] == close(5 * FF)
@@ -208,17 +287,17 @@ def test_sink_pin_capacitance_is_added_at_the_sinks():
 
 
 def test_total_capacitance_is_the_wire_and_the_pins():
-    assert study_case(tree(), PIN_CAPACITANCE).net.total_capacitance == close(4.5 * FF + 6 * FF)
+    assert study_case(net_tree(), PIN_CAPACITANCE).net.total_capacitance == close(4.5 * FF + 6 * FF)
 
 
 def test_path_resistance_sums_the_path_to_the_far_end():
-    net = study_case(tree(), PIN_CAPACITANCE).net
+    net = study_case(net_tree(), PIN_CAPACITANCE).net
     assert path_resistance(net) == close(400.0)
     assert path_resistance(net, other_sink(net)) == close(150.0)
 
 
 def test_an_output_port_sink_adds_no_pin_capacitance():
-    routed = tree()
+    routed = net_tree()
     routed.pins[2] = ("result", "I", None)
     routed.capacitance["result"] = routed.capacitance.pop("u2:A")
     routed.resistors[2] = ("w:1", "result", 50.0)
@@ -262,21 +341,52 @@ def no_sink(net):
     del net.capacitance["u1:A"], net.capacitance["u2:A"]
 
 
+def parallel(net):
+    net.resistors.append(("u0:X", "w:1", 100.0))
+
+
+def stray_resistor(net):
+    net.resistors.append(("w:8", "w:9", 10.0))
+
+
+def no_driver(net):
+    del net.pins[0]
+
+
 @pytest.mark.parametrize("change, problem", [
     (loop, "loop"),
+    (parallel, "loop"),
+    (stray_resistor, "resistor w:8 w:9 is not reached from the driver"),
+    (no_driver, "no driving pin"),
     (unreached_sink, "sink u3:A is not reached"),
     (stray_capacitance, "capacitance on w:9"),
-    (unknown_sink_cell, "no pin capacitance for sky130_fd_sc_hd__buf_2 pin A"),
     (loose_driver, "no resistor reaches the driver pin"),
     (driver_without_cell, "not named"),
     (second_driver, "2 driving pins"),
     (no_sink, "no sink"),
 ], ids=lambda value: value.__name__ if callable(value) else "")
-def test_a_net_that_is_no_study_net_is_refused(change, problem):
-    routed = tree()
+def test_a_net_that_is_no_tree_is_refused_by_the_fixture_and_the_study(change, problem):
+    routed = net_tree()
     change(routed)
     with pytest.raises(RoutedError, match=problem):
+        tree(routed)
+    with pytest.raises(RoutedError, match=problem):
         study_case(routed, PIN_CAPACITANCE)
+
+
+def test_a_sink_cell_without_pin_capacitance_is_refused_by_the_study():
+    routed = net_tree()
+    unknown_sink_cell(routed)
+    tree(routed)
+    with pytest.raises(RoutedError, match="no pin capacitance for sky130_fd_sc_hd__buf_2 pin A"):
+        study_case(routed, PIN_CAPACITANCE)
+
+
+def test_a_tree_with_one_resistor_fewer_than_its_nodes_passes():
+    routed = net_tree()
+    shape = tree(routed)
+    assert len(shape.resistors) == len(routed.resistors) == len(shape.order) - 1
+    assert shape.order[0] == shape.driver == "u0:X"
 
 
 # PIN CAPACITANCE

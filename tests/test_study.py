@@ -7,10 +7,12 @@ import pytest
 
 from ipolate.measure import Thresholds
 from ipolate.model import Table
+from ipolate import sweep
 from ipolate.study import (
-    BANDS, CASE_FILTER_LIMIT, SAMPLE_FIELDS, CaseFigure, Error, Results, StudyError, _where, band, case_point,
-    case_verdicts, departure, filtered_far_end, knee_of, knees, median_size, read_sample, sample_misses, sample_rows,
-    summarise, wire_bounds, worst, write_sample,
+    BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Results,
+    StudyError, _where, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of,
+    knees, median_size, planned_rows, read_sample, read_sample_lines, sample_misses, sample_rows, summarise,
+    wire_bounds, worst, write_sample,
 )
 from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
@@ -285,17 +287,110 @@ def test_missing_sample_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (f"arc,slew,value_ps\n{ROW},12.5\n", "not the heading"),
-    (f"{HEADING}\nbuf_8 A rise to X rise,0.1,0.4,pi,1,ngspice,driver,12.5\n", "has 8 fields"),
-    (f"{HEADING}\n{ROW},twelve\n", "has value 'twelve'"),
-    (f"{HEADING}\n{ROW},12.5\n{ROW},12.6\n", "repeats"),
-])
+    (f"arc,slew,value_ps\n{ROW},12.5\n", "line 1: no column share"),
+    (f"{HEADING.replace('pin,quantity', 'quantity,pin')}\n{ROW},12.5\n", "line 1: the columns differ"),
+    (f"{HEADING}\nbuf_8 A rise to X rise,0.1,0.4,pi,1,ngspice,driver,12.5\n",
+     "line 2: 8 fields where the heading has 9, departing from it at column quantity"),
+    (f"{HEADING}\n{ROW},12.5,1\n", "line 2: 10 fields where the heading has 9"),
+    (f"{HEADING}\n{ROW},twelve\n", "line 2, column value_ps: 'twelve' is not a number or none"),
+    (f"{HEADING}\n{ROW},2071.4x20\n", "line 2, column value_ps: '2071.4x20' is not a number"),
+    (f"{HEADING}\n{ROW.replace(',0.1,', ',0.1x,')},12.5\n", "line 2, column slew: '0.1x' is not a number"),
+    (f"{HEADING}\n{ROW.replace(',1,', ',inf,')},12.5\n", "line 2, column multiple: 'inf' is not a number"),
+    (f"{HEADING}\n{ROW.replace(',pi,', ',pie,')},12.5\n", "line 2, column shape: 'pie' is not one of"),
+    (f"{HEADING}\n{ROW.replace(',ngspice,', ',spice,')},12.5\n", "line 2, column method: 'spice' is not one of"),
+    (f"{HEADING}\n{ROW.replace(',driver,', ',near,')},12.5\n", "line 2, column pin: 'near' is not one of"),
+    (f"{HEADING}\n{ROW.replace(',delay', ',skew')},12.5\n", "line 2, column quantity: 'skew' is not one of"),
+    (f"{HEADING}\n{ROW.replace('A rise to', 'A to')},12.5\n", "line 2, column arc: 'buf_8 A to X rise' is not"),
+    (f"{HEADING}\n{ROW},12.5\n{ROW},12.6\n", "line 3: repeats line 2"),
+    ("# only a comment\n", "no heading"),
+], ids=["heading", "order", "short row", "long row", "word", "garbled", "slew", "multiple", "shape", "method", "pin",
+        "quantity", "arc", "repeat", "empty"])
 def test_garbled_sample_fails(tmp_path, text, message):
     path = tmp_path / "sample.csv"
     path.write_text(text)
 
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(StudyError, match=f"^{path}.*{message}"):
         read_sample(path)
+
+
+def test_sample_lines_count_the_comments(tmp_path):
+    path = tmp_path / "sample.csv"
+    path.write_text(f"# one\n{HEADING}\n\n# two\n{ROW},12.5\n{ROW.replace('delay', 'slew')},oops\n")
+
+    with pytest.raises(StudyError, match="line 6, column value_ps"):
+        read_sample(path)
+    path.write_text(f"# one\n{HEADING}\n\n# two\n{ROW},12.5\n")
+    assert read_sample_lines(path) == {KEY: (5, 12.5)}
+
+
+def test_sample_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "sample.csv"
+    path.write_bytes(f"{HEADING}\n{ROW},12.5\n".encode() + b"\x80\n")
+
+    with pytest.raises(StudyError, match=f"line 3, byte offset {len(HEADING) + len(ROW) + 7}: 0x80 is not UTF-8"):
+        read_sample(path)
+
+
+# ROWS THAT THE SAMPLE WILL MEASURE
+
+def planned(arcs=(ARC,), slews=(0.1,), shares=(0.4,), shapes=("pi",), multiples=(1.0,)):
+    points = [SimpleNamespace(arc=arc, slew=slew, share=share) for arc in arcs for slew in slews for share in shares]
+    return SimpleNamespace(points=points, routed=[], selection=SimpleNamespace(shapes=shapes, multiples=multiples))
+
+
+def test_planned_rows_are_the_lumped_and_rc_points_of_every_method():
+    rows = planned_rows(planned(slews=(0.1, 0.5), multiples=(0.2, 1.0)))
+
+    assert KEY in rows
+    assert (ARC, "0.1", "0.4", "lumped", "0", "lookup own", "far", "slew") in rows
+    assert len(rows) == 2 * (1 + 2) * (1 + len(METHODS)) * len(PINS) * len(QUANTITIES)
+
+
+def test_planned_rows_match_the_rows_of_a_run():
+    assert set(sample_rows(results())) <= planned_rows(planned())
+
+
+def test_planned_rows_refuse_a_sweep_with_routed_nets():
+    run = planned()
+    run.routed = ["result"]
+    with pytest.raises(StudyError, match="without routed nets"):
+        planned_rows(run)
+
+
+def committed(rows):
+    return {key: (number, 1.0) for number, key in enumerate(rows, 3)}
+
+
+def test_committed_rows_that_are_the_planned_rows_pass():
+    rows = planned_rows(planned())
+    check_sample_rows("sample.csv", committed(sorted(rows)), rows)
+
+
+def test_a_committed_row_of_an_arc_not_swept_names_its_line_and_column():
+    rows = planned_rows(planned())
+    extra = (ARC.replace("A rise", "B rise"),) + KEY[1:]
+    with pytest.raises(StudyError, match=f"sample.csv line {len(rows) + 3}, column arc: "):
+        check_sample_rows("sample.csv", committed(sorted(rows) + [extra]), rows)
+
+
+def test_a_committed_row_of_known_values_in_a_new_combination_names_its_line():
+    rows = planned_rows(planned(slews=(0.1, 0.5), shapes=("pi", "ladder"), multiples=(1.0, 2.0)))
+    rows.discard(KEY)
+    with pytest.raises(StudyError, match=f"sample.csv line {len(rows) + 3}: {' '.join(KEY)} is not a row"):
+        check_sample_rows("sample.csv", committed(sorted(rows) + [KEY]), rows)
+
+
+def test_a_planned_row_missing_from_the_committed_figures_fails():
+    rows = planned_rows(planned())
+    kept = sorted(rows - {KEY})
+    with pytest.raises(StudyError, match=f"no row for {' '.join(KEY)}, which the sample measures \\(1 of "
+                                         f"{len(rows)} rows are missing\\)"):
+        check_sample_rows("sample.csv", committed(kept), rows)
+
+
+def test_committed_figures_hold_exactly_the_rows_the_sample_plans():
+    run = sweep.Sweep(sorted({cell for cell, _, _ in sweep.SAMPLE.arcs}), selection=sweep.SAMPLE).plan()
+    check_sample_rows(SAMPLE_FIGURES, read_sample_lines(SAMPLE_FIGURES), planned_rows(run))
 
 
 def test_nan_in_the_sample_fails(tmp_path):
