@@ -1,4 +1,3 @@
-import json
 import math
 import tempfile
 from pathlib import Path
@@ -8,6 +7,73 @@ from .characterise import arc_bound, latest_attempts, load_manifest
 from .kit import Corner, Kit
 
 MOVE_LIMIT = 0.1            # of the arc bound, for a change of method against an earlier run
+
+# Manifest fields that bench and compare read, with their JSON kinds
+POINT_FIELDS = {"cell": str, "group": int, "state": int, "input_edge": str, "slew": float, "load": float,
+                "attempt": int, "settled": bool, "delay": float, "transition": float}
+TIMING_FIELDS = {"batches": int, "cpu_seconds": float, "wall_seconds": float, "workers": int}
+RUN_FIELDS = {"run": str, "kit": str, "corner": str, "cells": dict, "timing": dict}
+KINDS = {str: "a string", int: "a whole number", float: "a number", bool: "true or false", dict: "an object",
+         list: "a list"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# MANIFEST
+
+def json_kind(value):
+    if isinstance(value, bool):
+        return "true or false"
+    if isinstance(value, (int, float)):
+        return "a number"
+    if value is None:
+        return "null"
+    return KINDS.get(type(value), type(value).__name__)
+
+
+def _is_kind(value, kind):
+    if kind is float:
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind is int:
+        return isinstance(value, int) and not isinstance(value, bool)
+    return isinstance(value, kind)
+
+
+def check_fields(path, where, entry, fields):
+    if not isinstance(entry, dict):
+        raise BenchError(f"{path}: {where} is {json_kind(entry)}, expected an object")
+    for name, kind in fields.items():
+        if name not in entry:
+            raise BenchError(f"{path}: {where} has no {name}")
+        value = entry[name]
+        if not _is_kind(value, kind):
+            shown = json_kind(value) if isinstance(value, (dict, list)) else repr(value)
+            raise BenchError(f"{path}: {name} of {where} is {shown}, expected {KINDS[kind]}")
+
+
+def read_manifest(run_dir, timing=False):
+    """A run's manifest with every field that compare reads, and with timing=True every field bench reads."""
+    path = Path(run_dir) / "manifest.json"
+    manifest = load_manifest(run_dir)
+    if not isinstance(manifest, dict):
+        raise BenchError(f"{path}: the manifest is {json_kind(manifest)}, expected an object")
+    if "points" not in manifest:
+        raise BenchError(f"{path}: the manifest has no points")
+    if not isinstance(manifest["points"], list):
+        raise BenchError(f"{path}: points is {json_kind(manifest['points'])}, expected a list")
+    for number, fields in enumerate(manifest["points"], 1):
+        check_fields(path, f"point {number}", fields, POINT_FIELDS)
+    if timing:
+        check_fields(path, "the manifest", manifest, RUN_FIELDS)
+        check_fields(path, "timing", manifest["timing"], TIMING_FIELDS)
+        if not manifest["cells"]:
+            raise BenchError(f"{path}: cells is empty")
+        for key, entry in manifest["cells"].items():
+            check_fields(path, f"cell {key}", entry, {"name": str})
+    return manifest
+
 
 
 def model_load_seconds(manifest, kit=None):
@@ -27,12 +93,16 @@ def model_load_seconds(manifest, kit=None):
 def bench(run_dir):
     path = Path(run_dir) / "manifest.json"
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run 'make sample' first")
-    manifest = json.loads(path.read_text())
+        raise BenchError(f"{path} is missing; run 'make sample' first")
+    manifest = read_manifest(run_dir, timing=True)
     timing = manifest["timing"]
     points = len(manifest["points"])
-    if not points or not timing["wall_seconds"]:
-        raise ValueError(f"{path}: the run holds no points")
+    if not points:
+        raise BenchError(f"{path}: the run holds no points")
+    spent = {name: timing[name] for name in ("cpu_seconds", "wall_seconds", "workers", "batches")}
+    if not all(value > 0 and math.isfinite(value) for value in spent.values()):
+        raise BenchError(f"{path}: timing {', '.join(f'{name} {value}' for name, value in spent.items())} must all "
+                         f"be greater than zero")
     load = model_load_seconds(manifest)
     per_point = (timing["cpu_seconds"] - load * timing["batches"]) / points
     share = load * timing["batches"] / timing["cpu_seconds"]
@@ -56,7 +126,7 @@ def settled_points(manifest):
 
 def compare_runs(before_dir, after_dir):
     """Largest move of a delay or slew between two runs, as a share of the arc bound of the earlier value."""
-    before, after = (settled_points(load_manifest(folder)) for folder in (before_dir, after_dir))
+    before, after = (settled_points(read_manifest(folder)) for folder in (before_dir, after_dir))
     common = sorted(set(before) & set(after))
     if not common:
         raise ValueError(f"{before_dir} and {after_dir} share no settled point")

@@ -170,8 +170,11 @@ def command_path(args):
 
 def command_bench(args):
     from .bench import bench
-    run_id = runs.recall("SAMPLE") if args.run == "sample" else args.run
-    print(bench(runs.RUNS / run_id))
+    if args.run == "sample":
+        folder = runs.RUNS / runs.recall("SAMPLE")
+    else:
+        folder = Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run
+    print(bench(folder))
     return 0
 
 
@@ -227,6 +230,8 @@ def command_explain(args):
 
 
 def command_merge(args):
+    from .kit import Corner
+    Corner.from_name(args.corner)
     files = args.files or corner_files(args.corner)
     out = Path(args.out) if args.out else MERGED / f"{args.corner}.lib"
     write_merged(files, out, args.corner)

@@ -1,16 +1,18 @@
 import csv
+import math
 import re
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import nets, runs
-from .kit import Kit
+from .kit import Corner, Kit
 from .liberty.read import cell_pins, header_from_group, read_cell, read_header, timing_arcs
 from .lookup import interpolate
 from .spef import SpefUnits
-from .sta import Request, StaError, run_dcalc
+from .sta import Request, StaError, run_dcalc, without_log
 
 REPO = Path(__file__).resolve().parent.parent
 LIMIT = 0.01
@@ -198,6 +200,10 @@ def liberty_of(library, cell, corner, kit=None, own_dir=None):
 
 
 def plan(cells, corner, libraries=LIBRARIES, kit=None, own_dir=None):
+    """Batches of every cell in every library asked for; a cell that would be compared in none fails."""
+    if not cells:
+        raise DcalcError("no cell given, so nothing would be compared")
+    Corner.from_name(corner)
     batches, left_out = [], []
     for library in libraries:
         for cell in cells:
@@ -206,6 +212,15 @@ def plan(cells, corner, libraries=LIBRARIES, kit=None, own_dir=None):
                 left_out.append(cell)
                 continue
             batches.append(plan_batch(library, cell, liberty))
+
+    compared = {batch.cell for batch in batches if batch.comparisons}
+    for cell in cells:
+        if cell in compared:
+            continue
+        if cell in left_out:
+            own = liberty_of("own", cell, corner, kit, own_dir)
+            raise DcalcError(f"{cell}: nothing compared, since our library has no tables of it ({own} is missing)")
+        raise DcalcError(f"{cell}: nothing compared, since its Liberty holds no table to look up")
     return batches, left_out
 
 
@@ -268,14 +283,18 @@ def describe(item):
 
 
 def main(cells, corner="tt_025C_1v80", libraries=LIBRARIES, workers=1, report=None):
+    batches, left_out = plan(cells, corner, libraries)
+
+    # A tool failure removes the run folder, as in explain
     run_id, run_dir = runs.new_run("dcalc")
     print(f"run {run_id}")
     try:
-        batches, left_out = plan(cells, corner, libraries)
         comparisons = run(batches, run_dir, workers)
-    except (DcalcError, StaError, ValueError, OSError) as error:
-        print(f"dcalc: {error}", file=sys.stderr)
-        return 1
+    except BaseException as error:
+        shutil.rmtree(run_dir, ignore_errors=True)
+        if isinstance(error, (StaError, DcalcError)):
+            raise type(error)(without_log(error)) from None
+        raise
     write_results(comparisons, run_dir / "results.csv")
     text = summary(comparisons, run_id, left_out)
     (run_dir / "summary.md").write_text(text)
@@ -318,13 +337,30 @@ def quantity(text, unit, dimension):
     return number * _SUFFIXES[suffix] / unit
 
 
+def argument(option, text, unit, dimension):
+    """A slew or load of the command line, greater than zero, in the library unit."""
+    try:
+        value = quantity(text, unit, dimension)
+    except DcalcError as error:
+        raise DcalcError(f"{option} {error}") from None
+    if not (math.isfinite(value) and value > 0.0):
+        raise DcalcError(f"{option} {text!r} must be a finite {dimension} greater than zero")
+    return value
+
+
+def fixed(value, spec=".6f"):
+    """value formatted, with a negative that rounds to zero printed as zero."""
+    text = format(value, spec)
+    return text if float(text) != 0.0 else format(0.0, spec)
+
+
 def _bracket_lines(name, result):
     slews, loads, corners = result.slews, result.loads, result.corners
     return [f"  {name}",
             f"    {CORNER_LABEL:>14} {loads[0]:>12.6f} {loads[1]:>12.6f}",
             f"    {slews[0]:>14.6f} {corners[0][0]:>12.6f} {corners[0][1]:>12.6f}",
             f"    {slews[1]:>14.6f} {corners[1][0]:>12.6f} {corners[1][1]:>12.6f}",
-            f"    weights u = {result.u:.6f} (slew), v = {result.v:.6f} (load), lookup {result.value:.6f}"]
+            f"    weights u = {fixed(result.u)} (slew), v = {fixed(result.v)} (load), lookup {result.value:.6f}"]
 
 
 def _printed_lines(printed, value, label):
@@ -342,20 +378,41 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
     if edge not in EDGE_TABLES:
         raise DcalcError(f"edge {edge!r} must be rise or fall, the edge at {to_pin}")
     liberty = liberty_of(library, cell, corner, kit, own_dir)
+    if not liberty.is_file():
+        raise DcalcError(f"our library has no tables of {cell} at {corner} ({liberty} is missing)")
     header = header_from_group(read_header(liberty))
-    slew = quantity(slew_text, header.time_unit, "time")
-    load = quantity(load_text, header.capacitance_unit, "capacitance")
+    slew = argument("--slew", slew_text, header.time_unit, "time")
+    load = argument("--load", load_text, header.capacitance_unit, "capacitance")
     group = read_cell(liberty, cell)
     inputs, outputs = cell_pins(group)
+    if from_pin not in inputs:
+        raise DcalcError(f"{cell} has no input pin {from_pin} (inputs {', '.join(inputs)}) in {liberty}")
+    if to_pin not in outputs:
+        raise DcalcError(f"{cell} has no output pin {to_pin} (outputs {', '.join(outputs)}) in {liberty}")
     arcs = [arc for arc in timing_arcs(group) if (arc.related_pin, arc.output_pin) == (from_pin, to_pin)]
     if not arcs:
         raise DcalcError(f"{cell} has no timing arc from {from_pin} to {to_pin} in {liberty}")
 
-    if run_dir is None:
+    # The run folder is made once the inputs are checked, and removed again if OpenSTA fails, so that a
+    # failed explain leaves nothing in build/runs
+    made = run_dir is None
+    if made:
         _, run_dir = runs.new_run("explain")
     request = Request("explain", from_pin, to_pin, slew, nets.lumped(load * header.capacitance_unit))
-    run_dcalc([liberty], cell, inputs, outputs, [request], run_dir, header, SpefUnits.from_header(header))
+    try:
+        run_dcalc([liberty], cell, inputs, outputs, [request], run_dir, header, SpefUnits.from_header(header))
+        lines = _explanation(request, arcs, library, liberty, header, edge, slew, load)
+    except BaseException as error:
+        if made:
+            shutil.rmtree(run_dir, ignore_errors=True)
+            if isinstance(error, (StaError, DcalcError)):
+                raise type(error)(f"explain on {liberty}: {without_log(error)}") from None
+        raise
+    return "\n".join(lines) + "\n"
 
+
+def _explanation(request, arcs, library, liberty, header, edge, slew, load):
+    cell, from_pin, to_pin = arcs[0].cell, request.related_pin, request.output_pin
     lines = [f"{cell} {from_pin} to {to_pin} {edge}, {library} tables in {liberty}",
              f"input slew {slew:.6f}, load {load:.6f} (time unit {header.time_unit:g} s, capacitance unit "
              f"{header.capacitance_unit:g} F), lumped SPEF"]
@@ -376,6 +433,6 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
                 lines += _bracket_lines(kind, result)
                 lines += _printed_lines(printed, value, label)
                 verdict = "within" if within(result.value, value, header.time_unit) else "OUTSIDE"
-                lines.append(f"    difference {result.value - value:+.6f}, limit {limit(value, header.time_unit):.6f}, "
-                             f"{verdict} the limit")
-    return "\n".join(lines) + "\n"
+                lines.append(f"    difference {fixed(result.value - value, '+.6f')}, "
+                             f"limit {limit(value, header.time_unit):.6f}, {verdict} the limit")
+    return lines

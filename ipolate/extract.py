@@ -104,6 +104,14 @@ def extract(cell, out_dir="build/extracted", kit=None):
 
 def extract_all(cells, out_dir="build/extracted", workers=2, kit=None):
     kit = kit or Kit()
+    if not cells:
+        raise ExtractError("no cell to extract")
+    kit.magicrc()
+    for cell in cells:
+        try:
+            kit.layout(kit.full_name(cell))
+        except KitError as error:
+            raise ExtractError(f"cannot extract {cell}: {error}") from None
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {cell: pool.submit(extract, cell, out_dir, kit) for cell in cells}
     netlists = []

@@ -1,14 +1,15 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import runs, sta
-from .kit import Kit, KitError
-from .liberty.merge import MERGED, MergeError, corner_files, write_merged
+from .kit import Corner, Kit
+from .liberty.merge import MERGED, corner_files, write_merged
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -358,7 +359,10 @@ def run_tool(command, folder, log_name, environment=None):
     log = folder / log_name
     log.write_text(completed.stdout + (f"\n--- stderr\n{completed.stderr}" if completed.stderr else ""))
     if completed.returncode != 0:
-        raise InteropError(f"{command[0]} ended with exit code {completed.returncode} (log {log})")
+        output = completed.stdout + completed.stderr
+        errors = [line.strip() for line in output.splitlines() if "error" in line.lower()]
+        detail = f": {errors[0]}" if errors else ""
+        raise InteropError(f"{command[0]} ended with exit code {completed.returncode}{detail} (log {log})")
     if completed.stderr.strip():
         first = completed.stderr.strip().splitlines()[0]
         raise InteropError(f"{command[0]} wrote to stderr: {first} (log {log})")
@@ -436,26 +440,26 @@ def library_paths(choice, corner, kit=None, merged=None):
 
 
 def main(corner, choice="both"):
+    Corner.from_name(corner)
+    libraries = library_paths(choice, corner)
+    for netlist in NETLISTS:
+        driver_cell(netlist)
+
+    # A tool failure removes the run folder, so that a failed check leaves nothing in build/runs
     run_id, folder = runs.new_run("abc")
     print(f"run {run_id}")
-    arrivals, failures = [], []
-    for label in (LIBRARIES if choice == "both" else (choice,)):
-        try:
-            libraries = library_paths(label, corner)
-            arrivals += check(libraries, folder)
-        except (InteropError, MergeError, KitError) as error:
-            failures.append(f"{label}: {error}")
-    if not any(folder.iterdir()):
-        folder.rmdir()
-    if arrivals:
-        print(table(arrivals))
+    try:
+        arrivals = check(libraries, folder)
+    except BaseException as error:
+        shutil.rmtree(folder, ignore_errors=True)
+        if isinstance(error, InteropError):
+            raise InteropError(sta.without_log(error)) from None
+        raise
+
+    print(table(arrivals))
     notices = {(row.library, notice): None for row in arrivals for notice in row.notices}
     for library, notice in notices:
         print(f"ABC with {library}: {notice}")
-    for failure in failures:
-        print(f"ipolate abc: {failure}", file=sys.stderr)
-    if failures:
-        return 2
     outside = [f"{row.netlist} ({row.library})" for row in arrivals if not row.within]
     if outside:
         print(f"ABC and OpenSTA differ by more than {LIMIT:.0%} on {', '.join(outside)}", file=sys.stderr)

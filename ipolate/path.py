@@ -1,6 +1,8 @@
 import math
 import re
+import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import runs
@@ -12,7 +14,7 @@ from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_g
                            read_header)
 from .measure import RAMP_START, Thresholds, crossing, ramp, settled, waveform_seconds
 from .spice import read_raw, run_ngspice
-from .sta import run_script
+from .sta import run_script, without_log
 
 REPO = Path(__file__).resolve().parent.parent
 SCRIPT = REPO / "tcl" / "path.tcl"
@@ -204,7 +206,7 @@ def stage_lines(plan, netlists):
     return lines
 
 
-def run_spice(plan, kit, corner, header, slew, load, netlists, run_dir):
+def run_spice(plan, models, corner, header, slew, load, netlists, run_dir):
     thresholds = Thresholds.from_header(header)
     vdd = header.voltage
     waveform = waveform_seconds(header)
@@ -214,7 +216,6 @@ def run_spice(plan, kit, corner, header, slew, load, netlists, run_dir):
 
     names = nets(plan)
     description = ", ".join(f"{stage['cell']} {stage['pin']}" for stage in plan)
-    models = ensure(kit, corner.name, netlists.values())
     deck = fill("path.sp", corner=corner.name, description=description, models=models,
                 includes="\n".join(f'.include "{path.resolve()}"' for path in netlists.values()),
                 temperature=f"{header.temperature:g}", vdd=f"{vdd:g}",
@@ -247,7 +248,21 @@ def run_spice(plan, kit, corner, header, slew, load, netlists, run_dir):
 
 # PATH
 
-def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTRACTED, kit=None):
+@dataclass
+class PathSetup:
+    corner: Corner
+    libraries: list               # Liberty files OpenSTA reads
+    header: object                # kit header: thresholds, waveform, units of slew and load
+    sta_header: object            # header of the first given file, for OpenSTA's units
+    slew: float                   # kit time unit
+    load: float                   # kit capacitance unit
+    plan: list
+    netlists: dict
+    models: Path
+
+
+def path_setup(corner="tt_025C_1v80", libraries=None, extracted=EXTRACTED, kit=None):
+    """Every input of the timed path, read and checked before any tool runs."""
     kit = kit or Kit()
     corner = Corner.from_name(corner)
     if libraries is None:
@@ -265,20 +280,24 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
         sta_header = header_from_group(read_header(libraries[0]))
     except LibertyError as error:
         raise PathError(str(error)) from error
-    slew, load = middle(index.index_1), middle(index.index_2)
     plan = stage_plan(cells)
     netlists = spice_netlists(plan, extracted)
+    models = ensure(kit, corner.name, netlists.values())
+    return PathSetup(corner, libraries, header, sta_header, middle(index.index_1), middle(index.index_2), plan,
+                     netlists, models)
 
-    if run_dir is None:
-        _, run_dir = runs.new_run("path")
+
+def time_path(setup, run_dir):
+    """OpenSTA and ngspice arrivals of both input edges, as (edge, OpenSTA ns, ngspice ns, error %)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    header, sta_header, plan = setup.header, setup.sta_header, setup.plan
 
     netlist = run_dir / "path.v"
     netlist.write_text(verilog(plan))
-    sta = run_sta(libraries, netlist, slew * header.time_unit / sta_header.time_unit,
-                  load * header.capacitance_unit / sta_header.capacitance_unit, run_dir)
-    spice = run_spice(plan, kit, corner, header, slew, load, netlists, run_dir)
+    sta = run_sta(setup.libraries, netlist, setup.slew * header.time_unit / sta_header.time_unit,
+                  setup.load * header.capacitance_unit / sta_header.capacitance_unit, run_dir)
+    spice = run_spice(plan, setup.models, setup.corner, header, setup.slew, setup.load, setup.netlists, run_dir)
 
     rows = []
     for edge in EDGES:
@@ -292,19 +311,32 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
     return rows
 
 
+def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTRACTED, kit=None):
+    setup = path_setup(corner, libraries, extracted, kit)
+    if run_dir is None:
+        _, run_dir = runs.new_run("path")
+    return time_path(setup, run_dir)
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    corner = argv[0] if argv else "tt_025C_1v80"
-    libraries = argv[1:] or None
+    from .cli import Parser
+    parser = Parser(prog="ipolate path", description="timed path: OpenSTA with a Liberty against ngspice")
+    parser.add_argument("corner", nargs="?", default="tt_025C_1v80")
+    parser.add_argument("libraries", nargs="*", metavar="LIBERTY", help="by default liberty/CORNER/*.lib")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    setup = path_setup(args.corner, args.libraries or None)
+
+    # A tool failure removes the run folder, so that a failed path leaves nothing in build/runs
     run_id, run_dir = runs.new_run("path")
     print(f"run {run_id}")
     try:
-        rows = run_path(corner, libraries, run_dir)
-    except Exception as error:
-        print(f"timed path failed: {error}", file=sys.stderr)
-        if not any(run_dir.iterdir()):
-            run_dir.rmdir()
-        return 1
+        rows = time_path(setup, run_dir)
+    except BaseException as error:
+        shutil.rmtree(run_dir, ignore_errors=True)
+        if type(error).__module__.split(".")[0] == "ipolate":
+            raise PathError(f"timed path: {without_log(error)}") from None
+        raise
+
     print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
     for edge, sta_ns, spice_ns, error_pct in rows:
         print(f"{edge:<6} {sta_ns:>11.6f} {spice_ns:>11.6f} {error_pct:>8.2f}")
@@ -316,4 +348,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from .cli import main as cli_main
+    sys.exit(cli_main(["path", *sys.argv[1:]]))

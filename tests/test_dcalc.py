@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,6 +11,7 @@ from ipolate.dcalc import (
     table_points, within, worst,
 )
 from ipolate.liberty.read import LibertyError
+from ipolate.lookup import Lookup
 from ipolate.model import Table
 
 HERE = Path(__file__).parent / "cases"
@@ -149,9 +151,53 @@ def test_missing_table_fails(tmp_path):
         plan_batch("case", "case_buf", broken)
 
 
-def test_own_cell_outside_the_written_library_is_left_out(tmp_path):
-    batches, left_out = dcalc.plan(["sky130_fd_sc_hd__buf_8"], "tt_025C_1v80", ("own",), own_dir=tmp_path)
-    assert batches == [] and left_out == ["sky130_fd_sc_hd__buf_8"]
+def test_own_cell_outside_the_written_library_is_checked_on_the_kit_only(tmp_path):
+    batches, left_out = dcalc.plan(["sky130_fd_sc_hd__buf_8"], "tt_025C_1v80", dcalc.LIBRARIES, own_dir=tmp_path)
+    assert [batch.library for batch in batches] == ["kit"] and left_out == ["sky130_fd_sc_hd__buf_8"]
+
+
+def test_own_cell_outside_the_written_library_alone_compares_nothing_and_fails(tmp_path):
+    with pytest.raises(DcalcError, match=r"sky130_fd_sc_hd__buf_8: nothing compared.*buf_8\.lib is missing"):
+        dcalc.plan(["sky130_fd_sc_hd__buf_8"], "tt_025C_1v80", ("own",), own_dir=tmp_path)
+
+
+def test_one_cell_without_tables_fails_the_others_too(tmp_path):
+    (tmp_path / "sky130_fd_sc_hd__buf_8.lib").write_text(kit_liberty().read_text(encoding="latin-1"))
+    with pytest.raises(DcalcError, match="sky130_fd_sc_hd__and2_1: nothing compared"):
+        dcalc.plan(["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__and2_1"], "tt_025C_1v80", ("own",), own_dir=tmp_path)
+
+
+def test_no_cell_compares_nothing_and_fails():
+    with pytest.raises(DcalcError, match="no cell given"):
+        dcalc.plan([], "tt_025C_1v80", ("kit",))
+
+
+@pytest.mark.parametrize("corner", ["nokit_025C_1v80", "tt_099C_1v80"])
+def test_unknown_corner_fails(corner):
+    with pytest.raises(Exception, match=corner) as caught:
+        dcalc.plan(["sky130_fd_sc_hd__buf_8"], corner, dcalc.LIBRARIES)
+    assert type(caught.value).__module__.startswith("ipolate.")
+
+
+def test_unknown_cell_fails_before_a_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__nokit_1"):
+        dcalc.main(["sky130_fd_sc_hd__nokit_1"], libraries=("kit",))
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+
+    def failing(batches, run_dir, workers):
+        (run_dir / "dcalc.sta.log").write_text("Error: nokit\n")
+        raise dcalc.StaError(f"OpenSTA failed: Error: nokit (log {run_dir / 'dcalc.sta.log'})")
+
+    monkeypatch.setattr(dcalc, "run", failing)
+    with pytest.raises(dcalc.StaError) as caught:
+        dcalc.main(["sky130_fd_sc_hd__buf_8"], libraries=("kit",))
+    assert str(caught.value) == "OpenSTA failed: Error: nokit"
+    assert list(tmp_path.iterdir()) == []
 
 
 # OPENSTA
@@ -217,9 +263,80 @@ def test_explain_prints_the_bracket_weights_and_report_dcalc(tmp_path):
     assert "lookup 0.064526" in text and "Delay 0.064526" in text
 
 
+@pytest.mark.parametrize("from_pin, to_pin, message", [("C", "Y", "no input pin C (inputs A, B)"),
+                                                        ("A", "X", "no output pin X (outputs Y)")])
+def test_explain_of_a_pin_the_cell_lacks_fails_before_a_run_folder(tmp_path, monkeypatch, from_pin, to_pin,
+                                                                    message):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    with pytest.raises(DcalcError, match=re.escape(message)):
+        dcalc.explain("sky130_fd_sc_hd__xnor2_1", from_pin, to_pin, "fall", "10ps", "6.96fF")
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_explain_of_an_arc_the_cell_lacks_fails(tmp_path):
-    with pytest.raises(DcalcError, match="no timing arc from C to Y"):
-        dcalc.explain("sky130_fd_sc_hd__xnor2_1", "C", "Y", "fall", "10ps", "6.96fF", run_dir=tmp_path)
+    text = LOAD_FIRST.read_text()
+    start = text.index('        pin ("X")')
+    (tmp_path / "case_buf.lib").write_text(text[:start] + '        pin ("B") {\n            direction : "input";\n'
+                                           '        }\n' + text[start:])
+    with pytest.raises(DcalcError, match="no timing arc from B to X"):
+        dcalc.explain("case_buf", "B", "X", "fall", "0.01", "0.001", library="own", own_dir=tmp_path,
+                      run_dir=tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("option, slew, load", [
+    ("--slew '0'", "0", "6.96fF"), ("--slew '-1e-6ps'", "-1e-6ps", "6.96fF"), ("--slew '10qs'", "10qs", "6.96fF"),
+    ("--load '0fF'", "10ps", "0fF"), ("--load '-6.96fF'", "10ps", "-6.96fF"), ("--load '1e999'", "10ps", "1e999"),
+])
+def test_explain_of_a_slew_or_load_out_of_range_or_unknown_fails(tmp_path, monkeypatch, option, slew, load):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    with pytest.raises(DcalcError, match=re.escape(option)):
+        dcalc.explain("sky130_fd_sc_hd__xnor2_1", "B", "Y", "fall", slew, load)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("text, dimension, expected", [("1e-6ps", "time", 1e-9), ("1e-6fF", "capacitance", 1e-9)])
+def test_smallest_slew_and_load_above_zero_pass(text, dimension, expected):
+    assert dcalc.argument("--x", text, 1e-9 if dimension == "time" else 1e-12, dimension) == pytest.approx(expected)
+
+
+def test_explain_of_a_cell_outside_our_library_fails(tmp_path):
+    with pytest.raises(DcalcError, match="our library has no tables of sky130_fd_sc_hd__and2_1"):
+        dcalc.explain("sky130_fd_sc_hd__and2_1", "A", "X", "rise", "10ps", "6.96fF", library="own", own_dir=tmp_path)
+
+
+def test_explain_tool_failure_removes_its_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+
+    def failing(libraries, cell, inputs, outputs, requests, run_dir, header, units):
+        raise dcalc.StaError(f"OpenSTA failed: Error: nokit (log {run_dir}/dcalc.sta.log)")
+
+    monkeypatch.setattr(dcalc, "run_dcalc", failing)
+    with pytest.raises(dcalc.StaError) as caught:
+        dcalc.explain("sky130_fd_sc_hd__xnor2_1", "B", "Y", "fall", "10ps", "6.96fF")
+    assert str(caught.value) == f"explain on {kit_liberty()}: OpenSTA failed: Error: nokit"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_explain_keeps_a_run_folder_it_was_given(tmp_path, monkeypatch):
+    monkeypatch.setattr(dcalc, "run_dcalc", lambda *args: (_ for _ in ()).throw(dcalc.StaError("Error: nokit")))
+    with pytest.raises(dcalc.StaError):
+        dcalc.explain("sky130_fd_sc_hd__xnor2_1", "B", "Y", "fall", "10ps", "6.96fF", run_dir=tmp_path)
+    assert tmp_path.is_dir()
+
+
+@pytest.mark.parametrize("value, spec, text", [(-1e-9, ".6f", "0.000000"), (-0.0, ".6f", "0.000000"),
+                                               (-0.0000004, "+.6f", "+0.000000"), (-0.0000006, ".6f", "-0.000001"),
+                                               (0.0000004, "+.6f", "+0.000000")])
+def test_no_weight_or_difference_prints_as_negative_zero(value, spec, text):
+    assert dcalc.fixed(value, spec) == text
+
+
+def test_bracket_weights_just_below_zero_print_as_zero():
+    result = Lookup(0.064526, 0, 0, -1e-12, -0.0, (0.01, 0.023051), (0.005899, 0.013428),
+                    ((0.058956, 0.098476), (0.064529, 0.104209)))
+    line = dcalc._bracket_lines("cell_fall", result)[-1]
+    assert "u = 0.000000 (slew), v = 0.000000 (load)" in line and "-0.000000" not in line
 
 
 # COMMAND LINE

@@ -82,9 +82,26 @@ def test_missing_cell_fails(tmp_path):
         extract("sky130_fd_sc_hd__nokit_1", tmp_path)
 
 
-def test_parallel_run_names_the_failed_cell(tmp_path):
-    with pytest.raises(ExtractError, match="1 of 1 extractions failed.*nokit_1"):
-        extract_all(["sky130_fd_sc_hd__nokit_1"], tmp_path, workers=2)
+def test_unknown_cell_fails_before_any_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(extraction, "extract", lambda *args: pytest.fail("Magic ran"))
+    with pytest.raises(ExtractError, match="cannot extract nokit_1: layout not found: .*nokit_1.mag"):
+        extract_all(["buf_8", "nokit_1"], tmp_path, workers=2)
+
+
+def test_no_cell_fails(tmp_path):
+    with pytest.raises(ExtractError, match="no cell"):
+        extract_all([], tmp_path)
+
+
+def test_parallel_run_names_the_failed_cell(tmp_path, monkeypatch):
+    def extracted(cell, out_dir, kit):
+        if cell == "nand3b_1":
+            raise ExtractError(f"Magic failed on {cell}")
+        return Path(out_dir) / f"{cell}.spice"
+
+    monkeypatch.setattr(extraction, "extract", extracted)
+    with pytest.raises(ExtractError, match="1 of 2 extractions failed: Magic failed on nand3b_1$"):
+        extract_all(["buf_8", "nand3b_1"], tmp_path, workers=2)
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch):

@@ -270,7 +270,28 @@ def test_command_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(runs, "RUNS", tmp_path)
     monkeypatch.setattr(interop, "corner_files", lambda corner: [tmp_path / "nokit.lib"])
     assert cli.main(["abc", "--lib", "own"]) == 2
-    assert "own: " in capsys.readouterr().err
+    assert capsys.readouterr().err == f"ipolate: {tmp_path / 'nokit.lib'}: Liberty file is missing\n"
+    assert not any(tmp_path.iterdir())
+
+
+def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    monkeypatch.setattr(interop, "library_paths", lambda label, corner: [(label, "kit.lib")])
+
+    def failing(libraries, folder):
+        (folder / "kit.sta.log").write_text("Error: nokit\n")
+        raise InteropError(f"sta ended with exit code 1: Error: nokit (log {folder / 'kit.sta.log'})")
+
+    monkeypatch.setattr(interop, "check", failing)
+    assert cli.main(["abc", "--lib", "kit"]) == 2
+    assert capsys.readouterr().err == "ipolate: sta ended with exit code 1: Error: nokit\n"
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_corner_fails_before_a_run_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    assert cli.main(["abc", "--corner", "nokit_025C_1v80"]) == 2
+    assert "nokit_025C_1v80" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
 
 

@@ -1,10 +1,13 @@
 import math
 import shutil
+from contextlib import nullcontext
 from pathlib import Path
 
 import pytest
 
-from ipolate import runs
+from ipolate import cli, runs
+from ipolate import path as path_module
+from ipolate.corner_models import CornerModelError
 from ipolate.kit import Kit
 from ipolate.liberty.read import read_cell
 from ipolate.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
@@ -12,6 +15,7 @@ from ipolate.path import (PathError, library_cells, main, middle, output_edge_of
 
 CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = Path(__file__).resolve().parent.parent / "liberty"
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
 CORNER = "tt_025C_1v80"
 
 
@@ -138,11 +142,57 @@ def test_missing_netlist_fails_without_extraction(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_main_fails_on_missing_library(tmp_path, capsys, monkeypatch):
+def test_main_fails_on_missing_library(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
-    assert main([CORNER, str(tmp_path / "missing.lib")]) != 0
-    assert "Liberty file not found" in capsys.readouterr().err
-    assert not any(runs.RUNS.iterdir())
+    with pytest.raises(PathError, match="Liberty file not found"):
+        main([CORNER, str(tmp_path / "missing.lib")])
+    assert not runs.RUNS.exists()
+
+
+def test_command_refuses_a_missing_library_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
+    assert cli.main(["path", CORNER, str(tmp_path / "missing.lib")]) == 2
+    assert capsys.readouterr().err == f"ipolate: Liberty file not found: {tmp_path / 'missing.lib'}\n"
+    assert not runs.RUNS.exists()
+
+
+@pytest.mark.parametrize("argv, message", [(["--slew", "1"], "unrecognized arguments: --slew"),
+                                           (["nokit_025C_1v80"], "nokit_025C_1v80")])
+def test_command_refuses_bad_arguments_in_one_line(tmp_path, monkeypatch, capsys, argv, message):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
+    with pytest.raises(SystemExit) if argv[0].startswith("-") else nullcontext():
+        assert cli.main(["path", *argv]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("ipolate: ") and message in err and err.count("\n") == 1
+    assert not runs.RUNS.exists()
+
+
+def test_undefined_device_fails_before_any_tool(tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"):
+        text = (EXTRACTED / f"{cell}.spice").read_text()
+        if cell.endswith("nand3b_1"):
+            text = text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_nokit ", 1)
+        (extracted / f"{cell}.spice").write_text(text)
+    monkeypatch.setattr(path_module, "run_sta", lambda *args: pytest.fail("OpenSTA ran"))
+    with pytest.raises(CornerModelError, match="sky130_fd_pr__nfet_nokit"):
+        run_path(CORNER, [Kit().liberty(CORNER)], run_dir=tmp_path / "run", extracted=extracted)
+    assert not (tmp_path / "run").exists()
+
+
+def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
+
+    def failing(setup, run_dir):
+        (run_dir / "path.sta.log").write_text("Error: nokit\n")
+        raise PathError(f"OpenSTA failed: Error: nokit (log {run_dir / 'path.sta.log'})")
+
+    monkeypatch.setattr(path_module, "time_path", failing)
+    with pytest.raises(PathError) as caught:
+        main([CORNER, str(Kit().liberty(CORNER))])
+    assert str(caught.value) == "timed path: OpenSTA failed: Error: nokit"
+    assert list(runs.RUNS.iterdir()) == []
 
 
 # WHOLE PATH
