@@ -266,3 +266,44 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - Study loads are shares of the written ``max_capacitance``, and the driver resistance comes from
        the last load interval inside it.
      - ``tests/test_sweep.py`` limit cases with hand-made figures; ``make study`` (``reports/study.md``).
+   * - With ngspice failing, ``make library CELLS=sky130_fd_sc_hd__buf_8`` deleted the committed buf_8
+       Liberty file and rewrote the characterisation report with one failure row, and ``ipolate routed``
+       rewrote the committed fixture before it found a net with two drivers.
+     - high
+     - A failure stops the run, moves its folder to ``build/failed/`` and changes nothing else. Each
+       cell's Liberty is written in the run folder and moved in, with the report, the pending list and
+       the ``[[rebuilt]]`` tables, in one final step once every cell has a verdict. ``routed`` checks
+       every net before it writes, and writes by rename.
+     - ``tests/test_safety_library.py::test_ngspice_failing_moves_nothing`` (library and sample, with a
+       failing ``ngspice`` first on PATH in a copy of the project: every file under ``liberty/``,
+       ``reports/``, ``signoff/`` and ``build/liberty/`` byte-identical, the remembered sample kept);
+       the ``routed`` cases of ``tests/test_safety_study.py`` (fixture byte-identical).
+   * - Tracebacks from ``explain`` (a pin the cell lacks, an unknown unit, a kit Liberty that OpenSTA
+       rejects), ``compare`` (a manifest that parses but is wrong) and ``study --sample`` (a garbled
+       committed figure, after the whole sweep). ``routed`` passed a resistor loop and dropped a net
+       with no driver, ``dcalc`` on a cell with no tables compared nothing and passed, ``JOBS=0`` meant
+       every core, early failures left empty run folders, and the installed ``ipolate`` could not find
+       ``tcl/`` and ``decks/``.
+     - medium
+     - Every command refuses an error of the package, of a file or of an argument in one line on stderr
+       with exit 2, and reads its inputs before it makes a run folder. A worker count under 1 is
+       refused, a check that compared nothing fails, and ``routed`` refuses a loop, a net with no driver
+       and a net with two drivers. Deck templates and Tcl ship in the package, and project files are
+       read from the checkout, which every command runs in.
+     - ``tests/test_safety_commands.py``, ``tests/test_safety_study.py`` and
+       ``tests/test_safety_library.py``, each case in a copy of the project (exit 2, one line naming the
+       input, no traceback, no run folder, ``git status`` clean);
+       ``test_every_error_class_of_the_package_is_refused_in_one_line``; ``tests/test_install.py`` (the
+       installed command in a virtual environment).
+   * - Files moved in only after a passing run would leave a missed cell's committed file in the
+       library, and a missed sample cell's ``[[rebuilt]]`` table would name a file that is never written.
+     - high
+     - A passing cell's file replaces the committed one. A missed cell's file is removed and its row
+       ``ipolate:liberty:CELL/CORNER/present`` goes on ``signoff/pending`` with its measured error. A
+       sample cell keeps its ``[[rebuilt]]`` table only while its committed file stands and its last
+       sample passed. The characterisation report has a section for each cell, so a run of some cells
+       keeps the others' sections.
+     - ``tests/test_safety_library.py::test_a_missed_cell_loses_its_file_and_gains_its_row`` and
+       ``test_a_missed_sample_cell_loses_its_rebuilt_table``, with the test patch
+       ``tests/cases/force_miss_nand3b_1.patch`` in a copy; ``tests/test_publish.py`` and
+       ``tests/test_report.py``.

@@ -140,8 +140,9 @@ Failures and misses
 A failure and a miss are different outcomes. A failure is an ngspice error, a point without a crossing,
 a crash or a bad input. It stops the run at once, with one line on stderr that names the cell, the
 batch and the deck, and nothing under ``liberty/``, ``reports/``, ``signoff/`` or ``build/liberty/``
-changes. The run folder keeps the failed deck and its log but gets no ``manifest.json``, so neither
-``remeasure`` nor ``bench`` can take it for a result, and the remembered sample stays where it was.
+changes. The run folder is moved to ``build/failed/``, where the deck and its log can be read, so no
+command takes it for a result, and the remembered sample stays where it was. Every other command that
+makes a run folder treats a tool failure the same way.
 Inputs (cell names, netlists, the kit's Liberty, the pending list, the configuration and the committed
 report) are read before a run folder is made.
 

@@ -8,7 +8,7 @@ from . import characterise, publish, report, runs
 from .corner_models import FOLDER, ensure
 from .kit import Kit
 from .liberty.merge import MERGED, corner_files, write_merged
-from .project import CONFIG, checkout
+from .project import CONFIG, checkout, refusal
 
 SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
 SAMPLE_CORNER = "tt_025C_1v80"
@@ -65,16 +65,6 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def refusal(error):
-    """One line for an error of the package or of a file it reads, or None for a fault in the code."""
-    if isinstance(error, OSError):
-        name = error.filename or ""
-        return f"{name}: {error.strerror}" if name and error.strerror else str(error)
-    if type(error).__module__.split(".")[0] == "ipolate" or isinstance(error, ValueError):
-        return " ".join(str(error).split()) or type(error).__name__
-    return None
-
-
 # COMMANDS
 
 def stage(run, folder):
@@ -100,9 +90,10 @@ def characterised(runs_planned, label):
         run_id, folder = runs.new_run(label)
         run.run_dir = folder
         print(f"run {run_id}: {len(run.plans)} cells at {run.corner.name}")
-        run.run()
-        runs.write_manifest(folder, run.manifest(run_id))
-        done.append((run, run_id, stage(run, folder)))
+        with runs.guarded(folder):
+            run.run()
+            runs.write_manifest(folder, run.manifest(run_id))
+            done.append((run, run_id, stage(run, folder)))
     return done
 
 
@@ -169,6 +160,7 @@ def command_models(args):
 
 
 def command_characterise(args):
+    checkout()
     run = characterise.Characterisation(args.cells, args.corner, None, workers=args.jobs)
     (run, run_id, staged), = characterised([run], "characterise")
     publication = publish.Publication()
@@ -230,6 +222,7 @@ def command_library(args):
 
 
 def command_sample(args):
+    checkout()
     default = Path(args.out) == Path("build/liberty")
     pending, config_text = read_listing() if default else (None, None)
     run = characterise.Characterisation(SAMPLE_CELLS, SAMPLE_CORNER, None, workers=args.jobs)
@@ -301,6 +294,7 @@ def command_dcalc(args):
 
 
 def command_study(args):
+    checkout()
     from . import study, sweep
     if args.sample and args.cells:
         raise ValueError(f"--sample sweeps its own cells, so {' '.join(args.cells)} cannot go with it")

@@ -1,7 +1,7 @@
+import contextlib
 import csv
 import math
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,7 +13,7 @@ from .liberty.read import cell_pins, header_from_group, read_cell, read_header, 
 from .lookup import interpolate
 from .project import checkout
 from .spef import SpefUnits
-from .sta import Request, StaError, run_dcalc, without_log
+from .sta import Request, StaError, run_dcalc
 
 LIMIT = 0.01
 FLOOR_PS = 0.005              # five steps of report_dcalc -digits 6 in a 1 ns library
@@ -285,16 +285,10 @@ def describe(item):
 def main(cells, corner="tt_025C_1v80", libraries=LIBRARIES, workers=1, report=None):
     batches, left_out = plan(cells, corner, libraries)
 
-    # A tool failure removes the run folder, as in explain
     run_id, run_dir = runs.new_run("dcalc")
     print(f"run {run_id}")
-    try:
+    with runs.guarded(run_dir):
         comparisons = run(batches, run_dir, workers)
-    except BaseException as error:
-        shutil.rmtree(run_dir, ignore_errors=True)
-        if isinstance(error, (StaError, DcalcError)):
-            raise type(error)(without_log(error)) from None
-        raise
     write_results(comparisons, run_dir / "results.csv")
     text = summary(comparisons, run_id, left_out)
     (run_dir / "summary.md").write_text(text)
@@ -393,21 +387,17 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
     if not arcs:
         raise DcalcError(f"{cell} has no timing arc from {from_pin} to {to_pin} in {liberty}")
 
-    # The run folder is made once the inputs are checked, and removed again if OpenSTA fails, so that a
-    # failed explain leaves nothing in build/runs
+    # The run folder is made once the inputs are checked
     made = run_dir is None
     if made:
         _, run_dir = runs.new_run("explain")
     request = Request("explain", from_pin, to_pin, slew, nets.lumped(load * header.capacitance_unit))
-    try:
-        run_dcalc([liberty], cell, inputs, outputs, [request], run_dir, header, SpefUnits.from_header(header))
+    with runs.guarded(run_dir) if made else contextlib.nullcontext():
+        try:
+            run_dcalc([liberty], cell, inputs, outputs, [request], run_dir, header, SpefUnits.from_header(header))
+        except StaError as error:
+            raise StaError(f"explain on {liberty}: {error}") from None
         lines = _explanation(request, arcs, library, liberty, header, edge, slew, load)
-    except BaseException as error:
-        if made:
-            shutil.rmtree(run_dir, ignore_errors=True)
-            if isinstance(error, (StaError, DcalcError)):
-                raise type(error)(f"explain on {liberty}: {without_log(error)}") from None
-        raise
     return "\n".join(lines) + "\n"
 
 

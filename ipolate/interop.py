@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -444,16 +443,10 @@ def main(corner, choice="both"):
     for netlist in NETLISTS:
         driver_cell(netlist)
 
-    # A tool failure removes the run folder, so that a failed check leaves nothing in build/runs
     run_id, folder = runs.new_run("abc")
     print(f"run {run_id}")
-    try:
+    with runs.guarded(folder):
         arrivals = check(libraries, folder)
-    except BaseException as error:
-        shutil.rmtree(folder, ignore_errors=True)
-        if isinstance(error, InteropError):
-            raise InteropError(sta.without_log(error)) from None
-        raise
 
     print(table(arrivals))
     notices = {(row.library, notice): None for row in arrivals for notice in row.notices}

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ from .liberty.read import (LibertyError, cell_function, cell_pins, header_from_g
 from .measure import RAMP_START, Thresholds, crossing, ramp, settled, waveform_seconds
 from .project import checkout
 from .spice import read_raw, run_ngspice
-from .sta import run_script, without_log
+from .sta import run_script
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "path.tcl"
 EXTRACTED = Path("build") / "extracted"
@@ -326,16 +325,10 @@ def main(argv=None):
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     setup = path_setup(args.corner, args.libraries or None)
 
-    # A tool failure removes the run folder, so that a failed path leaves nothing in build/runs
     run_id, run_dir = runs.new_run("path")
     print(f"run {run_id}")
-    try:
+    with runs.guarded(run_dir):
         rows = time_path(setup, run_dir)
-    except BaseException as error:
-        shutil.rmtree(run_dir, ignore_errors=True)
-        if type(error).__module__.split(".")[0] == "ipolate":
-            raise PathError(f"timed path: {without_log(error)}") from None
-        raise
 
     print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
     for edge, sta_ns, spice_ns, error_pct in rows:

@@ -1,9 +1,11 @@
 import datetime
 import json
+import shutil
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
-from .project import checkout
+from .project import checkout, refusal
 
 RUNS = Path("build/runs")
 
@@ -50,3 +52,35 @@ def recall(name, root=None):
 
 def write_manifest(folder, manifest):
     (Path(folder) / "manifest.json").write_text(json.dumps(manifest, indent=1))
+
+
+# FAILED RUNS
+
+class RunFailed(RuntimeError):
+    pass
+
+
+def set_aside(folder):
+    """Move a failed run from build/runs to build/failed, where its decks and logs can still be read."""
+    folder = Path(folder)
+    target = folder.parent.parent / "failed" / folder.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.move(str(folder), str(target))
+    return target
+
+
+@contextmanager
+def guarded(folder):
+    """A failure inside sets the run folder aside and comes out as one line that names its new place."""
+    try:
+        yield
+    except Exception as error:
+        moved = set_aside(folder)
+        line = refusal(error)
+        if line is None:
+            raise
+        for name in sorted({str(Path(folder).resolve()), str(folder)}, key=len, reverse=True):
+            line = line.replace(name, str(moved))
+        raise RunFailed(line) from None

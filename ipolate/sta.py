@@ -241,11 +241,6 @@ def run_script(script, libraries, variables, run_dir, log_name, error=StaError):
     return completed.stdout, log
 
 
-def without_log(error):
-    """The message of a tool error without the log it names, for a run folder that is being removed."""
-    return re.sub(r" \(log [^()]*\)", "", str(error))
-
-
 def verilog_top(cell, inputs, outputs):
     ports = inputs + outputs
     lines = [f"module {TOP} ({', '.join(ports)});"]

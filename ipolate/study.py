@@ -10,8 +10,6 @@ from scipy.interpolate import interp1d
 from scipy.optimize import brentq
 
 from . import files, runs, sta, sweep
-from .kit import KitError
-from .liberty.read import LibertyError
 
 METHODS = ("lookup kit", "lookup own") + tuple(f"{calculator} {library}" for library in sweep.LIBRARIES
                                                for calculator in sta.CALCULATORS)
@@ -949,14 +947,11 @@ def main(cells, sample=False, workers=1, report_path=None, write_sample_path=Non
     run_id, run_dir = runs.new_run("study-sample" if sample else "study")
     print(f"run {run_id}")
     run.run_dir, case_run.run_dir = run_dir / "sweep", run_dir / "case"
-    try:
+    with runs.guarded(run_dir):
         run.run()
         case_run.run_points(case_points)
         case = case_figures(case_run)
         case_filter = case_filter_check(case_run)
-    except (sweep.SweepError, sta.StaError, StudyError, KitError, LibertyError, ValueError, OSError) as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
     results = Results.from_sweep(run_id, run)
     results.cost["case_cpu_seconds"] = case_run.cost["cpu_seconds"]
     results.case, results.case_filter = case, case_filter

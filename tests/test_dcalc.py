@@ -186,18 +186,20 @@ def test_unknown_cell_fails_before_a_run_folder(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "RUNS", tmp_path)
+def test_tool_failure_sets_the_run_folder_aside(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
 
     def failing(batches, run_dir, workers):
         (run_dir / "dcalc.sta.log").write_text("Error: nokit\n")
         raise dcalc.StaError(f"OpenSTA failed: Error: nokit (log {run_dir / 'dcalc.sta.log'})")
 
     monkeypatch.setattr(dcalc, "run", failing)
-    with pytest.raises(dcalc.StaError) as caught:
+    with pytest.raises(runs.RunFailed) as caught:
         dcalc.main(["sky130_fd_sc_hd__buf_8"], libraries=("kit",))
-    assert str(caught.value) == "OpenSTA failed: Error: nokit"
-    assert list(tmp_path.iterdir()) == []
+    (failed,) = (tmp_path / "failed").iterdir()
+    assert str(caught.value) == f"OpenSTA failed: Error: nokit (log {failed / 'dcalc.sta.log'})"
+    assert (failed / "dcalc.sta.log").is_file()
+    assert list((tmp_path / "runs").iterdir()) == []
 
 
 # OPENSTA
@@ -305,17 +307,19 @@ def test_explain_of_a_cell_outside_our_library_fails(tmp_path):
         dcalc.explain("sky130_fd_sc_hd__and2_1", "A", "X", "rise", "10ps", "6.96fF", library="own", own_dir=tmp_path)
 
 
-def test_explain_tool_failure_removes_its_run_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "RUNS", tmp_path)
+def test_explain_tool_failure_sets_its_run_folder_aside(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
 
     def failing(libraries, cell, inputs, outputs, requests, run_dir, header, units):
         raise dcalc.StaError(f"OpenSTA failed: Error: nokit (log {run_dir}/dcalc.sta.log)")
 
     monkeypatch.setattr(dcalc, "run_dcalc", failing)
-    with pytest.raises(dcalc.StaError) as caught:
+    with pytest.raises(runs.RunFailed) as caught:
         dcalc.explain("sky130_fd_sc_hd__xnor2_1", "B", "Y", "fall", "10ps", "6.96fF")
-    assert str(caught.value) == f"explain on {kit_liberty()}: OpenSTA failed: Error: nokit"
-    assert list(tmp_path.iterdir()) == []
+    (failed,) = (tmp_path / "failed").iterdir()
+    assert str(caught.value) == (f"explain on {kit_liberty()}: OpenSTA failed: Error: nokit "
+                                 f"(log {failed}/dcalc.sta.log)")
+    assert list((tmp_path / "runs").iterdir()) == []
 
 
 def test_explain_keeps_a_run_folder_it_was_given(tmp_path, monkeypatch):

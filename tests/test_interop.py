@@ -7,7 +7,7 @@ from ipolate import cli, interop, runs
 from ipolate.interop import (NETLISTS, Arrival, InteropError, Netlist, abc_node, check, driver_cell,
                              parse_abc, parse_sta, relative_difference, run_tool, sta_figures, within_limit)
 from ipolate.kit import Kit
-from ipolate.liberty.merge import MergeError, corner_files, write_merged
+from ipolate.liberty.merge import corner_files, write_merged
 
 CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = Path(__file__).resolve().parent.parent / "liberty"
@@ -274,8 +274,8 @@ def test_command_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
     assert not any(tmp_path.iterdir())
 
 
-def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(runs, "RUNS", tmp_path)
+def test_tool_failure_sets_the_run_folder_aside(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
     monkeypatch.setattr(interop, "library_paths", lambda label, corner: [(label, "kit.lib")])
 
     def failing(libraries, folder):
@@ -284,8 +284,9 @@ def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(interop, "check", failing)
     assert cli.main(["abc", "--lib", "kit"]) == 2
-    assert capsys.readouterr().err == "ipolate: sta ended with exit code 1: Error: nokit\n"
-    assert not any(tmp_path.iterdir())
+    (failed,) = (tmp_path / "failed").iterdir()
+    assert capsys.readouterr().err == f"ipolate: sta ended with exit code 1: Error: nokit (log {failed}/kit.sta.log)\n"
+    assert not any((tmp_path / "runs").iterdir())
 
 
 def test_unknown_corner_fails_before_a_run_folder(tmp_path, monkeypatch, capsys):

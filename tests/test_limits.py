@@ -307,7 +307,6 @@ def test_buf_8_slew_at_max_capacitance_against_ngspice(tmp_path):
     run.run_dir.mkdir(parents=True, exist_ok=True)
     plan = run.plans[CELL]
     run.simulate({(CELL, number, 0): [(slew, load, 0)] for number in range(len(plan.arcs))}, "buf_8 limit")
-    assert plan.failure is None, plan.failure
     transitions = {arc.output_edge: run.results[point_key(CELL, arc.group, 0, arc.input_edge, slew, load)].transition
                    / run.time_unit for arc in plan.arcs}
     print(f"buf_8 at {slew} ns into {load} pF: rise {transitions['rise']:.4f} ns, fall {transitions['fall']:.4f} ns")

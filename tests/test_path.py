@@ -181,7 +181,7 @@ def test_undefined_device_fails_before_any_tool(tmp_path, monkeypatch):
     assert not (tmp_path / "run").exists()
 
 
-def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch):
+def test_tool_failure_sets_the_run_folder_aside(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
 
     def failing(setup, run_dir):
@@ -189,9 +189,10 @@ def test_tool_failure_removes_the_run_folder(tmp_path, monkeypatch):
         raise PathError(f"OpenSTA failed: Error: nokit (log {run_dir / 'path.sta.log'})")
 
     monkeypatch.setattr(path_module, "time_path", failing)
-    with pytest.raises(PathError) as caught:
+    with pytest.raises(runs.RunFailed) as caught:
         main([CORNER, str(Kit().liberty(CORNER))])
-    assert str(caught.value) == "timed path: OpenSTA failed: Error: nokit"
+    (failed,) = (tmp_path / "failed").iterdir()
+    assert str(caught.value) == f"OpenSTA failed: Error: nokit (log {failed}/path.sta.log)"
     assert list(runs.RUNS.iterdir()) == []
 
 

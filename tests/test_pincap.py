@@ -34,7 +34,6 @@ def buf_8(tmp_path_factory):
     wanted = {(CELL, number, 0): [(*capacitance_point(plan, arc), 0)]
               for number, arc in enumerate(plan.arcs) if arc.related_pin == "A"}
     run.simulate(wanted, "pin capacitance")
-    assert plan.failure is None
     return run, plan, run.input_capacitance(plan, "A")
 
 

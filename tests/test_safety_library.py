@@ -62,10 +62,32 @@ def test_ngspice_failing_moves_nothing(copy, tmp_path, command):
     assert status(copy) == ""
     assert (copy / "build" / "runs" / "SAMPLE").read_text() == "20261220-0000000-sample-1\n"
 
-    # The failed run keeps its deck and log, which the line names, and no manifest
-    added = sorted(set(run_folders(copy)) - set(folders))
-    assert len(added) == 1 and added[0] in line
-    assert not (copy / "build" / "runs" / added[0] / "manifest.json").exists()
+    # The failed run is set aside with its deck and log, which the line names
+    assert run_folders(copy) == folders
+    failed = [path for path in (copy / "build" / "failed").iterdir() if path.name in line]
+    assert len(failed) == 1 and "build/failed/" in line
+    assert list(failed[0].rglob("*.sp")) and not (failed[0] / "manifest.json").exists()
+
+
+# WORKER COUNT
+
+@pytest.mark.parametrize("count", ["0", "-1"])
+def test_no_workers_is_refused_before_a_run(copy, count):
+    folders = run_folders(copy)
+    result = run(copy, "sample", "-j", count)
+    line = assert_one_line(result, f"worker count {count} must be 1 or more")
+    assert line == result.stderr.strip()
+    assert run_folders(copy) == folders
+
+
+def test_jobs_0_through_make_is_refused_before_a_run(copy):
+    folders = run_folders(copy)
+    (copy / "build" / ".installed").touch()
+    result = subprocess.run(["make", "sample", "JOBS=0"], cwd=copy, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ipolate: argument -j/--jobs: worker count 0 must be 1 or more" in result.stderr.splitlines()
+    assert "Traceback" not in result.stderr
+    assert run_folders(copy) == folders and status(copy) == ""
 
 
 # A MISS IS A RESULT

@@ -269,10 +269,12 @@ def test_a_failed_sweep_moves_nothing_committed(copy, no_ngspice):
     result, _ = study(copy, "--sample", "--report", "reports/study.md", "--write-sample", SAMPLE,
                       path_first=no_ngspice)
 
-    assert result.returncode == 1, result.stderr
-    assert "ngspice failures, so the sweep has no result" in result.stderr
+    lines = [line for line in result.stderr.splitlines() if line.startswith("ipolate: ")]
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1 and "ngspice failures, so the sweep has no result" in lines[0]
+    assert "build/failed/" in lines[0]
     assert "Traceback" not in result.stderr
-    assert len(run_folders(copy)) == 1
+    assert run_folders(copy) == []
     assert status(copy) == ""
 
 

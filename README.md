@@ -64,7 +64,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 
 `JOBS=N` sets the number of ngspice workers (default: `nproc`, and at least 1). Each run gets a folder under `build/runs/` named by date, commit and counter, holding its decks, raw files, logs and `manifest.json`.
 
-A command that fails, on bad input or because a tool failed, exits 2 with one line on stderr that names the file or argument, and leaves every committed file as it was. Inputs are read before a run folder is made. `make library` and `make sample` move their files in only once every cell has a verdict: a passing cell replaces its file, and a missed cell loses its file and stands on `signoff/pending` with its measured error. The method note (Failures and misses) gives the whole rule.
+A command that fails, on bad input or because a tool failed, exits 2 with one line on stderr that names the file or argument, and leaves every committed file as it was. Inputs are read before a run folder is made, and the folder of a run that fails is moved to `build/failed/` with its decks and logs. A gate that is missed exits 1. `make library` and `make sample` move their files in only once every cell has a verdict: a passing cell replaces its file, and a missed cell loses its file and stands on `signoff/pending` with its measured error. The method note (Failures and misses) gives the whole rule.
 
 ## Cost
 
