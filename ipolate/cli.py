@@ -107,7 +107,7 @@ def cell_files(publication, run, run_id, staged, out_dir):
         target = Path(out_dir) / f"{cell}.lib"
         if text is None:
             publication.delete(target)
-            missed.append((cell, f"missed in run {run_id}: " + "; ".join(reasons.get(cell, ["no model"]))))
+            missed.append((cell, f"missed in run {run_id}: " + "; ".join(reasons[cell])))
         else:
             publication.write(target, text)
     return missed
