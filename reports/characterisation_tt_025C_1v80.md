@@ -8,13 +8,13 @@ Pin capacitance is the charge that the input source delivers over its ramp, divi
 
 | run | cells | workers | points | batches | CPU seconds | elapsed seconds |
 |---|---|---|---|---|---|---|
-| `20261221-af5293d-library-1` | 6 | 2 | 12468 | 117 | 548 | 284 |
+| `20261221-ae8e3d9-library-1` | 6 | 8 | 12468 | 123 | 654 | 89 |
 
 Cells left out of the written library: none.
 
 ## sky130_fd_sc_hd__a2111o_1
 
-Run `20261221-af5293d-library-1`, 3534 ngspice points, 158 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 3534 ngspice points, 186 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The slowest side state is the same over the whole grid in each of the 10 arcs.
 
 ## sky130_fd_sc_hd__mux2i_2
 
-Run `20261221-af5293d-library-1`, 2652 ngspice points, 104 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 2652 ngspice points, 128 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__o21ai_4
 
-Run `20261221-af5293d-library-1`, 2610 ngspice points, 114 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 2610 ngspice points, 148 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__xnor2_1
 
-Run `20261221-af5293d-library-1`, 1704 ngspice points, 49 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 1704 ngspice points, 60 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__nand3b_1
 
-Run `20261221-af5293d-library-1`, 1278 ngspice points, 29 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 1278 ngspice points, 34 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__buf_8
 
-Run `20261221-af5293d-library-1`, 690 ngspice points, 94 CPU seconds. Written to the library.
+Run `20261221-ae8e3d9-library-1`, 690 ngspice points, 99 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
