@@ -1,8 +1,8 @@
-import os
 import re
 import tomllib
 from pathlib import Path
 
+from . import files
 from .pending import ROW
 from .project import CONFIG
 
@@ -116,14 +116,9 @@ class Publication:
         return sorted(changed) + sorted(path for path in self.remove if path.exists())
 
     def apply(self):
-        staged = []
         for path, text in sorted(self.replace.items()):
             path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f".{path.name}.new")
-            temporary.write_text(text)
-            staged.append((temporary, path))
-        for temporary, path in staged:
-            os.replace(temporary, path)
+            files.replace(path, text)
         for path in sorted(self.remove):
             if path.exists():
                 path.unlink()

@@ -109,7 +109,7 @@ def test_publication_replaces_and_removes_only_when_applied(tmp_path):
     assert (tmp_path / "new" / "added.lib").read_text() == "added"
     assert not removed.exists()
     assert kept.read_text() == "kept.lib"
-    assert not list(tmp_path.glob(".*.new"))
+    assert not list(tmp_path.glob(".*.tmp"))
 
 
 def test_a_file_written_after_its_removal_stays():
