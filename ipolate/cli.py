@@ -35,8 +35,28 @@ def load_config(path=None):
     return config
 
 
-def listed_cells(config):
+class ConfigError(ValueError):
+    pass
+
+
+def study_cells(config):
+    """The cells of [library], which the study and its routed nets cover."""
     return list(config["library"]["cells"])
+
+
+def listed_cells(config, kit=None):
+    """The cells of [library] and then the [[cell]] entries, which are characterised alike."""
+    kit = kit or Kit()
+    names = []
+    for number, entry in enumerate(config.get("cell", []), 1):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name.strip():
+            raise ConfigError(f"{CONFIG}: [[cell]] entry {number} has no name")
+        layout = kit.root / "libs.ref" / kit.library / "mag" / f"{name}.mag"
+        if not name.startswith(kit.library + "__") or not layout.is_file():
+            raise ConfigError(f"{CONFIG}: [[cell]] {name} is not a cell of {kit.library} (no layout {layout.name})")
+        names.append(name)
+    return list(dict.fromkeys(study_cells(config) + names))
 
 
 def listed_corners(config):
@@ -301,7 +321,7 @@ def command_study(args):
     if args.sample:
         cells = sorted({cell for cell, _, _ in sweep.SAMPLE.arcs})
     else:
-        cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
+        cells = [Kit().full_name(cell) for cell in args.cells] or study_cells(load_config())
     if args.write_sample and not args.sample:
         raise ValueError("--write-sample goes with --sample")
     if args.again:
@@ -312,7 +332,7 @@ def command_study(args):
 
 def command_routed(args):
     from . import routed
-    cells = set(listed_cells(load_config()))
+    cells = set(study_cells(load_config()))
     found, selected = routed.select(args.spef, cells)
     routed.write_fixture(args.out, routed.fixture_text(args.spef, selected, args.command))
     for name, net in selected.items():
