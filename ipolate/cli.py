@@ -17,14 +17,25 @@ GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted ne
 
 # CONFIGURATION
 
+class ConfigError(ValueError):
+    pass
+
+
+def _toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+
 def load_config(path=None):
     path = Path(path) if path else checkout() / CONFIG
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    config = tomllib.loads(path.read_text())
+    config = _toml(path)
     included = config.get("include")
     for name in ([included] if isinstance(included, str) else included or []):
-        part = tomllib.loads(Path(name).read_text())
+        part = _toml(Path(name))
         for key, value in part.items():
             if isinstance(value, list) and key in config:
                 config[key] = value + config[key]
@@ -35,20 +46,24 @@ def load_config(path=None):
     return config
 
 
-class ConfigError(ValueError):
-    pass
-
-
 def study_cells(config):
     """The cells of [library], which the study and its routed nets cover."""
-    return list(config["library"]["cells"])
+    library = config.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError(f"{CONFIG}: [library] has no list of cells")
+    return list(cells)
 
 
 def listed_cells(config, kit=None):
     """The cells of [library] and then the [[cell]] entries, which are characterised alike."""
+    cells = study_cells(config)
+    entries = config.get("cell", [])
+    if not isinstance(entries, list):
+        raise ConfigError(f"{CONFIG}: cell must be [[cell]] tables")
     kit = kit or Kit()
     names = []
-    for number, entry in enumerate(config.get("cell", []), 1):
+    for number, entry in enumerate(entries, 1):
         name = entry.get("name") if isinstance(entry, dict) else None
         if not isinstance(name, str) or not name.strip():
             raise ConfigError(f"{CONFIG}: [[cell]] entry {number} has no name")
@@ -56,7 +71,7 @@ def listed_cells(config, kit=None):
         if not name.startswith(kit.library + "__") or not layout.is_file():
             raise ConfigError(f"{CONFIG}: [[cell]] {name} is not a cell of {kit.library} (no layout {layout.name})")
         names.append(name)
-    return list(dict.fromkeys(study_cells(config) + names))
+    return list(dict.fromkeys(cells + names))
 
 
 def listed_corners(config):

@@ -1,5 +1,8 @@
 import json
+import re
 import shutil
+from pathlib import Path
+
 import pytest
 
 from ipolate import characterise, cli, runs
@@ -129,3 +132,120 @@ def test_manifest_that_is_not_a_characterisation_fails(tmp_path, capsys):
     (tmp_path / "manifest.json").write_text(json.dumps(["a", "list"]))
     assert cli.main(["remeasure", str(tmp_path), "--out", str(tmp_path / "lib")]) == 2
     assert "not a characterisation manifest" in capsys.readouterr().err
+
+
+# LISTED CELLS
+
+COMPANIONS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class Stop(ValueError):
+    pass
+
+
+def test_companions_are_listed_after_the_library_cells():
+    config = cli.load_config()
+    six = cli.study_cells(config)
+    assert len(six) == 6 and not set(COMPANIONS) & set(six)
+    assert cli.listed_cells(config) == six + COMPANIONS
+
+
+def test_a_library_cell_named_again_in_a_cell_entry_is_listed_once():
+    config = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]},
+              "cell": [{"name": "sky130_fd_sc_hd__inv_1"}, {"name": "sky130_fd_sc_hd__buf_8"}]}
+    assert cli.listed_cells(config) == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
+
+
+def recorded(monkeypatch, module, name, position=0):
+    """The cells that a command hands to module.name, which then stops the command."""
+    seen = []
+
+    def record(*args, **kwargs):
+        seen.append(list(args[position]))
+        raise Stop("stopped")
+
+    monkeypatch.setattr(module, name, record)
+    return seen
+
+
+def test_extract_library_and_dcalc_cover_the_companions(monkeypatch, tmp_path, capsys):
+    from ipolate import dcalc, extract
+    listed = cli.listed_cells(cli.load_config())
+    for module, name, argv in [(extract, "extract_all", ["extract"]),
+                               (characterise, "Characterisation", ["library", "--out", str(tmp_path)]),
+                               (dcalc, "main", ["dcalc"])]:
+        seen = recorded(monkeypatch, module, name)
+        assert cli.main(argv) == 2
+        assert seen == [listed], argv
+    assert capsys.readouterr().err == "ipolate: stopped\n" * 3
+
+
+def test_study_and_routed_keep_the_library_cells(monkeypatch, tmp_path):
+    from ipolate import routed, study
+    six = cli.study_cells(cli.load_config())
+    studied = recorded(monkeypatch, study, "main")
+    assert cli.main(["study"]) == 2
+    selected = recorded(monkeypatch, routed, "select", position=1)
+    assert cli.main(["routed", str(tmp_path / "nets.spef"), "--out", str(tmp_path / "out.spef")]) == 2
+    assert studied == [six]
+    assert [sorted(cells) for cells in selected] == [sorted(six)]
+
+
+@pytest.fixture
+def checkout_with(tmp_path, monkeypatch):
+    """A checkout holding only the configuration, with text added at its end, or at its top for a key."""
+    def make(entries, top=""):
+        (tmp_path / "signoff").mkdir(exist_ok=True)
+        shutil.copy(ROOT / "signoff" / "ipolate.limits.toml", tmp_path / "signoff")
+        text = (ROOT / "signoff" / "ipolate.toml").read_text()
+        (tmp_path / "signoff" / "ipolate.toml").write_text(top + text + entries)
+        monkeypatch.chdir(tmp_path)
+        return tmp_path
+    return make
+
+
+GARBLED = {
+    "no name": ('\n[[cell]]\nnetlist = "build/extracted/{cell}.spice"\n', "[[cell]] entry 4 has no name"),
+    "empty name": ('\n[[cell]]\nname = ""\n', "[[cell]] entry 4 has no name"),
+    "name not text": ("\n[[cell]]\nname = 1\n", "[[cell]] entry 4 has no name"),
+    "not in the kit": ('\n[[cell]]\nname = "sky130_fd_sc_hd__nokit_1"\n',
+                       "[[cell]] sky130_fd_sc_hd__nokit_1 is not a cell of sky130_fd_sc_hd "
+                       "(no layout sky130_fd_sc_hd__nokit_1.mag)"),
+    "short name": ('\n[[cell]]\nname = "inv_1"\n', "[[cell]] inv_1 is not a cell of sky130_fd_sc_hd "
+                                                     "(no layout inv_1.mag)"),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_cell_entry_fails_in_one_line(fault, checkout_with, capsys):
+    entry, message = GARBLED[fault]
+    folder = checkout_with(entry)
+    with pytest.raises(cli.ConfigError, match=re.escape(message)):
+        cli.listed_cells(cli.load_config())
+    assert cli.main(["extract", "--out", str(folder / "extracted")]) == 2
+    assert capsys.readouterr().err == f"ipolate: signoff/ipolate.toml: {message}\n"
+    assert not (folder / "extracted").exists()
+
+
+def test_cell_entries_that_are_not_tables_fail():
+    config = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]}, "cell": "sky130_fd_sc_hd__inv_1"}
+    with pytest.raises(cli.ConfigError, match=re.escape("cell must be [[cell]] tables")):
+        cli.listed_cells(config)
+
+
+def test_unreadable_configuration_fails_in_one_line_naming_it(checkout_with, capsys):
+    checkout_with("", top='cell = "sky130_fd_sc_hd__inv_1"\n')
+    assert cli.main(["extract"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert re.fullmatch(r"ipolate: \S*signoff/ipolate\.toml: Cannot overwrite a value .*\n", error)
+
+
+def test_missing_library_cells_fail_in_one_line(checkout_with, capsys):
+    folder = checkout_with("")
+    path = folder / "signoff" / "ipolate.limits.toml"
+    path.write_text(path.read_text().replace("cells = [", "listed = ["))
+    for argv in (["extract"], ["study"]):
+        assert cli.main(argv) == 2
+        assert capsys.readouterr().err == "ipolate: signoff/ipolate.toml: [library] has no list of cells\n"

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,8 @@ from ipolate import cli
 from ipolate.liberty.merge import MergeError, content, merge_libraries, write_merged
 from ipolate.liberty.read import read_library
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 XNOR = CASES / "unshared_index_xnor2_1.lib"
 CORNER = "tt_025C_1v80"
 
@@ -129,3 +131,28 @@ def test_command_refuses_a_bad_file_in_one_line(tmp_path, other, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "nokit.lib" in error
     assert not (tmp_path / "m.lib").exists()
+
+
+# OPENSTA ON THE COMMITTED CORNER
+
+@pytest.mark.spice
+def test_opensta_reads_the_merged_corner_with_every_listed_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    listed = cli.listed_cells(cli.load_config())
+    assert len(listed) == 9
+    out = tmp_path / f"{CORNER}.lib"
+    assert cli.main(["merge", "--corner", CORNER, "--out", str(out)]) == 0
+    assert f"merged {len(listed)} files" in capsys.readouterr().out
+    assert sorted(cell.args[0] for cell in read_library(out).groups_of("cell")) == sorted(listed)
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {out}\n"
+                      f"foreach cell [get_lib_cells ipolate_{CORNER}/*] {{ puts \"ipolate_cell [get_name $cell]\" }}\n")
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            cwd=tmp_path, stdin=subprocess.DEVNULL, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    printed = [line.split()[1] for line in output.splitlines() if line.startswith("ipolate_cell ")]
+    assert sorted(printed) == sorted(listed), output

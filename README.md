@@ -15,6 +15,8 @@ make test       # runs the tests
 
 ## Library contents
 
+The library holds the six cells of `[library]` in `signoff/ipolate.limits.toml` (a2111o_1, mux2i_2, o21ai_4, xnor2_1, nand3b_1 and buf_8) and three companions, inv_1, nand2_1 and nor2_1, which are `[[cell]]` entries in `signoff/ipolate.toml`. ABC cannot map a design with the six cells alone because they hold no inverter, so the companions are characterised by the same code and judged by the same checks. A `[[cell]]` entry needs only its name, and takes the netlist of `[library]`. The delay study and `ipolate routed` cover the six cells only.
+
 Each cell has its own file under `liberty/CORNER/`, with the kit header's units, thresholds, derate, operating conditions, driver waveform and `default_max_transition`. Every timing group and table of one output and related pin shares one index. The pin limits come from our own tables (see `doc/method.rst`).
 
 The files hold no power data, neither `internal_power` nor `leakage_power`. OpenSTA's `report_power` then reports zero internal and leakage power with no warning, so its total is the switching power of the nets alone (4.050 µW against 6.791 µW with the kit's library for buf_8 into 50 fF, `tests/test_power.py`). Power from these files must not be used.
@@ -44,15 +46,15 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 
 | command | what it does |
 |---|---|
-| `make extract` | Magic extraction of every listed cell into `build/extracted/` |
+| `make extract` | Magic extraction of all nine cells into `build/extracted/` |
 | `make models` | a model file per locked corner in `build/models/CORNER.spice`: the corner section's `.param` lines, its `continuous/` parameter files, `models_global.spice` and `models_fet.spice`, which every deck includes in place of the whole section |
-| `make library` | every listed cell (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
+| `make library` | all nine cells (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
 | `make sample` | the CI sample into `build/liberty/CORNER/` |
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
-| `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for every listed cell on the kit's tables and ours, failing beyond 1% or 0.005 ps |
-| `make study` | the RC sweep of every arc of the listed cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
-| `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that our cells drive in `tests/fixtures/gcd_nets.spef` |
+| `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for all nine cells on the kit's tables and ours, failing beyond 1% or 0.005 ps |
+| `make study` | the RC sweep of every arc of the six cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
+| `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that the six cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
