@@ -8,13 +8,13 @@ Pin capacitance is the charge that the input source delivers over its ramp, divi
 
 | run | cells | workers | points | batches | CPU seconds | elapsed seconds |
 |---|---|---|---|---|---|---|
-| `20261221-ae8e3d9-library-1` | 6 | 8 | 12468 | 123 | 654 | 89 |
+| `20261221-d6e5127-library-1` | 9 | 2 | 15702 | 137 | 568 | 301 |
 
 Cells left out of the written library: none.
 
 ## sky130_fd_sc_hd__a2111o_1
 
-Run `20261221-ae8e3d9-library-1`, 3534 ngspice points, 186 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 3534 ngspice points, 163 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The slowest side state is the same over the whole grid in each of the 10 arcs.
 
 ## sky130_fd_sc_hd__mux2i_2
 
-Run `20261221-ae8e3d9-library-1`, 2652 ngspice points, 128 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 2652 ngspice points, 105 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__o21ai_4
 
-Run `20261221-ae8e3d9-library-1`, 2610 ngspice points, 148 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 2610 ngspice points, 110 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__xnor2_1
 
-Run `20261221-ae8e3d9-library-1`, 1704 ngspice points, 60 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 1704 ngspice points, 49 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__nand3b_1
 
-Run `20261221-ae8e3d9-library-1`, 1278 ngspice points, 34 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 1278 ngspice points, 28 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__buf_8
 
-Run `20261221-ae8e3d9-library-1`, 690 ngspice points, 99 CPU seconds. Written to the library.
+Run `20261221-d6e5127-library-1`, 690 ngspice points, 77 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -181,3 +181,71 @@ The slowest side state is the same over the whole grid in each of the 2 arcs.
 |---|---|---|---|---|
 | X | 1.131418 | 5.000000 | 1.5000 | 7.6522 |
 | A |  |  | 5.0000 | 5.0000 |
+
+## sky130_fd_sc_hd__inv_1
+
+Run `20261221-d6e5127-library-1`, 666 ngspice points, 5 CPU seconds. Written to the library.
+
+| arc | grid | evaluations | worst between points | status |
+|---|---|---|---|---|
+| A rise to Y fall | 12 x 12 | 2 | delay -3.76% (-1.38 ps), 0.69 of bound; transition -0.55% (-0.85 ps), 0.11 of bound at slew 1.2877, load 0.0018927 | pass |
+| A fall to Y rise | 12 x 12 | 2 | delay +0.25% (+0.10 ps), 0.05 of bound; transition +3.22% (+0.81 ps), 0.40 of bound at slew 0.038092, load 0.00091759 | pass |
+
+The slowest side state is the same over the whole grid in each of the 2 arcs.
+
+| pin | rise (pF) | fall (pF) | capacitance (pF) |
+|---|---|---|---|
+| A | 0.002268 | 0.002088 | 0.002178 |
+
+| pin | max_capacitance (pF) | kit (pF) | max_transition (ns) | kit (ns) |
+|---|---|---|---|---|
+| Y | 0.139969 | 0.181284 | 1.5000 | 1.4984 |
+| A |  |  | 1.5000 | 1.5000 |
+
+## sky130_fd_sc_hd__nand2_1
+
+Run `20261221-d6e5127-library-1`, 1332 ngspice points, 17 CPU seconds. Written to the library.
+
+| arc | grid | evaluations | worst between points | status |
+|---|---|---|---|---|
+| A rise to Y fall | 12 x 12 | 2 | delay -2.66% (-1.21 ps), 0.53 of bound; transition -0.51% (-0.80 ps), 0.10 of bound at slew 1.2877, load 0.00090828 | pass |
+| A fall to Y rise | 12 x 12 | 2 | delay +0.36% (+0.15 ps), 0.07 of bound; transition +2.88% (+0.81 ps), 0.41 of bound at slew 0.038092, load 0.00090828 | pass |
+| B rise to Y fall | 12 x 12 | 2 | delay -2.05% (-1.24 ps), 0.41 of bound; transition -0.36% (-0.51 ps), 0.07 of bound at slew 1.2877, load 0.00090828 | pass |
+| B fall to Y rise | 12 x 12 | 2 | delay -0.95% (-2.82 ps), 0.19 of bound; transition +1.36% (+2.56 ps), 0.27 of bound at slew 0.37442, load 0.012855 | pass |
+
+The slowest side state is the same over the whole grid in each of the 4 arcs.
+
+| pin | rise (pF) | fall (pF) | capacitance (pF) |
+|---|---|---|---|
+| A | 0.002139 | 0.002119 | 0.002129 |
+| B | 0.002287 | 0.002115 | 0.002201 |
+
+| pin | max_capacitance (pF) | kit (pF) | max_transition (ns) | kit (ns) |
+|---|---|---|---|---|
+| Y | 0.138779 | 0.166636 | 1.5000 | 1.4964 |
+| A |  |  | 1.5000 | 1.5000 |
+| B |  |  | 1.5000 | 1.5000 |
+
+## sky130_fd_sc_hd__nor2_1
+
+Run `20261221-d6e5127-library-1`, 1236 ngspice points, 14 CPU seconds. Written to the library.
+
+| arc | grid | evaluations | worst between points | status |
+|---|---|---|---|---|
+| A rise to Y fall | 12 x 10 | 2 | delay -2.44% (-3.37 ps), 0.49 of bound; transition -1.23% (-2.42 ps), 0.25 of bound at slew 1.2877, load 0.0046707 | pass |
+| A fall to Y rise | 12 x 10 | 2 | delay -1.11% (-5.53 ps), 0.22 of bound; transition -0.78% (-2.15 ps), 0.16 of bound at slew 1.2877, load 0.0046707 | pass |
+| B rise to Y fall | 12 x 12 | 2 | delay -3.18% (-1.11 ps), 0.55 of bound; transition -0.41% (-0.64 ps), 0.08 of bound at slew 1.2877, load 0.0015798 | pass |
+| B fall to Y rise | 12 x 12 | 2 | delay -0.36% (-1.19 ps), 0.07 of bound; transition +1.15% (+2.80 ps), 0.23 of bound at slew 0.37442, load 0.0087882 | pass |
+
+The slowest side state is the same over the whole grid in each of the 4 arcs.
+
+| pin | rise (pF) | fall (pF) | capacitance (pF) |
+|---|---|---|---|
+| A | 0.002333 | 0.002162 | 0.002248 |
+| B | 0.002410 | 0.001961 | 0.002185 |
+
+| pin | max_capacitance (pF) | kit (pF) | max_transition (ns) | kit (ns) |
+|---|---|---|---|---|
+| Y | 0.069237 | 0.086070 | 1.5000 | 1.4945 |
+| A |  |  | 1.5000 | 1.5000 |
+| B |  |  | 1.5000 | 1.5000 |
