@@ -164,8 +164,9 @@ group of xnor2_1 B (8 by 8 against 9 by 8) and timed that input from the fast gr
 message from Yosys. That xnor2_1 file is kept as a planted case that the check must fail
 (``tests/test_interop.py::test_unshared_index_fails_on_xnor2_1_b``). ``make abc`` times a small netlist through each binate input with
 ABC and OpenSTA on the same library and holds them to 1%. On the library of run
-``20261220-7199925-library-1`` the two agree to 0.00% through xnor2_1 A and B and mux2i_2 S (run
-``20261220-51e0dca-abc-1``), as they do on the kit's library.
+``20261221-d6e5127-library-1``, which holds the companion cells, the two agree to 0.00% through xnor2_1 A
+and B and mux2i_2 S (run ``20261221-af23e52-abc-1``), as they do on the kit's library. With inv_1 in the
+library, ABC's reader no longer prints its notice about a missing inverter.
 
 Note that ABC keeps one sense for a binate pin, the first group's, and applies the larger of the groups'
 tables to that sense's input edge. Even on the kit's library it then disagrees with OpenSTA where the
