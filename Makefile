@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract models library sample remeasure-sample path dcalc abc study study-sample routed-nets bench signoff ci
+.PHONY: install test extract models library sample remeasure-sample path dcalc abc map study study-sample routed-nets bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -43,6 +43,9 @@ dcalc:
 
 abc: install
 	$(IPOLATE) abc
+
+map: install
+	$(IPOLATE) map
 
 study: extract models
 	$(IPOLATE) study -j $(JOBS) --report reports/study.md

@@ -344,6 +344,11 @@ def command_abc(args):
     return interop.main(args.corner, args.lib)
 
 
+def command_map(args):
+    from . import mapping
+    return mapping.main(args.corner, args.lib)
+
+
 def main(argv=None):
     parser = Parser(prog="ipolate")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -446,6 +451,13 @@ def main(argv=None):
     abc.add_argument("--corner", default=SAMPLE_CORNER)
     abc.add_argument("--lib", choices=("kit", "own", "both"), default="both")
     abc.set_defaults(handler=command_abc)
+
+    mapped = commands.add_parser("map", help="Yosys and ABC map tests/cases/comparator8.v on the merged library, "
+                                             "and a SAT proof that the netlist equals the RTL")
+    mapped.add_argument("--corner", default=SAMPLE_CORNER)
+    mapped.add_argument("--lib", help="merged Liberty file, default build/merged/CORNER.lib merged from "
+                                      "liberty/CORNER")
+    mapped.set_defaults(handler=command_map)
 
     args = parser.parse_args(argv)
     try:

@@ -26,7 +26,7 @@ The files hold no power data, neither `internal_power` nor `leakage_power`. Open
 | ngspice 45 | every simulation, in batch mode |
 | Magic | C-only extraction of the kit's layouts |
 | OpenSTA (`sta`) | the timed path, `report_dcalc` on our SPEF, and reading every Liberty file written |
-| Yosys | reading the Liberty files written |
+| Yosys | reading the Liberty files written, mapping a small design with them and proving the netlist equal to its RTL |
 | ABC (`yosys-abc`) | timing the binate inputs with our library, against OpenSTA |
 | sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
 | `signoff` | the project's sign-off |
@@ -55,6 +55,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that our cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
+| `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
