@@ -30,7 +30,8 @@ def new_run(label, root=None):
     root = runs_folder(root)
     stem = f"{datetime.date.today():%Y%m%d}-{short_commit()}-{label}"
     counter = 1
-    while (Path(root) / f"{stem}-{counter}").exists():
+    # A failed run's name stays taken, so that its folder in build/failed is never replaced
+    while (Path(root) / f"{stem}-{counter}").exists() or (Path(root).parent / "failed" / f"{stem}-{counter}").exists():
         counter += 1
     folder = Path(root) / f"{stem}-{counter}"
     folder.mkdir(parents=True)
@@ -65,8 +66,6 @@ def set_aside(folder):
     folder = Path(folder)
     target = folder.parent.parent / "failed" / folder.name
     target.parent.mkdir(parents=True, exist_ok=True)
-    if target.exists():
-        shutil.rmtree(target)
     shutil.move(str(folder), str(target))
     return target
 
