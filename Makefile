@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract models library sample remeasure-sample path dcalc abc study study-sample routed-nets bench signoff ci
+.PHONY: install test extract models library sample remeasure-sample path timed dcalc abc study study-sample routed-nets bench signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -37,6 +37,10 @@ remeasure-sample:
 # GATES AND FIGURES
 path: extract models
 	$(IPOLATE) path
+
+# The mapped netlist comes from make map
+timed: extract models
+	$(IPOLATE) timed
 
 dcalc:
 	$(IPOLATE) dcalc -j $(JOBS) $(CELLS)

@@ -339,6 +339,11 @@ def command_merge(args):
     return 0
 
 
+def command_timed(args):
+    from . import design_path
+    return design_path.main(args.corner, args.netlist, args.top, args.liberty)
+
+
 def command_abc(args):
     from . import interop
     return interop.main(args.corner, args.lib)
@@ -446,6 +451,14 @@ def main(argv=None):
     abc.add_argument("--corner", default=SAMPLE_CORNER)
     abc.add_argument("--lib", choices=("kit", "own", "both"), default="both")
     abc.set_defaults(handler=command_abc)
+
+    timed = commands.add_parser("timed", help="the worst path of a mapped netlist with RC nets and with lumped "
+                                              "loads, OpenSTA against ngspice, and its SDF read back")
+    timed.add_argument("--corner", default=SAMPLE_CORNER)
+    timed.add_argument("--netlist", help="default build/mapped/comparator8.v")
+    timed.add_argument("--top", default="comparator8")
+    timed.add_argument("--liberty", nargs="+", metavar="FILE", help="default liberty/CORNER/*.lib")
+    timed.set_defaults(handler=command_timed)
 
     args = parser.parse_args(argv)
     try:

@@ -103,8 +103,8 @@ def _arrival(edge, rows, arrival, number):
 
 # PATH DESCRIPTION
 
-def library_cells(libraries, names):
-    """Cell group of each name from the first library file that holds it."""
+def held_cells(libraries, names):
+    """The first library file that holds each name, for the names that any file holds."""
     found = {}
     for library in libraries:
         path = Path(library)
@@ -113,7 +113,13 @@ def library_cells(libraries, names):
         text = path.read_text(encoding="latin-1")
         for name in names:
             if name not in found and re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)', text):
-                found[name] = read_cell(path, name)
+                found[name] = path
+    return found
+
+
+def library_cells(libraries, names):
+    """Cell group of each name from the first library file that holds it."""
+    found = {name: read_cell(path, name) for name, path in held_cells(libraries, names).items()}
     missing = [name for name in names if name not in found]
     if missing:
         raise PathError(f"the timed path needs {', '.join(missing)}, which no given Liberty file holds "
@@ -190,19 +196,39 @@ def spice_netlists(plan, extracted):
     return netlists
 
 
+def instance_line(name, cell, netlist, connection):
+    """SPICE instance of an extracted cell, its supply ports on the rails and every other port in connection."""
+    ports = subckt_ports(netlist, cell)
+    unknown = [port for port in ports if port not in connection and node(port) == port.lower()]
+    if unknown:
+        raise PathError(f"{cell} port {', '.join(unknown)} has no connection in the path")
+    return f"{name} {' '.join(connection.get(port, node(port)) for port in ports)} {cell}"
+
+
 def stage_lines(plan, netlists):
     names = nets(plan)
     lines = []
     for index, stage in enumerate(plan):
         connection = {stage["pin"]: names[index], stage["output"]: names[index + 1]}
         connection.update({pin: "vdd" if level else "0" for pin, level in stage["side"].items()})
-        ports = subckt_ports(netlists[stage["cell"]], stage["cell"])
-        unknown = [port for port in ports if port not in connection and node(port) == port.lower()]
-        if unknown:
-            raise PathError(f"{stage['cell']} port {', '.join(unknown)} has no connection in the path")
-        nodes = [connection.get(port, node(port)) for port in ports]
-        lines.append(f"xstage{index + 1} {' '.join(nodes)} {stage['cell']}")
+        lines.append(instance_line(f"xstage{index + 1}", stage["cell"], netlists[stage["cell"]], connection))
     return lines
+
+
+def edge_arrival(waves, input_node, output_node, input_edge, output_edge, thresholds, vdd, stop):
+    """Seconds from the input's threshold crossing to the output's, once the output has settled."""
+    time, vin, vout = waves["time"], waves[f"v({input_node})"], waves[f"v({output_node})"]
+    if not settled(vout, vdd, output_edge):
+        raise PathError(f"ngspice: {output_node} has not settled {output_edge} by {stop:.3e} s for input "
+                        f"{input_edge}")
+    t_in = crossing(time, vin, thresholds.delay_level(input_edge, "input") * vdd, input_edge == "rise",
+                    RAMP_START)
+    t_out = crossing(time, vout, thresholds.delay_level(output_edge, "output") * vdd, output_edge == "rise",
+                     RAMP_START)
+    if t_in is None or t_out is None:
+        raise PathError(f"ngspice: no threshold crossing at {input_node if t_in is None else output_node} "
+                        f"for input {input_edge}")
+    return t_out - t_in
 
 
 def run_spice(plan, models, corner, header, slew, load, netlists, run_dir):
@@ -231,17 +257,8 @@ def run_spice(plan, models, corner, header, slew, load, netlists, run_dir):
     arrivals = {}
     for edge in EDGES:
         data = read_raw(Path(run_dir) / f"path_{edge}.raw")
-        time, vin, vout = data["time"], data[f"v({names[0]})"], data[f"v({names[-1]})"]
-        out_edge = output_edge_of(plan, edge)
-        if not settled(vout, vdd, out_edge):
-            raise PathError(f"ngspice: OUT has not settled {out_edge} by {stop:.3e} s for input {edge}")
-        t_in = crossing(time, vin, thresholds.delay_level(edge, "input") * vdd, edge == "rise", RAMP_START)
-        t_out = crossing(time, vout, thresholds.delay_level(out_edge, "output") * vdd, out_edge == "rise",
-                         RAMP_START)
-        if t_in is None or t_out is None:
-            raise PathError(f"ngspice: no threshold crossing at {'IN' if t_in is None else 'OUT'} "
-                            f"for input {edge}")
-        arrivals[edge] = t_out - t_in
+        arrivals[edge] = edge_arrival(data, names[0], names[-1], edge, output_edge_of(plan, edge), thresholds, vdd,
+                                      stop)
     return arrivals
 
 

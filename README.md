@@ -25,7 +25,7 @@ The files hold no power data, neither `internal_power` nor `leakage_power`. Open
 |---|---|
 | ngspice 45 | every simulation, in batch mode |
 | Magic | C-only extraction of the kit's layouts |
-| OpenSTA (`sta`) | the timed path, `report_dcalc` on our SPEF, and reading every Liberty file written |
+| OpenSTA (`sta`) | the timed paths, `report_dcalc` on our SPEF, writing and reading SDF, and reading every Liberty file written |
 | Yosys | reading the Liberty files written |
 | ABC (`yosys-abc`) | timing the binate inputs with our library, against OpenSTA |
 | sky130A at `$PDK_ROOT` | layouts, combined device models, the shipped Liberty (header, functions, index breakpoints) |
@@ -50,6 +50,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make sample` | the CI sample into `build/liberty/CORNER/` |
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
+| `make timed` | the worst path of the mapped netlist (`build/mapped/comparator8.v`, or `ipolate timed --netlist F --top T`) with the study's pi nets in SPEF and with lumped nets, OpenSTA against ngspice on both edges, failing beyond 10%, and its SDF read back into OpenSTA with no warning, failing beyond 0.1% of the calculated arrival |
 | `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for every listed cell on the kit's tables and ours, failing beyond 1% or 0.005 ps |
 | `make study` | the RC sweep of every arc of the listed cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that our cells drive in `tests/fixtures/gcd_nets.spef` |
