@@ -205,3 +205,103 @@ capacitance from charge over the whole run gave 0.51% early (run ``20261220-a43f
 input reads 0.51% early. A likely cause is the charge that buf_8 A still draws after its input ramp has
 ended, which nand3b_1 supplies in ngspice and no lumped capacitance in Liberty holds. That charge has not
 been measured on the path.
+
+Timed design with wires
+-----------------------
+
+``ipolate timed`` (``make timed``) times the worst path of a mapped netlist, by default
+``build/mapped/comparator8.v`` with top ``comparator8`` from ``make map``. The netlist is read as Yosys
+writes it, with port and wire declarations and cell instances with named connections. An ``assign``, a
+positional connection or any other statement stops the command with its line, and so does a cell that no
+given Liberty file holds, an open input or a net with no driver or with two. The Liberty files are
+``liberty/CORNER/*.lib`` unless ``--liberty`` names others, such as the merged library.
+
+Every net that a cell drives is the study's pi net at its moderate point:
+
+* The wire capacitance is 0.4 of the driver pin's ``max_capacitance`` in our Liberty, the middle of the
+  study's three shares, half on the driver pin and half on a far node.
+* The resistance between them is the driver resistance as the study takes it from our own slew table, at
+  the input slew given below. One SPEF value must serve every arc of the pin, so it is the largest over the
+  pin's timing groups and both output edges. For buf_8 X that is 946 ohm, from the rising table, where the
+  falling one gives 381 ohm.
+* Each sink pin and output port hangs on the far node through 0 ohm. OpenSTA adds the sink pins' Liberty
+  capacitance there, because the SPEF is read without ``-pin_cap_included``, and it takes
+  ``rise_capacitance`` or ``fall_capacitance`` by the edge of the net.
+
+The study's nets have no sinks, so here the pins come on top of the wire. The wire, the sink pins (the
+larger of their two capacitances) and the port loads must stay within the driver's ``max_capacitance``,
+otherwise the command stops before any tool runs. A net that an input port drives has no driver
+resistance and carries no wire. It is written with 0 F and 0 ohm so that the SPEF names every net. The
+lumped case puts the same wire capacitance on the driver pin and joins every sink to it through 0 ohm.
+
+Every input gets ``set_input_transition`` at the geometric middle of the kit's buf_8 slew index
+(0.2236 ns, as for the three-stage path), and every output gets ``set_load`` of buf_8 A's ``capacitance``
+in the given Liberty, as if each output drove one buf_8.
+
+Path and stimulus
+~~~~~~~~~~~~~~~~~
+
+OpenSTA reads the netlist, our Liberty and the RC SPEF. It reports the worst path
+(``report_checks -path_delay max -format full -digits 6``, with input pins and slews) and the worst path
+from each input on each edge. We take the latest of the per-input paths, the first of equal ones, and its
+arrival must equal that of OpenSTA's worst path. The ``-rise_from`` and ``-fall_from`` reports of its start
+are the two edges, and each may end at another output or take a route of its own. The lumped case and the
+SDF check time the same two routes, pinned with ``-rise_through`` and ``-fall_through`` at every pin, and
+a different route stops the run.
+
+ngspice simulates each route with the extracted cells of its stages. A stage's side inputs take the first
+side state, lowest binary number first, of the Liberty group that OpenSTA used. The group's sense follows
+from the two edges at the cell, and the state must satisfy its ``when``. A side input tied to a constant in
+the netlist keeps that level, and a stage that no such state sensitises stops the run. Each stage drives
+the same RC net as the SPEF. The net's other sinks are capacitors of their Liberty capacitance for the
+net's edge on the far node, and its output ports are capacitors of the ``set_load``. The input is the
+header's driver waveform at the input slew, and the arrival runs from its 50% crossing to the 50% crossing
+at the end port. The gate is 10% on each edge, with RC nets and with lumped nets, and a miss exits 1. The
+run folder holds ``stages.csv`` with both tools' arrivals at every driver pin and far end.
+
+The hand netlist ``tests/cases/timed_chain.v`` puts the six cells in a chain with fan-out and
+reconvergence. Its worst path runs from input a through buf_8, xnor2_1 A, mux2i_2 A0, o21ai_4 A1,
+a2111o_1 A1, nand3b_1 B and buf_8 to output y, on both edges (run ``20261221-dee1600-timed-1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - input
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - error
+   * - RC
+     - rise
+     - 5.332845
+     - 5.600855
+     - -4.79%
+   * - RC
+     - fall
+     - 5.486668
+     - 5.651535
+     - -2.92%
+   * - lumped
+     - rise
+     - 3.965472
+     - 4.036738
+     - -1.77%
+   * - lumped
+     - fall
+     - 4.220454
+     - 4.293872
+     - -1.71%
+
+OpenSTA is early on every case, and more so with RC nets. In ``stages.csv`` the larger stage errors are
+the wire delays, up to 12.5% early (nand3b_1 B falling), and the rising outputs of mux2i_2 and nand3b_1
+into their pi nets, 9.7% and 10.5% early.
+
+SDF
+~~~
+
+The RC session also writes SDF with ``write_sdf -digits 6``. The default of three digits would round each
+entry to 1 ps. A fresh OpenSTA session reads the netlist, our Liberty and the SDF, with no SPEF, and
+reports the two routes again. Any warning or error fails, and so does a line not understood. The annotated
+arrival at the path's end must equal the calculated one within 0.1%, and a miss exits 1. In run
+``20261221-dee1600-timed-1`` the two differ by 1 fs on each edge (5.332844 against 5.332845 ns rising,
+5.486667 against 5.486668 ns falling), the rounding of the last digit.
