@@ -35,10 +35,11 @@ remeasure-sample:
 	$(IPOLATE) remeasure sample --out liberty
 
 # GATES AND FIGURES
+# The timed paths run at every corner that has a lib
 path: extract models
 	$(IPOLATE) path
 
-# The mapped netlist comes from make map
+# Mapping is done once, at tt_025C_1v80, and the netlist is timed with each corner's own Liberty
 timed: extract models map
 	$(IPOLATE) timed
 
@@ -49,7 +50,7 @@ abc: install
 	$(IPOLATE) abc
 
 map: install
-	$(IPOLATE) map
+	$(IPOLATE) map --corner tt_025C_1v80
 
 study: extract models
 	$(IPOLATE) study -j $(JOBS) --report reports/study.md

@@ -191,8 +191,18 @@ reads those raw files again with the current measurement code, rebuilds the tabl
 verification points again, without simulating. The 10/90 slew threshold fault uses it to rebuild the
 CI sample's Liberty in a copy of the project.
 
+The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 alone at every other corner that has a
+``lib``. Each corner is a run of its own, and their files move in together in one final step.
+``build/runs/SAMPLE`` names the runs, one a line, so that ``ipolate remeasure sample`` rebuilds every
+corner of the sample and ``make bench`` reports each run.
+
 Timed path
 ----------
+
+Both timed paths run at every corner that has a ``lib``, each corner in a run of its own, and each corner
+is held to the same gates. The inputs of every corner are read before the first run, so a corner that the
+kit does not ship stops the command before anything is timed. ``ipolate path CORNER`` and ``ipolate timed
+--corner CORNER`` time one corner.
 
 The path is an input port, buf_8, nand3b_1 driven on B (A_N at 0 and C at 1), and buf_8 into a lumped
 load. The input slew and the load are the geometric middles of buf_8's kit index. OpenSTA times it with
@@ -211,7 +221,11 @@ Timed design with wires
 -----------------------
 
 ``ipolate timed`` (``make timed``) times the worst path of a mapped netlist, by default
-``build/mapped/comparator8.v`` with top ``comparator8`` from ``make map``. The netlist is read as Yosys
+``build/mapped/comparator8.v`` with top ``comparator8`` from ``make map``. The netlist is mapped once, on
+the merged library of tt_025C_1v80, and every other corner times that same netlist with its own Liberty.
+The cells and their functions are the same at every corner, and a netlist mapped again at each corner
+could take other cells, so its paths would not be comparable between corners. A cell of the netlist that
+a corner's library does not hold stops the command before anything is timed. The netlist is read as Yosys
 writes it, with port and wire declarations and cell instances with named connections. An ``assign``, a
 positional connection or any other statement stops the command with its line, and so does a cell that no
 given Liberty file holds, an open input or a net with no driver or with two. The Liberty files are

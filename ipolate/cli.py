@@ -10,8 +10,9 @@ from .kit import Kit
 from .liberty.merge import MERGED, corner_files, write_merged
 from .project import CONFIG, checkout, refusal
 
-SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
 SAMPLE_CORNER = "tt_025C_1v80"
+SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]     # at SAMPLE_CORNER
+SAMPLE_CELLS_ELSEWHERE = ["sky130_fd_sc_hd__buf_8"]                         # at every other written corner
 GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted netlists"
 
 
@@ -79,7 +80,21 @@ def listed_corners(config):
 
 
 def corners_with_lib(config):
-    return [corner["name"] for corner in config.get("corner", []) if corner.get("lib")]
+    return list(dict.fromkeys(corner["name"] for corner in config.get("corner", []) if corner.get("lib")))
+
+
+def written_corners(config=None):
+    """The corners that have a lib, of which there must be one at least."""
+    corners = corners_with_lib(config or load_config())
+    if not corners:
+        raise ConfigError(f"{CONFIG}: no corner has a lib")
+    return corners
+
+
+def sample_plan(corners):
+    """The CI sample's cells at each of the given corners, in their order."""
+    return {corner: list(SAMPLE_CELLS if corner == SAMPLE_CORNER else SAMPLE_CELLS_ELSEWHERE)
+            for corner in dict.fromkeys(corners)}
 
 
 def workers(text):
@@ -148,16 +163,22 @@ def cell_files(publication, run, run_id, staged, out_dir):
     return missed
 
 
-def sample_entries(publication, pending_after):
-    """[[rebuilt]] tables for the sample cells whose committed file stays and whose sample has not missed."""
-    wanted, managed = [], set()
-    for cell in SAMPLE_CELLS:
-        committed = Path("liberty") / SAMPLE_CORNER / f"{cell}.lib"
-        built = Path("build/liberty") / SAMPLE_CORNER / f"{cell}.lib"
-        managed.add(str(built))
-        stays = committed in publication.replace or (committed.is_file() and committed not in publication.remove)
-        if stays and publish.sample_key(cell, SAMPLE_CORNER) not in publish.pending_keys(pending_after):
-            wanted.append((str(committed), str(built)))
+def sample_entries(publication, pending_after, corners=None, config=None):
+    """[[rebuilt]] tables for the sample cells at the written corners (by default those with a lib) whose
+    committed file stays and whose sample has not missed, and the built files whose tables this decides."""
+    config = config or load_config()
+    written = corners_with_lib(config) if corners is None else list(corners)
+    keys = publish.pending_keys(pending_after)
+    managed, wanted = set(), []
+    for corner, cells in sample_plan(listed_corners(config) + written).items():
+        managed |= {str(Path("build/liberty") / corner / f"{cell}.lib") for cell in cells}
+    for corner, cells in sample_plan(written).items():
+        for cell in cells:
+            committed = Path("liberty") / corner / f"{cell}.lib"
+            built = Path("build/liberty") / corner / f"{cell}.lib"
+            stays = committed in publication.replace or (committed.is_file() and committed not in publication.remove)
+            if stays and publish.sample_key(cell, corner) not in keys:
+                wanted.append((str(committed), str(built)))
     return managed, wanted
 
 
@@ -256,28 +277,47 @@ def command_library(args):
     return 0
 
 
+def sample_runs():
+    """Run folders of the last sample, one for each corner."""
+    run_ids = runs.recall("SAMPLE").split()
+    if not run_ids:
+        raise ValueError(f"{runs.RUNS / 'SAMPLE'} names no run; run 'make sample' first")
+    return [runs.RUNS / run_id for run_id in run_ids]
+
+
 def command_sample(args):
     checkout()
+    config = load_config()
+    plan = sample_plan(written_corners(config))
     default = Path(args.out) == Path("build/liberty")
     pending, config_text = read_listing() if default else (None, None)
-    run = characterise.Characterisation(SAMPLE_CELLS, SAMPLE_CORNER, None, workers=args.jobs)
-    (run, run_id, staged), = characterised([run], "sample")
+    kit = Kit()
+    planned = [characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit)
+               for corner, cells in plan.items()]
+    done = characterised(planned, "sample")
 
     # FINAL STEP
     publication = publish.Publication()
-    out_dir = Path(args.out) / SAMPLE_CORNER
-    missed = cell_files(publication, run, run_id, staged, out_dir)
-    added = [(publish.sample_key(cell, SAMPLE_CORNER), f"{reason}; its [[rebuilt]] table is left out until a "
-                                                       "sample run passes") for cell, reason in missed]
+    added, verdicts = [], []
+    for run, run_id, staged in done:
+        corner = run.corner.name
+        out_dir = Path(args.out) / corner
+        missed = cell_files(publication, run, run_id, staged, out_dir)
+        added += [(publish.sample_key(cell, corner), f"{reason}; its [[rebuilt]] table is left out until a sample "
+                                                     "run passes") for cell, reason in missed]
+        verdicts.append((missed, out_dir, len(staged) - len(missed), len(staged)))
     if default:
-        dropped = {publish.sample_key(cell, SAMPLE_CORNER) for cell in staged}
+        # Rows of corners that left the sample go too, because nothing fails under them any more
+        dropped = {publish.sample_key(cell, corner)
+                   for corner, cells in sample_plan(listed_corners(config) + list(plan)).items() for cell in cells}
         pending_after = publish.pending_text(pending, publish.PENDING, dropped, added)
         publication.write(publish.PENDING, pending_after)
-        managed, wanted = sample_entries(publication, pending_after)
+        managed, wanted = sample_entries(publication, pending_after, list(plan), config)
         publication.write(publish.CONFIG, publish.rebuilt_text(config_text, publish.CONFIG, managed, wanted))
-    publication.write(runs.RUNS / "SAMPLE", run_id + "\n")
+    publication.write(runs.RUNS / "SAMPLE", "".join(f"{run_id}\n" for _, run_id, _ in done))
     publication.apply()
-    report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
+    for verdict in verdicts:
+        report_misses(*verdict)
     for key, reason in added if default else []:
         print(f"pending: {key}  {reason}")
     return 0
@@ -285,16 +325,24 @@ def command_sample(args):
 
 def command_remeasure(args):
     if args.run == "sample":
-        folder = runs.RUNS / runs.recall("SAMPLE")
+        folders = sample_runs()
     else:
-        folder = Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run
-    run = characterise.remeasure(folder)
-    staged = stage(run, folder / "remeasured")
+        folders = [Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run]
+    remeasured = []
+    for folder in folders:
+        run = characterise.remeasure(folder)
+        remeasured.append((run, folder, stage(run, folder / "remeasured")))
+
+    # FINAL STEP
     publication = publish.Publication()
-    out_dir = Path(args.out) / run.corner.name
-    missed = cell_files(publication, run, folder.name, staged, out_dir)
+    verdicts = []
+    for run, folder, staged in remeasured:
+        out_dir = Path(args.out) / run.corner.name
+        missed = cell_files(publication, run, folder.name, staged, out_dir)
+        verdicts.append((missed, out_dir, len(staged) - len(missed), len(staged)))
     publication.apply()
-    report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
+    for verdict in verdicts:
+        report_misses(*verdict)
     return 0
 
 
@@ -306,10 +354,10 @@ def command_path(args):
 def command_bench(args):
     from .bench import bench
     if args.run == "sample":
-        folder = runs.RUNS / runs.recall("SAMPLE")
+        folders = sample_runs()
     else:
-        folder = Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run
-    print(bench(folder))
+        folders = [Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run]
+    print("\n\n".join(bench(folder) for folder in folders))
     return 0
 
 
@@ -376,7 +424,10 @@ def command_merge(args):
 
 def command_timed(args):
     from . import design_path
-    return design_path.main(args.corner, args.netlist, args.top, args.liberty)
+    if args.liberty and not args.corner:
+        raise ValueError("--liberty names one corner's files, so it needs --corner")
+    corners = [args.corner] if args.corner else written_corners()
+    return design_path.main(corners, args.netlist, args.top, args.liberty)
 
 
 def command_abc(args):
@@ -501,7 +552,7 @@ def main(argv=None):
 
     timed = commands.add_parser("timed", help="the worst path of a mapped netlist with RC nets and with lumped "
                                               "loads, OpenSTA against ngspice, and its SDF read back")
-    timed.add_argument("--corner", default=SAMPLE_CORNER)
+    timed.add_argument("--corner", help="default every corner that has a lib")
     timed.add_argument("--netlist", help="default build/mapped/comparator8.v")
     timed.add_argument("--top", default="comparator8")
     timed.add_argument("--liberty", nargs="+", metavar="FILE", help="default liberty/CORNER/*.lib")

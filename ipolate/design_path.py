@@ -680,16 +680,22 @@ def report_text(rows, sdf_rows):
     return "\n".join(lines)
 
 
-def main(corner="tt_025C_1v80", netlist=None, top=TOP, libraries=None):
-    setup = design_setup(corner, netlist, top, libraries)
-    run_id, run_dir = runs.new_run("timed")
-    print(f"run {run_id}: {setup.netlist.path} ({setup.netlist.top}), {len(setup.netlist.instances)} cells, "
-          f"{len(setup.nets)} nets")
-    with runs.guarded(run_dir):
-        rows, sdf_rows = time_design(setup, run_dir)
-    print(report_text(rows, sdf_rows))
-    missed = [f"{row.case} input {row.edge} ({row.error_pct:+.2f}%)" for row in rows if not row.within]
-    missed += [f"SDF input {row.edge} ({row.difference_pct:+.4f}%)" for row in sdf_rows if not row.within]
+def main(corners="tt_025C_1v80", netlist=None, top=TOP, libraries=None):
+    """The design timed at each corner, every corner's inputs read before the first run."""
+    corners = [corners] if isinstance(corners, str) else list(corners)
+    setups = [design_setup(corner, netlist, top, libraries) for corner in corners]
+
+    missed = []
+    for setup in setups:
+        run_id, run_dir = runs.new_run("timed")
+        print(f"run {run_id}: {setup.netlist.path} ({setup.netlist.top}) at {setup.corner.name}, "
+              f"{len(setup.netlist.instances)} cells, {len(setup.nets)} nets")
+        with runs.guarded(run_dir):
+            rows, sdf_rows = time_design(setup, run_dir)
+        print(report_text(rows, sdf_rows))
+        where = f"{setup.corner.name} " if len(setups) > 1 else ""
+        missed += [f"{where}{row.case} input {row.edge} ({row.error_pct:+.2f}%)" for row in rows if not row.within]
+        missed += [f"{where}SDF input {row.edge} ({row.difference_pct:+.4f}%)" for row in sdf_rows if not row.within]
     if missed:
         print(f"timed design misses {LIMIT:.0%} on the path or {SDF_LIMIT:.1%} on SDF: {', '.join(missed)}",
               file=sys.stderr)

@@ -335,24 +335,28 @@ def run_path(corner="tt_025C_1v80", libraries=None, run_dir=None, extracted=EXTR
 
 
 def main(argv=None):
-    from .cli import Parser
+    from .cli import Parser, written_corners
     parser = Parser(prog="ipolate path", description="timed path: OpenSTA with a Liberty against ngspice")
-    parser.add_argument("corner", nargs="?", default="tt_025C_1v80")
+    parser.add_argument("corner", nargs="?", help="by default every corner that has a lib")
     parser.add_argument("libraries", nargs="*", metavar="LIBERTY", help="by default liberty/CORNER/*.lib")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    setup = path_setup(args.corner, args.libraries or None)
+    corners = [args.corner] if args.corner else written_corners()
+    setups = [path_setup(corner, args.libraries or None) for corner in corners]
 
-    run_id, run_dir = runs.new_run("path")
-    print(f"run {run_id}")
-    with runs.guarded(run_dir):
-        rows = time_path(setup, run_dir)
-
-    print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
-    for edge, sta_ns, spice_ns, error_pct in rows:
-        print(f"{edge:<6} {sta_ns:>11.6f} {spice_ns:>11.6f} {error_pct:>8.2f}")
-    missed = [edge for edge, sta_ns, spice_ns, _ in rows if not within_path_limit(sta_ns, spice_ns)]
+    missed = []
+    for setup in setups:
+        run_id, run_dir = runs.new_run("path")
+        print(f"run {run_id}: {setup.corner.name}")
+        with runs.guarded(run_dir):
+            rows = time_path(setup, run_dir)
+        print(f"{'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
+        for edge, sta_ns, spice_ns, error_pct in rows:
+            print(f"{edge:<6} {sta_ns:>11.6f} {spice_ns:>11.6f} {error_pct:>8.2f}")
+        edges = [edge for edge, sta_ns, spice_ns, _ in rows if not within_path_limit(sta_ns, spice_ns)]
+        if edges:
+            missed.append(f"{setup.corner.name} input {' and '.join(edges)}")
     if missed:
-        print(f"timed path misses {LIMIT:.0%} on input {' and '.join(missed)}", file=sys.stderr)
+        print(f"timed path misses {LIMIT:.0%} at {', '.join(missed)}", file=sys.stderr)
         return 1
     return 0
 

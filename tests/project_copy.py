@@ -1,4 +1,5 @@
 import os
+import re
 import shlex
 import shutil
 import subprocess
@@ -7,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ("build/extracted", "build/models")    # inputs that every command reads, copied as they are
+CORNER_TABLE = re.compile(r"^\[\[corner\]\]\n(?:[a-z_]+ *=.*\n)*\n*", re.MULTILINE)
 
 
 def _git(folder, *args):
@@ -72,3 +74,22 @@ def assert_refused(result, copy, names, runs_before=()):
     assert run_folders(copy) == sorted(runs_before), run_folders(copy)
     assert status(copy) == ""
     return lines[0]
+
+
+def configure_corners(folder, corners, pending=None):
+    """The project's configuration in folder, with a lib for each corner named, in that order, in place of its
+    own [[corner]] tables; the locked corners come from the limits file as they are."""
+    folder = Path(folder)
+    (folder / "signoff").mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "signoff" / "ipolate.limits.toml", folder / "signoff")
+    text = (ROOT / "signoff" / "ipolate.toml").read_text()
+    tables = list(CORNER_TABLE.finditer(text))
+    if not tables:
+        raise AssertionError("signoff/ipolate.toml has no [[corner]] table to replace")
+    blocks = "".join(f'[[corner]]\nname = "{corner}"\nlib = ["liberty/{corner}/*.lib"]\n\n' for corner in corners)
+    at = tables[0].start()
+    text = CORNER_TABLE.sub("", text)
+    (folder / "signoff" / "ipolate.toml").write_text(text[:at] + blocks + text[at:])
+    (folder / "signoff" / "pending").write_text(
+        pending if pending is not None else (ROOT / "signoff" / "pending").read_text())
+    return folder

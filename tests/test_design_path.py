@@ -1,6 +1,7 @@
 import math
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -8,9 +9,11 @@ from ipolate import cli, design_path, nets, runs
 from ipolate.design_path import (EDGES, DesignPathError, Row, SdfRow, Stage, deck_text, design_setup, net_lines,
                                  parse_session, path_request, run_session, side_levels, spef_text, timed_paths,
                                  within_sdf_limit, worst_path)
+from ipolate.kit import Corner
 from ipolate.measure import RAMP_START, crossing
 from ipolate.spice import read_raw, run_ngspice
 from ipolate.verilog import VerilogError, read_netlist
+from project_copy import configure_corners
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -329,3 +332,87 @@ def test_tool_failure_sets_the_run_folder_aside(tmp_path, monkeypatch):
     (failed,) = (tmp_path / "failed").iterdir()
     assert str(caught.value) == f"OpenSTA failed: Error: nokit (log {failed}/rc.sta.log)"
     assert list(runs.RUNS.iterdir()) == []
+
+
+# CORNERS
+
+@pytest.fixture
+def written(tmp_path, monkeypatch):
+    """A checkout whose configuration gives a lib to the corners named, with the committed library at
+    tt_025C_1v80 and the extracted cells beside it."""
+    def make(corners):
+        configure_corners(tmp_path, corners)
+        (tmp_path / "liberty").mkdir()
+        (tmp_path / "liberty" / CORNER).symlink_to(ROOT / "liberty" / CORNER)
+        (tmp_path / "build").mkdir()
+        (tmp_path / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
+        monkeypatch.chdir(tmp_path)
+        monkeypatch.setattr(runs, "RUNS", tmp_path / "build" / "runs")
+        return tmp_path
+    return make
+
+
+def timed_corners(monkeypatch, errors=None):
+    """Stand-in setups and timings that record each corner timed; errors gives a corner's error in percent."""
+    timed = []
+
+    def setup(corner, netlist, top, libraries):
+        return SimpleNamespace(corner=Corner.from_name(corner), netlist=SimpleNamespace(path=netlist, top=top,
+                                                                                         instances={}), nets={})
+
+    def time_design(setup, run_dir):
+        timed.append(setup.corner.name)
+        error = (errors or {}).get(setup.corner.name, 2.0)
+        rows = [Row(case, edge, "a ^, y", 1.0 + error / 100, 1.0, error) for case in design_path.CASES for edge in EDGES]
+        return rows, [SdfRow(edge, 1.0, 1.0, 0.0) for edge in EDGES]
+
+    monkeypatch.setattr(design_path, "design_setup", setup)
+    monkeypatch.setattr(design_path, "time_design", time_design)
+    return timed
+
+
+def test_timed_runs_at_every_corner_with_a_lib(written, monkeypatch, capsys):
+    folder = written(["tt_025C_1v80", "ff_n40C_1v95"])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["timed"]) == 0
+    assert timed == ["tt_025C_1v80", "ff_n40C_1v95"]
+    assert len(list((folder / "build" / "runs").iterdir())) == 2
+    out = capsys.readouterr().out
+    assert "tt_100C_1v80" not in out and "ss_100C_1v60" not in out
+
+
+@pytest.mark.parametrize("errors, code", [({"ff_n40C_1v95": -10.01}, 1), ({"ff_n40C_1v95": 9.99}, 0)])
+def test_timed_miss_at_one_corner_names_it(written, monkeypatch, capsys, errors, code):
+    written(["ff_n40C_1v95", "tt_025C_1v80"])
+    timed = timed_corners(monkeypatch, errors)
+    assert cli.main(["timed"]) == code
+    assert timed == ["ff_n40C_1v95", "tt_025C_1v80"]
+    err = capsys.readouterr().err
+    assert ("ff_n40C_1v95 rc input rise (-10.01%)" in err) is bool(code)
+    assert "tt_025C_1v80" not in err
+
+
+@pytest.mark.parametrize("order", [["tt_025C_1v80", "nokit_025C_1v80"], ["nokit_025C_1v80", "tt_025C_1v80"]])
+def test_timed_at_a_corner_the_kit_lacks_fails_before_any_run(written, monkeypatch, capsys, order):
+    folder = written(order)
+    monkeypatch.setattr(design_path, "time_design", lambda *args: pytest.fail("the design was timed"))
+    assert cli.main(["timed", "--netlist", str(CHAIN), "--top", "timed_chain"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("ipolate: ") and "nokit_025C_1v80" in err and err.count("\n") == 1
+    assert not (folder / "build" / "runs").exists()
+
+
+def test_timed_liberty_without_a_corner_fails(written, monkeypatch, capsys):
+    written(["tt_025C_1v80"])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["timed", "--liberty", *map(str, LIBRARIES)]) == 2
+    assert capsys.readouterr().err == "ipolate: --liberty names one corner's files, so it needs --corner\n"
+    assert timed == []
+
+
+def test_timed_with_no_corner_with_a_lib_fails(written, monkeypatch, capsys):
+    written([])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["timed"]) == 2
+    assert capsys.readouterr().err == "ipolate: signoff/ipolate.toml: no corner has a lib\n"
+    assert timed == []

@@ -2,6 +2,7 @@ import math
 import shutil
 from contextlib import nullcontext
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -10,8 +11,11 @@ from ipolate import path as path_module
 from ipolate.corner_models import CornerModelError
 from ipolate.kit import Kit
 from ipolate.liberty.read import read_cell
+from ipolate.kit import Corner
 from ipolate.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
                           spice_netlists, stage_plan, verilog, within_path_limit)
+
+from project_copy import configure_corners
 
 CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = Path(__file__).resolve().parent.parent / "liberty"
@@ -194,6 +198,84 @@ def test_tool_failure_sets_the_run_folder_aside(tmp_path, monkeypatch):
     (failed,) = (tmp_path / "failed").iterdir()
     assert str(caught.value) == f"OpenSTA failed: Error: nokit (log {failed}/path.sta.log)"
     assert list(runs.RUNS.iterdir()) == []
+
+
+# CORNERS
+
+@pytest.fixture
+def written(tmp_path, monkeypatch):
+    """A checkout whose configuration gives a lib to the corners named, with the committed library at
+    tt_025C_1v80 and the extracted cells beside it."""
+    def make(corners):
+        configure_corners(tmp_path, corners)
+        (tmp_path / "liberty").mkdir()
+        (tmp_path / "liberty" / CORNER).symlink_to(COMMITTED / CORNER)
+        (tmp_path / "build").mkdir()
+        (tmp_path / "build" / "extracted").symlink_to(EXTRACTED)
+        monkeypatch.chdir(tmp_path)
+        monkeypatch.setattr(runs, "RUNS", tmp_path / "build" / "runs")
+        return tmp_path
+    return make
+
+
+def timed_corners(monkeypatch, errors=None):
+    """Stand-in setups and timings that record each corner timed; errors gives a corner's error in percent."""
+    timed = []
+    monkeypatch.setattr(path_module, "path_setup", lambda corner, libraries: SimpleNamespace(
+        corner=Corner.from_name(corner)))
+
+    def time_path(setup, run_dir):
+        timed.append(setup.corner.name)
+        error = (errors or {}).get(setup.corner.name, 2.0)
+        return [(edge, 1.0 + error / 100, 1.0, error) for edge in ("rise", "fall")]
+
+    monkeypatch.setattr(path_module, "time_path", time_path)
+    return timed
+
+
+def test_path_runs_at_every_corner_with_a_lib(written, monkeypatch, capsys):
+    folder = written(["tt_025C_1v80", "ss_100C_1v60"])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["path"]) == 0
+    assert timed == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert len(list((folder / "build" / "runs").iterdir())) == 2
+    out = capsys.readouterr().out
+    assert "tt_100C_1v80" not in out and "ff_n40C_1v95" not in out
+
+
+def test_path_at_a_named_corner_runs_there_alone(written, monkeypatch):
+    written(["tt_025C_1v80", "ss_100C_1v60"])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["path", "ff_n40C_1v95"]) == 0
+    assert timed == ["ff_n40C_1v95"]
+
+
+@pytest.mark.parametrize("errors, code", [({"ss_100C_1v60": 10.01}, 1), ({"ss_100C_1v60": -9.99}, 0)])
+def test_path_miss_at_one_corner_names_it(written, monkeypatch, capsys, errors, code):
+    written(["ss_100C_1v60", "tt_025C_1v80"])
+    timed = timed_corners(monkeypatch, errors)
+    assert cli.main(["path"]) == code
+    assert timed == ["ss_100C_1v60", "tt_025C_1v80"]
+    err = capsys.readouterr().err
+    assert err == ("timed path misses 10% at ss_100C_1v60 input rise and fall\n" if code else "")
+
+
+@pytest.mark.parametrize("order", [["tt_025C_1v80", "nokit_025C_1v80"], ["nokit_025C_1v80", "tt_025C_1v80"]])
+def test_path_at_a_corner_the_kit_lacks_fails_before_any_run(written, monkeypatch, capsys, order):
+    folder = written(order)
+    monkeypatch.setattr(path_module, "time_path", lambda *args: pytest.fail("the path was timed"))
+    assert cli.main(["path"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("ipolate: ") and "nokit_025C_1v80" in err and err.count("\n") == 1
+    assert not (folder / "build" / "runs").exists()
+
+
+def test_path_with_no_corner_with_a_lib_fails(written, monkeypatch, capsys):
+    written([])
+    timed = timed_corners(monkeypatch)
+    assert cli.main(["path"]) == 2
+    assert capsys.readouterr().err == "ipolate: signoff/ipolate.toml: no corner has a lib\n"
+    assert timed == []
 
 
 # WHOLE PATH

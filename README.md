@@ -7,11 +7,11 @@ ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs o
 On a fresh machine with the tools below, two commands do all the set-up:
 
 ```
-make sample     # installs the Python packages, extracts the cells, writes the corner model files, characterises buf_8 and nand3b_1 at tt_025C_1v80
+make sample     # installs the Python packages, extracts the cells, writes the corner model files, characterises the CI sample
 make test       # runs the tests
 ```
 
-`make sample` writes `build/liberty/tt_025C_1v80/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
+The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other corner that has a `lib` in `signoff/ipolate.toml`. `make sample` writes it to `build/liberty/CORNER/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
 
 ## Library contents
 
@@ -49,19 +49,19 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make extract` | Magic extraction of all nine cells into `build/extracted/` |
 | `make models` | a model file per locked corner in `build/models/CORNER.spice`: the corner section's `.param` lines, its `continuous/` parameter files, `models_global.spice` and `models_fet.spice`, which every deck includes in place of the whole section |
 | `make library` | all nine cells (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
-| `make sample` | the CI sample into `build/liberty/CORNER/` |
-| `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
-| `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
-| `make timed` | the worst path of the mapped netlist (`build/mapped/comparator8.v`, or `ipolate timed --netlist F --top T`) with the study's pi nets in SPEF and with lumped nets, OpenSTA against ngspice on both edges, failing beyond 10%, and its SDF read back into OpenSTA with no warning, failing beyond 0.1% of the calculated arrival |
+| `make sample` | the CI sample into `build/liberty/CORNER/`, one run for each corner that has a lib, each remembered in `build/runs/SAMPLE` |
+| `make remeasure-sample` | tables and Liberty again from the raw files of every run of the last sample, without simulating |
+| `make path` | the timed path with OpenSTA and ngspice, both edges, at every corner that has a lib (or `ipolate path CORNER` at one), failing beyond 10% |
+| `make timed` | at every corner that has a lib (or `ipolate timed --corner C`), the worst path of the mapped netlist (`build/mapped/comparator8.v`, or `ipolate timed --netlist F --top T`) with the study's pi nets in SPEF and with lumped nets, OpenSTA against ngspice on both edges, failing beyond 10%, and its SDF read back into OpenSTA with no warning, failing beyond 0.1% of the calculated arrival |
 | `make dcalc` | our bilinear lookup against `report_dcalc -digits 6` on lumped SPEF loads, for all nine cells on the kit's tables and ours, failing beyond 1% or 0.005 ps |
 | `make study` | the RC sweep of every arc of the six cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that the six cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
-| `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
+| `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library of tt_025C_1v80 (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
-| `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
+| `make bench` | CPU seconds a point, model loading share and parallel efficiency of each run of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make signoff` | `signoff run signoff/ipolate.toml` |
 | `make ci` | what CI runs |
@@ -72,7 +72,7 @@ A command that fails, on bad input or because a tool failed, exits 2 with one li
 
 ## Cost
 
-`make bench` reads the manifest of the last sample run (buf_8 and nand3b_1 at tt_025C_1v80) and times one load of the models in ngspice. The table puts the sample before the corner model file and the shared index (code at 9499949, whole model section, 1,692 points) beside the sample after them (code at 90d6697, 1,968 points). All four runs were made on this machine with `make sample` and `make bench`, the two-worker runs pinned to two cores with `taskset -c 0,1`. CPU seconds for the same work have varied by up to 30% between runs on this machine (1,120 and 1,448 s for two runs of the library).
+`make bench` reads the manifest of each run of the last sample and times one load of that corner's models in ngspice. The runs in the table are samples of buf_8 and nand3b_1 at tt_025C_1v80 alone. The table puts the sample before the corner model file and the shared index (code at 9499949, whole model section, 1,692 points) beside the sample after them (code at 90d6697, 1,968 points). All four runs were made on this machine with `make sample` and `make bench`, the two-worker runs pinned to two cores with `taskset -c 0,1`. CPU seconds for the same work have varied by up to 30% between runs on this machine (1,120 and 1,448 s for two runs of the library).
 
 | figure | before, 8 workers | after, 8 workers | before, 2 workers | after, 2 workers |
 |---|---|---|---|---|

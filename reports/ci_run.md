@@ -45,3 +45,33 @@ The study sample ran 42 points in 10 decks, 10 CPU seconds, and its 12 OpenSTA s
 | net resistor written in kilohm in the deck | caught by `make study-sample` | must fail |
 
 The three corners tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95 are the only open items of `signoff run`, and each stands on `signoff/pending`.
+
+## More corners
+
+The sample gains buf_8, and `make path` and `make timed` gain a run, at every corner that has a `lib`. We measured each of these once at a corner other than tt_025C_1v80, on two workers pinned to two cores with `taskset -c 6,7`, with the code at `3813d8c`. Other jobs shared the machine (a load average of 3 to 11 on 8 cores), so the elapsed seconds below are high rather than low. buf_8 was characterised alone with `ipolate characterise buf_8 --corner C -j 2`, which runs what the sample runs at that corner.
+
+| work | run | points | ngspice CPU seconds | elapsed seconds | parallel efficiency |
+|---|---|---|---|---|---|
+| buf_8 at tt_100C_1v80 | `20261221-3813d8c-characterise-1` | 690 | 102.6 | 57.3 | 89.6% |
+| buf_8 at ss_100C_1v60 | `20261221-3813d8c-characterise-2` | 570 | 97.6 | 59.0 | 82.7% |
+| buf_8 at ff_n40C_1v95 | `20261221-3813d8c-characterise-3` | 690 | 114.3 | 76.8 | 74.4% |
+| sample at tt_025C_1v80, for comparison | `20261221-3813d8c-sample-1` | 1,968 | 130.4 | 137.3 | 47.5% |
+| `ipolate path` at tt_025C_1v80 | `20261221-3813d8c-path-1` | | | 7.4 | |
+| `ipolate path` at tt_100C_1v80 | `20261221-3813d8c-path-2` | | | 7.2 | |
+| `ipolate timed` at tt_025C_1v80 | `20261221-3813d8c-timed-1` | | | 58.6 | |
+| `ipolate timed` at tt_100C_1v80 | `20261221-3813d8c-timed-2` | | | 61.1 | |
+
+The sample at tt_025C_1v80 spent the same CPU as in the clean run above (130.4 against 134.6 s) but took 137 s instead of 76 s, because the two cores were shared. At ff_n40C_1v95 buf_8 missed A rising by 1.46 of the bound after three rounds, as in the issue, so that run holds no file. Raising the refinement limits will add points there.
+
+No library was written at tt_100C_1v80 when we measured. The path there took our buf_8 from run `20261221-3813d8c-characterise-1` and the kit's nand3b_1, and the mapped design was timed with the tt_025C_1v80 Liberty against ngspice at tt_100C_1v80. Both times are set by ngspice, which simulates the same netlists at either corner.
+
+## Estimate for four corners
+
+| step | one corner (measured) | three more corners |
+|---|---|---|
+| sample | 76 s | 57 + 59 + 77 = 193 s |
+| path | 9 s | 3 × 7 = 22 s |
+| timed | 59 s | 3 × 61 = 183 s |
+| `signoff run` | 124 s | at most 3 × 124 = 372 s |
+
+The run above predates `make map` and `make timed`, which add about 60 s at tt_025C_1v80, so one corner takes about 435 s. The three steps that we measured add about 400 s. `signoff run` was not run with more corners. We take it as growing at most in proportion to the corners, which adds 372 s. Four corners then need about 1,210 s, or 20 minutes, within the 60 minutes. With every added step taking twice as long, as the shared sample did, the total is about 1,980 s, or 33 minutes.
