@@ -220,9 +220,10 @@ def command_characterise(args):
     run = characterise.Characterisation(args.cells, args.corner, None, workers=args.jobs)
     (run, run_id, staged), = characterised([run], "characterise")
     publication = publish.Publication()
-    missed = cell_files(publication, run, run_id, staged, args.out)
+    out_dir = Path(args.out) / run.corner.name
+    missed = cell_files(publication, run, run_id, staged, out_dir)
     publication.apply()
-    report_misses(missed, args.out, len(staged) - len(missed), len(staged))
+    report_misses(missed, out_dir, len(staged) - len(missed), len(staged))
     return 0
 
 

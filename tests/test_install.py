@@ -124,7 +124,7 @@ def test_installed_characterise_writes_in_checkout(installed, copy):
     before = run_folders(copy)
     result = installed_run(installed, copy, "characterise", "inv_1", "-j", "2")
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "wrote 1 of 1 cells to build/liberty/scratch" in result.stdout
+    assert "wrote 1 of 1 cells to build/liberty/scratch/tt_025C_1v80" in result.stdout
     folder = new_folder(copy, before)
     assert (folder / "manifest.json").is_file()
     decks = sorted(folder.glob("w*/*.sp"))
@@ -132,11 +132,11 @@ def test_installed_characterise_writes_in_checkout(installed, copy):
     included = set(re.findall(r'^\.include "([^"]+)"', decks[0].read_text(), re.MULTILINE))
     assert included == {str(copy / "build" / "models" / "tt_025C_1v80.spice"),
                         str(copy / "build" / "extracted" / f"{cell}.spice")}
-    written = (copy / "build" / "liberty" / "scratch" / f"{cell}.lib").read_text()
+    written = (copy / "build" / "liberty" / "scratch" / "tt_025C_1v80" / f"{cell}.lib").read_text()
 
     reference = run(copy, "characterise", "inv_1", "-j", "2")
     assert reference.returncode == 0, reference.stderr[-2000:]
-    assert (copy / "build" / "liberty" / "scratch" / f"{cell}.lib").read_text() == written
+    assert (copy / "build" / "liberty" / "scratch" / "tt_025C_1v80" / f"{cell}.lib").read_text() == written
     assert status(copy) == ""
 
 
