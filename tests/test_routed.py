@@ -8,7 +8,8 @@ import pytest
 from ipolate.nets import FAR
 from ipolate.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
                             read_spef, select, study_case, tree, write_fixture)
-from ipolate.study import ROUTED_METHODS, Knee, routed_lines, routed_rows
+from ipolate.study import Knee
+from ipolate.study_report import ROUTED_METHODS, routed_lines, routed_rows
 from ipolate.sweep import SweepPoint
 
 TESTS = Path(__file__).parent

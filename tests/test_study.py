@@ -10,10 +10,11 @@ from ipolate.model import Table
 from ipolate import sweep
 from ipolate.study import (
     BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Results,
-    StudyError, _where, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of,
-    knees, median_size, planned_rows, read_sample, read_sample_lines, sample_misses, sample_rows, summarise,
-    wire_bounds, worst, write_sample,
+    StudyError, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of, knees,
+    median_size, planned_rows, read_sample, read_sample_lines, sample_misses, sample_rows, summarise, wire_bounds,
+    worst, write_sample,
 )
+from ipolate.study_report import _where
 from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
 PS = 1e-12
