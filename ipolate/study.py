@@ -11,8 +11,10 @@ from scipy.optimize import brentq
 
 from . import files, runs, sta, sweep
 
-METHODS = ("lookup kit", "lookup own") + tuple(f"{calculator} {library}" for library in sweep.LIBRARIES
-                                               for calculator in sta.CALCULATORS)
+LOOKUPS = tuple(f"lookup {library}" for library in sweep.LIBRARIES)
+CALCULATED = tuple(f"{calculator} {library}" for library in sweep.LIBRARIES for calculator in sta.CALCULATORS)
+# Each method gives all four figures at every point, and the report, histograms and sample follow this order
+METHODS = LOOKUPS + CALCULATED
 PINS = ("driver", "far")
 QUANTITIES = ("delay", "slew")
 BANDS = ("R = 0", "R up to R_drv", "R above R_drv")
@@ -225,7 +227,7 @@ def case_figures(run, index=0, tau=CASE_RESISTANCE * CASE_FAR):
     arc = run.arcs[run.points[index].arc]
     values = run.values(index)
     figures = []
-    for method in ("ngspice",) + METHODS[2:]:
+    for method in ("ngspice",) + tuple(method for method in METHODS if method not in LOOKUPS):
         driver_delay, driver_slew = values[method][("driver", "delay")], values[method][("driver", "slew")]
         if driver_delay is None:
             figures += [CaseFigure(method, quantity, None, math.nan, math.nan)
@@ -517,6 +519,10 @@ def report_again(run_dir, report_path=None):
     """The report and histograms again from a run's study.json, without simulating."""
     from . import study_report
     results = Results.load(Path(run_dir) / "study.json")
+    missing = [method for method in ("ngspice",) + METHODS if any(method not in row for row in results.table)]
+    if missing:
+        raise StudyError(f"{Path(run_dir) / 'study.json'}: the run holds no figures of {', '.join(missing)}, so its "
+                         "report cannot be written again")
     check_target(report_path)
     study_report.write_summary(results, run_dir)
     problems = case_verdicts(results.case, results.case_filter)

@@ -9,6 +9,8 @@ from .study import (BANDS, CASE_FAR, CASE_NEAR, CASE_RESISTANCE, METHODS, PINS, 
                     departure, errors, knees, summarise)
 
 FIGURES = Path("reports") / "study"
+# Methods in the lumped-load and routed tables, a subset of METHODS in its order
+COMPARED_METHODS = ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own")
 
 
 # HISTOGRAMS
@@ -142,10 +144,10 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
               "Median signed error of the driver-pin delay. On our own tables the R = 0 error is our table's "
               "offset from ngspice, so the growth across the bands is the lumped load's share. On the kit's "
               "tables the R = 0 error is the kit's offset.", "",
-              "| band | lookup kit | lookup own | dmp_ceff_elmore kit | dmp_ceff_elmore own |", "|---|---|---|---|---|"]
+              "| band | " + " | ".join(COMPARED_METHODS) + " |", "|---|" + "---|" * len(COMPARED_METHODS)]
     for name in BANDS:
         cells_text = []
-        for method in ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own"):
+        for method in COMPARED_METHODS:
             items = [item.relative for item in found if (item.method, item.pin, item.quantity, item.band) ==
                      (method, "driver", "delay", name) and item.value is not None]
             cells_text.append(_pct(float(np.median(items))) if items else "n/a")
@@ -263,9 +265,6 @@ def findings(rows, knee_list):
     return lines
 
 
-ROUTED_METHODS = ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own")
-
-
 @dataclass
 class RoutedRow:
     net: str
@@ -296,7 +295,7 @@ def routed_rows(results):
         entry.multiple = max(entry.multiple, point.multiple)
         entry.departure = max(entry.departure, ratio)
         entry.wire_delay = max(entry.wire_delay, point.far_delay - point.driver_delay)
-        for method in ROUTED_METHODS:
+        for method in COMPARED_METHODS:
             value = values[method][("far", "delay")]
             kept = entry.worst.get(method)
             if value is None:
@@ -327,13 +326,13 @@ def routed_lines(results, knee_list):
              "tracks ngspice on that net. The cell's least knee is taken on the swept nets, whose loads are far "
              "larger, so R / R_drv above it does not by itself put a routed net past its own knee.", "",
              "| net | driver | C with pins (fF) | R to far end (ohm) | R / R_drv | least knee of the cell (R_drv) | "
-             "departure | ngspice wire delay (ps) | " + " | ".join(ROUTED_METHODS) + " |",
-             "|---|---|---|---|---|---|---|---|" + "---|" * len(ROUTED_METHODS)]
+             "departure | ngspice wire delay (ps) | " + " | ".join(COMPARED_METHODS) + " |",
+             "|---|---|---|---|---|---|---|---|" + "---|" * len(COMPARED_METHODS)]
     for row in sorted(rows, key=lambda row: row.net):
         knee = least.get(row.cell, math.nan)
         lines.append(f"| {row.net} | {row.cell} | {row.capacitance * 1e15:.2f} | {row.resistance:.1f} | "
                      f"{row.multiple:.3g} | {knee:.3g} | {row.departure:.3f} | {row.wire_delay * 1e12:.2f} | "
-                     + " | ".join(_pct(row.worst.get(method)) for method in ROUTED_METHODS) + " |")
+                     + " | ".join(_pct(row.worst.get(method)) for method in COMPARED_METHODS) + " |")
     lines.append("")
     return lines
 

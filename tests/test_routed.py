@@ -9,7 +9,7 @@ from ipolate.nets import FAR
 from ipolate.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
                             read_spef, select, study_case, tree, write_fixture)
 from ipolate.study import Knee
-from ipolate.study_report import ROUTED_METHODS, routed_lines, routed_rows
+from ipolate.study_report import COMPARED_METHODS, routed_lines, routed_rows
 from ipolate.sweep import SweepPoint
 
 TESTS = Path(__file__).parent
@@ -416,7 +416,7 @@ def point(shape, slew, driver_delay, driver_slew, multiple=0.0, far_delay=math.n
 
 def far_delays(*values):
     return {method: {("far", "delay"): None if value is None else value * PS}
-            for method, value in zip(ROUTED_METHODS, values)}
+            for method, value in zip(COMPARED_METHODS, values)}
 
 
 # Slew 0.1: departures 10 / 5 = 2.0 in delay and 1 / 2 = 0.5 in slew, wire 150 - 110 = 40 ps.
@@ -451,7 +451,7 @@ def test_routed_row_takes_the_largest_over_the_points(order):
 @pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
 def test_routed_row_keeps_the_far_end_error_of_largest_size(order):
     (row,) = routed_rows(results(places()[::order]))
-    assert [row.worst[method] for method in ROUTED_METHODS] == close([-0.10, -0.20, 0.04, -0.03])
+    assert [row.worst[method] for method in COMPARED_METHODS] == close([-0.10, -0.20, 0.04, -0.03])
 
 
 @pytest.mark.parametrize("order", [

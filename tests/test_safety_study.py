@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ipolate.study import METHODS, PINS
+from ipolate.study import METHODS, PINS, QUANTITIES
 from project_copy import assert_refused, failing_tool, make_copy, run, run_folders, status
 
 FIXTURE = "tests/fixtures/gcd_nets.spef"
@@ -113,6 +113,8 @@ def test_routed_writes_a_spef_that_passes_every_check(copy):
 # STUDY: COMMITTED FIGURES
 
 ROW = 10                          # buf_8 A rise to X rise,0.0472871,0.4,ladder,0.2,arnoldi own,far,slew,639.7290
+# 3 arcs at 2 slews, each lumped and as 2 shapes at 3 resistances
+SAMPLE_ROWS = 3 * 2 * (1 + 2 * 3) * (1 + len(METHODS)) * len(PINS) * len(QUANTITIES)
 
 
 def changed_row(copy, old, new):
@@ -170,8 +172,8 @@ def test_a_missing_row_fails_before_the_sweep(copy, no_ngspice):
     committed(copy, SAMPLE, "".join(lines[:ROW - 1] + lines[ROW:]))
     result, seconds = study(copy, "--sample", path_first=no_ngspice)
 
-    assert_refused(result, copy, f"reports/study_sample.csv: no row for {key}, which the sample measures (1 of 1512 "
-                                 "rows are missing)")
+    assert_refused(result, copy, f"reports/study_sample.csv: no row for {key}, which the sample measures (1 of "
+                                 f"{SAMPLE_ROWS} rows are missing)")
     assert seconds < QUICK
 
 

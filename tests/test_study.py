@@ -11,10 +11,10 @@ from ipolate import sweep
 from ipolate.study import (
     BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Results,
     StudyError, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of, knees,
-    median_size, planned_rows, read_sample, read_sample_lines, sample_misses, sample_rows, summarise, wire_bounds,
-    worst, write_sample,
+    median_size, planned_rows, read_sample, read_sample_lines, report_again, sample_misses, sample_rows, summarise,
+    wire_bounds, worst, write_sample,
 )
-from ipolate.study_report import _where
+from ipolate.study_report import COMPARED_METHODS, _where
 from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
 PS = 1e-12
@@ -418,6 +418,14 @@ def test_results_round_trip(tmp_path):
     assert loaded.dcalc_differences == saved.dcalc_differences
 
 
+def test_a_run_without_a_method_is_not_reported_again(tmp_path):
+    results().save(tmp_path / "study.json")
+
+    with pytest.raises(StudyError, match="the run holds no figures of lookup kit, lookup own, dmp_ceff_elmore kit, "):
+        report_again(tmp_path)
+    assert not (tmp_path / "summary.md").exists()
+
+
 def test_missing_results_fail(tmp_path):
     with pytest.raises(StudyError, match="is missing"):
         Results.load(tmp_path / "study.json")
@@ -599,3 +607,7 @@ def test_worst_place_names_the_share_of_max_capacitance():
     results = SimpleNamespace(points=[point], time_unit=1e-9)
     assert _where(results, SimpleNamespace(point=0)) == \
         "buf_8 A rise to X rise, pi 1 R_drv, 0.4 of max_capacitance, slew 100 ps"
+
+
+def test_compared_methods_are_methods_in_their_order():
+    assert list(COMPARED_METHODS) == [method for method in METHODS if method in COMPARED_METHODS]
