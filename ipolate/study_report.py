@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from . import files, sweep
-from .study import (BANDS, CASE_FAR, CASE_NEAR, CASE_RESISTANCE, METHODS, PINS, QUANTITIES, _ps, arc_knees,
-                    departure, errors, knees, summarise)
+from .study import (BANDS, CASE_FAR, CASE_NEAR, CASE_RESISTANCE, METHODS, PINS, QUANTITIES, StudyError, _ps,
+                    arc_knees, departure, errors, knees, summarise)
 
 FIGURES = Path("reports") / "study"
 # Methods in the lumped-load and routed tables, a subset of METHODS in its order
@@ -69,6 +69,117 @@ def histograms(found, folder):
             Image.open(buffer).convert("RGB").quantize(colors=8).save(path, optimize=True)
             written.append(path)
     return written
+
+
+# CHARTS
+
+CHARTED_METHODS = ("lookup own", "dmp_ceff_elmore own", "arnoldi own")
+CHART_STYLES = {"pi": "--", "ladder": "-"}
+CHART_LINEAR = 10.0               # %, the error axis is linear inside and logarithmic beyond
+
+
+def chart_name(cell):
+    return f"{cell}_against_r.png"
+
+
+def chart_points(results, cell):
+    """The place of a cell's chart, (arc, slew, share), and the indices of its swept points by shape."""
+    slowest = slowest_points(results)
+    if cell not in slowest:
+        raise StudyError(f"run {results.run_id} has no swept point of {cell}")
+    place = slowest[cell].place
+    found = {}
+    for index, point in enumerate(results.points):
+        if point.place == place and point.shape in CHART_STYLES and not point.net_name:
+            found.setdefault(point.shape, []).append(index)
+    if not found:
+        raise StudyError(f"run {results.run_id} has no RC net of {place[0]} at slew {place[1]:g} and share "
+                         f"{place[2]:g}")
+    return place, {shape: sorted(found[shape], key=lambda index: results.points[index].multiple)
+                   for shape in CHART_STYLES if shape in found}
+
+
+def chart_figure(results, cell, knee_list):
+    """Delay error of each charted method against R / R_drv, driver pin and far end side by side.
+
+    The cell's slowest arc is taken, as in the report, at its slower slew and 40% of max_capacitance (or
+    the largest share swept), with the pi and the ladder, and each shape's knee is marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.lines import Line2D
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
+
+    place, shapes = chart_points(results, cell)
+    arc, slew, share = place
+    shape_knees = {shape: knee for knee_place, shape, _, knee in knee_list if knee_place == place}
+    missing = [shape for shape in shapes if shape not in shape_knees]
+    if missing:
+        raise StudyError(f"no knee of the {missing[0]} at {arc}, slew {slew:g} and share {share:g}")
+    figure, axes = pyplot.subplots(1, len(PINS), figsize=(7.5, 3.2), sharey=True)
+    for axis, pin in zip(axes, PINS):
+        for shape, indices in shapes.items():
+            multiples = [results.points[index].multiple for index in indices]
+            for number, method in enumerate(CHARTED_METHODS):
+                errors_pct = []
+                for index in indices:
+                    values = results.values(index)
+                    value, reference = values[method][(pin, "delay")], values["ngspice"][(pin, "delay")]
+                    errors_pct.append(math.nan if value is None else 100.0 * (value - reference) / abs(reference))
+                axis.plot(multiples, errors_pct, CHART_STYLES[shape], color=f"C{number}", linewidth=1.0)
+            knee = shape_knees[shape]
+            if knee.multiple is not None:
+                axis.axvline(knee.multiple, color="0.2", linestyle=CHART_STYLES[shape], linewidth=0.7)
+        axis.axhline(0.0, color="0.6", linewidth=0.5)
+        axis.set_xscale("log")
+        axis.set_yscale("symlog", linthresh=CHART_LINEAR)
+        axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.xaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+        axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.xaxis.set_minor_formatter(NullFormatter())
+        axis.grid(True, color="0.9", linewidth=0.5)
+        axis.set_title(f"{'driver pin' if pin == 'driver' else 'far end'} delay", fontsize=8)
+        axis.set_xlabel("R / R_drv", fontsize=7)
+        axis.tick_params(labelsize=6)
+    axes[0].set_ylabel("error against ngspice (%)", fontsize=7)
+
+    # Legend
+    handles = [Line2D([], [], color=f"C{number}", linewidth=1.0, label=method)
+               for number, method in enumerate(CHARTED_METHODS)]
+    for shape in shapes:
+        knee = shape_knees[shape]
+        where = knee_text(knee)[1] + ("" if knee.where == "beyond" else " R_drv")
+        handles.append(Line2D([], [], color="0.2", linestyle=CHART_STYLES[shape], linewidth=0.7,
+                              label=f"{shape}, knee {where}"))
+    figure.legend(handles=handles, loc="center right", fontsize=6, frameon=False)
+    figure.suptitle(f"{arc}, {share:g} of max_capacitance, slew {slew * results.time_unit * 1e12:.0f} ps, "
+                    "our tables", fontsize=8)
+    figure.tight_layout(rect=(0.0, 0.0, 0.8, 1.0))
+    return figure
+
+
+def cell_chart(results, cell, knee_list, folder):
+    """The chart of one cell as a PNG in folder."""
+    import io
+
+    from matplotlib import pyplot
+    from PIL import Image
+
+    figure = chart_figure(results, cell, knee_list)
+    path = Path(folder) / chart_name(cell)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    pyplot.close(figure)
+    # A palette keeps each chart to a few tens of kilobytes
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
+    return path
+
+
+def charts(results, knee_list, folder):
+    """One chart a cell with swept points."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return [cell_chart(results, cell, knee_list, folder) for cell in sorted(slowest_points(results))]
 
 
 # REPORT
@@ -337,7 +448,9 @@ def routed_lines(results, knee_list):
     return lines
 
 
-def slowest_arcs(results):
+def slowest_points(results):
+    """Per cell, the lumped point of largest ngspice delay at 40% of max_capacitance (or the largest share
+    swept) and the slower slew of its arc."""
     shares = sorted({point.share for point in results.points if not point.net_name})
     share = 0.4 if 0.4 in shares else shares[-1]
     found = {}
@@ -348,9 +461,13 @@ def slowest_arcs(results):
         slews = [other.slew for other in results.points if other.arc == point.arc and not other.net_name]
         if point.slew != max(slews):
             continue
-        if cell not in found or point.driver_delay > found[cell][1]:
-            found[cell] = (point.arc, point.driver_delay)
+        if cell not in found or point.driver_delay > found[cell].driver_delay:
+            found[cell] = point
     return found
+
+
+def slowest_arcs(results):
+    return {cell: (point.arc, point.driver_delay) for cell, point in slowest_points(results).items()}
 
 
 def case_lines(case, case_filter):
@@ -379,21 +496,27 @@ def case_lines(case, case_filter):
 # SUMMARY
 
 def write_summary(results, run_dir):
-    """The report and its histograms in the run folder."""
+    """The report, its histograms and each cell's chart in the run folder."""
     found = errors(results)
+    knee_list = knees(results)
     figures_dir = Path(run_dir) / "figures"
     histograms(found, figures_dir)
-    text = report(results, found, knees(results), results.case, results.case_filter, figures_dir)
+    charts(results, knee_list, Path(run_dir) / "charts")
+    text = report(results, found, knee_list, results.case, results.case_filter, figures_dir)
     (Path(run_dir) / "summary.md").write_text(text)
     return text
 
 
 def publish(results, run_dir, report_path):
-    """The run's histograms into reports/study and its report to report_path, each file renamed into place."""
+    """The run's histograms and charts into reports/study and its report to report_path, each file renamed
+    into place."""
     text = report(results, errors(results), knees(results), results.case, results.case_filter, FIGURES)
     FIGURES.mkdir(parents=True, exist_ok=True)
     for method in METHODS:
         for pin in PINS:
             name = figure_name(method, pin)
             files.replace(FIGURES / name, (Path(run_dir) / "figures" / name).read_bytes())
+    for cell in sorted(slowest_points(results)):
+        name = chart_name(cell)
+        files.replace(FIGURES / name, (Path(run_dir) / "charts" / name).read_bytes())
     files.replace(report_path, text)

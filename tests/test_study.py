@@ -9,12 +9,12 @@ from ipolate.measure import Thresholds
 from ipolate.model import Table
 from ipolate import sweep
 from ipolate.study import (
-    BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Results,
-    StudyError, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of, knees,
-    median_size, planned_rows, read_sample, read_sample_lines, report_again, sample_misses, sample_rows, summarise,
-    wire_bounds, worst, write_sample,
+    BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Knee,
+    Results, StudyError, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of,
+    knees, median_size, planned_rows, read_sample, read_sample_lines, report_again, sample_misses, sample_rows,
+    summarise, wire_bounds, worst, write_sample,
 )
-from ipolate.study_report import COMPARED_METHODS, _where
+from ipolate.study_report import CHARTED_METHODS, COMPARED_METHODS, _where, cell_chart, chart_figure, charts
 from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
 PS = 1e-12
@@ -611,3 +611,100 @@ def test_worst_place_names_the_share_of_max_capacitance():
 
 def test_compared_methods_are_methods_in_their_order():
     assert list(COMPARED_METHODS) == [method for method in METHODS if method in COMPARED_METHODS]
+
+
+# CHART
+
+FALL = "buf_8 A fall to X fall"
+
+
+def chart_results():
+    # Driver pin: ngspice 100 ps, the methods 5%, 1% and 2% late. Far end: ngspice 200 ps, the lookup 10%
+    # early and dmp_ceff_elmore 3% late, neither with a delay at 10 R_drv, and arnoldi with none at all.
+    # The points are out of order in R.
+    points = [SweepPoint(ARC, 0.5, 0.4, 50e-15, "lumped", 0.0, 0.0, 800.0, driver_delay=100 * PS),
+              SweepPoint(FALL, 0.5, 0.4, 50e-15, "lumped", 0.0, 0.0, 900.0, driver_delay=90 * PS)]
+    table = [{}, {}]
+    for shape in ("ladder", "pi"):
+        for multiple in (10.0, 0.1, 1.0):
+            points.append(SweepPoint(ARC, 0.5, 0.4, 50e-15, shape, multiple, 800.0 * multiple, 800.0))
+            figures = {"ngspice": {("driver", "delay"): 100 * PS, ("far", "delay"): 200 * PS}}
+            for method, driver, far in zip(CHARTED_METHODS, (105, 101, 102), (180, 206, None)):
+                far = None if far is None or multiple == 10.0 else far * PS
+                figures[method] = {("driver", "delay"): driver * PS, ("far", "delay"): far}
+            table.append(figures)
+    return Results("study-1", "tt_025C_1v80", points, table, {}, [], 1)
+
+
+CHART_KNEES = [((ARC, 0.5, 0.4), "pi", 800.0, Knee(400.0, 0.5, "delay", "inside")),
+               ((ARC, 0.5, 0.4), "ladder", 800.0, Knee(None, None, "delay", "beyond"))]
+
+
+def data_lines(axis):
+    return [line for line in axis.get_lines() if len(line.get_xdata()) == 3]
+
+
+def test_chart_is_one_png_within_100_kb(tmp_path):
+    path = cell_chart(chart_results(), "buf_8", CHART_KNEES, tmp_path)
+
+    assert path == tmp_path / "buf_8_against_r.png"
+    assert path.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+    assert 0 < path.stat().st_size <= 100_000
+
+
+def test_chart_has_a_driver_pin_and_a_far_end_panel_with_every_method_on_both_shapes():
+    from matplotlib import pyplot
+    figure = chart_figure(chart_results(), "buf_8", CHART_KNEES)
+    try:
+        driver, far = figure.axes
+        assert [driver.get_title(), far.get_title()] == ["driver pin delay", "far end delay"]
+        assert figure._suptitle.get_text().startswith(f"{ARC}, 0.4 of max_capacitance")
+        for axis in (driver, far):
+            assert len(data_lines(axis)) == 2 * len(CHARTED_METHODS)
+            assert all(list(line.get_xdata()) == [0.1, 1.0, 10.0] for line in data_lines(axis))
+        lookup, elmore, arnoldi = data_lines(far)[3:]
+        assert lookup.get_linestyle() == "-"
+        assert list(lookup.get_ydata()) == pytest.approx([-10.0, -10.0, math.nan], nan_ok=True)
+        assert list(elmore.get_ydata()) == pytest.approx([3.0, 3.0, math.nan], nan_ok=True)
+        assert all(math.isnan(value) for value in arnoldi.get_ydata())
+        assert list(data_lines(driver)[0].get_ydata()) == pytest.approx([5.0, 5.0, 5.0])
+    finally:
+        pyplot.close(figure)
+
+
+def test_chart_marks_a_knee_inside_the_sweep_and_names_one_beyond():
+    from matplotlib import pyplot
+    figure = chart_figure(chart_results(), "buf_8", CHART_KNEES)
+    try:
+        for axis in figure.axes:
+            marks = [line for line in axis.get_lines() if list(line.get_xdata()) == [0.5, 0.5]]
+            assert len(marks) == 1 and marks[0].get_linestyle() == "--"
+        labels = [text.get_text() for text in figure.legends[0].get_texts()]
+        assert labels == list(CHARTED_METHODS) + ["pi, knee 0.5 R_drv", "ladder, knee beyond the sweep"]
+    finally:
+        pyplot.close(figure)
+
+
+def test_chart_of_a_cell_without_an_rc_net_fails():
+    results = chart_results()
+    results.points, results.table = results.points[:2], results.table[:2]
+
+    with pytest.raises(StudyError, match="run study-1 has no RC net of buf_8 A rise to X rise at slew 0.5 and share "
+                                         "0.4"):
+        chart_figure(results, "buf_8", CHART_KNEES)
+
+
+def test_charts_give_one_file_a_cell(tmp_path):
+    written = charts(chart_results(), CHART_KNEES, tmp_path / "charts")
+
+    assert written == [tmp_path / "charts" / "buf_8_against_r.png"]
+
+
+def test_chart_of_a_cell_outside_the_run_fails():
+    with pytest.raises(StudyError, match="run study-1 has no swept point of xnor2_1"):
+        chart_figure(chart_results(), "xnor2_1", CHART_KNEES)
+
+
+def test_chart_without_the_knee_of_a_shape_fails():
+    with pytest.raises(StudyError, match="no knee of the ladder at buf_8 A rise to X rise, slew 0.5 and share 0.4"):
+        chart_figure(chart_results(), "buf_8", CHART_KNEES[:1])
