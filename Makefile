@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract models library sample remeasure-sample path timed dcalc abc map study study-sample routed-nets bench signoff ci
+.PHONY: install test extract models library sample remeasure-sample path timed dcalc abc map study study-sample routed-nets bench consistency signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -66,6 +66,9 @@ study-sample: extract models
 
 bench:
 	$(IPOLATE) bench sample
+
+consistency: extract models
+	$(IPOLATE) consistency -j $(JOBS)
 
 signoff:
 	signoff run signoff/ipolate.toml

@@ -374,6 +374,13 @@ def command_merge(args):
     return 0
 
 
+def command_consistency(args):
+    from . import consistency
+    config = load_config()
+    locked = listed_corners(config)
+    return consistency.main(listed_cells(config), args.corners or locked, locked, args.jobs)
+
+
 def command_timed(args):
     from . import design_path
     return design_path.main(args.corner, args.netlist, args.top, args.liberty)
@@ -506,6 +513,13 @@ def main(argv=None):
     timed.add_argument("--top", default="comparator8")
     timed.add_argument("--liberty", nargs="+", metavar="FILE", help="default liberty/CORNER/*.lib")
     timed.set_defaults(handler=command_timed)
+
+    consistent = commands.add_parser("consistency", help="extracted and kit netlists against the kit's tables at "
+                                                         "every locked corner, into reports/kit_consistency.md")
+    consistent.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                            help="a locked corner, repeatable; default every locked corner")
+    consistent.add_argument("-j", "--jobs", type=workers, default=jobs)
+    consistent.set_defaults(handler=command_consistency)
 
     args = parser.parse_args(argv)
     try:

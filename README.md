@@ -63,6 +63,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
+| `make consistency` | every listed cell at every locked corner on its extracted netlist and on the kit's own SPICE netlist, at the breakpoints of the kit's tables, with the signed median of each against the kit's tables in `reports/kit_consistency.md` (or `ipolate consistency --corner C`) |
 | `make signoff` | `signoff run signoff/ipolate.toml` |
 | `make ci` | what CI runs |
 
