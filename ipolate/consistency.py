@@ -10,12 +10,13 @@ from .characterise import Characterisation, table_values
 from .corner_models import write_if_changed
 from .extract import ExtractError, subckt_body
 from .kit import Kit
+from .project import CONFIG
 
 REPORT = Path("reports") / "kit_consistency.md"
 KIT_NETLISTS = Path("build") / "kit_netlists"
 RESULTS = "consistency.json"
 SIDES = ("extracted", "kit")
-AGREEMENT = 0.10            # the kit median within which a corner is written
+AGREEMENT = 0.10            # kit median limit, and the move between corners taken as disagreement
 FLOOR_SECONDS = 1e-15       # smallest kit value a relative error is taken against
 CPU_PER_POINT = 0.06        # seconds, one transient at tt_025C_1v80
 SUMMARY_ROW = re.compile(r"^\| (\S+) \| `([^`]+)` \|", re.MULTILINE)
@@ -119,47 +120,82 @@ def corner_figures(entries_by_cell, floor):
 # REPORT
 
 def percent(value):
-    return f"{100 * value:+.1f}%"
+    return f"{round(100 * value, 1) + 0.0:+.1f}%"
 
 
 def short(cell):
     return cell.split("__", 1)[-1]
 
 
-def findings(results, order):
-    """Sentences on where the kit's tables and the device models part, from the kit netlist's figures.
+def against(value):
+    size = round(100 * abs(value), 1)
+    if size == 0:
+        return "level with"
+    return f"{size:.1f}% {'slower' if value > 0 else 'faster'} than"
 
-    Shifts are taken against the first corner of order that was run."""
+
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def spread(cells, figure):
+    low = min(cells, key=lambda cell: (cells[cell][figure], cell))
+    high = max(cells, key=lambda cell: (cells[cell][figure], cell))
+    return f"from {percent(cells[low][figure])} for {short(low)} to {percent(cells[high][figure])} for {short(high)}"
+
+
+def findings(results, order):
+    """Lines on where the kit's tables and the device models part.
+
+    This is read from the kit netlist's move against the first corner of order that was run, because the
+    capacitance that the kit netlist lacks, it lacks at every corner."""
     corners = [corner for corner in order if corner in results]
     base = corners[0]
-    sentences = []
-    for corner in corners:
-        value = results[corner]["all"]["kit"]
-        cells = results[corner]["cells"]
-        low = min(cells, key=lambda cell: (cells[cell]["kit"], cell))
-        high = max(cells, key=lambda cell: (cells[cell]["kit"], cell))
-        shift = "" if corner == base else \
-            f", {100 * (value - results[base]['all']['kit']):+.1f} points against {base}"
-        sentences.append(f"At {corner} the kit's own netlist is {100 * abs(value):.1f}% "
-                         f"{'slower' if value > 0 else 'faster'} than the kit's tables at the median, from "
-                         f"{percent(cells[low]['kit'])} ({short(low)}) to {percent(cells[high]['kit'])} "
-                         f"({short(high)}){shift}.")
-    apart = [corner for corner in corners if abs(results[corner]["all"]["kit"]) > AGREEMENT]
-    if apart:
-        sentences.append(f"The kit's tables and the PDK's device models disagree by more than {AGREEMENT:.0%} at "
-                         f"{' and '.join(apart)}.")
-    else:
-        sentences.append(f"The kit's tables and the PDK's device models agree within {AGREEMENT:.0%} at every "
-                         "corner run.")
+    reference = results[base]["all"]
+    lines = [f"At {base} the kit's own netlist is {against(reference['kit'])} the kit's tables at the median "
+             f"({spread(results[base]['cells'], 'kit')}), and the extracted netlists are at "
+             f"{percent(reference['extracted'])}."]
+    others = corners[1:]
+    if others:
+        lines[0] += (" The kit netlist lacks the same capacitance at every corner, so the kit's tables and the "
+                     f"PDK's device models part where its figure moves away from that at {base}:")
+        lines.append("")
+        for corner in others:
+            value = results[corner]["all"]["kit"]
+            shift = value - reference["kit"]
+            lines.append(f"- {corner}: {percent(value)} ({spread(results[corner]['cells'], 'kit')}), "
+                         f"{100 * abs(shift):.1f} points {'slower' if shift > 0 else 'faster'} than at {base}.")
+        shifts = {corner: results[corner]["all"]["kit"] - reference["kit"] for corner in others}
+        apart = [corner for corner in others if abs(shifts[corner]) > AGREEMENT]
+        close = [corner for corner in others if corner not in apart]
+        limit = f"{100 * AGREEMENT:.0f} points"
+        if apart:
+            parts = [f"{100 * abs(shifts[corner]):.1f} points {'faster' if shifts[corner] > 0 else 'slower'}"
+                     + (" than the device models predict" if number == 0 else "") + f" at {corner}"
+                     for number, corner in enumerate(apart)]
+            sentence = f"Against {base}, the kit's tables are {listing(parts)}, so the two disagree by more than " \
+                       f"{limit} there."
+            sentence += f" At {listing(close)} they agree within {limit}." if close else ""
+        else:
+            sentence = f"The kit's tables and the device models agree within {limit} at every corner."
+        lines += ["", sentence]
+
     shares = sorted(corners, key=lambda corner: (results[corner]["all"]["extraction"], corner))
     low, high = shares[0], shares[-1]
     if percent(results[low]["all"]["extraction"]) == percent(results[high]["all"]["extraction"]):
-        every = " at every corner run" if len(corners) > 1 else ""
-        sentences.append(f"The extraction's share is {percent(results[low]['all']['extraction'])}{every}.")
+        every = " at every corner run" if others else ""
+        closing = f"The extraction's share is {percent(results[low]['all']['extraction'])}{every}."
     else:
-        sentences.append(f"The extraction's share lies between {percent(results[low]['all']['extraction'])} "
-                         f"({low}) and {percent(results[high]['all']['extraction'])} ({high}).")
-    return " ".join(sentences)
+        closing = (f"The extraction's share lies between {percent(results[low]['all']['extraction'])} ({low}) and "
+                   f"{percent(results[high]['all']['extraction'])} ({high}).")
+    beyond = [corner for corner in corners if results[corner]["all"]["extracted_magnitude"] > AGREEMENT]
+    if beyond:
+        closing += (f" The extracted netlists' median magnitude is beyond {AGREEMENT:.0%} at " +
+                    listing([f"{corner} ({100 * results[corner]['all']['extracted_magnitude']:.1f}%)"
+                             for corner in beyond]) + ".")
+    else:
+        closing += f" The extracted netlists' median magnitude is within {AGREEMENT:.0%} at every corner run."
+    return lines + ["", closing]
 
 
 def report_text(results, order, cells):
@@ -175,11 +211,12 @@ def report_text(results, order, cells):
              "kit's delay and transition tables, and at each point the value is that of the slowest side state. "
              "A figure is the median over the entries of (simulated - kit) / |kit|, so a positive figure is "
              "slower than the kit's tables. The kit netlist's figure is the device models' share of the offset, "
-             "and the extraction's share is the median of (extracted - kit netlist) / |kit|. The kit's netlist gives its "
-             "drains and sources no area or perimeter, which the device models take as zero, so it lacks the "
-             "junction capacitance as well as the wiring, and both count in the extraction's share. The magnitudes are "
-             "medians of the absolute errors, the form of the kit median that a written corner holds within 10%. "
-             "The points column counts every transient, a repeat with a longer stop time included.", "",
+             "and the extraction's share is the median of (extracted - kit netlist) / |kit|. The kit's netlist "
+             "gives its drains and sources no area or perimeter, which the device models take as zero, so it "
+             "lacks the junction capacitance as well as the wiring, and both count in the extraction's share. "
+             "The magnitudes are medians of the absolute errors at the kit's breakpoints, close in form to the "
+             "kit median that a written corner must hold within 10%. The points column counts every transient, "
+             "a repeat with a longer stop time included.", "",
              "| corner | run | points | CPU seconds | extracted | kit netlist | extraction | extracted, magnitude | "
              "kit netlist, magnitude |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -187,7 +224,7 @@ def report_text(results, order, cells):
         lines.append(f"| {corner} | `{entry['run']}` | {entry['points']:,} | {entry['cpu_seconds']:.0f} | "
                      f"{percent(pooled['extracted'])} | {percent(pooled['kit'])} | {percent(pooled['extraction'])} | "
                      f"{100 * pooled['extracted_magnitude']:.1f}% | {100 * pooled['kit_magnitude']:.1f}% |")
-    lines += ["", findings(results, order), "",
+    lines += ["", *findings(results, order), "",
               "Each cell's entry below is the extracted netlist's signed median and then the kit netlist's.", "",
               "| cell | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for cell in cells:
@@ -231,8 +268,8 @@ def plan(cells, corners, workers, kit=None):
     planned = {}
     for corner in corners:
         extracted = Characterisation(cells, corner, None, workers=workers, kit=kit)
-        for plan_ in extracted.plans.values():
-            split_netlist(source, plan_.name, plan_.ports, KIT_NETLISTS)
+        for cell_plan in extracted.plans.values():
+            split_netlist(source, cell_plan.name, cell_plan.ports, KIT_NETLISTS)
         netlist = Characterisation(cells, corner, None, workers=workers, kit=kit, netlist_dir=KIT_NETLISTS)
         planned[corner] = (extracted, netlist)
     return planned
@@ -261,7 +298,7 @@ def simulate(planned, folder):
 def main(cells, corners, locked, workers):
     unknown = [corner for corner in corners if corner not in locked]
     if unknown:
-        raise ConsistencyError(f"corner {unknown[0]} is not locked in signoff (locked: {', '.join(locked)})")
+        raise ConsistencyError(f"corner {unknown[0]} is not locked in {CONFIG} (locked: {', '.join(locked)})")
     corners = list(dict.fromkeys(corners))
     kept = earlier_results(REPORT, [corner for corner in locked if corner not in corners])
     planned = plan(cells, corners, workers)
