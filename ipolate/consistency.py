@@ -16,7 +16,7 @@ REPORT = Path("reports") / "kit_consistency.md"
 KIT_NETLISTS = Path("build") / "kit_netlists"
 RESULTS = "consistency.json"
 SIDES = ("extracted", "kit")
-AGREEMENT = 0.10            # kit median limit, and the move between corners taken as disagreement
+AGREEMENT = 0.10            # move of the kit netlist between corners taken as disagreement
 FLOOR_SECONDS = 1e-15       # smallest kit value a relative error is taken against
 CPU_PER_POINT = 0.06        # seconds, one transient at tt_025C_1v80
 SUMMARY_ROW = re.compile(r"^\| (\S+) \| `([^`]+)` \|", re.MULTILINE)
@@ -91,8 +91,6 @@ def figures(entries, floor):
     return {"extracted": signed_median(extracted, kit, floor),
             "kit": signed_median(netlist, kit, floor),
             "extraction": float(np.median((extracted - netlist) / np.maximum(np.abs(kit), floor))),
-            "extracted_magnitude": float(np.median(np.abs(relative(extracted, kit, floor)))),
-            "kit_magnitude": float(np.median(np.abs(relative(netlist, kit, floor)))),
             "entries": len(entries)}
 
 
@@ -188,13 +186,6 @@ def findings(results, order):
     else:
         closing = (f"The extraction's share lies between {percent(results[low]['all']['extraction'])} ({low}) and "
                    f"{percent(results[high]['all']['extraction'])} ({high}).")
-    beyond = [corner for corner in corners if results[corner]["all"]["extracted_magnitude"] > AGREEMENT]
-    if beyond:
-        closing += (f" The extracted netlists' median magnitude is beyond {AGREEMENT:.0%} at " +
-                    listing([f"{corner} ({100 * results[corner]['all']['extracted_magnitude']:.1f}%)"
-                             for corner in beyond]) + ".")
-    else:
-        closing += f" The extracted netlists' median magnitude is within {AGREEMENT:.0%} at every corner run."
     return lines + ["", closing]
 
 
@@ -214,16 +205,15 @@ def report_text(results, order, cells):
              "and the extraction's share is the median of (extracted - kit netlist) / |kit|. The kit's netlist "
              "gives its drains and sources no area or perimeter, which the device models take as zero, so it "
              "lacks the junction capacitance as well as the wiring, and both count in the extraction's share. "
-             "The magnitudes are medians of the absolute errors at the kit's breakpoints, close in form to the "
-             "kit median that a written corner must hold within 10%. The points column counts every transient, "
-             "a repeat with a longer stop time included.", "",
-             "| corner | run | points | CPU seconds | extracted | kit netlist | extraction | extracted, magnitude | "
-             "kit netlist, magnitude |", "|---|---|---|---|---|---|---|---|---|"]
+             "The points column counts every transient, a repeat with a longer stop time included. Whether a "
+             "corner is written is decided by the kit median of signoff's reference check on our tables, not by "
+             "these figures.", "",
+             "| corner | run | points | CPU seconds | extracted | kit netlist | extraction |",
+             "|---|---|---|---|---|---|---|"]
     for corner in corners:
         entry, pooled = results[corner], results[corner]["all"]
         lines.append(f"| {corner} | `{entry['run']}` | {entry['points']:,} | {entry['cpu_seconds']:.0f} | "
-                     f"{percent(pooled['extracted'])} | {percent(pooled['kit'])} | {percent(pooled['extraction'])} | "
-                     f"{100 * pooled['extracted_magnitude']:.1f}% | {100 * pooled['kit_magnitude']:.1f}% |")
+                     f"{percent(pooled['extracted'])} | {percent(pooled['kit'])} | {percent(pooled['extraction'])} |")
     lines += ["", *findings(results, order), "",
               "Each cell's entry below is the extracted netlist's signed median and then the kit netlist's.", "",
               "| cell | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
