@@ -79,9 +79,11 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - One effective capacitance matched at the delay threshold gives a driver-pin slew 32% low on a
        0.1 pF, 1 kohm, 0.1 pF net driven through 1 kohm.
      - high
-     - The driver-pin slew will come from driving the pi model with a fitted source and resistance.
+     - The driver model takes every figure from the whole net driven by a ramp and resistance fitted at
+       Ceff, and Ceff serves only to fit the source (study note, Driver model).
      - ``tests/test_review_cases.py::test_case_1_ceff_at_the_delay_threshold_gives_a_short_slew``;
-       the model is not built yet (``release2:driver-model``).
+       ``tests/test_driver.py::test_case_1_model_slew_against_ngspice_of_the_linear_circuit`` (311.497
+       against 311.499 ps). The study does not run the model yet (``release2:driver-model``).
    * - No gate sees the resistance in a written SPEF, so a 2 kohm resistor written as 2 ohm would pass
        every gate.
      - high
@@ -97,10 +99,13 @@ not built yet says so, and that part stands on ``signoff/pending``.
    * - Adding the Elmore delay to the driver-pin delay puts the far end of a 0.1 pF, 20 kohm, 0.1 pF
        net 33% late (2.07 ns against 1.56 ns).
      - high
-     - The far-end waveform will come from passing the driver-pin waveform through the reduced network,
-       with far-end delay and slew gated at 5% or 2 ps on unseen nets.
-     - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``; the model is not
-       built yet (``release2:driver-model``).
+     - The driver model solves the whole net driven by the fitted source, so the far end comes neither
+       from the pi nor from the Elmore delay. Far-end delay and slew are to be gated at 5% or 2 ps on
+       unseen nets.
+     - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``;
+       ``tests/test_driver.py::test_case_3_far_end_within_the_one_pole_bounds`` (1556.288 against
+       1556.290 ps, within case 2's bounds). The gate on unseen nets is not built yet
+       (``release2:driver-model``).
    * - Pin capacitance from charge over the whole run is equal on both edges by construction, so every
        falling input edge was loaded about 10% too heavily (buf_8 A 7.343 fF on both edges in run
        ``20261220-6796552-library-1``, where the ramp alone gives 6.672 fF falling in run

@@ -259,3 +259,94 @@ folder. The planted fault
 ``deck_resistance_in_kilohm`` alters every wire resistor of the net deck to its value in kilohm, and the
 second calculation of case 2 catches it.
 
+
+Driver model
+------------
+
+The driver model (``ipolate/driver.py``) times every pin of an RC net from one arc's tables, ours or the
+kit's. It is built in four steps.
+
+- The net is reduced to a pi model (C near, R, C far) from its first three admittance moments, as
+  ``ipolate/nets.py`` computes them for the OpenSTA check. A net with no resistance is a lumped load, and
+  its effective capacitance is its total.
+- The effective capacitance lies between the pi's near capacitance and its total. SciPy's ``brentq``
+  moves it until the charge that the fitted source puts into Ceff up to the delay threshold equals the
+  charge that the same source puts into the pi over the same time. The pi takes at least the charge of
+  its near capacitance and at most that of its total, so the two ends bracket the root. A pi with no near
+  capacitance is held above a millionth of its total.
+- The source is a ramp behind a resistance, which gives the table's delay and slew at Ceff exactly. That
+  leaves one condition free. Once the lower slew threshold comes after the ramp's end, the slew of a ramp
+  through one pole no longer depends on the ramp, so the slew at Ceff alone cannot fix it. The source
+  therefore also gives the table's slew at an anchor load, the slew table's first load or half of Ceff
+  where that is smaller. The ramp is then the cell's own edge into almost no load, and the resistance its
+  growth from there to Ceff. A slew that does not grow between the two loads gives a bare ramp, and one
+  that grows in proportion to the load gives a step behind the resistance.
+- Every figure, at the driver pin and at each sink, comes from the whole net driven by that source, and
+  never from the pi or the Elmore delay. Nodes joined by 0 ohm are merged, a node without capacitance
+  follows its neighbours at once, and the rest is x' = A x + B u, solved through the eigenvectors of the
+  symmetric form of A. For a ramp each node voltage is then a closed sum of exponentials with no time
+  step, and each threshold crossing is found with ``brentq``. Thresholds, slew derate and units come from
+  the Liberty header. The far end is the sink whose delay is latest.
+
+The solution checks that every node settles to the source within 1e-9 of the swing. Rounding fails that
+check once the net's time constants span about 1e7 to 1 (a 50 fF pi of 1 micro-ohm, for instance), and
+the net is refused. Behind 1 kohm the routed gcd nets span at most 2.7e4 to 1. One net takes about
+50 ms.
+
+The study calls ``driver.drive(tables, slew, net, sinks)`` with an arc's ``driver.ArcTables``, the input
+slew in seconds and a ``nets.Net``. The sinks default to the far end of a swept net, and a routed case
+passes its ``sink_nodes``. ``figures()`` gives the driver-pin and far-end delay and slew in seconds, keyed
+as the study keys its other methods. ``ipolate drive`` prints the pi model, Ceff with both charges, the
+table brackets at Ceff, the anchor, the source and each pin's delay and slew in the library's units::
+
+    ipolate drive buf_8 A X rise --slew 47.3ps --spef tests/fixtures/gcd_nets.spef --net net299 [--lib kit|own]
+
+The SPEF is one that the study writes or a routed fixture, and each sink's pin capacitance is taken from
+the kit's Liberty, as in the study. A net name that the file lacks, a net with no sink, a net driven by
+another cell or pin, and a garbled file each fail with one line, and nothing is printed.
+
+Checks
+~~~~~~
+
+``tests/test_driver.py`` holds the model to a second simulation or a hand calculation. The linear
+driver of the second-review cases is a 1 ps ramp through 1 kohm, tabulated by hand at 41 loads from
+5 fF to 1 pF. The playback runs the fitted source as a PWL voltage behind its resistance into the same
+net in ngspice (``ipolate/templates/playback.sp``), 50 steps to the shortest edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figures
+     - Test
+   * - Playback, buf_8 A at 47.3 ps on our tables: a 450 fF pi and ladder at two driver resistances
+       (rising, and the ladder falling) and routed net299 with its five sinks. Every pin within 0.1% or
+       0.05 ps.
+     - Largest difference 0.0011 ps (net299 driver-pin slew, 54.802 against 54.803 ps).
+     - ``test_playback_in_ngspice_gives_the_models_figures``
+   * - Second-review case 1, 0.1 pF, 1 kohm, 0.1 pF behind the linear driver: the model's driver-pin
+       slew against ngspice of the same circuit, within 0.1% or 0.05 ps.
+     - 311.497 against 311.499 ps. The table's slew at the model's Ceff (127.8 fF) alone is 177.2 ps,
+       43% short.
+     - ``test_case_1_model_slew_against_ngspice_of_the_linear_circuit``
+   * - Second-review case 3, 0.1 pF, 20 kohm, 0.1 pF: the far end within the one-pole hand bounds of
+       case 2 and within 0.1% or 0.05 ps of ngspice.
+     - Wire delay 1485.4 ps (bounds 1386.3 to 2000.0), far slew 2918.5 ps (2772.6 to 2924.1), far-end
+       delay 1556.288 against 1556.290 ps. The Elmore delay added to the driver pin gives 2070.9 ps.
+     - ``test_case_3_far_end_within_the_one_pole_bounds``
+   * - Ceff equals the total on a lumped net, rises to it as R falls, and never falls below the pi's
+       near capacitance. A pi of 1e20 ohm gives the near capacitance and one of 1e9 ohm a Ceff 3e-7
+       above it.
+     - Exact to 1e-9 (lumped), 1e-5 at 1 milli-ohm, every swept multiple on both shapes.
+     - ``test_ceff_*``, ``test_lumped_net_gives_the_table_at_its_capacitance``
+   * - The modal solution against the matrix exponential of the same ladder, and a node without
+       capacitance against a hand calculation.
+     - Within 1e-9 of the swing.
+     - ``test_modal_solution_equals_the_matrix_exponential_on_a_ladder``
+
+Design review finding 24 stays a test case and misses. buf_8 A rising at 47.3 ps into a ten-section
+ladder of 4 pF at 20 driver resistances (18.9 kohm) gives 75.4 ps at the driver pin in ngspice, re-run by
+the test, and 216.3 ps in the model on our tables (+187%). Ceff cannot fall below the near capacitance
+(515.8 fF). At Ceff (529.7 fF) the table gives 563.2 ps, so the source, 26.1 ps of ramp behind
+962.6 ohm, leaves its rail 196.7 ps after the input. The far end of the same net is 34.55 ns against 33.24 ns (+4.0%). The test is an expected failure
+and the case is listed under ``release2:driver-model`` in ``signoff/pending``.

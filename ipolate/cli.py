@@ -364,6 +364,14 @@ def command_explain(args):
     return 0
 
 
+def command_drive(args):
+    from . import driver
+    cell = Kit().full_name(args.cell)
+    print(driver.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.spef, args.net, args.lib,
+                         args.corner), end="")
+    return 0
+
+
 def command_merge(args):
     from .kit import Corner
     Corner.from_name(args.corner)
@@ -480,6 +488,19 @@ def main(argv=None):
     explain.add_argument("--lib", choices=("kit", "own"), default="kit")
     explain.add_argument("--corner", default=SAMPLE_CORNER)
     explain.set_defaults(handler=command_explain)
+
+    drive = commands.add_parser("drive", help="the effective-capacitance driver model on one SPEF net: pi model, "
+                                              "Ceff, fitted source and every pin's delay and slew")
+    drive.add_argument("cell")
+    drive.add_argument("from_pin", metavar="FROM")
+    drive.add_argument("to_pin", metavar="TO")
+    drive.add_argument("edge", choices=("rise", "fall"), help="edge at TO")
+    drive.add_argument("--slew", required=True, help="input slew, 10ps or in the library time unit")
+    drive.add_argument("--spef", required=True, help="a SPEF that the study writes, or a routed fixture")
+    drive.add_argument("--net", required=True, help="the net that TO drives")
+    drive.add_argument("--lib", choices=("kit", "own"), default="kit")
+    drive.add_argument("--corner", default=SAMPLE_CORNER)
+    drive.set_defaults(handler=command_drive)
 
     merge = commands.add_parser("merge", help="one Liberty file of a corner's cells, for ABC and Yosys")
     merge.add_argument("files", nargs="*", help="per-cell files, by default liberty/CORNER/*.lib")

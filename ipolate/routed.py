@@ -167,6 +167,7 @@ class RoutedCase:
     sinks: int
     pin_capacitance: float        # F, summed over the sinks
     net: object                   # nets.Net
+    sink_nodes: dict = field(default_factory=dict)      # INSTANCE:PIN or port of each sink to its node in net
 
 
 @dataclass
@@ -250,7 +251,8 @@ def study_case(routed, pin_capacitance):
     far = max(sinks, key=lambda pin: (trial.elmore(renamed(pin, None)), pin))
     net = nets.Net("routed", tuple((renamed(node, far), value) for node, value in capacitance.items()),
                    tuple((renamed(a, far), renamed(b, far), value) for a, b, value in resistors))
-    return RoutedCase(routed.name, cell, driver_pin.split(":")[-1], far, len(sinks), added, net)
+    return RoutedCase(routed.name, cell, driver_pin.split(":")[-1], far, len(sinks), added, net,
+                      {pin: renamed(pin, far) for pin in sinks})
 
 
 def path_resistance(net, node=nets.FAR):

@@ -61,6 +61,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
 | `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
+| `ipolate drive CELL FROM TO EDGE --slew S --spef FILE --net NET [--lib kit\|own]` | the effective-capacitance driver model on one net of a SPEF that the study writes or of the routed fixture: the pi model, Ceff, the fitted source and every pin's delay and slew, from the whole net |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make signoff` | `signoff run signoff/ipolate.toml` |
