@@ -25,8 +25,13 @@ extract: install
 models: install
 	$(IPOLATE) models
 
+# Every locked corner is written, then signoff's kit median leaves out the corners and cells that miss it.
+# A corner over the median makes signoff exit 1, which ipolate corners then reads from report.json, so only
+# another exit status stops the target.
 library: extract models
 	$(IPOLATE) library -j $(JOBS) $(CELLS)
+	signoff run signoff/ipolate.toml --only liberty,reference || test $$? -eq 1
+	$(IPOLATE) corners
 
 sample: extract models
 	$(IPOLATE) sample -j $(JOBS)

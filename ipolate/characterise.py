@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs, corner_models, decks, measure, spice
-from .kit import Corner, Kit, KitError
+from .kit import CORNER_NAME, Corner, Kit, KitError
 from .liberty import read as liberty_read
 from .liberty.read import LibertyError
 from .lookup import bilinear
@@ -19,8 +19,8 @@ from .model import CellModel, InputPin, OutputPin, Table, TimingGroup
 LIMIT_RELATIVE = 0.05
 LIMIT_ABSOLUTE_PS = 2.0
 REFINE_SHARE = 0.5          # of the arc bound
-MAX_ROUNDS = 3
-MAX_BREAKPOINTS = 12
+MAX_ROUNDS = 6
+MAX_BREAKPOINTS = 20
 MAX_DOUBLINGS = 2
 STEPS_PER_EDGE = 20
 STEP_RANGE = (0.5e-12, 20e-12)
@@ -510,14 +510,50 @@ def default_max_transition(header_group, lib):
     return value
 
 
+def corner_header(kit, corner_name, locked=None):
+    """The corner, its kit Liberty and header, which must operate at the corner's own supply and temperature
+    and, where a locked [[corner]] table is given, at its process, vdd and temp."""
+    try:
+        lib = kit.liberty(corner_name)
+    except KitError as error:
+        if CORNER_NAME.fullmatch(corner_name):
+            raise
+        raise KitError(f"{error}; a corner is named like tt_025C_1v80") from None
+    corner = Corner.from_name(corner_name)
+    header_group = liberty_read.read_header(lib)
+    header = liberty_read.header_from_group(header_group)
+    check_corner(corner, header, lib, locked)
+    return corner, lib, header_group, header
+
+
+def check_corner(corner, header, lib, locked=None):
+    if abs(header.voltage - corner.voltage) > 1e-6 or abs(header.temperature - corner.temperature) > 1e-6:
+        raise KitError(f"{lib} operates at {header.voltage} V and {header.temperature} C, not at corner {corner.name}")
+    if locked is None:
+        return
+    missing = [key for key in ("process", "vdd", "temp") if key not in locked]
+    if missing:
+        raise KitError(f"corner {corner.name}: the locked [[corner]] table has no {', '.join(missing)}")
+    try:
+        process = Corner.from_name(header.default_operating_conditions).process
+    except KitError:
+        raise KitError(f"{lib}: default_operating_conditions {header.default_operating_conditions!r} names no "
+                       "process") from None
+    if process != locked["process"]:
+        raise KitError(f"{lib} is process {process}, where the locked corner {corner.name} is {locked['process']}")
+    if abs(header.voltage - float(locked["vdd"])) > 1e-6:
+        raise KitError(f"{lib} operates at {header.voltage} V, where the locked corner {corner.name} is at "
+                       f"{locked['vdd']} V")
+    if abs(header.temperature - float(locked["temp"])) > 1e-6:
+        raise KitError(f"{lib} operates at {header.temperature} C, where the locked corner {corner.name} is at "
+                       f"{locked['temp']} C")
+
+
 class Characterisation:
-    def __init__(self, cells, corner_name, run_dir, workers=None, kit=None, netlist_dir="build/extracted"):
+    def __init__(self, cells, corner_name, run_dir, workers=None, kit=None, netlist_dir="build/extracted",
+                 locked=None):
         self.kit = kit or Kit()
-        self.corner = Corner.from_name(corner_name)
-        self.lib = self.kit.liberty(corner_name)
-        self.header_group = liberty_read.read_header(self.lib)
-        self.header = liberty_read.header_from_group(self.header_group)
-        self._check_corner()
+        self.corner, self.lib, self.header_group, self.header = corner_header(self.kit, corner_name, locked)
         self.thresholds = measure.Thresholds.from_header(self.header)
         self.default_max_transition = default_max_transition(self.header_group, self.lib)
         self.time_unit = self.header.time_unit
@@ -538,12 +574,6 @@ class Characterisation:
         self.cpu_seconds = 0.0
         self.ngspice_wall_seconds = 0.0
         self.wall_seconds = 0.0
-
-    def _check_corner(self):
-        if abs(self.header.voltage - self.corner.voltage) > 1e-6 or \
-                abs(self.header.temperature - self.corner.temperature) > 1e-6:
-            raise KitError(f"{self.lib} operates at {self.header.voltage} V and {self.header.temperature} C, "
-                           f"not at corner {self.corner.name}")
 
     def _point(self, plan, arc, slew, load, attempt):
         kit_delay, kit_transition = plan.kit_tables[(arc.group, arc.output_edge)]

@@ -75,7 +75,21 @@ def listed_cells(config, kit=None):
 
 
 def listed_corners(config):
-    return list(dict.fromkeys(corner["name"] for corner in config.get("corner", [])))
+    return list(corner_tables(config))
+
+
+def corner_tables(config):
+    """Each [[corner]] by name, with the keys of the locked table and of the project's table together."""
+    entries = config.get("corner", [])
+    if not isinstance(entries, list):
+        raise ConfigError(f"{CONFIG}: corner must be [[corner]] tables")
+    tables = {}
+    for number, entry in enumerate(entries, 1):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name.strip():
+            raise ConfigError(f"{CONFIG}: [[corner]] entry {number} has no name")
+        tables.setdefault(name, {}).update(entry)
+    return tables
 
 
 def corners_with_lib(config):
@@ -210,11 +224,19 @@ def command_library(args):
     listed = listed_cells(config)
     kit = Kit()
     cells = [kit.full_name(cell) for cell in args.cells] or listed
+    tables = corner_tables(config)
+    corners = list(dict.fromkeys(args.corners or tables))
+    unlisted = [corner for corner in corners if corner not in tables]
+    if unlisted:
+        raise ConfigError(f"{CONFIG}: corner {unlisted[0]} has no [[corner]] table")
     committed = Path(args.out) == Path("liberty")
     pending, config_text = read_listing() if committed else (None, None)
+    for corner in corners:
+        characterise.corner_header(kit, corner, tables[corner])
     planned, reports = [], {}
-    for corner in corners_with_lib(config):
-        planned.append(characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit))
+    for corner in corners:
+        planned.append(characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit,
+                                                     locked=tables[corner]))
         path = Path("reports") / f"characterisation_{corner}.md"
         old = path.read_text() if committed and path.is_file() else None
         if old is not None:
@@ -245,6 +267,8 @@ def command_library(args):
                     for cell, (_, model) in staged.items()}
         publication.write(path, report.merged(old, path, corner, run.default_max_transition,
                                               {run_id: report.run_row(run, run_id)}, sections, listed))
+        config_text = publish.corner_lib_text(config_text, publish.CONFIG, corner,
+                                              bool(written_files(publication, out_dir)), list(tables))
     if committed:
         pending_after = publish.pending_text(pending, publish.PENDING, dropped, added)
         publication.write(publish.PENDING, pending_after)
@@ -254,6 +278,20 @@ def command_library(args):
     for key, reason in added:
         print(f"pending: {key}  {reason}")
     return 0
+
+
+def written_files(publication, folder):
+    """Liberty files in folder once the publication is applied."""
+    folder = Path(folder)
+    present = {path for path in folder.glob("*.lib") if path not in publication.remove}
+    present |= {path for path in publication.replace if path.parent == folder and path.suffix == ".lib"}
+    return sorted(present)
+
+
+def command_corners(args):
+    from . import corners
+    checkout()
+    return corners.main(args.report)
 
 
 def command_sample(args):
@@ -413,11 +451,19 @@ def main(argv=None):
     single.add_argument("-j", "--jobs", type=workers, default=jobs)
     single.set_defaults(handler=command_characterise)
 
-    library = commands.add_parser("library", help="every listed cell at every corner that has a lib")
+    library = commands.add_parser("library", help="every listed cell at every locked corner")
     library.add_argument("cells", nargs="*")
+    library.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                         help="only this locked corner (again for more); default every one")
     library.add_argument("--out", default="liberty")
     library.add_argument("-j", "--jobs", type=workers, default=jobs)
     library.set_defaults(handler=command_library)
+
+    judged = commands.add_parser("corners", help="corners and cells that signoff's reference check finds over "
+                                                 "the kit median bar left out, with their rows on signoff/pending")
+    judged.add_argument("--report", default="build/signoff/ipolate/report.json",
+                        help="signoff's report.json of a run with the reference check")
+    judged.set_defaults(handler=command_corners)
 
     sample = commands.add_parser("sample", help="CI's sample cells into build/liberty")
     sample.add_argument("--out", default="build/liberty")

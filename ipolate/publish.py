@@ -9,6 +9,9 @@ from .project import CONFIG
 PENDING = Path("signoff/pending")
 REBUILT = re.compile(r"^\[\[rebuilt\]\]\n(?:[a-z_]+ *= *\"[^\"\n]*\"\n)+", re.MULTILINE)
 FIELD = re.compile(r"^([a-z_]+) *= *\"([^\"\n]*)\"$", re.MULTILINE)
+CORNER_TABLE = re.compile(r"^\[\[corner\]\]\n((?:[a-z_]+ *= *[^\n]*\n)*)", re.MULTILINE)
+CORNER_NAME = re.compile(r'^name *= *"([^"\n]*)"$')
+LIB_LINE = re.compile(r"^lib *=")
 
 
 class PublishError(ValueError):
@@ -21,6 +24,14 @@ def present_key(cell, corner):
 
 def sample_key(cell, corner):
     return f"rebuilt:{cell}/{corner}"
+
+
+def corner_key(corner):
+    return f"ipolate:liberty:{corner}/present"
+
+
+def corner_lib(corner):
+    return f"liberty/{corner}/*.lib"
 
 
 # PENDING LIST
@@ -90,6 +101,69 @@ def rebuilt_text(text, path, managed, wanted):
         tomllib.loads(new)
     except tomllib.TOMLDecodeError as error:
         raise PublishError(f"{path}: the [[rebuilt]] tables could not be rewritten ({error})") from None
+    return new
+
+
+# LIB LINES OF THE CONFIGURATION
+
+def corner_tables(text, path):
+    """(name, span, lines) of each [[corner]] table, whose lines must each be one key and its value."""
+    tables = []
+    for match in CORNER_TABLE.finditer(text):
+        if text[match.end():] and text[match.end()] not in "\n[#":
+            raise PublishError(f"{path}: a [[corner]] table is not made of one-line keys")
+        lines = match.group(1).splitlines()
+        names = [found.group(1) for found in map(CORNER_NAME.match, lines) if found]
+        if len(names) != 1:
+            raise PublishError(f"{path}: a [[corner]] table has {len(names)} name lines, not one")
+        tables.append((names[0], match.span(), lines))
+    if len(tables) != text.count("[[corner]]"):
+        raise PublishError(f"{path}: a [[corner]] table is not made of one-line keys")
+    return tables
+
+
+def corner_lib_text(text, path, corner, written, order=()):
+    """Configuration whose [[corner]] table of corner holds the lib line liberty/CORNER/*.lib where the corner
+    is written, and no lib line where it is not. A table left with its name alone is removed, and a new one
+    goes before the first table of a corner that comes after it in order."""
+    tables = corner_tables(text, path)
+    own = [table for table in tables if table[0] == corner]
+    if len(own) > 1:
+        raise PublishError(f"{path}: corner {corner} has {len(own)} [[corner]] tables")
+    line = f'lib = ["{corner_lib(corner)}"]'
+    if own:
+        _, (start, end), lines = own[0]
+        kept = [entry for entry in lines if not LIB_LINE.match(entry)]
+        if written:
+            at = next((k for k, entry in enumerate(lines) if LIB_LINE.match(entry)), len(lines))
+            kept.insert(at, line)
+        if len(kept) > 1:
+            new = text[:start] + "[[corner]]\n" + "".join(entry + "\n" for entry in kept) + text[end:]
+        else:
+            new = text[:start] + text[end + (1 if text[end:end + 1] == "\n" else 0):]
+    elif written:
+        block = f'[[corner]]\nname = "{corner}"\n{line}\n\n'
+        later = list(order)[list(order).index(corner) + 1:] if corner in order else []
+        following = [table for table in tables if table[0] in later]
+        if following:
+            at = following[0][1][0]
+        elif tables:
+            at = tables[-1][1][1] + (1 if text[tables[-1][1][1]:].startswith("\n") else 0)
+        else:
+            header = re.search(r"^\[", text, re.MULTILINE)
+            at = header.start() if header else len(text)
+            if not header and text and not text.endswith("\n\n"):
+                block = ("\n" if text.endswith("\n") else "\n\n") + block
+        new = text[:at] + block + text[at:]
+    else:
+        new = text
+    try:
+        parsed = tomllib.loads(new)
+    except tomllib.TOMLDecodeError as error:
+        raise PublishError(f"{path}: the lib line of corner {corner} could not be rewritten ({error})") from None
+    libs = [entry.get("lib") for entry in parsed.get("corner", []) if entry.get("name") == corner]
+    if libs != ([[corner_lib(corner)]] if written else [None] * len(libs)):
+        raise PublishError(f"{path}: corner {corner} reads {libs} after its lib line was rewritten")
     return new
 
 

@@ -109,8 +109,9 @@ def parse(text, path):
     return rows, sections
 
 
-def merged(old, path, corner, default_max_transition, rows, sections, order):
-    """The report with the given sections and run rows in place of old ones; old is None to start afresh."""
+def merged(old, path, corner, default_max_transition, rows, sections, order, kit=()):
+    """The report with the given sections and run rows in place of old ones; old is None to start afresh.
+    kit holds the lines of the kit median, which only ipolate corners writes, so a new run drops them."""
     old_rows, old_sections = parse(old, path) if old is not None else ({}, {})
     sections = {**old_sections, **sections}
     cells = [cell for cell in order if cell in sections] + sorted(set(sections) - set(order))
@@ -123,7 +124,17 @@ def merged(old, path, corner, default_max_transition, rows, sections, order):
     lines += [rows[run] for run in sorted(runs)]
     lines += ["", "Cells left out of the written library: " + (", ".join(left_out) if left_out else "none") + ".",
               ""]
+    lines += [*kit, ""] if kit else []
     return "\n".join(lines) + "\n" + "\n".join(sections[cell] for cell in cells)
+
+
+def left_out(section, reason):
+    """A written cell's section, with its verdict changed to left out for reason."""
+    start = section.index("\n\n") + 2
+    end = section.find("\n\n", start)
+    end = len(section) if end < 0 else end
+    first = section[start:end].replace("Written to the library.", f"Left out of the written library: {reason}.")
+    return section[:start] + first + section[end:]
 
 
 def write_report(path, text):

@@ -7,7 +7,7 @@ import pytest
 
 from ipolate import decks, spice
 from ipolate.characterise import (
-    MAX_BREAKPOINTS, MAX_DOUBLINGS, MIN_BATCH_STEPS, ArcTable, Characterisation, CharacteriseError, PointRecord, arc_bound, batch_parts, choose_axis,
+    MAX_BREAKPOINTS, MAX_DOUBLINGS, MAX_ROUNDS, MIN_BATCH_STEPS, ArcTable, Characterisation, CharacteriseError, PointRecord, arc_bound, batch_parts, choose_axis,
     measure_record, point_cost, split_batch, state_changes, time_step, needs_breakpoint, output_limits, pin_pairs, plan_cell, kit_order, point_key, refine, share_index, shared_index, slowest_state, state_grid, stop_time, table_values,
     verification_points,
 )
@@ -103,7 +103,7 @@ def failing_everywhere(arc):
     return [(float(k), (arc.slews[k] + arc.slews[k + 1]) / 2, 1.5, table) for k in range(len(arc.slews) - 1)]
 
 
-@pytest.mark.parametrize("count, added", [(10, [9.5, 8.5]), (11, [10.5]), (12, [])])
+@pytest.mark.parametrize("count, added", [(18, [17.5, 16.5]), (19, [18.5]), (20, [])])
 def test_refine_stops_at_the_breakpoint_limit(count, added):
     arc = wide_arc(count)
     before = list(arc.slews)
@@ -193,6 +193,28 @@ def test_the_exact_group_gains_the_breakpoints_of_the_curved_one(tmp_path, monke
         assert arc.status == "pass"
 
 
+# ROUND LIMIT
+
+@pytest.mark.parametrize("needed, status", [(MAX_ROUNDS, "pass"), (MAX_ROUNDS + 1, "miss")])
+def test_refinement_stops_after_the_round_limit(tmp_path, monkeypatch, needed, status):
+    """A pin pair that is over half the bound until it has gained needed rounds of breakpoints."""
+    import ipolate.characterise as characterise
+
+    def evaluate(arc, results, time_unit):
+        arc.evaluations += 1
+        failing = arc.evaluations <= needed
+        arc.worst_ratio = 2.0 if failing else 0.4
+        return [(arc.worst_ratio, 0.15, 0.15, None)] if failing else []
+
+    rounds = []
+    monkeypatch.setattr(characterise, "evaluate", evaluate)
+    monkeypatch.setattr(characterise, "refine", lambda pair, failing: rounds.append(len(rounds)) or True)
+    run, arcs, _ = shared_grid_run(tmp_path, monkeypatch)
+    assert len(rounds) == MAX_ROUNDS
+    assert [arc.evaluations for arc in arcs] == [MAX_ROUNDS + 1] * 4
+    assert [arc.status for arc in arcs] == [status] * 4
+
+
 # STOP TIME
 
 KIT_SLEWS, KIT_LOADS = [0.1, 0.5], [0.001, 0.01, 0.1]
@@ -255,9 +277,10 @@ def stubbed_run(monkeypatch, settles_at, error=None, attempts=None):
     return run, attempts
 
 
-def test_limits_are_two_doublings_and_twelve_breakpoints():
+def test_limits_are_two_doublings_six_rounds_and_twenty_breakpoints():
     assert MAX_DOUBLINGS == 2
-    assert MAX_BREAKPOINTS == 12
+    assert MAX_ROUNDS == 6
+    assert MAX_BREAKPOINTS == 20
 
 
 def test_point_settled_on_the_last_doubling_is_kept(monkeypatch):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ipolate import characterise, cli, runs
+from ipolate.kit import Kit
 from ipolate.liberty.read import LibertyError, read_cell, read_header, table_from_group
 
 
@@ -249,3 +250,78 @@ def test_missing_library_cells_fail_in_one_line(checkout_with, capsys):
     for argv in (["extract"], ["study"]):
         assert cli.main(argv) == 2
         assert capsys.readouterr().err == "ipolate: signoff/ipolate.toml: [library] has no list of cells\n"
+
+
+# CORNERS OF THE LIBRARY
+
+NOKIT_CORNER = '\n[[corner]]\nname = "nokit_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
+
+
+def library_refused(folder, capsys, argv, names):
+    (folder / "signoff" / "pending").write_text("views:x  a row\n")
+    before = {path: path.read_bytes() for path in (folder / "signoff").iterdir()}
+    assert cli.main(["library", *argv]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("ipolate: ") and names in error, error
+    assert {path: path.read_bytes() for path in (folder / "signoff").iterdir()} == before
+    assert sorted(path.name for path in folder.iterdir()) == ["signoff"]
+    return error
+
+
+def test_every_locked_corner_is_listed_once_in_the_locked_order():
+    config = cli.load_config()
+    assert cli.listed_corners(config) == ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    tables = cli.corner_tables(config)
+    assert tables["tt_025C_1v80"] == {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25,
+                                      "lib": ["liberty/tt_025C_1v80/*.lib"]}
+
+
+def test_a_corner_the_kit_does_not_ship_fails_and_writes_nothing(checkout_with, capsys):
+    folder = checkout_with(NOKIT_CORNER)
+    error = library_refused(folder, capsys, [], "nokit_025C_1v80")
+    assert "kit Liberty for corner nokit_025C_1v80 not found" in error
+
+
+def test_a_corner_named_on_the_command_line_must_be_locked(checkout_with, capsys):
+    folder = checkout_with("")
+    library_refused(folder, capsys, ["--corner", "nokit_025C_1v80"],
+                    "signoff/ipolate.toml: corner nokit_025C_1v80 has no [[corner]] table")
+
+
+LOCKED_FF = 'name = "ff_n40C_1v95"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\n'
+
+
+@pytest.mark.parametrize("locked, message", [
+    (LOCKED_FF.replace('"ff"', '"ss"'), "is process ff, where the locked corner ff_n40C_1v95 is ss"),
+    (LOCKED_FF.replace("1.95", "1.8"), "operates at 1.95 V, where the locked corner ff_n40C_1v95 is at 1.8 V"),
+    (LOCKED_FF.replace("-40", "-45"), "operates at -40.0 C, where the locked corner ff_n40C_1v95 is at -45 C"),
+])
+def test_a_kit_header_that_disagrees_with_the_locked_corner_fails(checkout_with, capsys, locked, message):
+    folder = checkout_with("")
+    limits = folder / "signoff" / "ipolate.limits.toml"
+    assert LOCKED_FF in limits.read_text()
+    limits.write_text(limits.read_text().replace(LOCKED_FF, locked))
+    library_refused(folder, capsys, [], message)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"default_operating_conditions": "ss_100C_1v60"}, "is process ss, where the locked corner ff_n40C_1v95 is ff"),
+    ({"voltage": 1.8}, "operates at 1.8 V and -40.0 C, not at corner ff_n40C_1v95"),
+    ({"temperature": 25.0}, "operates at 1.95 V and 25.0 C, not at corner ff_n40C_1v95"),
+    ({"default_operating_conditions": "fast"}, "default_operating_conditions 'fast' names no process"),
+])
+def test_a_kit_header_of_another_corner_fails(change, message):
+    import dataclasses
+    from ipolate.kit import KitError
+    locked = cli.corner_tables(cli.load_config())["ff_n40C_1v95"]
+    kit = Kit()
+    corner, lib, _, header = characterise.corner_header(kit, "ff_n40C_1v95", locked)
+    with pytest.raises(KitError, match=re.escape(message)):
+        characterise.check_corner(corner, dataclasses.replace(header, **change), lib, locked)
+
+
+def test_a_locked_corner_without_its_supply_fails():
+    from ipolate.kit import KitError
+    locked = {"name": "ff_n40C_1v95", "process": "ff", "temp": -40}
+    with pytest.raises(KitError, match="the locked \\[\\[corner\\]\\] table has no vdd"):
+        characterise.corner_header(Kit(), "ff_n40C_1v95", locked)

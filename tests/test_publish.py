@@ -90,6 +90,66 @@ def test_garbled_rebuilt_table_fails(garbled, message):
         publish.rebuilt_text(garbled, "config", MANAGED, [A])
 
 
+# LIB LINES
+
+ORDER = ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+WITH_TT = CONFIG.replace("\n# CI SAMPLE", '\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["liberty/tt_025C_1v80/*.lib"]\n'
+                                          '\n[library]\nnetlist = "x"\n\n# CI SAMPLE')
+
+
+def corner_libs(text):
+    return [(entry["name"], entry.get("lib")) for entry in tomllib.loads(text).get("corner", [])]
+
+
+def test_a_written_corner_gains_a_table_with_its_lib():
+    text = publish.corner_lib_text(WITH_TT, "config", "ff_n40C_1v95", True, ORDER)
+    assert corner_libs(text) == [("tt_025C_1v80", ["liberty/tt_025C_1v80/*.lib"]),
+                                 ("ff_n40C_1v95", ["liberty/ff_n40C_1v95/*.lib"])]
+    assert text.index('name = "ff_n40C_1v95"') < text.index("[library]")
+    assert tomllib.loads(text)["rebuilt"] == tomllib.loads(WITH_TT)["rebuilt"]
+
+
+@pytest.mark.parametrize("order", [ORDER[1:], ORDER[1:][::-1]])
+def test_new_tables_follow_the_locked_order_whatever_order_they_come_in(order):
+    text = WITH_TT
+    for corner in order:
+        text = publish.corner_lib_text(text, "config", corner, True, ORDER)
+    assert [name for name, _ in corner_libs(text)] == ORDER
+
+
+def test_a_corner_left_out_loses_its_lib_and_its_table():
+    text = publish.corner_lib_text(WITH_TT, "config", "tt_025C_1v80", False, ORDER)
+    assert "[[corner]]" not in text and "liberty/tt_025C_1v80" not in text
+    assert publish.corner_lib_text(text, "config", "tt_025C_1v80", True, ORDER) == WITH_TT
+
+
+def test_a_table_with_other_keys_keeps_them_without_its_lib():
+    config = WITH_TT.replace('lib = ["liberty/tt_025C_1v80/*.lib"]\n',
+                             'lib = ["liberty/tt_025C_1v80/*.lib"]\nunlike_kit = "a reason"\n')
+    text = publish.corner_lib_text(config, "config", "tt_025C_1v80", False, ORDER)
+    assert corner_libs(text) == [("tt_025C_1v80", None)]
+    assert tomllib.loads(text)["corner"][0]["unlike_kit"] == "a reason"
+    assert publish.corner_lib_text(text, "config", "tt_025C_1v80", True, ORDER) == \
+        config.replace('lib = ["liberty/tt_025C_1v80/*.lib"]\nunlike_kit = "a reason"\n',
+                       'unlike_kit = "a reason"\nlib = ["liberty/tt_025C_1v80/*.lib"]\n')
+
+
+def test_writing_a_written_corner_again_changes_nothing():
+    assert publish.corner_lib_text(WITH_TT, "config", "tt_025C_1v80", True, ORDER) == WITH_TT
+    assert publish.corner_lib_text(WITH_TT, "config", "ff_n40C_1v95", False, ORDER) == WITH_TT
+
+
+@pytest.mark.parametrize("garbled, message", [
+    (WITH_TT.replace('lib = ["liberty/tt_025C_1v80/*.lib"]', 'lib = [\n  "liberty/tt_025C_1v80/*.lib",\n]'),
+     "not made of one-line keys"),
+    (WITH_TT.replace('name = "tt_025C_1v80"\n', ""), "has 0 name lines"),
+    (WITH_TT.replace("[library]", '[[corner]]\nname = "tt_025C_1v80"\n\n[library]'), "has 2 \\[\\[corner\\]\\] tables"),
+])
+def test_garbled_corner_table_fails(garbled, message):
+    with pytest.raises(publish.PublishError, match=message):
+        publish.corner_lib_text(garbled, "config", "tt_025C_1v80", True, ORDER)
+
+
 # FINAL STEP
 
 def test_publication_replaces_and_removes_only_when_applied(tmp_path):

@@ -103,7 +103,7 @@ def test_a_missed_cell_loses_its_file_and_gains_its_row(copy):
     patch = (copy / "tests" / "cases" / "force_miss_nand3b_1.patch").read_text()
     subprocess.run(["patch", "-p1", "-s"], cwd=copy, input=patch, text=True, check=True)
 
-    result = run(copy, "library", *CELLS, "-j", "2")
+    result = run(copy, "library", *CELLS, "--corner", CORNER, "-j", "2")
     assert result.returncode == 0, result.stderr[-2000:]
     assert "MISS sky130_fd_sc_hd__nand3b_1" in result.stdout
 
@@ -154,3 +154,24 @@ def test_a_missed_sample_cell_loses_its_rebuilt_table(copy):
     config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
     assert [entry["built"] for entry in config["rebuilt"]] == [f"build/liberty/{CORNER}/{CELLS[0]}.lib"]
     assert (copy / "liberty" / CORNER / f"{CELLS[1]}.lib").is_file()
+
+
+# A NEW CORNER
+
+def test_a_corner_without_a_lib_gains_its_files_and_its_lib_line(copy):
+    subprocess.run(["git", "checkout", "--", "."], cwd=copy, check=True)
+    corner, cell = "tt_100C_1v80", "sky130_fd_sc_hd__inv_1"
+    pending = (copy / "signoff" / "pending").read_text()
+    result = run(copy, "library", cell, "--corner", corner, "-j", "2")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+    assert (copy / "liberty" / corner / f"{cell}.lib").is_file()
+    config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
+    assert [(entry["name"], entry["lib"]) for entry in config["corner"]] == [
+        (CORNER, [f"liberty/{CORNER}/*.lib"]), (corner, [f"liberty/{corner}/*.lib"])]
+    assert list(sections(copy / "reports" / f"characterisation_{corner}.md")) == [cell]
+
+    # the corner's own row waits for signoff's kit median, which ipolate corners reads
+    assert (copy / "signoff" / "pending").read_text() == pending
+    changed = sorted(line[3:] for line in status(copy).splitlines())
+    assert changed == [f"liberty/{corner}/", f"reports/characterisation_{corner}.md", "signoff/ipolate.toml"]
