@@ -124,9 +124,24 @@ is 5% or 2 ps, whichever is larger.
 * Where the error is over half the arc bound, the midpoint of that interval is added to one axis. For a
   point on an edge it is the axis that is off the grid. For a centre it is the axis with the larger
   interpolation error estimated from the table's second differences.
-* Refinement stops after three rounds or at 12 breakpoints per axis, whichever comes first.
+* Refinement stops after six rounds or at 20 breakpoints per axis, whichever comes first.
 * A table whose worst verification error is then still over the full arc bound is a miss. Its cell is
   left out of the written library and is listed on ``signoff/pending`` with the measured error.
+
+The limits were three rounds and 12 breakpoints until the library gained its other corners. With those,
+buf_8 A rising missed between grid points at ff_n40C_1v95. At 4.19 ns and 0.118 pF, where the delay is
+near zero (-12.75 ps in ngspice), the table was 2.92 ps off, 1.46 of the bound. Both axes were full after
+three rounds, because the intervals in which other points failed had taken the breakpoints first. With
+the limits raised to 10 rounds and 32 breakpoints, every arc of the nine cells at the four locked corners
+settled within 17 breakpoints and four rounds (runs ``20261221-3813d8c-characterise-4`` to ``-7``), so
+20 and six leave a margin. buf_8 A at ff_n40C_1v95 is the arc that needs both, 17 by 17 after four rounds
+(``tests/test_characterise.py::test_buf_8_at_ff_passes_within_the_refinement_limits``, on the recorded
+figures of that cell).
+
+One arc settles at no limit. For o21ai_4 B1 falling at ff_n40C_1v95, two side states give delays within
+0.01 ps of each other but output slews 66 ps apart (at 1.5 ns and 1.2 fF). The written slew follows the
+slowest state, so it jumps where that state changes, and bilinear interpolation across the jump misses
+by 8.3 times the bound even on a 32 by 32 grid.
 
 Every timing group of one output and related pin (each sense and ``when``) and all four of its tables
 share one grid, the union of the breakpoints that any of them needed. Every point of it is simulated for
@@ -173,6 +188,78 @@ tables to that sense's input edge. Even on the kit's library it then disagrees w
 other input edge arrives later at the pin. The netlists of ``make abc`` (``tests/cases/binate_*.v``) drive
 each binate input from nand3b_1, where the kit's library agrees, so the check shows that ABC reads our
 groups as it reads the kit's, not that ABC times every binate path as OpenSTA does.
+
+Corners
+-------
+
+``make library`` characterises every cell at each corner of the locked limits (tt_025C_1v80,
+tt_100C_1v80, ss_100C_1v60 and ff_n40C_1v95) with the same netlists, method and limits. Before any run,
+the kit must ship a Liberty file of each corner, and its default operating conditions must agree with the
+locked ``[[corner]]`` table: the process named by the conditions with ``process``, their voltage with
+``vdd`` and their temperature with ``temp``. A corner that the kit does not ship (``nokit_025C_1v80``) or
+whose header disagrees stops the command with one line, and nothing is written.
+
+The final step of ``ipolate library`` writes each corner's passing cells under ``liberty/CORNER/`` and
+puts ``lib = ["liberty/CORNER/*.lib"]`` in that corner's ``[[corner]]`` table of ``signoff/ipolate.toml``.
+``signoff run signoff/ipolate.toml --only liberty,reference`` then compares the tables of every corner
+with the kit's own, and ``ipolate corners`` reads its ``report.json`` and ``models/reference.CORNER.csv``
+under ``build/signoff/ipolate/``. The verdict of a corner is signoff's own reference item. A cell's median
+is taken over its rows of the reference table with signoff's error, the difference over the kit's entry
+(at least 1 fs).
+
+* A corner whose reference item failed (kit median over 10%) is left out. Its ``liberty/CORNER/`` files
+  and its ``lib`` line go, and the row ``ipolate:liberty:CORNER/present`` on ``signoff/pending`` gives the
+  corner's median, each cell's and the run. Rows of single cells at that corner are folded into it,
+  because signoff judges no cell of a corner without a ``lib``.
+* At a corner that passed, a cell whose own median is over the same bar is left out in the same way,
+  under ``ipolate:liberty:CELL/CORNER/present``. signoff gates the corner median only, but a cell that far
+  from the kit's tables is not one we write.
+* Any row of a corner that passed, or of a cell kept there, is removed.
+* The characterisation report of each judged corner gains the medians and the verdict, and the sections
+  of the cells left out say why. A later ``ipolate library`` drops these lines with the runs they judged.
+
+``report.json`` must hold a reference item for every corner that has a ``lib``, must have been written for
+the Liberty files now in place (its input hashes), and its reference table must hold as many entries as
+the item counts. Otherwise ``ipolate corners`` stops with one line and changes nothing. A corner over the
+median makes ``signoff`` exit 1, so the Makefile lets that status through to ``ipolate corners`` and stops
+on any other.
+
+The library runs of code c2b9b3a (``make library``, 4 workers, 23.7 minutes in all) gave these medians.
+The characterisation report of each corner lists every cell's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run
+     - kit median
+     - cells over 10%
+     - written
+   * - tt_025C_1v80
+     - ``20261221-c2b9b3a-library-1``
+     - 7.60%
+     - mux2i_2 10.12%
+     - 8 of 9 cells
+   * - tt_100C_1v80
+     - ``20261221-c2b9b3a-library-2``
+     - 7.16%
+     - mux2i_2 10.10%, nor2_1 10.07%
+     - 7 of 9 cells
+   * - ss_100C_1v60
+     - ``20261221-c2b9b3a-library-3``
+     - 15.13%
+     - six of nine, buf_8 furthest at 23.06%
+     - none
+   * - ff_n40C_1v95
+     - ``20261221-c2b9b3a-library-4``
+     - 17.08%
+     - six of eight, a2111o_1 furthest at 37.66%
+     - none
+
+At ff_n40C_1v95 o21ai_4 was not judged, because its B1 falling arc missed between grid points (3.60 of the
+bound at 1.44 ns and 3.5 fF, see Grid and refinement). mux2i_2 was over the bar at tt_025C_1v80 before
+the refinement limits were raised: signoff's reference check on the library of run
+``20261221-d6e5127-library-1`` gives it 10.12% (corner 7.55%).
 
 Power
 -----

@@ -250,6 +250,10 @@ def main(report_path=REPORT, kit=None):
     publication.write(publish.PENDING, publish.pending_text(pending, publish.PENDING, dropped, added))
     publication.write(publish.CONFIG, config_text)
     publication.apply()
+    for corner in corners:
+        folder = Path("liberty") / corner
+        if folder.is_dir() and not any(folder.iterdir()):
+            folder.rmdir()
 
     for corner in corners:
         verdict = judged[corner]

@@ -215,6 +215,81 @@ def test_refinement_stops_after_the_round_limit(tmp_path, monkeypatch, needed, s
     assert [arc.status for arc in arcs] == [status] * 4
 
 
+# BUF_8 AT FF_N40C_1V95
+
+BUF_8_FF = CASES / "buf_8_ff_n40C_1v95_points.json"
+BUF_8_FF_MISS = (4.1936925, 0.118279625)      # ns, pF: A rise, where the delay is near zero
+
+
+def recorded_buf_8_run(tmp_path, monkeypatch):
+    """buf_8 refined at ff_n40C_1v95 with every point answered from the figures of the runs in the case."""
+    data = json.loads(BUF_8_FF.read_text())
+    figures = {(edge, slew, load): (delay, transition) for edge, slew, load, delay, transition in data["points"]}
+    run = Characterisation([data["cell"]], data["corner"], tmp_path, netlist_dir=None)
+    plan = run.plans[data["cell"]]
+
+    def simulate(wanted, label):
+        for (cell, number, state), points in wanted.items():
+            arc = plan.arcs[number]
+            for slew, load, _ in points:
+                delay, transition = figures[(arc.input_edge, slew, load)]
+                run.results[point_key(cell, arc.group, state, arc.input_edge, slew, load)] = SimpleNamespace(
+                    delay=delay, transition=transition)
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    run.run()
+    return {arc.input_edge: arc for arc in plan.arcs}
+
+
+def test_buf_8_at_ff_passes_within_the_refinement_limits(tmp_path, monkeypatch):
+    arcs = recorded_buf_8_run(tmp_path, monkeypatch)
+    rise = arcs["rise"]
+    assert [arc.status for arc in arcs.values()] == ["pass", "pass"]
+    assert (len(rise.slews), len(rise.loads), rise.evaluations) == (17, 17, 5)
+    assert BUF_8_FF_MISS[0] == pytest.approx(min(rise.slews, key=lambda slew: abs(slew - BUF_8_FF_MISS[0])))
+    assert BUF_8_FF_MISS[1] == pytest.approx(min(rise.loads, key=lambda load: abs(load - BUF_8_FF_MISS[1])))
+    assert max(arc.worst_ratio for arc in arcs.values()) <= 0.5
+
+
+def test_buf_8_at_ff_missed_with_three_rounds_and_twelve_breakpoints(tmp_path, monkeypatch):
+    import ipolate.characterise as characterise
+    monkeypatch.setattr(characterise, "MAX_ROUNDS", 3)
+    monkeypatch.setattr(characterise, "MAX_BREAKPOINTS", 12)
+    rise = recorded_buf_8_run(tmp_path, monkeypatch)["rise"]
+    assert rise.status == "miss" and (len(rise.slews), len(rise.loads)) == (12, 12)
+    assert rise.worst_point == pytest.approx(list(BUF_8_FF_MISS))
+    delay = rise.worst_error["delay"]
+    assert rise.worst_ratio == pytest.approx(1.46, abs=0.005)
+    assert (delay["table"] - delay["ngspice"]) * 1e3 == pytest.approx(-2.92, abs=0.005)
+
+
+@pytest.mark.spice
+def test_buf_8_ff_point_recorded_is_what_ngspice_gives(tmp_path):
+    cell, corner = "sky130_fd_sc_hd__buf_8", "ff_n40C_1v95"
+    extracted_netlist(cell)
+    data = json.loads(BUF_8_FF.read_text())
+    recorded = next(point for point in data["points"] if point[0] == "rise"
+                    and point[1:3] == pytest.approx(list(BUF_8_FF_MISS), rel=1e-12))
+    slew, load = recorded[1:3]
+    run = Characterisation([cell], corner, tmp_path, netlist_dir=EXTRACTED)
+    plan = run.plans[cell]
+    arc = next(arc for arc in plan.arcs if arc.input_edge == "rise")
+    point = run._point(plan, arc, slew, load, 0)
+    vdd = run.header.voltage
+    deck = tmp_path / "buf_8.sp"
+    deck.write_text(decks.arc_deck(cell, run.corner, str(run.models), str(plan.netlist), plan.ports, "A", "X",
+                                   "rise", 0, {}, [dict(point, load=point["load_farads"], raw="a.raw")], vdd))
+    spice.run_ngspice(deck)
+    record = PointRecord(cell, arc.group, 0, "rise", "rise", "A", "X", slew, load, 0, point["stop"],
+                         point["ramp_start"], point["ramp_end"], "a.raw", vdd)
+    measure_record(record, run.thresholds, tmp_path)
+    print(f"buf_8 A rise at {slew} ns, {load} pF: ngspice {record.delay * 1e12:.3f} ps, "
+          f"recorded {recorded[3] * 1e12:.3f} ps")
+    assert record.settled
+    assert record.delay == pytest.approx(recorded[3], abs=0.01e-12)
+    assert record.transition == pytest.approx(recorded[4], abs=0.01e-12)
+
+
 # STOP TIME
 
 KIT_SLEWS, KIT_LOADS = [0.1, 0.5], [0.001, 0.01, 0.1]

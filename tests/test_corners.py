@@ -85,7 +85,7 @@ def test_a_corner_just_past_the_bar_is_left_out_and_one_just_inside_is_written(j
     folder = judged()
     assert cli.main(["corners"]) == 0
 
-    assert not list((folder / "liberty" / FF).glob("*.lib"))
+    assert not (folder / "liberty" / FF).exists()
     assert sorted(path.name for path in (folder / "liberty" / TT).iterdir()) == [f"{cell}.lib" for cell in CELLS]
     assert config_libs() == {TT: [f"liberty/{TT}/*.lib"]}
 

@@ -14,6 +14,7 @@ CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
 REPORT = Path("reports") / f"characterisation_{CORNER}.md"
 WATCHED = ("liberty", "reports", "signoff", "tests/fixtures", "build/liberty")
 NGSPICE_MESSAGE = "Error: no such device in this test's own ngspice"
+ORDER = ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 
 
 @pytest.fixture(scope="module")
@@ -160,18 +161,23 @@ def test_a_missed_sample_cell_loses_its_rebuilt_table(copy):
 
 def test_a_corner_without_a_lib_gains_its_files_and_its_lib_line(copy):
     subprocess.run(["git", "checkout", "--", "."], cwd=copy, check=True)
-    corner, cell = "tt_100C_1v80", "sky130_fd_sc_hd__inv_1"
+    corner, cell = "ss_100C_1v60", "sky130_fd_sc_hd__inv_1"
+    path = copy / "signoff" / "ipolate.toml"
+    before = [entry["name"] for entry in tomllib.loads(path.read_text())["corner"] if entry.get("lib")]
+    assert corner not in before
     pending = (copy / "signoff" / "pending").read_text()
     result = run(copy, "library", cell, "--corner", corner, "-j", "2")
     assert result.returncode == 0, result.stderr[-2000:]
 
-    assert (copy / "liberty" / corner / f"{cell}.lib").is_file()
-    config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
-    assert [(entry["name"], entry["lib"]) for entry in config["corner"]] == [
-        (CORNER, [f"liberty/{CORNER}/*.lib"]), (corner, [f"liberty/{corner}/*.lib"])]
-    assert list(sections(copy / "reports" / f"characterisation_{corner}.md")) == [cell]
+    assert [path.name for path in (copy / "liberty" / corner).iterdir()] == [f"{cell}.lib"]
+    libs = {entry["name"]: entry["lib"] for entry in tomllib.loads(path.read_text())["corner"]}
+    assert list(libs) == [name for name in ORDER if name in before or name == corner]
+    assert libs[corner] == [f"liberty/{corner}/*.lib"]
+    run_id = result.stdout.split()[1].rstrip(":")
+    assert f"Run `{run_id}`" in sections(copy / "reports" / f"characterisation_{corner}.md")[cell]
 
     # the corner's own row waits for signoff's kit median, which ipolate corners reads
     assert (copy / "signoff" / "pending").read_text() == pending
     changed = sorted(line[3:] for line in status(copy).splitlines())
-    assert changed == [f"liberty/{corner}/", f"reports/characterisation_{corner}.md", "signoff/ipolate.toml"]
+    assert changed[0] == f"liberty/{corner}/" and "signoff/ipolate.toml" in changed
+    assert set(changed) <= {f"liberty/{corner}/", f"reports/characterisation_{corner}.md", "signoff/ipolate.toml"}

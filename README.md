@@ -48,7 +48,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 |---|---|
 | `make extract` | Magic extraction of all nine cells into `build/extracted/` |
 | `make models` | a model file per locked corner in `build/models/CORNER.spice`: the corner section's `.param` lines, its `continuous/` parameter files, `models_global.spice` and `models_fet.spice`, which every deck includes in place of the whole section |
-| `make library` | all nine cells (or `CELLS="..."`) at every corner that has a lib, into `liberty/CORNER/` and `reports/` |
+| `make library` | all nine cells (or `CELLS="..."`) at every locked corner, into `liberty/CORNER/` and `reports/` with each corner's `lib` line in `signoff/ipolate.toml`, then signoff's reference check and `ipolate corners`, which leaves out a corner or cell over the kit median bar |
 | `make sample` | the CI sample into `build/liberty/CORNER/` |
 | `make remeasure-sample` | tables and Liberty again from the sample's raw files, without simulating |
 | `make path` | the timed path with OpenSTA and ngspice, both edges, failing beyond 10% |
