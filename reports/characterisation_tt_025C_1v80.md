@@ -8,13 +8,26 @@ Pin capacitance is the charge that the input source delivers over its ramp, divi
 
 | run | cells | workers | points | batches | CPU seconds | elapsed seconds |
 |---|---|---|---|---|---|---|
-| `20261221-d6e5127-library-1` | 9 | 2 | 15702 | 137 | 568 | 301 |
+| `20261221-c2b9b3a-library-1` | 9 | 4 | 15900 | 139 | 812 | 247 |
 
-Cells left out of the written library: none.
+Cells left out of the written library: sky130_fd_sc_hd__mux2i_2.
+
+Kit median against the kit's own tables of tt_025C_1v80 (signoff's reference check): 6.89% over 8808 delay and slew entries, within the 10% bar, so the corner is written. A cell whose own median is over 10% is left out at a corner that is written.
+
+| cell | kit median | verdict |
+|---|---|---|
+| sky130_fd_sc_hd__a2111o_1 | 9.50% | written |
+| sky130_fd_sc_hd__o21ai_4 | 9.71% | written |
+| sky130_fd_sc_hd__xnor2_1 | 1.84% | written |
+| sky130_fd_sc_hd__nand3b_1 | 9.48% | written |
+| sky130_fd_sc_hd__buf_8 | 9.73% | written |
+| sky130_fd_sc_hd__inv_1 | 9.27% | written |
+| sky130_fd_sc_hd__nand2_1 | 8.36% | written |
+| sky130_fd_sc_hd__nor2_1 | 9.63% | written |
 
 ## sky130_fd_sc_hd__a2111o_1
 
-Run `20261221-d6e5127-library-1`, 3534 ngspice points, 163 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 3534 ngspice points, 220 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -50,7 +63,7 @@ The slowest side state is the same over the whole grid in each of the 10 arcs.
 
 ## sky130_fd_sc_hd__mux2i_2
 
-Run `20261221-d6e5127-library-1`, 2652 ngspice points, 105 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 2652 ngspice points, 146 CPU seconds. Left out of the written library: its kit median of 10.12% is over 10%.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -80,7 +93,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__o21ai_4
 
-Run `20261221-d6e5127-library-1`, 2610 ngspice points, 110 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 2610 ngspice points, 168 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -108,7 +121,7 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__xnor2_1
 
-Run `20261221-d6e5127-library-1`, 1704 ngspice points, 49 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 1704 ngspice points, 69 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -136,7 +149,7 @@ The slowest side state is the same over the whole grid in each of the 8 arcs.
 
 ## sky130_fd_sc_hd__nand3b_1
 
-Run `20261221-d6e5127-library-1`, 1278 ngspice points, 28 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 1278 ngspice points, 39 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -164,12 +177,12 @@ The slowest side state is the same over the whole grid in each of the 6 arcs.
 
 ## sky130_fd_sc_hd__buf_8
 
-Run `20261221-d6e5127-library-1`, 690 ngspice points, 77 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 744 ngspice points, 122 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
-| A rise to X rise | 12 x 12 | 3 | delay -2.99% (-3.06 ps), 0.60 of bound; transition +0.29% (+0.05 ps), 0.03 of bound at slew 0.15149, load 0.0005 | pass |
-| A fall to X fall | 12 x 12 | 3 | delay -0.46% (-0.68 ps), 0.09 of bound; transition +5.49% (+0.96 ps), 0.48 of bound at slew 0.15149, load 0.0005 | pass |
+| A rise to X rise | 13 x 12 | 3 | delay -2.35% (-4.37 ps), 0.47 of bound; transition -1.56% (-0.70 ps), 0.31 of bound at slew 0.91616, load 0.0065465 | pass |
+| A fall to X fall | 13 x 12 | 3 | delay -0.51% (-6.02 ps), 0.10 of bound; transition +2.13% (+6.00 ps), 0.43 of bound at slew 3.7905, load 0.44336 | pass |
 
 The slowest side state is the same over the whole grid in each of the 2 arcs.
 
@@ -184,12 +197,12 @@ The slowest side state is the same over the whole grid in each of the 2 arcs.
 
 ## sky130_fd_sc_hd__inv_1
 
-Run `20261221-d6e5127-library-1`, 666 ngspice points, 5 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 714 ngspice points, 7 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
-| A rise to Y fall | 12 x 12 | 2 | delay -3.76% (-1.38 ps), 0.69 of bound; transition -0.55% (-0.85 ps), 0.11 of bound at slew 1.2877, load 0.0018927 | pass |
-| A fall to Y rise | 12 x 12 | 2 | delay +0.25% (+0.10 ps), 0.05 of bound; transition +3.22% (+0.81 ps), 0.40 of bound at slew 0.038092, load 0.00091759 | pass |
+| A rise to Y fall | 13 x 12 | 2 | delay -2.44% (-1.06 ps), 0.49 of bound; transition -1.00% (-0.59 ps), 0.20 of bound at slew 0.37442, load 0.00091759 | pass |
+| A fall to Y rise | 13 x 12 | 2 | delay +0.25% (+0.10 ps), 0.05 of bound; transition +3.22% (+0.81 ps), 0.40 of bound at slew 0.038092, load 0.00091759 | pass |
 
 The slowest side state is the same over the whole grid in each of the 2 arcs.
 
@@ -204,12 +217,12 @@ The slowest side state is the same over the whole grid in each of the 2 arcs.
 
 ## sky130_fd_sc_hd__nand2_1
 
-Run `20261221-d6e5127-library-1`, 1332 ngspice points, 17 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 1380 ngspice points, 22 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
-| A rise to Y fall | 12 x 12 | 2 | delay -2.66% (-1.21 ps), 0.53 of bound; transition -0.51% (-0.80 ps), 0.10 of bound at slew 1.2877, load 0.00090828 | pass |
-| A fall to Y rise | 12 x 12 | 2 | delay +0.36% (+0.15 ps), 0.07 of bound; transition +2.88% (+0.81 ps), 0.41 of bound at slew 0.038092, load 0.00090828 | pass |
+| A rise to Y fall | 13 x 12 | 2 | delay +0.01% (+0.01 ps), 0.00 of bound; transition +2.87% (+0.79 ps), 0.40 of bound at slew 0.038092, load 0.0018541 | pass |
+| A fall to Y rise | 13 x 12 | 2 | delay +0.36% (+0.15 ps), 0.07 of bound; transition +2.88% (+0.81 ps), 0.41 of bound at slew 0.038092, load 0.00090828 | pass |
 | B rise to Y fall | 12 x 12 | 2 | delay -2.05% (-1.24 ps), 0.41 of bound; transition -0.36% (-0.51 ps), 0.07 of bound at slew 1.2877, load 0.00090828 | pass |
 | B fall to Y rise | 12 x 12 | 2 | delay -0.95% (-2.82 ps), 0.19 of bound; transition +1.36% (+2.56 ps), 0.27 of bound at slew 0.37442, load 0.012855 | pass |
 
@@ -228,14 +241,14 @@ The slowest side state is the same over the whole grid in each of the 4 arcs.
 
 ## sky130_fd_sc_hd__nor2_1
 
-Run `20261221-d6e5127-library-1`, 1236 ngspice points, 14 CPU seconds. Written to the library.
+Run `20261221-c2b9b3a-library-1`, 1284 ngspice points, 20 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
 | A rise to Y fall | 12 x 10 | 2 | delay -2.44% (-3.37 ps), 0.49 of bound; transition -1.23% (-2.42 ps), 0.25 of bound at slew 1.2877, load 0.0046707 | pass |
 | A fall to Y rise | 12 x 10 | 2 | delay -1.11% (-5.53 ps), 0.22 of bound; transition -0.78% (-2.15 ps), 0.16 of bound at slew 1.2877, load 0.0046707 | pass |
-| B rise to Y fall | 12 x 12 | 2 | delay -3.18% (-1.11 ps), 0.55 of bound; transition -0.41% (-0.64 ps), 0.08 of bound at slew 1.2877, load 0.0015798 | pass |
-| B fall to Y rise | 12 x 12 | 2 | delay -0.36% (-1.19 ps), 0.07 of bound; transition +1.15% (+2.80 ps), 0.23 of bound at slew 0.37442, load 0.0087882 | pass |
+| B rise to Y fall | 13 x 12 | 2 | delay -1.99% (-0.95 ps), 0.40 of bound; transition -0.82% (-0.50 ps), 0.16 of bound at slew 0.37442, load 0.00083964 | pass |
+| B fall to Y rise | 13 x 12 | 2 | delay -0.36% (-1.19 ps), 0.07 of bound; transition +1.15% (+2.80 ps), 0.23 of bound at slew 0.37442, load 0.0087882 | pass |
 
 The slowest side state is the same over the whole grid in each of the 4 arcs.
 
