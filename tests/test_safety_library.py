@@ -14,6 +14,7 @@ CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]
 REPORT = Path("reports") / f"characterisation_{CORNER}.md"
 WATCHED = ("liberty", "reports", "signoff", "tests/fixtures", "build/liberty")
 NGSPICE_MESSAGE = "Error: no such device in this test's own ngspice"
+ORDER = ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 
 
 @pytest.fixture(scope="module")
@@ -103,7 +104,7 @@ def test_a_missed_cell_loses_its_file_and_gains_its_row(copy):
     patch = (copy / "tests" / "cases" / "force_miss_nand3b_1.patch").read_text()
     subprocess.run(["patch", "-p1", "-s"], cwd=copy, input=patch, text=True, check=True)
 
-    result = run(copy, "library", *CELLS, "-j", "2")
+    result = run(copy, "library", *CELLS, "--corner", CORNER, "-j", "2")
     assert result.returncode == 0, result.stderr[-2000:]
     assert "MISS sky130_fd_sc_hd__nand3b_1" in result.stdout
 
@@ -154,3 +155,29 @@ def test_a_missed_sample_cell_loses_its_rebuilt_table(copy):
     config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
     assert [entry["built"] for entry in config["rebuilt"]] == [f"build/liberty/{CORNER}/{CELLS[0]}.lib"]
     assert (copy / "liberty" / CORNER / f"{CELLS[1]}.lib").is_file()
+
+
+# A NEW CORNER
+
+def test_a_corner_without_a_lib_gains_its_files_and_its_lib_line(copy):
+    subprocess.run(["git", "checkout", "--", "."], cwd=copy, check=True)
+    corner, cell = "ss_100C_1v60", "sky130_fd_sc_hd__inv_1"
+    path = copy / "signoff" / "ipolate.toml"
+    before = [entry["name"] for entry in tomllib.loads(path.read_text())["corner"] if entry.get("lib")]
+    assert corner not in before
+    pending = (copy / "signoff" / "pending").read_text()
+    result = run(copy, "library", cell, "--corner", corner, "-j", "2")
+    assert result.returncode == 0, result.stderr[-2000:]
+
+    assert [path.name for path in (copy / "liberty" / corner).iterdir()] == [f"{cell}.lib"]
+    libs = {entry["name"]: entry["lib"] for entry in tomllib.loads(path.read_text())["corner"]}
+    assert list(libs) == [name for name in ORDER if name in before or name == corner]
+    assert libs[corner] == [f"liberty/{corner}/*.lib"]
+    run_id = result.stdout.split()[1].rstrip(":")
+    assert f"Run `{run_id}`" in sections(copy / "reports" / f"characterisation_{corner}.md")[cell]
+
+    # the corner's own row waits for signoff's kit median, which ipolate corners reads
+    assert (copy / "signoff" / "pending").read_text() == pending
+    changed = sorted(line[3:] for line in status(copy).splitlines())
+    assert changed[0] == f"liberty/{corner}/" and "signoff/ipolate.toml" in changed
+    assert set(changed) <= {f"liberty/{corner}/", f"reports/characterisation_{corner}.md", "signoff/ipolate.toml"}
