@@ -211,9 +211,9 @@ is taken over its rows of the reference table with signoff's error, the differen
   and its ``lib`` line go, and the row ``ipolate:liberty:CORNER/present`` on ``signoff/pending`` gives the
   corner's median, each cell's and the run. Rows of single cells at that corner are folded into it,
   because signoff judges no cell of a corner without a ``lib``.
-* At a corner that passed, a cell whose own median is over the same bar is left out in the same way,
-  under ``ipolate:liberty:CELL/CORNER/present``. signoff gates the corner median only, but a cell that far
-  from the kit's tables is not one we write.
+* At a corner that passed, every cell is kept. The bar of the specification is the corner's median, and
+  each cell's own median is shown beside it in the report. A cell is left out at a written corner only
+  when its own tables miss ngspice (the arcs of Grid and refinement).
 * Any row of a corner that passed, or of a cell kept there, is removed.
 * The characterisation report of each judged corner gains the medians and the verdict, and the sections
   of the cells left out say why. A later ``ipolate library`` drops these lines with the runs they judged.

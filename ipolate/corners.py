@@ -169,7 +169,8 @@ def decide(judged, written, runs, pending_keys):
     if stray:
         raise CornersError(f"signoff's reference table of {corner} holds {stray[0]}, which has no Liberty file "
                            f"there; {RUN_AGAIN}")
-    over = [cell for cell in written if judged.cells[cell] > limit] if judged.passed else list(written)
+    # The bar is the corner's median; a cell's own median is shown beside it and gates nothing
+    over = [] if judged.passed else list(written)
     kept = [cell for cell in written if cell not in over]
 
     if not kept:
@@ -194,8 +195,8 @@ def decide(judged, written, runs, pending_keys):
 
 def kit_lines(judged, written, over, verdict):
     lines = [f"Kit median against the kit's own tables of {judged.corner} (signoff's reference check): "
-             f"{judged.median:.2f}% over {judged.entries} delay and slew entries, {verdict}. A cell whose own "
-             f"median is over {judged.limit:g}% is left out at a corner that is written.", "",
+             f"{judged.median:.2f}% over {judged.entries} delay and slew entries, {verdict}. Each cell's own "
+             "median is shown beside it.", "",
              "| cell | kit median | verdict |", "|---|---|---|"]
     lines += [f"| {cell} | {judged.cells[cell]:.2f}% | {'left out' if cell in over else 'written'} |"
               for cell in written]

@@ -117,7 +117,7 @@ def test_a_second_run_on_the_same_report_changes_nothing(judged):
 
 
 @pytest.mark.parametrize("order", ["as written", "reversed"])
-def test_a_cell_just_past_the_bar_at_a_written_corner_is_left_out(judged, tmp_path_factory, order):
+def test_a_cell_just_past_the_bar_at_a_written_corner_is_kept(judged, tmp_path_factory, order):
     lines = (CASES / f"reference.{TT}.cells.csv").read_text().splitlines()
     table = tmp_path_factory.mktemp("table") / "reference.csv"
     table.write_text("\n".join(lines[:1] + (lines[1:] if order == "as written" else lines[:0:-1])) + "\n")
@@ -129,20 +129,19 @@ def test_a_cell_just_past_the_bar_at_a_written_corner_is_left_out(judged, tmp_pa
     folder = judged(written=(TT,), tables={TT: table}, edit=only_tt)
     assert cli.main(["corners"]) == 0
     buf_8, nand3b_1 = CELLS
-    assert not (folder / "liberty" / TT / f"{buf_8}.lib").exists()
+    assert (folder / "liberty" / TT / f"{buf_8}.lib").is_file()
     assert (folder / "liberty" / TT / f"{nand3b_1}.lib").is_file()
     assert config_libs() == {TT: [f"liberty/{TT}/*.lib"]}
 
+    # the bar is the corner's median, so a cell's own median over it is shown and leaves nothing out
     rows = pending_rows()
-    assert rows[publish.present_key(buf_8, TT)] == f"kit median 10.00% over 10% at a corner of 9.99%, run {RUNS[TT]}"
-    assert publish.present_key(nand3b_1, TT) not in rows and publish.corner_key(TT) not in rows
-
-    # the sample table of the file that went is dropped with it
+    assert publish.present_key(buf_8, TT) not in rows and publish.present_key(nand3b_1, TT) not in rows
+    assert publish.corner_key(TT) not in rows
     rebuilt = tomllib.loads((folder / "signoff" / "ipolate.toml").read_text())["rebuilt"]
-    assert [entry["committed"] for entry in rebuilt] == [f"liberty/{TT}/{nand3b_1}.lib"]
+    assert sorted(entry["committed"] for entry in rebuilt) == sorted(f"liberty/{TT}/{cell}.lib" for cell in CELLS)
     text = (folder / "reports" / f"characterisation_{TT}.md").read_text()
-    assert "Left out of the written library: its kit median of 10.00% is over 10%." in text
-    assert f"| {buf_8} | 10.00% | left out |" in text and f"| {nand3b_1} | 10.00% | written |" in text
+    assert "Left out of the written library" not in text
+    assert f"| {buf_8} | 10.00% | written |" in text and f"| {nand3b_1} | 10.00% | written |" in text
 
 
 def test_cell_medians_follow_signoffs_error_in_both_orders(tmp_path):
