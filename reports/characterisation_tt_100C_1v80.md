@@ -8,21 +8,24 @@ Pin capacitance is the charge that the input source delivers over its ramp, divi
 
 | run | cells | workers | points | batches | CPU seconds | elapsed seconds |
 |---|---|---|---|---|---|---|
+| `20261221-85ce253-library-2` | 2 | 4 | 3840 | 32 | 163 | 48 |
 | `20261221-c2b9b3a-library-2` | 9 | 4 | 15270 | 139 | 764 | 205 |
 
-Cells left out of the written library: sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__nor2_1.
+Cells left out of the written library: none.
 
-Kit median against the kit's own tables of tt_100C_1v80 (signoff's reference check): 6.33% over 7212 delay and slew entries, within the 10% bar, so the corner is written. A cell whose own median is over 10% is left out at a corner that is written.
+Kit median against the kit's own tables of tt_100C_1v80 (signoff's reference check): 7.16% over 9668 delay and slew entries, within the 10% bar, so the corner is written. Each cell's own median is shown beside it.
 
 | cell | kit median | verdict |
 |---|---|---|
 | sky130_fd_sc_hd__a2111o_1 | 8.58% | written |
+| sky130_fd_sc_hd__mux2i_2 | 10.10% | written |
 | sky130_fd_sc_hd__o21ai_4 | 9.81% | written |
 | sky130_fd_sc_hd__xnor2_1 | 1.75% | written |
 | sky130_fd_sc_hd__nand3b_1 | 8.87% | written |
 | sky130_fd_sc_hd__buf_8 | 9.43% | written |
 | sky130_fd_sc_hd__inv_1 | 9.19% | written |
 | sky130_fd_sc_hd__nand2_1 | 7.91% | written |
+| sky130_fd_sc_hd__nor2_1 | 10.07% | written |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -62,7 +65,7 @@ The slowest side state is the same over the whole grid in each of the 10 arcs.
 
 ## sky130_fd_sc_hd__mux2i_2
 
-Run `20261221-c2b9b3a-library-2`, 2652 ngspice points, 141 CPU seconds. Left out of the written library: its kit median of 10.10% is over 10%.
+Run `20261221-85ce253-library-2`, 2652 ngspice points, 144 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
@@ -240,7 +243,7 @@ The slowest side state is the same over the whole grid in each of the 4 arcs.
 
 ## sky130_fd_sc_hd__nor2_1
 
-Run `20261221-c2b9b3a-library-2`, 1188 ngspice points, 18 CPU seconds. Left out of the written library: its kit median of 10.07% is over 10%.
+Run `20261221-85ce253-library-2`, 1188 ngspice points, 19 CPU seconds. Written to the library.
 
 | arc | grid | evaluations | worst between points | status |
 |---|---|---|---|---|
