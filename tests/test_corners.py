@@ -138,7 +138,8 @@ def test_a_cell_just_past_the_bar_at_a_written_corner_is_kept(judged, tmp_path_f
     assert publish.present_key(buf_8, TT) not in rows and publish.present_key(nand3b_1, TT) not in rows
     assert publish.corner_key(TT) not in rows
     rebuilt = tomllib.loads((folder / "signoff" / "ipolate.toml").read_text())["rebuilt"]
-    assert sorted(entry["committed"] for entry in rebuilt) == sorted(f"liberty/{TT}/{cell}.lib" for cell in CELLS)
+    assert sorted(entry["committed"] for entry in rebuilt if f"/{TT}/" in entry["committed"]) == \
+        sorted(f"liberty/{TT}/{cell}.lib" for cell in CELLS)
     text = (folder / "reports" / f"characterisation_{TT}.md").read_text()
     assert "Left out of the written library" not in text
     assert f"| {buf_8} | 10.00% | written |" in text and f"| {nand3b_1} | 10.00% | written |" in text

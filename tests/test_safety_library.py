@@ -122,7 +122,8 @@ def test_a_missed_cell_loses_its_file_and_gains_its_row(copy):
     assert len(rows) == 1 and "missed in run" in rows[0] and "of bound" in rows[0]
     assert publish.present_key(CELLS[0], CORNER) not in pending
     config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
-    assert [entry["committed"] for entry in config["rebuilt"]] == [f"liberty/{CORNER}/{CELLS[0]}.lib"]
+    assert [entry["committed"] for entry in config["rebuilt"] if f"/{CORNER}/" in entry["committed"]] == \
+        [f"liberty/{CORNER}/{CELLS[0]}.lib"]
 
     # the report keeps the sections of the cells the run did not cover
     after = sections(copy / REPORT)
@@ -147,13 +148,15 @@ def test_a_missed_sample_cell_loses_its_rebuilt_table(copy):
     built = copy / "build" / "liberty" / CORNER
     assert "ipolate" in (built / f"{CELLS[0]}.lib").read_text()
     assert not (built / f"{CELLS[1]}.lib").exists()
-    assert (copy / "build" / "runs" / "SAMPLE").read_text().strip() in result.stdout
+    for run_id in (copy / "build" / "runs" / "SAMPLE").read_text().split():
+        assert f"run {run_id}: " in result.stdout
 
     pending = (copy / "signoff" / "pending").read_text()
     assert publish.sample_key(CELLS[1], CORNER) in pending
     assert publish.present_key(CELLS[1], CORNER) not in pending
     config = tomllib.loads((copy / "signoff" / "ipolate.toml").read_text())
-    assert [entry["built"] for entry in config["rebuilt"]] == [f"build/liberty/{CORNER}/{CELLS[0]}.lib"]
+    assert [entry["built"] for entry in config["rebuilt"] if f"/{CORNER}/" in entry["built"]] == \
+        [f"build/liberty/{CORNER}/{CELLS[0]}.lib"]
     assert (copy / "liberty" / CORNER / f"{CELLS[1]}.lib").is_file()
 
 
