@@ -13,8 +13,9 @@ from . import files, runs, sta, sweep
 
 LOOKUPS = tuple(f"lookup {library}" for library in sweep.LIBRARIES)
 CALCULATED = tuple(f"{calculator} {library}" for library in sweep.LIBRARIES for calculator in sta.CALCULATORS)
+DRIVEN = tuple(f"driver {library}" for library in sweep.LIBRARIES)
 # Each method gives all four figures at every point, and the report, histograms and sample follow this order
-METHODS = LOOKUPS + CALCULATED
+METHODS = LOOKUPS + CALCULATED + DRIVEN
 PINS = ("driver", "far")
 QUANTITIES = ("delay", "slew")
 BANDS = ("R = 0", "R up to R_drv", "R above R_drv")

@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from . import files, sweep
-from .study import (BANDS, CASE_FAR, CASE_NEAR, CASE_RESISTANCE, METHODS, PINS, QUANTITIES, StudyError, _ps,
-                    arc_knees, departure, errors, knees, summarise)
+from .study import (BANDS, CASE_FAR, CASE_NEAR, CASE_RESISTANCE, METHODS, PINS, QUANTITIES, Error, StudyError, _ps,
+                    arc_knees, departure, errors, knees, summarise, worst)
 
 FIGURES = Path("reports") / "study"
 # Methods in the lumped-load and routed tables, a subset of METHODS in its order
-COMPARED_METHODS = ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own")
+COMPARED_METHODS = ("lookup kit", "lookup own", "dmp_ceff_elmore kit", "dmp_ceff_elmore own", "driver kit",
+                    "driver own")
 
 
 # HISTOGRAMS
@@ -73,7 +74,7 @@ def histograms(found, folder):
 
 # CHARTS
 
-CHARTED_METHODS = ("lookup own", "dmp_ceff_elmore own", "arnoldi own")
+CHARTED_METHODS = ("lookup own", "dmp_ceff_elmore own", "arnoldi own", "driver own")
 CHART_STYLES = {"pi": "--", "ladder": "-"}
 CHART_LINEAR = 10.0               # %, the error axis is linear inside and logarithmic beyond
 
@@ -205,7 +206,9 @@ def cost_lines(results):
     return [f"ngspice ran {cost['ngspice_points']} points in {cost['ngspice_runs']} decks: "
             f"{cost['cpu_seconds']:.0f} CPU seconds, {cost['cpu_seconds'] / points:.3f} CPU seconds a point. "
             f"OpenSTA ran {cost['sta_sessions']} sessions in {cost['sta_wall_seconds']:.0f} s. "
-            f"The run took {cost['wall_seconds']:.0f} s on {results.workers} workers."]
+            + (f"The driver model timed {cost['driver_nets']} nets in {cost['driver_wall_seconds']:.0f} s. "
+               if "driver_nets" in cost else "")
+            + f"The run took {cost['wall_seconds']:.0f} s on {results.workers} workers."]
 
 
 def knee_text(knee):
@@ -215,7 +218,7 @@ def knee_text(knee):
     return f"{prefix}{knee.resistance:.4g}", f"{prefix}{knee.multiple:.3g}"
 
 
-def report(results, found, knee_list, case, case_filter, figures_dir):
+def report(results, found, knee_list, case, case_filter, figures_dir, charts_dir=None):
     rows = summarise(found)
     arcs = sorted({point.arc for point in results.points})
     cells = sorted({arc.split()[0] for arc in arcs})
@@ -232,12 +235,14 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
              "thresholds) in ten logarithmic steps. The side state is the one whose lumped delay is slowest at "
              "that slew and capacitance, as our tables take it.", ""]
     lines += cost_lines(results) + [""]
-    lines += findings(rows, knees(results))
+    lines += findings(rows, knees(results), routed_errors(results))
 
     lines += ["## Errors against ngspice", "",
               "Errors are relative to ngspice at the same pin. The lookup has no wire, so its far-end figure is its "
               "driver-pin figure. The R = 0 rows are the table's own offset. OpenSTA's figures are those of its "
-              "timing graph (`report_checks` in the `report_dcalc` session).", ""]
+              "timing graph (`report_checks` in the `report_dcalc` session). The driver model (`driver`) fits a "
+              "source at the effective capacitance of the net's pi model and takes every figure from the whole "
+              "net driven by it.", ""]
     for pin in PINS:
         lines += [f"### {'Driver pin' if pin == 'driver' else 'Far end'}", "",
                   "| method | quantity | band | points | no delay | median size | worst | worst at | "
@@ -332,6 +337,18 @@ def report(results, found, knee_list, case, case_filter, figures_dir):
 
     lines += routed_lines(results, knee_list)
     lines += case_lines(case, case_filter)
+    charted = sorted(slowest_points(results))
+    if charted:
+        lines += ["## Error against R", "",
+                  "One chart a cell, at the cell's slowest arc in the knee section, its slower input slew and 40% "
+                  "of max_capacitance: the driver-pin and far-end delay error of "
+                  + ", ".join(f"`{method}`" for method in CHARTED_METHODS[:-1])
+                  + f" and `{CHARTED_METHODS[-1]}` against R / R_drv, on the pi (dashed) and the ladder (solid), "
+                  "with each shape's knee marked. The error axis is linear within "
+                  f"{CHART_LINEAR:g}% and logarithmic beyond.", ""]
+        for cell in charted:
+            lines.append(f"![{cell}]({Path(charts_dir or figures_dir).name}/{chart_name(cell)})")
+        lines.append("")
     lines += ["## Histograms", "",
               f"One figure a method and pin. Rows are delay and slew, columns the three bands. The axis runs "
               f"from -{HISTOGRAM_RANGE:g}% to +{HISTOGRAM_RANGE:g}%, and each title counts the points beyond it "
@@ -351,14 +368,24 @@ def _median_of(rows, method, pin, quantity, name):
     return math.nan
 
 
-def findings(rows, knee_list):
-    above = BANDS[2]
-    lookup = [_median_of(rows, f"lookup {library}", "driver", "delay", above) for library in sweep.LIBRARIES]
-    elmore = [_median_of(rows, f"dmp_ceff_elmore {library}", "driver", "delay", above)
-              for library in sweep.LIBRARIES]
-    lookup_far = [_median_of(rows, f"lookup {library}", "far", "delay", above) for library in sweep.LIBRARIES]
-    elmore_far = [_median_of(rows, f"dmp_ceff_elmore {library}", "far", "delay", above)
-                  for library in sweep.LIBRARIES]
+def _medians(rows, method, pin, quantity, name=BANDS[2]):
+    return [_median_of(rows, f"{method} {library}", pin, quantity, name) for library in sweep.LIBRARIES]
+
+
+def _worst_of(rows, method, pin, quantity, name=BANDS[2]):
+    for row in rows:
+        if (row.method, row.pin, row.quantity, row.band) == (method, pin, quantity, name):
+            return row.worst
+    return None
+
+
+def findings(rows, knee_list, routed=()):
+    lookup, elmore, model = (_medians(rows, method, "driver", "delay") for method in ("lookup", "dmp_ceff_elmore",
+                                                                                      "driver"))
+    lookup_far, elmore_far, model_far = (_medians(rows, method, "far", "delay")
+                                         for method in ("lookup", "dmp_ceff_elmore", "driver"))
+    model_slew = _medians(rows, "driver", "driver", "slew")
+    elmore_slew = _medians(rows, "dmp_ceff_elmore", "driver", "slew")
     inside = [knee.multiple for _, _, _, knee in knee_list if knee.multiple is not None]
     beyond = sum(knee.multiple is None for _, _, _, knee in knee_list)
     lines = ["## Findings", "",
@@ -366,7 +393,25 @@ def findings(rows, knee_list):
              f"{_size(lookup[0])} on the kit's tables and {_size(lookup[1])} on ours, where OpenSTA's default "
              f"calculator misses by {_size(elmore[0])} and {_size(elmore[1])}.",
              f"- At the far end in the same band the lookup misses by {_size(lookup_far[0])} and "
-             f"{_size(lookup_far[1])}, and `dmp_ceff_elmore` by {_size(elmore_far[0])} and {_size(elmore_far[1])}."]
+             f"{_size(lookup_far[1])}, and `dmp_ceff_elmore` by {_size(elmore_far[0])} and {_size(elmore_far[1])}.",
+             f"- The driver model misses the driver-pin delay in the same band by a median of {_size(model[0])} on "
+             f"the kit's tables and {_size(model[1])} on ours, and the far-end delay by {_size(model_far[0])} and "
+             f"{_size(model_far[1])}. Its driver-pin slew misses by {_size(model_slew[0])} and "
+             f"{_size(model_slew[1])}, where `dmp_ceff_elmore` misses by {_size(elmore_slew[0])} and "
+             f"{_size(elmore_slew[1])}."]
+    model_worst = _worst_of(rows, "driver own", "far", "delay")
+    elmore_worst = _worst_of(rows, "dmp_ceff_elmore own", "far", "delay")
+    if model_worst and elmore_worst:
+        lines.append(f"- On our tables the worst far-end delay above the driver resistance is "
+                     f"{_pct(model_worst.relative)} for the driver model and {_pct(elmore_worst.relative)} for "
+                     "`dmp_ceff_elmore`.")
+    routed_worst = {method: worst([item for item in routed if item.method == method and item.pin == "far"
+                                   and item.quantity == "delay" and item.value is not None])
+                    for method in ("driver own", "dmp_ceff_elmore own")}
+    if all(routed_worst.values()):
+        lines.append(f"- On the routed nets the worst far-end delay on our tables is "
+                     f"{_pct(routed_worst['driver own'].relative)} for the driver model and "
+                     f"{_pct(routed_worst['dmp_ceff_elmore own'].relative)} for `dmp_ceff_elmore`.")
     if inside:
         lines.append(f"- The knee lies between {min(inside):.3g} and {max(inside):.3g} driver resistances over "
                      f"{len(inside)} nets (median {np.median(inside):.3g}), and {beyond} of {len(knee_list)} "
@@ -418,6 +463,50 @@ def routed_rows(results):
     return list(rows.values())
 
 
+def routed_errors(results):
+    """Errors of every method at every point on a routed net, in one band of their own."""
+    found = []
+    for index, point in enumerate(results.points):
+        if point.shape != "routed":
+            continue
+        values = results.values(index)
+        for method in METHODS:
+            for pin in PINS:
+                for quantity in QUANTITIES:
+                    found.append(Error(index, point.arc, method, pin, quantity, "routed",
+                                       values[method][(pin, quantity)], getattr(point, f"{pin}_{quantity}")))
+    return found
+
+
+def routed_worst_lines(results):
+    """Each method's worst error over the routed nets, at the driver pin and the far end."""
+    found = routed_errors(results)
+    if not found:
+        return []
+    table = {}
+    for item in found:
+        table.setdefault((item.method, item.pin, item.quantity), []).append(item)
+    heading = [f"{'driver-pin' if pin == 'driver' else 'far-end'} {quantity}" for pin in PINS
+               for quantity in QUANTITIES]
+    lines = ["Worst error of each method over every arc, slew and routed net, with the net where it falls:", "",
+             "| method | " + " | ".join(heading) + " |", "|---|" + "---|" * len(heading)]
+    for method in METHODS:
+        cells = []
+        for pin in PINS:
+            for quantity in QUANTITIES:
+                items = table[(method, pin, quantity)]
+                measured = [item for item in items if item.value is not None]
+                largest = worst(measured)
+                text = "n/a" if largest is None else \
+                    f"{_pct(largest.relative)} ({results.points[largest.point].net_name})"
+                if len(measured) < len(items):
+                    text += f", {len(items) - len(measured)} no delay"
+                cells.append(text)
+        lines.append(f"| {method} | " + " | ".join(cells) + " |")
+    lines.append("")
+    return lines
+
+
 def routed_lines(results, knee_list):
     rows = routed_rows(results)
     if not rows:
@@ -445,7 +534,7 @@ def routed_lines(results, knee_list):
                      f"{row.multiple:.3g} | {knee:.3g} | {row.departure:.3f} | {row.wire_delay * 1e12:.2f} | "
                      + " | ".join(_pct(row.worst.get(method)) for method in COMPARED_METHODS) + " |")
     lines.append("")
-    return lines
+    return lines + routed_worst_lines(results)
 
 
 def slowest_points(results):
@@ -477,7 +566,7 @@ def case_lines(case, case_filter):
              "from the driver pin. By hand, the wire delay lies between ln 2 and 1 times the pole, and the far-end "
              "slew between the larger and the sum of the driver-pin slew and the pole's step slew (ln 4 times "
              "the pole). A factor of 2 in R or C moves both out of range. ngspice and OpenSTA's default "
-             "calculator are held to the bounds; the other calculators are shown.", "",
+             "calculator are held to the bounds. The other calculators and the driver model are shown.", "",
              "| method | figure | value (ps) | hand bounds (ps) | within |", "|---|---|---|---|---|"]
     for figure in case:
         verdict = ("yes" if figure.passes else "NO") if figure.checked else ("yes" if figure.passes else "no, shown only")
@@ -502,7 +591,8 @@ def write_summary(results, run_dir):
     figures_dir = Path(run_dir) / "figures"
     histograms(found, figures_dir)
     charts(results, knee_list, Path(run_dir) / "charts")
-    text = report(results, found, knee_list, results.case, results.case_filter, figures_dir)
+    text = report(results, found, knee_list, results.case, results.case_filter, figures_dir,
+                  Path(run_dir) / "charts")
     (Path(run_dir) / "summary.md").write_text(text)
     return text
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import characterise, corner_models, decks, measure, nets, spice, sta
+from . import characterise, corner_models, decks, driver, measure, nets, spice, sta
 from .kit import Corner, Kit, KitError
 from .liberty import read as liberty_read
 from .liberty.read import LibertyError
@@ -252,9 +252,11 @@ class Sweep:
         self.points = []
         self.failures = []
         self.sta = {}             # (library, calculator, point index) to StudyResult
+        self.driven = {}          # (library, point index) to the driver model's figures
         self.dcalc_differences = []
         self.cost = {"ngspice_points": 0, "ngspice_runs": 0, "cpu_seconds": 0.0, "ngspice_wall_seconds": 0.0,
-                     "sta_sessions": 0, "sta_wall_seconds": 0.0, "wall_seconds": 0.0}
+                     "sta_sessions": 0, "sta_wall_seconds": 0.0, "driver_nets": 0, "driver_wall_seconds": 0.0,
+                     "wall_seconds": 0.0}
 
     # PLAN
 
@@ -443,6 +445,9 @@ class Sweep:
         sta_start = time.monotonic()
         self.run_sta()
         self.cost["sta_wall_seconds"] = time.monotonic() - sta_start
+        driver_start = time.monotonic()
+        self.run_driver()
+        self.cost["driver_wall_seconds"] = time.monotonic() - driver_start
         self.cost["wall_seconds"] = time.monotonic() - start
 
     def failure_text(self):
@@ -509,6 +514,56 @@ class Sweep:
                              f"and driver slew {arc.driver_waveform_slew}, the path {result.driver.arrival} and "
                              f"{result.driver.slew}")
 
+    # DRIVER MODEL
+
+    def driver_job(self, library, index):
+        """(arc tables, input slew in s, net, sinks, far-end label) of the driver model at one point.
+
+        A routed net times every sink, and its far end is the sink that ngspice and OpenSTA take."""
+        point = self.points[index]
+        arc = self.arcs[point.arc]
+        tables = driver.ArcTables.of(arc.tables[(library, "delay")], arc.tables[(library, "slew")],
+                                     arc.output_edge, self.header)
+        if point.shape != "routed":
+            return tables, point.slew * self.time_unit, point.net, None, nets.FAR
+        cases = [case for case in self.routed if case.name == point.net_name]
+        if len(cases) != 1:
+            raise SweepError(f"point {index} is on routed net {point.net_name}, which the sweep holds "
+                             f"{len(cases)} times")
+        case = cases[0]
+        return tables, point.slew * self.time_unit, point.net, case.sink_nodes, case.far_sink
+
+    def drive(self, library, index):
+        """The driver model's four figures at one point, in seconds."""
+        try:
+            return _driver_figures(self.driver_job(library, index))
+        except driver.DriverError as error:
+            raise SweepError(f"driver model on {library} tables at {describe_point(self.points[index])}: "
+                             f"{error}") from None
+
+    def run_driver(self):
+        """The driver model on both libraries at every point, spread over the workers."""
+        keys = [(library, index) for index in range(len(self.points)) for library in LIBRARIES]
+        jobs = [self.driver_job(library, index) for library, index in keys]
+        if self.workers == 1 or len(jobs) < 2:
+            outcomes = map(_driver_figures_safe, jobs)
+            self._collect_driver(keys, outcomes)
+        else:
+            with multiprocessing.Pool(min(self.workers, len(jobs))) as pool:
+                self._collect_driver(keys, pool.imap(_driver_figures_safe, jobs, chunksize=8))
+        self.cost["driver_nets"] += len(jobs)
+
+    def _collect_driver(self, keys, outcomes):
+        failures = []
+        for (library, index), (figures, error) in zip(keys, outcomes):
+            if error:
+                failures.append(f"{library} tables at {describe_point(self.points[index])}: {error}")
+                continue
+            self.driven[(library, index)] = figures
+        if failures:
+            raise SweepError(f"the driver model failed at {len(failures)} points, so the sweep has no result: "
+                             + "; ".join(failures[:5]))
+
     # VALUES
 
     def lookup(self, library, point, quantity):
@@ -535,7 +590,27 @@ class Sweep:
                     figures[(pin, "delay")] = None if timing is None else timing.arrival * self.time_unit
                     figures[(pin, "slew")] = None if timing is None else timing.slew * self.time_unit
                 rows[f"{calculator} {library}"] = figures
+        for library in LIBRARIES:
+            figures = self.driven.get((library, index))
+            rows[f"driver {library}"] = figures if figures is not None else self.drive(library, index)
         return rows
+
+
+def _driver_figures(job):
+    tables, slew, net, sinks, far = job
+    model = driver.drive(tables, slew, net, sinks)
+    figures = {}
+    for pin, label in (("driver", driver.DRIVER_PIN), ("far", far)):
+        figures[(pin, "delay")] = model.pins[label].delay
+        figures[(pin, "slew")] = model.pins[label].slew
+    return figures
+
+
+def _driver_figures_safe(job):
+    try:
+        return _driver_figures(job), None
+    except driver.DriverError as error:
+        return None, str(error)
 
 
 def describe_point(point):

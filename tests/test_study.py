@@ -10,11 +10,11 @@ from ipolate.model import Table
 from ipolate import sweep
 from ipolate.study import (
     BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Knee,
-    Results, StudyError, band, case_point, case_verdicts, check_sample_rows, departure, filtered_far_end, knee_of,
+    Results, StudyError, band, case_point, case_verdicts, check_sample_rows, departure, errors, filtered_far_end, knee_of,
     knees, median_size, planned_rows, read_sample, read_sample_lines, report_again, sample_misses, sample_rows,
     summarise, wire_bounds, worst, write_sample,
 )
-from ipolate.study_report import CHARTED_METHODS, COMPARED_METHODS, _where, cell_chart, chart_figure, charts
+from ipolate.study_report import CHARTED_METHODS, COMPARED_METHODS, _where, cell_chart, chart_figure, charts, report
 from ipolate.sweep import StudyArc, SweepError, SweepPoint
 
 PS = 1e-12
@@ -344,6 +344,8 @@ def test_planned_rows_are_the_lumped_and_rc_points_of_every_method():
 
     assert KEY in rows
     assert (ARC, "0.1", "0.4", "lumped", "0", "lookup own", "far", "slew") in rows
+    assert (ARC, "0.5", "0.4", "pi", "0.2", "driver kit", "driver", "delay") in rows
+    assert (ARC, "0.1", "0.4", "lumped", "0", "driver own", "far", "slew") in rows
     assert len(rows) == 2 * (1 + 2) * (1 + len(METHODS)) * len(PINS) * len(QUANTITIES)
 
 
@@ -392,6 +394,16 @@ def test_a_planned_row_missing_from_the_committed_figures_fails():
 def test_committed_figures_hold_exactly_the_rows_the_sample_plans():
     run = sweep.Sweep(sorted({cell for cell, _, _ in sweep.SAMPLE.arcs}), selection=sweep.SAMPLE).plan()
     check_sample_rows(SAMPLE_FIGURES, read_sample_lines(SAMPLE_FIGURES), planned_rows(run))
+
+
+@pytest.mark.parametrize("method", ["driver kit", "driver own"])
+def test_committed_figures_hold_the_driver_model_at_every_point(method):
+    committed = read_sample(SAMPLE_FIGURES)
+    places = {key[:5] for key in committed}
+    figures = {key[:5] + key[6:]: value for key, value in committed.items() if key[5] == method}
+
+    assert len(figures) == len(places) * len(PINS) * len(QUANTITIES)
+    assert all(value is not None and value > 0.0 for value in figures.values())
 
 
 def test_nan_in_the_sample_fails(tmp_path):
@@ -553,7 +565,7 @@ def test_case_verdict_fails_a_checked_figure_without_a_value():
     assert len(case_verdicts(case, {})) == 1
 
 
-@pytest.mark.parametrize("method", ["dmp_ceff_two_pole kit", "arnoldi own", "lookup kit"])
+@pytest.mark.parametrize("method", ["dmp_ceff_two_pole kit", "arnoldi own", "lookup kit", "driver own"])
 def test_unchecked_methods_never_fail_the_case(method):
     case = [CaseFigure(method, "wire delay", 500 * PS, 70 * PS, 100 * PS),
             CaseFigure(method, "far slew", None, math.nan, math.nan)]
@@ -619,9 +631,9 @@ FALL = "buf_8 A fall to X fall"
 
 
 def chart_results():
-    # Driver pin: ngspice 100 ps, the methods 5%, 1% and 2% late. Far end: ngspice 200 ps, the lookup 10%
-    # early and dmp_ceff_elmore 3% late, neither with a delay at 10 R_drv, and arnoldi with none at all.
-    # The points are out of order in R.
+    # Driver pin: ngspice 100 ps, the methods 5%, 1%, 2% and 4% late. Far end: ngspice 200 ps, the lookup 10%
+    # early, dmp_ceff_elmore 3% late and the driver model 1% early, none with a delay at 10 R_drv, and
+    # arnoldi with none at all. The points are out of order in R.
     points = [SweepPoint(ARC, 0.5, 0.4, 50e-15, "lumped", 0.0, 0.0, 800.0, driver_delay=100 * PS),
               SweepPoint(FALL, 0.5, 0.4, 50e-15, "lumped", 0.0, 0.0, 900.0, driver_delay=90 * PS)]
     table = [{}, {}]
@@ -629,7 +641,7 @@ def chart_results():
         for multiple in (10.0, 0.1, 1.0):
             points.append(SweepPoint(ARC, 0.5, 0.4, 50e-15, shape, multiple, 800.0 * multiple, 800.0))
             figures = {"ngspice": {("driver", "delay"): 100 * PS, ("far", "delay"): 200 * PS}}
-            for method, driver, far in zip(CHARTED_METHODS, (105, 101, 102), (180, 206, None)):
+            for method, driver, far in zip(CHARTED_METHODS, (105, 101, 102, 104), (180, 206, None, 198), strict=True):
                 far = None if far is None or multiple == 10.0 else far * PS
                 figures[method] = {("driver", "delay"): driver * PS, ("far", "delay"): far}
             table.append(figures)
@@ -662,12 +674,14 @@ def test_chart_has_a_driver_pin_and_a_far_end_panel_with_every_method_on_both_sh
         for axis in (driver, far):
             assert len(data_lines(axis)) == 2 * len(CHARTED_METHODS)
             assert all(list(line.get_xdata()) == [0.1, 1.0, 10.0] for line in data_lines(axis))
-        lookup, elmore, arnoldi = data_lines(far)[3:]
+        lookup, elmore, arnoldi, model = data_lines(far)[len(CHARTED_METHODS):]
         assert lookup.get_linestyle() == "-"
         assert list(lookup.get_ydata()) == pytest.approx([-10.0, -10.0, math.nan], nan_ok=True)
         assert list(elmore.get_ydata()) == pytest.approx([3.0, 3.0, math.nan], nan_ok=True)
         assert all(math.isnan(value) for value in arnoldi.get_ydata())
+        assert list(model.get_ydata()) == pytest.approx([-1.0, -1.0, math.nan], nan_ok=True)
         assert list(data_lines(driver)[0].get_ydata()) == pytest.approx([5.0, 5.0, 5.0])
+        assert list(data_lines(driver)[3].get_ydata()) == pytest.approx([4.0, 4.0, 4.0])
     finally:
         pyplot.close(figure)
 
@@ -708,3 +722,86 @@ def test_chart_of_a_cell_outside_the_run_fails():
 def test_chart_without_the_knee_of_a_shape_fails():
     with pytest.raises(StudyError, match="no knee of the ladder at buf_8 A rise to X rise, slew 0.5 and share 0.4"):
         chart_figure(chart_results(), "buf_8", CHART_KNEES[:1])
+
+
+def test_charted_methods_hold_the_driver_model_on_our_tables_beside_the_calculators():
+    assert CHARTED_METHODS == ("lookup own", "dmp_ceff_elmore own", "arnoldi own", "driver own")
+    assert set(CHARTED_METHODS) <= set(METHODS)
+
+
+# REPORT
+
+def report_results():
+    """One arc at one slew: lumped, a pi at 0.5 and 2 R_drv, and a routed net with its lumped point.
+
+    Every method is 2% late on the pi at the driver pin and 4% early at the far end, except the driver
+    model on our tables, which is 1% late everywhere, and at the routed net 3% late at the far end."""
+    points = [SweepPoint(ARC, 0.5, 0.4, 50e-15, "lumped", 0.0, 0.0, 800.0, driver_delay=100 * PS,
+                         driver_slew=50 * PS, far_delay=100 * PS, far_slew=50 * PS),
+              SweepPoint(ARC, 0.5, 0.4, 50e-15, "pi", 0.5, 400.0, 800.0, driver_delay=101 * PS,
+                         driver_slew=52 * PS, far_delay=120 * PS, far_slew=60 * PS),
+              SweepPoint(ARC, 0.5, 0.4, 50e-15, "pi", 2.0, 1600.0, 800.0, driver_delay=90 * PS,
+                         driver_slew=45 * PS, far_delay=180 * PS, far_slew=90 * PS),
+              SweepPoint(ARC, 0.5, 0.1, 12e-15, "lumped", 0.0, 0.0, 800.0, driver_delay=60 * PS,
+                         driver_slew=30 * PS, far_delay=60 * PS, far_slew=30 * PS, net_name="net299"),
+              SweepPoint(ARC, 0.5, 0.1, 12e-15, "routed", 0.1, 80.0, 800.0, driver_delay=61 * PS,
+                         driver_slew=31 * PS, far_delay=62 * PS, far_slew=32 * PS, net_name="net299")]
+    table = []
+    for point in points:
+        reference = {(pin, quantity): getattr(point, f"{pin}_{quantity}") for pin in PINS for quantity in QUANTITIES}
+        row = {"ngspice": dict(reference)}
+        for method in METHODS:
+            row[method] = {key: value * (1.02 if key[0] == "driver" else 0.96) for key, value in reference.items()}
+        row["driver own"] = {key: value * 1.01 for key, value in reference.items()}
+        if point.shape == "routed":
+            row["driver own"][("far", "delay")] = reference[("far", "delay")] * 1.03
+        table.append(row)
+    return Results("study-1", "tt_025C_1v80", points, table, {"ngspice_points": 5, "ngspice_runs": 2,
+                                                                "cpu_seconds": 1.0, "sta_sessions": 12,
+                                                                "sta_wall_seconds": 2.0, "driver_nets": 10,
+                                                                "driver_wall_seconds": 0.5, "wall_seconds": 9.0},
+                   [], 1)
+
+
+def report_text():
+    results = report_results()
+    return report(results, errors(results), knees(results), [], {}, "study")
+
+
+def test_report_has_the_driver_model_in_every_band_table_and_its_histograms():
+    text = report_text()
+
+    for method in ("driver kit", "driver own"):
+        for pin in PINS:
+            assert f"![{method}, {pin}](study/{method.replace(' ', '_')}_{pin}.png)" in text
+        for quantity in QUANTITIES:
+            for name in BANDS:
+                assert text.count(f"| {method} | {quantity} | {name} | ") == 2
+    assert "| driver own | delay | R above R_drv | 1 | 0 | 1.00% | +1.00% |" in text
+    assert "| band | lookup kit | lookup own | dmp_ceff_elmore kit | dmp_ceff_elmore own | driver kit | driver own |" \
+        in text
+    assert "The driver model timed 10 nets in 0 s." in text
+
+
+def test_report_findings_give_the_driver_model_beside_the_lookup_and_dmp_ceff_elmore():
+    text = report_text()
+
+    assert ("- The driver model misses the driver-pin delay in the same band by a median of 2.00% on the kit's "
+            "tables and 1.00% on ours, and the far-end delay by 4.00% and 1.00%.") in text
+    assert "worst far-end delay above the driver resistance is +1.00% for the driver model and -4.00% for" in text
+    assert "On the routed nets the worst far-end delay on our tables is +3.00% for the driver model and -4.00%" in text
+
+
+def test_report_gives_the_worst_of_every_method_over_the_routed_nets():
+    text = report_text()
+
+    assert "| driver own | +1.00% (net299) | +1.00% (net299) | +3.00% (net299) | +1.00% (net299) |" in text
+    assert "| arnoldi own | +2.00% (net299) | +2.00% (net299) | -4.00% (net299) | -4.00% (net299) |" in text
+    assert "| net299 | buf_8 |" in text
+
+
+def test_report_links_one_chart_a_cell():
+    text = report_text()
+
+    assert "![buf_8](study/buf_8_against_r.png)" in text
+    assert "`arnoldi own` and `driver own` against R / R_drv" in text
