@@ -538,7 +538,7 @@ class Sweep:
         try:
             return _driver_figures(self.driver_job(library, index))
         except driver.DriverError as error:
-            raise SweepError(f"driver model on {library} tables at {describe_point(self.points[index])}: "
+            raise SweepError(f"driver model on {library} tables at {point_text(self.points[index])}: "
                              f"{error}") from None
 
     def run_driver(self):
@@ -557,7 +557,7 @@ class Sweep:
         failures = []
         for (library, index), (figures, error) in zip(keys, outcomes):
             if error:
-                failures.append(f"{library} tables at {describe_point(self.points[index])}: {error}")
+                failures.append(f"{library} tables at {point_text(self.points[index])}: {error}")
                 continue
             self.driven[(library, index)] = figures
         if failures:
@@ -613,9 +613,13 @@ def _driver_figures_safe(job):
         return None, str(error)
 
 
-def describe_point(point):
+def point_text(point):
     return (f"{point.arc} at slew {point.slew:.5g}, {point.capacitance * 1e15:.4g} fF, {point.shape} "
-            f"{point.resistance:.5g} ohm: {point.error}")
+            f"{point.resistance:.5g} ohm")
+
+
+def describe_point(point):
+    return f"{point_text(point)}: {point.error}"
 
 
 # WORKERS

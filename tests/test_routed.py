@@ -8,8 +8,8 @@ import pytest
 from ipolate.nets import FAR
 from ipolate.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
                             read_spef, select, study_case, tree, write_fixture)
-from ipolate.study import Knee
-from ipolate.study_report import COMPARED_METHODS, routed_lines, routed_rows
+from ipolate.study import METHODS, PINS, QUANTITIES, Knee
+from ipolate.study_report import COMPARED_METHODS, routed_lines, routed_rows, routed_worst_lines
 from ipolate.sweep import SweepPoint
 
 TESTS = Path(__file__).parent
@@ -415,19 +415,23 @@ def point(shape, slew, driver_delay, driver_slew, multiple=0.0, far_delay=math.n
 
 
 def far_delays(*values):
-    return {method: {("far", "delay"): None if value is None else value * PS}
-            for method, value in zip(COMPARED_METHODS, values)}
+    """The far-end delay of each compared method, and no other figure of any method."""
+    figures = {method: {(pin, quantity): None for pin in PINS for quantity in QUANTITIES} for method in METHODS}
+    for method, value in zip(COMPARED_METHODS, values, strict=True):
+        figures[method][("far", "delay")] = None if value is None else value * PS
+    return figures
 
 
 # Slew 0.1: departures 10 / 5 = 2.0 in delay and 1 / 2 = 0.5 in slew, wire 150 - 110 = 40 ps.
 # Slew 0.5: departures 3 / 10 = 0.3 and 6 / 4 = 1.5, wire 260 - 203 = 57 ps.
-# Far-end errors against 150 ps: -10%, +2%, +1%, -3%; against 260 ps: +5%, -20%, +4%, +2%.
+# Far-end errors against 150 ps: -10%, +2%, +1%, -3%, -0.5%, +0.4%; against 260 ps: +5%, -20%, +4%, +2%,
+# +1%, -0.2%.
 def places(dmp_own_second=265.2):
     return [
         (point("lumped", 0.1, 100.0, 40.0), point("routed", 0.1, 110.0, 41.0, 0.5, 150.0),
-         far_delays(135.0, 153.0, 151.5, 145.5)),
+         far_delays(135.0, 153.0, 151.5, 145.5, 149.25, 150.6)),
         (point("lumped", 0.5, 200.0, 80.0), point("routed", 0.5, 203.0, 86.0, 0.8, 260.0),
-         far_delays(273.0, 208.0, 270.4, dmp_own_second)),
+         far_delays(273.0, 208.0, 270.4, dmp_own_second, 262.6, 259.48)),
     ]
 
 
@@ -451,7 +455,7 @@ def test_routed_row_takes_the_largest_over_the_points(order):
 @pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
 def test_routed_row_keeps_the_far_end_error_of_largest_size(order):
     (row,) = routed_rows(results(places()[::order]))
-    assert [row.worst[method] for method in COMPARED_METHODS] == close([-0.10, -0.20, 0.04, -0.03])
+    assert [row.worst[method] for method in COMPARED_METHODS] == close([-0.10, -0.20, 0.04, -0.03, 0.01, 0.004])
 
 
 @pytest.mark.parametrize("order", [
@@ -471,7 +475,19 @@ def test_routed_lines_give_a_row_with_the_cells_least_knee():
 
     assert [cell.strip() for cell in rows[0].strip("|").split("|")] == [
         "result", "buf_8", "10.00", "500.0", "0.8", "0.3", "2.000", "57.00", "-10.00%", "-20.00%", "+4.00%",
-        "-3.00%"]
+        "-3.00%", "+1.00%", "+0.40%"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
+def test_routed_worst_gives_every_method_and_counts_the_points_without_a_figure(order):
+    lines = routed_worst_lines(results(places()[::order]))
+    assert lines[2] == "| method | driver-pin delay | driver-pin slew | far-end delay | far-end slew |"
+    rows = {line.split(" | ")[0].removeprefix("| "): line for line in lines[4:-1]}
+
+    assert list(rows) == list(METHODS)
+    assert rows["driver own"] == "| driver own | n/a, 2 no delay | n/a, 2 no delay | +0.40% (result) | n/a, 2 no delay |"
+    assert rows["driver kit"].split(" | ")[3] == "+1.00% (result)"
+    assert rows["arnoldi own"].count("n/a, 2 no delay") == 4
 
 
 def test_routed_lines_are_empty_without_routed_points():

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ipolate import decks, nets
+from ipolate import decks, driver, nets
+from ipolate.driver import ArcTables, DriverError, drive
 from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_cell, read_header, timing_arcs
 from ipolate.liberty.write import write_library
@@ -306,6 +307,81 @@ def test_sample_selection_gives_only_its_arcs():
     assert {(arc.cell, arc.related_pin, arc.input_edge) for arc in found} == set(SAMPLE.arcs)
     assert sorted(arc.name for arc in found) == ["buf_8 A rise to X rise", "xnor2_1 B fall to Y fall",
                                                  "xnor2_1 B fall to Y rise"]
+
+
+# DRIVER MODEL
+
+def xnor2_1_sweep(routed=()):
+    return Sweep(["xnor2_1"], selection=Selection(arcs=((CELL, "B", "fall"),)), routed=routed)
+
+
+def arc_tables(run, arc, library):
+    return ArcTables.of(arc.tables[(library, "delay")], arc.tables[(library, "slew")], arc.output_edge, run.header)
+
+
+@needs_netlists
+@needs_library
+@pytest.mark.parametrize("library", ["kit", "own"])
+def test_driver_model_on_a_swept_ladder_is_drive_called_directly(library):
+    run = xnor2_1_sweep()
+    arc = next(iter(run.arcs.values()))
+    lumped = run.lumped_points(arc)[0]
+    (point,) = [point for point in run.resistance_points(arc, lumped.slew, lumped.share, lumped.state)
+                if point.shape == "ladder" and point.multiple == pytest.approx(6.03, rel=1e-3)]
+    run.points = [lumped, point]
+    expected = drive(arc_tables(run, arc, library), point.slew * run.time_unit, point.net).figures()
+
+    assert expected[("far", "delay")] > expected[("driver", "delay")]
+    assert run.values(1)[f"driver {library}"] == expected
+    run.workers = 2
+    run.run_driver()
+    assert run.driven[(library, 1)] == expected
+    assert run.values(1)[f"driver {library}"] == expected
+    assert run.cost["driver_nets"] == 4
+
+
+@needs_netlists
+@needs_library
+def test_driver_model_on_a_routed_net_is_taken_at_the_far_sink_of_ngspice():
+    from ipolate.study import ROUTED_FIXTURE, routed_cases
+    cases = [case for case in routed_cases(REPO / ROUTED_FIXTURE, CORNER) if case.cell == CELL]
+    case = max(cases, key=lambda case: (case.sinks, case.name))
+    assert case.sinks > 1
+    run = xnor2_1_sweep([case])
+    arc = run.routed_arcs(case)[0]
+    lumped = run.lumped_points(arc, [case.net.total_capacitance], case.name)[0]
+    run.points = [lumped, run.routed_point(case, lumped)]
+    model = drive(arc_tables(run, arc, "own"), lumped.slew * run.time_unit, case.net, case.sink_nodes)
+
+    assert run.values(1)["driver own"] == {
+        ("driver", "delay"): model.pins[driver.DRIVER_PIN].delay, ("driver", "slew"): model.pins[driver.DRIVER_PIN].slew,
+        ("far", "delay"): model.pins[case.far_sink].delay, ("far", "slew"): model.pins[case.far_sink].slew}
+    assert run.values(0)["driver own"] == drive(arc_tables(run, arc, "own"), lumped.slew * run.time_unit,
+                                                 lumped.net).figures()
+
+
+@needs_netlists
+@needs_library
+def test_a_driver_model_failure_leaves_the_sweep_without_a_result(monkeypatch):
+    run = xnor2_1_sweep()
+    arc = next(iter(run.arcs.values()))
+    lumped = run.lumped_points(arc)[0]
+    run.points = [lumped] + run.resistance_points(arc, lumped.slew, lumped.share, lumped.state)[:2]
+    run.workers = 1
+
+    def refused(tables, slew, net, sinks=None):
+        if net.resistors and any(value > 0.0 for _, _, value in net.resistors):
+            raise DriverError("the net's settled voltages are off")
+        return drive(tables, slew, net, sinks)
+
+    monkeypatch.setattr(driver, "drive", refused)
+    with pytest.raises(SweepError, match="the driver model failed at 4 points, so the sweep has no result: kit "
+                                         "tables at xnor2_1 B fall to Y"):
+        run.run_driver()
+    with pytest.raises(SweepError, match="driver model on kit tables at xnor2_1 B fall to Y rise at slew 0.034996, "
+                                         "6.815 fF, pi 749.39 ohm: the net's settled voltages are off"):
+        run.values(1)
+    assert run.values(0)["driver own"][("far", "delay")] > 0.0
 
 
 # NET DECKS
