@@ -83,7 +83,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
        Ceff, and Ceff serves only to fit the source (study note, Driver model).
      - ``tests/test_review_cases.py::test_case_1_ceff_at_the_delay_threshold_gives_a_short_slew``;
        ``tests/test_driver.py::test_case_1_model_slew_against_ngspice_of_the_linear_circuit`` (311.497
-       against 311.499 ps). The study does not run the model yet (``release2:driver-model``).
+       against 311.499 ps). The study runs the model on every swept and routed net (study note,
+       Findings).
    * - No gate sees the resistance in a written SPEF, so a 2 kohm resistor written as 2 ohm would pass
        every gate.
      - high

@@ -1,11 +1,11 @@
 Delay study
 ===========
 
-The study compares three ways of finding a driver's delay and slew on a net: our own bilinear lookup in
-a Liberty table, OpenSTA on the net as SPEF, and ngspice with the extracted cell driving the same
-network. The first sections cover the lookup, the SPEF and the check that ties the lookup to
-``report_dcalc`` on purely capacitive loads. The RC sweep that sets all three against each other
-follows.
+The study compares ways of finding a driver's delay and slew on a net: our own bilinear lookup in a
+Liberty table, OpenSTA on the net as SPEF, our effective-capacitance driver model, and ngspice with the
+extracted cell driving the same network. The first sections cover the lookup, the SPEF and the check
+that ties the lookup to ``report_dcalc`` on purely capacitive loads. The RC sweep that sets them against
+each other follows, and the driver model is described last.
 
 Tables
 ------
@@ -173,6 +173,18 @@ figures are used for every calculator and the differences are counted in the rep
 ``report_checks`` finds no path has no figure for that method. Such points are counted by method and
 band in the report and in the titles of the histograms. Any warning fails the session.
 
+Driver model in the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver model of the last section is the fourth method. At every point of the sweep and of the
+routed nets it is run on the arc's tables from our Liberty and from the kit's (``driver own`` and
+``driver kit``), at the point's input slew and on the net that ngspice simulates. A swept net is timed at
+its far end. A routed net is timed at every sink, and the figure compared is that of the sink that
+ngspice and OpenSTA take as the far end. The model does not depend on the side state, so it runs once a
+point after ngspice has chosen the state, spread over the workers (11600 nets in 125 s on 4 workers in
+run ``20261221-18c20a5-study-1``). A net that the model refuses stops the sweep with the point named,
+and no figure is given a default.
+
 Results
 ~~~~~~~
 
@@ -180,10 +192,15 @@ Each method's delay and slew at the driver pin and at the far end are compared w
 pin, as a relative error. The lookup has no wire, so its far-end figure is its driver-pin figure. The
 errors are split into three bands: R = 0, which is the table's own offset, R up to the driver resistance,
 and R above it. ``reports/study.md`` gives the median size and the worst of each band with the count of
-points and the largest difference in ps, the median signed driver-pin delay error of the lookup and of
-``dmp_ceff_elmore`` on the kit's tables and ours (the R = 0 row on our tables is our table's offset, so
-the growth across the bands is the lumped load's share), and one histogram a method and pin in
-``reports/study/``.
+points and the largest difference in ps, the median signed driver-pin delay error of the lookup, of
+``dmp_ceff_elmore`` and of the driver model on the kit's tables and ours (the R = 0 row on our tables is
+our table's offset, so the growth across the bands is the lumped load's share), and one histogram a
+method and pin in ``reports/study/``.
+
+One chart a cell sets the driver-pin and far-end delay error of the lookup, ``dmp_ceff_elmore``,
+``arnoldi`` and the driver model, all on our tables, against R over the driver resistance. It is drawn
+at the cell's slowest arc, the slower input slew and 40% of ``max_capacitance``, on the pi and the
+ladder, with each shape's knee marked. The error axis is linear within 10% and logarithmic beyond.
 
 The knee is taken on ngspice alone. At each arc, slew, capacitance and shape, the departure of the
 driver-pin delay or slew on the RC net from the lumped load is divided by 5% of the lumped value or
@@ -203,7 +220,8 @@ capacitance is grounded at the net's own node. The routed SPEF carries no pin ca
 ``capacitance`` from the kit's Liberty is added at its node before the net is simulated, looked up or
 written as SPEF. The resistors are ordered from the driver pin outwards, a loop fails, and the far end
 is the sink with the largest Elmore delay. ``make study`` runs every arc of the driving cell at both
-slews into each net, with the same methods, and reports the nets apart from the sweep's bands. A routed
+slews into each net, with the same methods, and reports the nets apart from the sweep's bands: each
+net's worst far-end delay error, and each method's worst at both pins over every net. A routed
 net's share is its total capacitance over the driving pin's ``max_capacitance``.
 
 ``ipolate routed`` refuses the whole SPEF before it writes when any net has no driving pin or more than
@@ -214,7 +232,7 @@ committed fixture as it was.
 Findings
 ~~~~~~~~
 
-The figures below are from run ``20261220-00322a0-study-1``, whose report is ``reports/study.md``. It
+The figures below are from run ``20261221-18c20a5-study-1``, whose report is ``reports/study.md``. It
 read the library of run ``20261220-7199925-library-1``, whose output limits stop at the default slew, so
 buf_8 was swept to 80% of 1.131 pF where the earlier study (run ``20261220-b955a4a-study-1``) went to 4 pF.
 
@@ -228,6 +246,20 @@ buf_8 was swept to 80% of 1.131 pF where the earlier study (run ``20261220-b955a
   most of the error below the driver resistance is the table's own offset.
 - None of the 11 routed gcd nets departs from its lumped load by the knee limit. The largest departure
   is 0.39 of it, on net370 (buf_8, 140 ohm to the far end, 21 fF).
+- Above the driver resistance the driver model on our tables comes closest in driver-pin delay, a
+  median of 1.8% against 3.0% for ``dmp_ceff_elmore`` and 2.5% for ``arnoldi``. Its worst is +53.1%
+  (nand3b_1 B rising to Y falling, ladder at 20 driver resistances, 80% of ``max_capacitance``) where ``dmp_ceff_elmore`` reaches +198.8%. On the kit's tables the medians are 7.5% and 8.2%.
+- In the same band its slews and far end are worse than OpenSTA's. On our tables the driver-pin slew
+  misses by a median of 39.9% (``dmp_ceff_elmore`` 4.4%, ``arnoldi`` 13.4%), the far-end delay by 7.3%
+  (1.5% and 3.5%) and the far-end slew by 19.8% (6.1% and 9.8%). The worst are late and slow: far-end
+  delay +26.8% (o21ai_4 B1 rising to Y falling, ladder at 6.03 driver resistances, 40% of
+  ``max_capacitance``) and driver-pin slew +366% (the same arc at 11 driver resistances and 80%).
+- Up to the driver resistance the model is 0.57% from ngspice in driver-pin delay and 0.42% in far-end
+  delay at the median on our tables, but its slews miss by 5.3% where ``dmp_ceff_elmore`` misses by
+  2.9% at the driver pin and 2.2% at the far end.
+- On the routed nets, none above 0.37 driver resistances, the model's worst far-end delay on our tables
+  is -1.82% (net370), beside -1.73% for ``dmp_ceff_elmore`` and -1.66% for ``arnoldi``. Its worst
+  driver-pin slew there is +8.94%, against -4.90% and +3.27%.
 
 Second-review case 2
 ~~~~~~~~~~~~~~~~~~~~
@@ -239,16 +271,18 @@ and the far-end slew between the larger of the driver-pin slew and the pole's ow
 the pole) and their sum. The bounds are applied to ngspice and to ``dmp_ceff_elmore`` on both libraries,
 each from its own driver-pin figures, and a factor of 2 in R or C moves the figures out of them. A second
 calculation passes ngspice's own driver-pin waveform through the pole, exactly for each straight segment
-between samples, and must give ngspice's far-end delay and slew within 1%. The other calculators are
-shown beside them. ``dmp_ceff_two_pole`` gives the Elmore delay itself as the wire delay and no slew
-degradation along the wire.
+between samples, and must give ngspice's far-end delay and slew within 1%. The other calculators and
+the driver model are shown beside them. ``dmp_ceff_two_pole`` gives the Elmore delay itself as the wire
+delay and no slew degradation along the wire. The driver model's wire delay, 108.0 ps on our tables and
+110.9 ps on the kit's in run ``20261221-18c20a5-study-1``, lies above the pole, where ngspice gives
+96.1 ps. Its far-end slew lies within the bounds.
 
 CI sample
 ~~~~~~~~~
 
 ``make study-sample`` runs buf_8 A rising and both xnor2_1 B falling arcs, at both slews, 40% of
 ``max_capacitance``, the pi and ladder shapes and R of 0 and 0.2, 1 and 5 times the driver resistance (42
-points), with every method. Every figure must lie within 1% or 0.5 ps, the larger, of
+points), with every method, the driver model on both libraries included. Every figure must lie within 1% or 0.5 ps, the larger, of
 ``reports/study_sample.csv``, which ``ipolate study --sample --write-sample`` wrote from the run named in
 its first line. Second-review case 2 is run and checked with it. The committed figures are read before
 the sweep starts, and every row must name a point, method, pin and quantity that the sample measures, so
