@@ -313,3 +313,16 @@ not built yet says so, and that part stands on ``signoff/pending``.
        ``test_a_missed_sample_cell_loses_its_rebuilt_table``, with the test patch
        ``tests/cases/force_miss_nand3b_1.patch`` in a copy; ``tests/test_publish.py`` and
        ``tests/test_report.py``.
+   * - The effective capacitance cannot fall below the pi's near capacitance. buf_8 A rising (47.3 ps)
+       into a ten-section ladder of 4 pF at 20 driver resistances (18.9 kohm) gives 75.3 ps at the driver
+       pin in ngspice, where the near capacitance of 515.8 fF lumped gives 550.6 ps, and the study's
+       ``dmp_ceff_elmore`` was +681% there.
+     - high
+     - Every figure of the driver model comes from the whole net driven by its fitted source, and the
+       gate covers every pin the model claims. A current-source driver model is the planned way to pass.
+       The ladder stays a test case, and the gate on random RC trees is not built yet, so
+       ``release2:driver-model`` stays on ``signoff/pending``.
+     - ``tests/test_driver.py::test_finding_24_driver_pin_of_a_shielded_ladder``, an expected failure:
+       the model gives 216.3 ps against 75.44 ps from ngspice (+187%), with its effective capacitance of
+       529.7 fF just above the near capacitance. The study's figures of the model are in run
+       ``20261221-18c20a5-study-1``.
