@@ -17,6 +17,8 @@ The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other cor
 
 The library holds the six cells of `[library]` in `signoff/ipolate.limits.toml` (a2111o_1, mux2i_2, o21ai_4, xnor2_1, nand3b_1 and buf_8) and three companions, inv_1, nand2_1 and nor2_1, which are `[[cell]]` entries in `signoff/ipolate.toml`. ABC cannot map a design with the six cells alone because they hold no inverter, so the companions are characterised by the same code and judged by the same checks. A `[[cell]]` entry needs only its name, and takes the netlist of `[library]`. The delay study and `ipolate routed` cover the six cells only.
 
+The library is written at tt_025C_1v80 and tt_100C_1v80, where signoff's kit median is 7.60% and 7.16%. At ss_100C_1v60 (15.13%) and ff_n40C_1v95 (17.08%) it misses the 10% bar, so those corners are left out and stand on `signoff/pending` with each cell's median (library runs `20261221-c2b9b3a-library-1` to `-4`, with mux2i_2 and nor2_1 at the two tt corners from runs `20261221-85ce253-library-1` and `-2`). `reports/kit_consistency.md` shows that the kit's own SPICE netlist moves from its tables by 11 to 14 points at those two corners.
+
 Each cell has its own file under `liberty/CORNER/`, with the kit header's units, thresholds, derate, operating conditions, driver waveform and `default_max_transition`. Every timing group and table of one output and related pin shares one index. The pin limits come from our own tables (see `doc/method.rst`).
 
 The files hold no power data, neither `internal_power` nor `leakage_power`. OpenSTA's `report_power` then reports zero internal and leakage power with no warning, so its total is the switching power of the nets alone (4.050 µW against 6.791 µW with the kit's library for buf_8 into 50 fF, `tests/test_power.py`). Power from these files must not be used.
@@ -88,7 +90,7 @@ A command that fails, on bad input or because a tool failed, exits 2 with one li
 | share of CPU spent loading models | 57.3% | 2.3% | 48.5% | 2.8% |
 | parallel efficiency | 64.3% | 81.1% | 93.0% | 95.3% |
 
-The shared index adds 16% to the sample's points, and the corner model file takes the loading share from about half the CPU to under 3%. The full library at tt_025C_1v80 (12,468 points) took 100 s on 8 workers in run `20261220-7199925-library-1`, against 168 s for 11,016 points in run `20261220-923a6a6-library-1`. The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 205 s on 7 workers, 0.207 CPU seconds a point (run `20261220-00322a0-study-1`), against 478 s on 8 workers and 0.595 CPU seconds a point before (run `20261220-b955a4a-study-1`).
+The shared index adds 16% to the sample's points, and the corner model file takes the loading share from about half the CPU to under 3%. The full library at tt_025C_1v80 (12,468 points) took 100 s on 8 workers in run `20261220-7199925-library-1`, against 168 s for 11,016 points in run `20261220-923a6a6-library-1`. The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 205 s on 7 workers, 0.207 CPU seconds a point (run `20261220-00322a0-study-1`), against 478 s on 8 workers and 0.595 CPU seconds a point before (run `20261220-b955a4a-study-1`). With the driver model as its fourth method, the study took 519 s on 4 workers, 125 s of it in the model on 11,600 nets (run `20261221-18c20a5-study-1`). The library at all four corners took 23.7 minutes on 4 workers (runs `20261221-c2b9b3a-library-1` to `-4`, 78,530 points), ss_100C_1v60 and ff_n40C_1v95 being the costliest.
 
 ## Method
 
