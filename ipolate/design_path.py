@@ -4,7 +4,7 @@ import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import nets, runs, sweep
+from . import nets, runs, sta, sweep
 from .arcs import arc_groups, parse_function
 from .corner_models import ensure
 from .decks import fill, pwl_text
@@ -339,26 +339,11 @@ def worst_path(paths):
     return worst
 
 
-class _Lines:
-    def __init__(self, text):
-        self.lines = text.splitlines()
-        self.index = 0
-
+class _Lines(sta._Lines):
     def fail(self, problem):
         where = f"line {self.index + 1}" if self.index < len(self.lines) else "the end"
         shown = f": {self.lines[self.index].strip()}" if self.index < len(self.lines) else ""
         raise DesignPathError(f"OpenSTA {where}: {problem}{shown}")
-
-    def peek(self):
-        return self.lines[self.index] if self.index < len(self.lines) else None
-
-    def take(self, pattern, what):
-        line = self.peek()
-        match = pattern.match(line) if line is not None else None
-        if match is None:
-            self.fail(f"expected {what}")
-        self.index += 1
-        return match
 
     def blanks(self):
         while self.peek() == "":

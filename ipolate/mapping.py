@@ -6,7 +6,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import runs
+from . import runs, sta
 from .kit import Corner
 from .liberty.merge import MERGED, corner_files, write_merged
 from .liberty.read import LibertyError, read_library
@@ -164,10 +164,9 @@ def library_cells(path):
 
 # YOSYS OUTPUT
 
-class _Lines:
+class _Lines(sta._Lines):
     def __init__(self, text, what):
-        self.lines = text.splitlines()
-        self.index = 0
+        super().__init__(text)
         self.what = what
 
     def fail(self, problem):
@@ -175,20 +174,6 @@ class _Lines:
             raise MappingError(f"{self.what} line {self.index + 1}: {problem}: {self.lines[self.index].strip()!r}")
         raise MappingError(f"{self.what} ends early: {problem}")
 
-    def peek(self):
-        return self.lines[self.index] if self.index < len(self.lines) else None
-
-    def take(self, pattern, what):
-        line = self.peek()
-        match = pattern.match(line) if line is not None else None
-        if match is None:
-            self.fail(f"expected {what}")
-        self.index += 1
-        return match
-
-    def skip_blank(self):
-        while self.peek() is not None and not self.peek().strip():
-            self.index += 1
 
     def rest(self, pattern=re.compile(r"^\s*$")):
         while self.peek() is not None:

@@ -125,6 +125,10 @@ class _Lines:
     def numbers(self, pattern, what):
         return tuple(float(value) for value in self.take(pattern, what).groups())
 
+    def skip_blank(self):
+        while self.peek() is not None and not self.peek().strip():
+            self.index += 1
+
 
 def _printed_table(lines):
     row_variable, row_value = lines.take(_ROW_AXIS, "the row axis of a table").groups()
