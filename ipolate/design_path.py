@@ -31,16 +31,12 @@ SDF_NAME = "design.sdf"
 INPUT_NODE = "p0"
 
 # OpenSTA session lines
-_NUMBER = r"(-?\d+\.\d+)"
+_NUMBER = sta._NUMBER
 _REQUEST = re.compile(r"^ipolate_request (\d+)$")
 _START = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
 _END = re.compile(r"^Endpoint: (\S+) \((.+)\)$")
-_GROUP = re.compile(r"^Path Group: unconstrained$")
-_TYPE = re.compile(r"^Path Type: max$")
-_HEADING = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
-_DASHES = re.compile(r"^-+$")
-_EXTERNAL = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER} ([v^]) input external delay$")
-_POINT = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} ([v^]) (\S+) \((.+)\)$")
+_DASHES = sta._DASHES
+_POINT = sta._POINT
 _ARRIVAL = re.compile(rf"^\s+{_NUMBER}\s+data arrival time$")
 _UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)$")
 _EDGES = {"^": "rise", "v": "fall"}
@@ -359,12 +355,7 @@ def _path_block(lines):
     if start_kind != "input port" or end_kind != "output port":
         lines.index -= 1
         lines.fail(f"the path runs from a {start_kind} to a {end_kind}, not from an input to an output port")
-    lines.take(_GROUP, "Path Group: unconstrained")
-    lines.take(_TYPE, "Path Type: max")
-    lines.take(re.compile(r"^$"), "a blank line")
-    lines.take(_HEADING, "the column heading")
-    lines.take(_DASHES, "a dashed rule")
-    lines.take(_EXTERNAL, "input external delay")
+    sta.path_head(lines)
     points = []
     while lines.peek() is not None and _POINT.match(lines.peek()):
         slew, _, time, edge, name, kind = lines.take(_POINT, "a path point").groups()

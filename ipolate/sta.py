@@ -48,6 +48,7 @@ _GROUP = re.compile(r"^Path Group: unconstrained$")
 _PATH_TYPE = re.compile(r"^Path Type: max$")
 _HEADING = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
 _DASHES = re.compile(r"^-+$")
+_BLANK = re.compile(r"^$")
 _EXTERNAL = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER} ([v^]) input external delay$")
 _POINT = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} ([v^]) (\S+) \((.+)\)$")
 _ARRIVAL = re.compile(rf"^\s+{_NUMBER}\s+data arrival time$")
@@ -128,6 +129,16 @@ class _Lines:
     def skip_blank(self):
         while self.peek() is not None and not self.peek().strip():
             self.index += 1
+
+
+def path_head(lines):
+    """The lines of a report_checks path from its group to the input's external delay, which is returned."""
+    lines.take(_GROUP, "Path Group: unconstrained")
+    lines.take(_PATH_TYPE, "Path Type: max")
+    lines.take(_BLANK, "a blank line after Path Type")
+    lines.take(_HEADING, "the column heading")
+    lines.take(_DASHES, "a dashed rule")
+    return lines.take(_EXTERNAL, "input external delay")
 
 
 def _printed_table(lines):
@@ -360,12 +371,7 @@ def _path(lines, key, input_port, output_port, instance, output_pin):
         lines.fail(f"request {key}: path does not start at {input_port}")
     if lines.take(_END, "Endpoint").group(1) != output_port:
         lines.fail(f"request {key}: path does not end at {output_port}")
-    lines.take(_GROUP, "Path Group: unconstrained")
-    lines.take(_PATH_TYPE, "Path Type: max")
-    lines.take(re.compile(r"^$"), "a blank line after Path Type")
-    lines.take(_HEADING, "the column heading")
-    lines.take(_DASHES, "a dashed rule")
-    lines.take(_EXTERNAL, "input external delay")
+    path_head(lines)
     points = {}
     while lines.peek() is not None and _POINT.match(lines.peek()):
         slew, _, arrival, edge, name, kind = lines.take(_POINT, "a path point").groups()
