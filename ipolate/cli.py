@@ -4,129 +4,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterise, publish, report, runs
-from .corner_models import FOLDER, ensure
+from . import publish, runs
+from .characterise import characterisation, report
+from .characterise.corner_models import FOLDER, ensure
+from .config import (SAMPLE_CORNER, ConfigError, Parser, corner_tables, corners_with_lib, listed_cells, listed_corners,
+                     load_config, read_listing, sample_plan, study_cells, workers, written_corners)
 from .kit import Kit
 from .liberty.merge import MERGED, corner_files, write_merged
 from .project import CONFIG, checkout, refusal
 
-SAMPLE_CORNER = "tt_025C_1v80"
-SAMPLE_CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3b_1"]     # at SAMPLE_CORNER
-SAMPLE_CELLS_ELSEWHERE = ["sky130_fd_sc_hd__buf_8"]                         # at every other written corner
 GENERATOR = "ipolate, tables and capacitances from ngspice on Magic-extracted netlists"
-
-
-# CONFIGURATION
-
-class ConfigError(ValueError):
-    pass
-
-
-def _toml(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
-
-
-def load_config(path=None):
-    path = Path(path) if path else checkout() / CONFIG
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    config = _toml(path)
-    included = config.get("include")
-    for name in ([included] if isinstance(included, str) else included or []):
-        part = _toml(Path(name))
-        for key, value in part.items():
-            if isinstance(value, list) and key in config:
-                config[key] = value + config[key]
-            elif isinstance(value, dict) and key in config:
-                config[key] = {**value, **config[key]}
-            else:
-                config.setdefault(key, value)
-    return config
-
-
-def study_cells(config):
-    """The cells of [library], which the study and its routed nets cover."""
-    library = config.get("library")
-    cells = library.get("cells") if isinstance(library, dict) else None
-    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-        raise ConfigError(f"{CONFIG}: [library] has no list of cells")
-    return list(cells)
-
-
-def listed_cells(config, kit=None):
-    """The cells of [library] and then the [[cell]] entries, which are characterised alike."""
-    cells = study_cells(config)
-    entries = config.get("cell", [])
-    if not isinstance(entries, list):
-        raise ConfigError(f"{CONFIG}: cell must be [[cell]] tables")
-    kit = kit or Kit()
-    names = []
-    for number, entry in enumerate(entries, 1):
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not name.strip():
-            raise ConfigError(f"{CONFIG}: [[cell]] entry {number} has no name")
-        layout = kit.root / "libs.ref" / kit.library / "mag" / f"{name}.mag"
-        if not name.startswith(kit.library + "__") or not layout.is_file():
-            raise ConfigError(f"{CONFIG}: [[cell]] {name} is not a cell of {kit.library} (no layout {layout.name})")
-        names.append(name)
-    return list(dict.fromkeys(cells + names))
-
-
-def listed_corners(config):
-    return list(corner_tables(config))
-
-
-def corner_tables(config):
-    """Each [[corner]] by name, with the keys of the locked table and of the project's table together."""
-    entries = config.get("corner", [])
-    if not isinstance(entries, list):
-        raise ConfigError(f"{CONFIG}: corner must be [[corner]] tables")
-    tables = {}
-    for number, entry in enumerate(entries, 1):
-        name = entry.get("name") if isinstance(entry, dict) else None
-        if not isinstance(name, str) or not name.strip():
-            raise ConfigError(f"{CONFIG}: [[corner]] entry {number} has no name")
-        tables.setdefault(name, {}).update(entry)
-    return tables
-
-
-def corners_with_lib(config):
-    return list(dict.fromkeys(corner["name"] for corner in config.get("corner", []) if corner.get("lib")))
-
-
-def written_corners(config=None):
-    """The corners that have a lib, of which there must be one at least."""
-    corners = corners_with_lib(config or load_config())
-    if not corners:
-        raise ConfigError(f"{CONFIG}: no corner has a lib")
-    return corners
-
-
-def sample_plan(corners):
-    """The CI sample's cells at each of the given corners, in their order."""
-    return {corner: list(SAMPLE_CELLS if corner == SAMPLE_CORNER else SAMPLE_CELLS_ELSEWHERE)
-            for corner in dict.fromkeys(corners)}
-
-
-def workers(text):
-    try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"worker count {text!r} is not a whole number") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"worker count {count} must be 1 or more")
-    return count
-
-
-class Parser(argparse.ArgumentParser):
-    """argparse with its usage left out of an error, so that every refusal is one line"""
-
-    def error(self, message):
-        print(f"ipolate: {message}", file=sys.stderr)
-        sys.exit(2)
 
 
 # COMMANDS
@@ -196,18 +83,6 @@ def sample_entries(publication, pending_after, corners=None, config=None):
     return managed, wanted
 
 
-def read_listing():
-    """The pending list and the configuration's text, checked before any run."""
-    checkout()
-    if not publish.PENDING.is_file():
-        raise FileNotFoundError(f"{publish.PENDING} is missing")
-    pending = publish.PENDING.read_text()
-    config = publish.CONFIG.read_text()
-    publish.pending_text(pending, publish.PENDING, set(), [])
-    publish.rebuilt_entries(config, publish.CONFIG)
-    return pending, config
-
-
 def report_misses(missed, out_dir, written, total):
     for cell, reason in missed:
         print(f"MISS {cell}: {reason}")
@@ -215,7 +90,7 @@ def report_misses(missed, out_dir, written, total):
 
 
 def command_extract(args):
-    from .extract import extract_all
+    from .characterise.extract import extract_all
     cells = args.cells or listed_cells(load_config())
     for path in extract_all(cells, args.out, args.jobs):
         print(path)
@@ -231,7 +106,7 @@ def command_models(args):
 
 def command_characterise(args):
     checkout()
-    run = characterise.Characterisation(args.cells, args.corner, None, workers=args.jobs)
+    run = characterisation.Characterisation(args.cells, args.corner, None, workers=args.jobs)
     (run, run_id, staged), = characterised([run], "characterise")
     publication = publish.Publication()
     out_dir = Path(args.out) / run.corner.name
@@ -254,10 +129,10 @@ def command_library(args):
     committed = Path(args.out) == Path("liberty")
     pending, config_text = read_listing() if committed else (None, None)
     for corner in corners:
-        characterise.corner_header(kit, corner, tables[corner])
+        characterisation.corner_header(kit, corner, tables[corner])
     planned, reports = [], {}
     for corner in corners:
-        planned.append(characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit,
+        planned.append(characterisation.Characterisation(cells, corner, None, workers=args.jobs, kit=kit,
                                                      locked=tables[corner]))
         path = Path("reports") / f"characterisation_{corner}.md"
         old = path.read_text() if committed and path.is_file() else None
@@ -320,7 +195,7 @@ def written_files(publication, folder):
 
 
 def command_corners(args):
-    from . import corners
+    from .characterise import corners
     checkout()
     return corners.main(args.report)
 
@@ -332,7 +207,7 @@ def command_sample(args):
     default = Path(args.out) == Path("build/liberty")
     pending, config_text = read_listing() if default else (None, None)
     kit = Kit()
-    planned = [characterise.Characterisation(cells, corner, None, workers=args.jobs, kit=kit)
+    planned = [characterisation.Characterisation(cells, corner, None, workers=args.jobs, kit=kit)
                for corner, cells in plan.items()]
     done = characterised(planned, "sample")
 
@@ -370,7 +245,7 @@ def command_remeasure(args):
         folders = [Path(args.run) if Path(args.run).is_dir() else runs.RUNS / args.run]
     remeasured = []
     for folder in folders:
-        run = characterise.remeasure(folder)
+        run = characterisation.remeasure(folder)
         remeasured.append((run, folder, stage(run, folder / "remeasured")))
 
     # FINAL STEP
@@ -387,12 +262,12 @@ def command_remeasure(args):
 
 
 def command_path(args):
-    from .path import main as path_main
+    from .timing.path import main as path_main
     return path_main(args.rest)
 
 
 def command_bench(args):
-    from .bench import bench
+    from .characterise.bench import bench
     if args.run == "sample":
         folders = sample_runs()
     else:
@@ -402,7 +277,7 @@ def command_bench(args):
 
 
 def command_compare(args):
-    from .bench import comparison_text
+    from .characterise.bench import comparison_text
     folders = [Path(run) if Path(run).is_dir() else runs.RUNS / run for run in (args.before, args.after)]
     text, within = comparison_text(*folders)
     print(text)
@@ -410,7 +285,7 @@ def command_compare(args):
 
 
 def command_dcalc(args):
-    from . import dcalc
+    from .timing import dcalc
     cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
     libraries = dcalc.LIBRARIES if args.lib == "both" else (args.lib,)
     return dcalc.main(cells, args.corner, libraries, args.jobs, args.report)
@@ -418,7 +293,7 @@ def command_dcalc(args):
 
 def command_study(args):
     checkout()
-    from . import study, sweep
+    from .study import study, sweep
     if args.sample and args.cells:
         raise ValueError(f"--sample sweeps its own cells, so {' '.join(args.cells)} cannot go with it")
     if args.sample:
@@ -434,7 +309,7 @@ def command_study(args):
 
 
 def command_routed(args):
-    from . import routed
+    from .timing import routed
     cells = set(study_cells(load_config()))
     found, selected = routed.select(args.spef, cells)
     routed.write_fixture(args.out, routed.fixture_text(args.spef, selected, args.command))
@@ -445,7 +320,7 @@ def command_routed(args):
 
 
 def command_explain(args):
-    from . import dcalc
+    from .timing import dcalc
     cell = Kit().full_name(args.cell)
     print(dcalc.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.load, args.lib, args.corner),
           end="")
@@ -453,7 +328,7 @@ def command_explain(args):
 
 
 def command_drive(args):
-    from . import driver
+    from .study import driver
     cell = Kit().full_name(args.cell)
     print(driver.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.spef, args.net, args.lib,
                          args.corner), end="")
@@ -471,14 +346,14 @@ def command_merge(args):
 
 
 def command_consistency(args):
-    from . import consistency
+    from .characterise import consistency
     config = load_config()
     locked = listed_corners(config)
     return consistency.main(listed_cells(config), args.corners or locked, locked, args.jobs)
 
 
 def command_timed(args):
-    from . import design_path
+    from .timing import design_path
     if args.liberty and not args.corner:
         raise ValueError("--liberty names one corner's files, so it needs --corner")
     corners = [args.corner] if args.corner else written_corners()
@@ -486,12 +361,12 @@ def command_timed(args):
 
 
 def command_abc(args):
-    from . import interop
+    from .timing import interop
     return interop.main(args.corner, args.lib)
 
 
 def command_map(args):
-    from . import mapping
+    from .timing import mapping
     return mapping.main(args.corner, args.lib)
 
 

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate.arcs import (
-    MAX_INPUTS, ArcGroup, FunctionError, arc_groups, output_edge, parse_function, sensitising_state,
-)
+from ipolate.characterise.arcs import (MAX_INPUTS, ArcGroup, FunctionError, arc_groups, output_edge, parse_function,
+                                       sensitising_state)
 
 CASES = json.loads((Path(__file__).parent / "cases" / "functions.json").read_text())
 CELLS = {case["cell"].removeprefix("sky130_fd_sc_hd__"): case for case in CASES["cells"]}

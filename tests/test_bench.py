@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from ipolate.bench import MOVE_LIMIT, BenchError, bench, compare_runs, comparison_text
-from ipolate.characterise import CharacteriseError
+from ipolate.characterise.bench import MOVE_LIMIT, BenchError, bench, compare_runs, comparison_text
+from ipolate.characterise.characterisation import CharacteriseError
 
 PS = 1e-12
 

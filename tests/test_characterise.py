@@ -5,14 +5,17 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import decks, spice
-from ipolate.characterise import (
-    MAX_BREAKPOINTS, MAX_DOUBLINGS, MAX_ROUNDS, MIN_BATCH_STEPS, ArcTable, Characterisation, CharacteriseError, PointRecord, arc_bound, batch_parts, choose_axis,
-    measure_record, point_cost, split_batch, state_changes, time_step, needs_breakpoint, output_limits, pin_pairs, plan_cell, kit_order, point_key, refine, share_index, shared_index, slowest_state, state_grid, stop_time, table_values,
-    verification_points,
-)
+from ipolate import spice
+from ipolate.characterise import decks
+from ipolate.characterise.characterisation import (MAX_BREAKPOINTS, MAX_DOUBLINGS, MAX_ROUNDS, MIN_BATCH_STEPS,
+                                                   ArcTable, Characterisation, CharacteriseError, PointRecord,
+                                                   arc_bound, batch_parts, choose_axis, kit_order, measure_record,
+                                                   needs_breakpoint, output_limits, pin_pairs, plan_cell, point_cost,
+                                                   point_key, refine, share_index, shared_index, slowest_state,
+                                                   split_batch, state_changes, state_grid, stop_time, table_values,
+                                                   time_step, verification_points)
+from ipolate.characterise.measure import Thresholds
 from ipolate.lookup import bilinear
-from ipolate.measure import Thresholds
 from ipolate.model import Table
 
 CASES = Path(__file__).parent / "cases"
@@ -32,7 +35,7 @@ def grid_table(slews, loads, value):
 def extracted_netlist(cell):
     path = EXTRACTED / f"{cell}.spice"
     if not path.is_file():
-        from ipolate.extract import extract
+        from ipolate.characterise.extract import extract
         extract(cell, out_dir=EXTRACTED)
     return path
 
@@ -198,7 +201,7 @@ def test_the_exact_group_gains_the_breakpoints_of_the_curved_one(tmp_path, monke
 @pytest.mark.parametrize("needed, status", [(MAX_ROUNDS, "pass"), (MAX_ROUNDS + 1, "miss")])
 def test_refinement_stops_after_the_round_limit(tmp_path, monkeypatch, needed, status):
     """A pin pair that is over half the bound until it has gained needed rounds of breakpoints."""
-    import ipolate.characterise as characterise
+    from ipolate.characterise import characterisation as characterise
 
     def evaluate(arc, results, time_unit):
         arc.evaluations += 1
@@ -252,7 +255,7 @@ def test_buf_8_at_ff_passes_within_the_refinement_limits(tmp_path, monkeypatch):
 
 
 def test_buf_8_at_ff_missed_with_three_rounds_and_twelve_breakpoints(tmp_path, monkeypatch):
-    import ipolate.characterise as characterise
+    from ipolate.characterise import characterisation as characterise
     monkeypatch.setattr(characterise, "MAX_ROUNDS", 3)
     monkeypatch.setattr(characterise, "MAX_BREAKPOINTS", 12)
     rise = recorded_buf_8_run(tmp_path, monkeypatch)["rise"]
@@ -593,7 +596,7 @@ def test_groups_follow_the_kit_and_share_one_index_a_pin_pair(liberty, cell, exp
 
 
 def test_group_the_kit_lacks_fails(liberty):
-    from ipolate.arcs import ArcGroup
+    from ipolate.characterise.arcs import ArcGroup
     from ipolate.liberty.read import read_cell, read_header
     kit_cell = read_cell(liberty, "sky130_fd_sc_hd__xnor2_1")
     extra = ArcGroup("Y", "A", "positive_unate", None, [{"B": 1}])

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import characterise, cli, runs
+from ipolate import cli, config, runs
+from ipolate.characterise import characterisation
 from ipolate.kit import Kit
 from ipolate.liberty.read import LibertyError, read_cell, read_header, table_from_group
 
@@ -35,7 +36,7 @@ def test_unknown_cell_leaves_no_run(tmp_path, capsys, monkeypatch):
     runs.RUNS.mkdir()
     runs.remember("SAMPLE", "earlier-sample")
     with pytest.raises(LibertyError, match="nokit_1"):
-        cli.characterise.Characterisation(["nokit_1"], "tt_025C_1v80", None, workers=1)
+        characterisation.Characterisation(["nokit_1"], "tt_025C_1v80", None, workers=1)
     assert runs.recall("SAMPLE") == "earlier-sample"
 
     assert cli.main(["characterise", "nokit_1", "--out", str(tmp_path / "lib"), "-j", "1"]) == 2
@@ -56,16 +57,16 @@ def small_run(tmp_path_factory):
     The largest slew is kept, because an input's max_transition may not fall under the default."""
     folder = tmp_path_factory.mktemp("run") / "small"
     patch = pytest.MonkeyPatch()
-    share_index = characterise.share_index
+    share_index = characterisation.share_index
 
     def small_grid(arcs):
         for arc in arcs:
             arc.slews, arc.loads = [arc.slews[-3], arc.slews[-1]], arc.loads[:2]
         share_index(arcs)
 
-    patch.setattr(characterise, "share_index", small_grid)
+    patch.setattr(characterisation, "share_index", small_grid)
     try:
-        run = characterise.Characterisation(["buf_8"], "tt_025C_1v80", folder, workers=2).run()
+        run = characterisation.Characterisation(["buf_8"], "tt_025C_1v80", folder, workers=2).run()
     finally:
         patch.undo()
     runs.write_manifest(folder, run.manifest("small"))
@@ -146,16 +147,16 @@ class Stop(ValueError):
 
 
 def test_companions_are_listed_after_the_library_cells():
-    config = cli.load_config()
-    six = cli.study_cells(config)
+    loaded = config.load_config()
+    six = config.study_cells(loaded)
     assert len(six) == 6 and not set(COMPANIONS) & set(six)
-    assert cli.listed_cells(config) == six + COMPANIONS
+    assert config.listed_cells(loaded) == six + COMPANIONS
 
 
 def test_a_library_cell_named_again_in_a_cell_entry_is_listed_once():
-    config = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]},
+    loaded = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]},
               "cell": [{"name": "sky130_fd_sc_hd__inv_1"}, {"name": "sky130_fd_sc_hd__buf_8"}]}
-    assert cli.listed_cells(config) == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
+    assert config.listed_cells(loaded) == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
 
 
 def recorded(monkeypatch, module, name, position=0):
@@ -171,10 +172,11 @@ def recorded(monkeypatch, module, name, position=0):
 
 
 def test_extract_library_and_dcalc_cover_the_companions(monkeypatch, tmp_path, capsys):
-    from ipolate import dcalc, extract
-    listed = cli.listed_cells(cli.load_config())
+    from ipolate.characterise import extract
+    from ipolate.timing import dcalc
+    listed = config.listed_cells(config.load_config())
     for module, name, argv in [(extract, "extract_all", ["extract"]),
-                               (characterise, "Characterisation", ["library", "--out", str(tmp_path)]),
+                               (characterisation, "Characterisation", ["library", "--out", str(tmp_path)]),
                                (dcalc, "main", ["dcalc"])]:
         seen = recorded(monkeypatch, module, name)
         assert cli.main(argv) == 2
@@ -183,8 +185,9 @@ def test_extract_library_and_dcalc_cover_the_companions(monkeypatch, tmp_path, c
 
 
 def test_study_and_routed_keep_the_library_cells(monkeypatch, tmp_path):
-    from ipolate import routed, study
-    six = cli.study_cells(cli.load_config())
+    from ipolate.study import study
+    from ipolate.timing import routed
+    six = config.study_cells(config.load_config())
     studied = recorded(monkeypatch, study, "main")
     assert cli.main(["study"]) == 2
     selected = recorded(monkeypatch, routed, "select", position=1)
@@ -222,17 +225,17 @@ GARBLED = {
 def test_garbled_cell_entry_fails_in_one_line(fault, checkout_with, capsys):
     entry, message = GARBLED[fault]
     folder = checkout_with(entry)
-    with pytest.raises(cli.ConfigError, match=re.escape(message)):
-        cli.listed_cells(cli.load_config())
+    with pytest.raises(config.ConfigError, match=re.escape(message)):
+        config.listed_cells(config.load_config())
     assert cli.main(["extract", "--out", str(folder / "extracted")]) == 2
     assert capsys.readouterr().err == f"ipolate: signoff/ipolate.toml: {message}\n"
     assert not (folder / "extracted").exists()
 
 
 def test_cell_entries_that_are_not_tables_fail():
-    config = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]}, "cell": "sky130_fd_sc_hd__inv_1"}
-    with pytest.raises(cli.ConfigError, match=re.escape("cell must be [[cell]] tables")):
-        cli.listed_cells(config)
+    loaded = {"library": {"cells": ["sky130_fd_sc_hd__buf_8"]}, "cell": "sky130_fd_sc_hd__inv_1"}
+    with pytest.raises(config.ConfigError, match=re.escape("cell must be [[cell]] tables")):
+        config.listed_cells(loaded)
 
 
 def test_unreadable_configuration_fails_in_one_line_naming_it(checkout_with, capsys):
@@ -269,9 +272,9 @@ def library_refused(folder, capsys, argv, names):
 
 
 def test_every_locked_corner_is_listed_once_in_the_locked_order():
-    config = cli.load_config()
-    assert cli.listed_corners(config) == ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
-    tables = cli.corner_tables(config)
+    loaded = config.load_config()
+    assert config.listed_corners(loaded) == ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    tables = config.corner_tables(loaded)
     assert tables["tt_025C_1v80"] == {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25,
                                       "lib": ["liberty/tt_025C_1v80/*.lib"]}
 
@@ -313,15 +316,15 @@ def test_a_kit_header_that_disagrees_with_the_locked_corner_fails(checkout_with,
 def test_a_kit_header_of_another_corner_fails(change, message):
     import dataclasses
     from ipolate.kit import KitError
-    locked = cli.corner_tables(cli.load_config())["ff_n40C_1v95"]
+    locked = config.corner_tables(config.load_config())["ff_n40C_1v95"]
     kit = Kit()
-    corner, lib, _, header = characterise.corner_header(kit, "ff_n40C_1v95", locked)
+    corner, lib, _, header = characterisation.corner_header(kit, "ff_n40C_1v95", locked)
     with pytest.raises(KitError, match=re.escape(message)):
-        characterise.check_corner(corner, dataclasses.replace(header, **change), lib, locked)
+        characterisation.check_corner(corner, dataclasses.replace(header, **change), lib, locked)
 
 
 def test_a_locked_corner_without_its_supply_fails():
     from ipolate.kit import KitError
     locked = {"name": "ff_n40C_1v95", "process": "ff", "temp": -40}
     with pytest.raises(KitError, match="the locked \\[\\[corner\\]\\] table has no vdd"):
-        characterise.corner_header(Kit(), "ff_n40C_1v95", locked)
+        characterisation.corner_header(Kit(), "ff_n40C_1v95", locked)

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import cli, consistency, runs
+from ipolate import cli, runs
+from ipolate.characterise import consistency
 
 CASES = Path(__file__).parent / "cases"
 ONLY_INV_1 = CASES / "kit_netlist_inv_1_only.spice"

@@ -5,11 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import cli, corner_models, decks, spice
-from ipolate.characterise import Characterisation, PointRecord, measure_record
-from ipolate.corner_models import CornerModelError, check_devices, defined_names, ensure, instantiated_devices
+from ipolate import cli, config, spice
+from ipolate.characterise import corner_models, decks
+from ipolate.characterise.characterisation import Characterisation, PointRecord, measure_record
+from ipolate.characterise.corner_models import (CornerModelError, check_devices, defined_names, ensure,
+                                                instantiated_devices)
+from ipolate.characterise.measure import RAMP_START, Thresholds, ramp
 from ipolate.kit import Corner, Kit
-from ipolate.measure import RAMP_START, Thresholds, ramp
 
 CASES = Path(__file__).parent / "cases" / "corner_models"
 EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
@@ -25,7 +27,7 @@ def case_kit(name):
 def extracted(cell):
     netlist = EXTRACTED / f"{cell}.spice"
     if not netlist.is_file():
-        from ipolate.extract import extract
+        from ipolate.characterise.extract import extract
         extract(cell, out_dir=EXTRACTED)
     return netlist
 
@@ -154,7 +156,7 @@ def test_devices_of_a_netlist_with_continuation_lines():
 
 def test_every_extracted_cell_is_defined_at_every_corner():
     kit = Kit()
-    cells = cli.listed_cells(cli.load_config())
+    cells = config.listed_cells(config.load_config())
     for name in CORNERS:
         ensure(kit, name, [extracted(cell) for cell in cells])
 

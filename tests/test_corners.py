@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import cli, corners, publish, report
+from ipolate import cli, config, publish
+from ipolate.characterise import corners, report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "corners"
@@ -72,7 +73,7 @@ def refused(folder, capsys, names):
 
 
 def config_libs():
-    return {entry["name"]: entry.get("lib") for entry in cli.load_config()["corner"] if entry.get("lib")}
+    return {entry["name"]: entry.get("lib") for entry in config.load_config()["corner"] if entry.get("lib")}
 
 
 def pending_rows():

@@ -5,14 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import dcalc, runs
-from ipolate.dcalc import (
-    CASES, Comparison, DcalcError, input_edges, limit, plan_batch, position, quantity, reported_arc, run_batch,
-    table_points, within, worst,
-)
+from ipolate import runs
 from ipolate.liberty.read import LibertyError
 from ipolate.lookup import Lookup
 from ipolate.model import Table
+from ipolate.timing import dcalc
+from ipolate.timing.dcalc import (CASES, Comparison, DcalcError, input_edges, limit, plan_batch, position, quantity,
+                                  reported_arc, run_batch, table_points, within, worst)
 
 HERE = Path(__file__).parent / "cases"
 LOAD_FIRST = HERE / "lookup_load_first.lib"

@@ -5,14 +5,15 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import cli, design_path, nets, runs
-from ipolate.design_path import (EDGES, DesignPathError, Row, SdfRow, Stage, deck_text, design_setup, net_lines,
-                                 parse_session, path_request, run_session, side_levels, spef_text, timed_paths,
-                                 within_sdf_limit, worst_path)
+from ipolate import cli, runs
+from ipolate.characterise.measure import RAMP_START, crossing
 from ipolate.kit import Corner
-from ipolate.measure import RAMP_START, crossing
 from ipolate.spice import read_raw, run_ngspice
-from ipolate.verilog import VerilogError, read_netlist
+from ipolate.timing import design_path, nets
+from ipolate.timing.design_path import (EDGES, DesignPathError, Row, SdfRow, Stage, deck_text, design_setup, net_lines,
+                                        parse_session, path_request, run_session, side_levels, spef_text, timed_paths,
+                                        within_sdf_limit, worst_path)
+from ipolate.timing.verilog import VerilogError, read_netlist
 from project_copy import configure_corners
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -7,14 +7,16 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from ipolate import cli, driver, nets, sweep
-from ipolate.driver import ArcTables, DriverError, Levels, Response, arc_tables, drive, spef_net
-from ipolate.measure import Thresholds, crossing
+from ipolate import cli
+from ipolate.characterise.measure import Thresholds, crossing
 from ipolate.model import Table
-from ipolate.routed import RoutedError
-from ipolate.spef import SpefUnits, spef_nets_text
 from ipolate.spice import read_raw, run_ngspice
-from ipolate.study import wire_bounds
+from ipolate.study import driver, sweep
+from ipolate.study.case import wire_bounds
+from ipolate.study.driver import ArcTables, DriverError, Levels, Response, arc_tables, drive, spef_net
+from ipolate.timing import nets
+from ipolate.timing.routed import RoutedError
+from ipolate.timing.spef import SpefUnits, spef_nets_text
 from project_copy import assert_refused, make_copy, run
 
 TESTS = Path(__file__).parent

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import extract as extraction
-from ipolate.extract import ExtractError, check_netlist, extract, extract_all, layout_ports
+from ipolate.characterise import extract as extraction
+from ipolate.characterise.extract import ExtractError, check_netlist, extract, extract_all, layout_ports
 from ipolate.kit import Kit, KitError
 
 BUF_8_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]

@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import cli, interop, runs
-from ipolate.interop import (NETLISTS, Arrival, InteropError, Netlist, abc_node, check, driver_cell,
-                             parse_abc, parse_sta, relative_difference, run_tool, sta_figures, within_limit)
+from ipolate import cli, runs
 from ipolate.kit import Kit
 from ipolate.liberty.merge import corner_files, write_merged
+from ipolate.timing import interop
+from ipolate.timing.interop import (NETLISTS, Arrival, InteropError, Netlist, abc_node, check, driver_cell, parse_abc,
+                                    parse_sta, relative_difference, run_tool, sta_figures, within_limit)
 
 CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = Path(__file__).resolve().parent.parent / "liberty"

@@ -282,7 +282,7 @@ def test_load_just_over_max_capacitance_flags_the_receiver_or_the_output(cell, t
 # WRITTEN LIMITS FROM THE TABLES
 
 def test_buf_8_limit_lies_inside_its_kit_index():
-    from ipolate.characterise import output_limits
+    from ipolate.characterise.characterisation import output_limits
     cell = read_cell(COMMITTED, CELL)
     output = cell.group("pin", "X")
     transitions = [table_from_group(table) for timing in output.groups_of("timing") for table in timing.groups
@@ -299,7 +299,7 @@ def test_buf_8_limit_lies_inside_its_kit_index():
 def test_buf_8_slew_at_max_capacitance_against_ngspice(tmp_path):
     """A second simulation of the written limit: at the largest input slew into max_capacitance the slower
     output edge takes default_max_transition, within the arc bound."""
-    from ipolate.characterise import Characterisation, arc_bound, point_key
+    from ipolate.characterise.characterisation import Characterisation, arc_bound, point_key
     output = read_cell(COMMITTED, CELL).group("pin", "X")
     load = output.number("max_capacitance")
     slew = read_cell(COMMITTED, CELL).group("pin", "A").number("max_transition")

@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import mapping
 from ipolate.liberty.merge import write_merged
-from ipolate.mapping import (MappingError, ProofFailed, Result, cell_uses, check_cells, check_log, library_cells,
-                             parse_sat, parse_stat, prove, read_netlist, stopped, unknown_cell)
+from ipolate.timing import mapping
+from ipolate.timing.mapping import (MappingError, ProofFailed, Result, cell_uses, check_cells, check_log, library_cells,
+                                    parse_sat, parse_stat, prove, read_netlist, stopped, unknown_cell)
 from project_copy import assert_refused, make_copy, run, run_folders, status
 
 CASES = Path(__file__).resolve().parent / "cases"

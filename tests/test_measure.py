@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
+from ipolate.characterise.measure import (MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp,
+                                          waveform_seconds, window_integral)
 from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_header
-from ipolate.measure import (MeasureError, Thresholds, crossing, measure_edge, output_slew, ramp, waveform_seconds,
-                             window_integral)
 
 VDD = 1.8
 RC = 1e-9

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import cli
+from ipolate import cli, config
 from ipolate.liberty.merge import MergeError, content, merge_libraries, write_merged
 from ipolate.liberty.read import read_library
 
@@ -138,7 +138,7 @@ def test_command_refuses_a_bad_file_in_one_line(tmp_path, other, capsys):
 @pytest.mark.spice
 def test_opensta_reads_the_merged_corner_with_every_listed_cell(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    listed = cli.listed_cells(cli.load_config())
+    listed = config.listed_cells(config.load_config())
     assert len(listed) == 9
     out = tmp_path / f"{CORNER}.lib"
     assert cli.main(["merge", "--corner", CORNER, "--out", str(out)]) == 0

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ipolate.nets import DRIVER, NetError, ladder, lumped, pi
+from ipolate.timing.nets import DRIVER, NetError, ladder, lumped, pi
 
 PI_NET = (2e-15, 2e3, 5e-15)            # C near, R, C far
 LADDER = (5e3, 20e-15)                  # R, C of the whole line, ten sections

@@ -7,13 +7,13 @@ from types import SimpleNamespace
 import pytest
 
 from ipolate import cli, runs
-from ipolate import path as path_module
-from ipolate.corner_models import CornerModelError
+from ipolate.characterise.corner_models import CornerModelError
+from ipolate.kit import Corner
 from ipolate.kit import Kit
 from ipolate.liberty.read import read_cell
-from ipolate.kit import Corner
-from ipolate.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
-                          spice_netlists, stage_plan, verilog, within_path_limit)
+from ipolate.timing import path as path_module
+from ipolate.timing.path import (PathError, library_cells, main, middle, output_edge_of, parse_report, run_path,
+                                 spice_netlists, stage_plan, verilog, within_path_limit)
 
 from project_copy import configure_corners
 

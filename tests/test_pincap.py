@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import decks, spice
-from ipolate.characterise import (Characterisation, CharacteriseError, PointRecord, capacitance_point,
-                                  measure_record, pin_capacitance)
-from ipolate.measure import crossing
+from ipolate import spice
+from ipolate.characterise import decks
+from ipolate.characterise.characterisation import (Characterisation, CharacteriseError, PointRecord, capacitance_point,
+                                                   measure_record, pin_capacitance)
+from ipolate.characterise.measure import crossing
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
@@ -26,7 +27,7 @@ TIME_CONSTANT_LIMIT = 0.15
 @pytest.fixture(scope="module")
 def buf_8(tmp_path_factory):
     if not (EXTRACTED / f"{CELL}.spice").is_file():
-        from ipolate.extract import extract
+        from ipolate.characterise.extract import extract
         extract(CELL, out_dir=EXTRACTED)
     run = Characterisation([CELL], CORNER, tmp_path_factory.mktemp("pincap"), netlist_dir=EXTRACTED)
     run.run_dir.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,11 @@
 from types import SimpleNamespace
 
-from ipolate.characterise import ArcTable
+from ipolate.characterise.characterisation import ArcTable
 from ipolate.liberty.read import parse_text
 from ipolate.model import CellModel, InputPin, OutputPin
 import pytest
 
-from ipolate import report
+from ipolate.characterise import report
 
 SIDE_STATES = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ipolate.measure import crossing
+from ipolate.characterise.measure import crossing
 from ipolate.spice import read_raw, run_ngspice
 
 DRIVER_OHMS = 1e3

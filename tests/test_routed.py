@@ -5,12 +5,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate.nets import FAR
-from ipolate.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
-                            read_spef, select, study_case, tree, write_fixture)
-from ipolate.study import METHODS, PINS, QUANTITIES, Knee
-from ipolate.study_report import COMPARED_METHODS, routed_lines, routed_rows, routed_worst_lines
-from ipolate.sweep import SweepPoint
+from ipolate.study.errors import METHODS, PINS, QUANTITIES, Knee
+from ipolate.study.report import COMPARED_METHODS, routed_lines, routed_rows, routed_worst_lines
+from ipolate.study.sweep import SweepPoint
+from ipolate.timing.nets import FAR
+from ipolate.timing.routed import (RoutedError, RoutedNet, driven_by, fixture_text, path_resistance, pin_capacitances,
+                                   read_spef, select, study_case, tree, write_fixture)
 
 TESTS = Path(__file__).parent
 SMALL = TESTS / "cases" / "routed_small.spef"

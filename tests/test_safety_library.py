@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import publish, report
+from ipolate import publish
+from ipolate.characterise import report
 from project_copy import failing_tool, make_copy, run, run_folders, status
 
 pytestmark = pytest.mark.spice
@@ -133,9 +134,9 @@ def test_a_missed_cell_loses_its_file_and_gains_its_row(copy):
         if cell not in CELLS:
             assert after[cell] == text
     changed = sorted(line[3:] for line in status(copy).splitlines())
-    assert changed == ["ipolate/characterise.py", f"liberty/{CORNER}/{CELLS[1]}.lib", str(REPORT),
+    assert changed == ["ipolate/characterise/characterisation.py", f"liberty/{CORNER}/{CELLS[1]}.lib", str(REPORT),
                        "signoff/ipolate.toml", "signoff/pending"] or \
-        changed == ["ipolate/characterise.py", f"liberty/{CORNER}/{CELLS[0]}.lib", f"liberty/{CORNER}/{CELLS[1]}.lib",
+        changed == ["ipolate/characterise/characterisation.py", f"liberty/{CORNER}/{CELLS[0]}.lib", f"liberty/{CORNER}/{CELLS[1]}.lib",
                     str(REPORT), "signoff/ipolate.toml", "signoff/pending"]
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ipolate.study import METHODS, PINS, QUANTITIES
+from ipolate.study.errors import METHODS, PINS, QUANTITIES
 from project_copy import assert_refused, failing_tool, make_copy, run, run_folders, status
 
 FIXTURE = "tests/fixtures/gcd_nets.spef"

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ipolate import characterise, cli, publish, runs
+from ipolate import cli, config, publish, runs
+from ipolate.characterise import characterisation
 from project_copy import configure_corners
 
 TT, HOT, SLOW, FAST = "tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ff_n40C_1v95"
@@ -21,7 +22,7 @@ def stand_in(tmp_path, monkeypatch):
     sample cell at each of them."""
     def make(corners, pending=None):
         configure_corners(tmp_path, corners, pending)
-        for corner, cells in cli.sample_plan(corners).items():
+        for corner, cells in config.sample_plan(corners).items():
             for cell in cells:
                 path = tmp_path / "liberty" / corner / f"{cell}.lib"
                 path.parent.mkdir(parents=True, exist_ok=True)
@@ -33,36 +34,36 @@ def stand_in(tmp_path, monkeypatch):
 
 
 def rebuilt(folder):
-    config = tomllib.loads((folder / "signoff" / "ipolate.toml").read_text())
-    return [(entry["committed"], entry["built"]) for entry in config.get("rebuilt", [])]
+    loaded = tomllib.loads((folder / "signoff" / "ipolate.toml").read_text())
+    return [(entry["committed"], entry["built"]) for entry in loaded.get("rebuilt", [])]
 
 
 # SAMPLE PLAN
 
 def test_plan_at_tt_alone_is_buf_8_and_nand3b_1():
-    assert cli.sample_plan([TT]) == {TT: [BUF, NAND]}
+    assert config.sample_plan([TT]) == {TT: [BUF, NAND]}
 
 
 def test_plan_adds_buf_8_at_each_other_corner():
-    assert cli.sample_plan([TT, SLOW, FAST]) == {TT: [BUF, NAND], SLOW: [BUF], FAST: [BUF]}
-    assert list(cli.sample_plan([FAST, TT, SLOW])) == [FAST, TT, SLOW]
+    assert config.sample_plan([TT, SLOW, FAST]) == {TT: [BUF, NAND], SLOW: [BUF], FAST: [BUF]}
+    assert list(config.sample_plan([FAST, TT, SLOW])) == [FAST, TT, SLOW]
 
 
 def test_plan_without_tt_holds_no_nand3b_1():
-    assert cli.sample_plan([HOT]) == {HOT: [BUF]}
+    assert config.sample_plan([HOT]) == {HOT: [BUF]}
 
 
 def test_plan_takes_the_corners_with_a_lib(stand_in):
     stand_in([TT, SLOW])
-    config = cli.load_config()
-    assert cli.listed_corners(config) == [TT, HOT, SLOW, FAST]
-    assert cli.sample_plan(cli.written_corners(config)) == {TT: [BUF, NAND], SLOW: [BUF]}
+    loaded = config.load_config()
+    assert config.listed_corners(loaded) == [TT, HOT, SLOW, FAST]
+    assert config.sample_plan(config.written_corners(loaded)) == {TT: [BUF, NAND], SLOW: [BUF]}
 
 
 def test_no_corner_with_a_lib_fails(stand_in):
     stand_in([])
-    with pytest.raises(cli.ConfigError, match="no corner has a lib"):
-        cli.written_corners(cli.load_config())
+    with pytest.raises(config.ConfigError, match="no corner has a lib"):
+        config.written_corners(config.load_config())
 
 
 # [[rebuilt]] TABLES
@@ -130,7 +131,7 @@ def fake_runs(monkeypatch, missing=()):
             done.append((run, f"20261221-0000000-{label}-{number}", staged))
         return done
 
-    monkeypatch.setattr(characterise, "Characterisation", Staged)
+    monkeypatch.setattr(characterisation, "Characterisation", Staged)
     monkeypatch.setattr(cli, "characterised", characterised)
     return ran
 
@@ -169,9 +170,9 @@ def test_a_sample_miss_at_one_corner_loses_its_table_and_gains_its_row(stand_in,
 def test_a_corner_that_lost_its_lib_loses_its_table_and_row(stand_in, monkeypatch):
     row = f"{publish.sample_key(BUF, SLOW)}  missed in run r-1: A rise, 1.2 of bound\n"
     folder = stand_in([TT, SLOW], pending=row)
-    config = folder / "signoff" / "ipolate.toml"
-    text = publish.rebuilt_text(config.read_text(), config, set(), [table(BUF, SLOW)])
-    config.write_text(text.replace(f'[[corner]]\nname = "{SLOW}"\nlib = ["liberty/{SLOW}/*.lib"]\n\n', ""))
+    configuration = folder / "signoff" / "ipolate.toml"
+    text = publish.rebuilt_text(configuration.read_text(), configuration, set(), [table(BUF, SLOW)])
+    configuration.write_text(text.replace(f'[[corner]]\nname = "{SLOW}"\nlib = ["liberty/{SLOW}/*.lib"]\n\n', ""))
     assert table(BUF, SLOW) in rebuilt(folder)
 
     ran = fake_runs(monkeypatch)
@@ -201,7 +202,7 @@ def test_remeasure_sample_rebuilds_every_corner_in_one_final_step(stand_in, monk
         corner, cells = corners[Path(run_folder).name]
         return Staged(cells, corner, run_folder)
 
-    monkeypatch.setattr(characterise, "remeasure", remeasure)
+    monkeypatch.setattr(characterisation, "remeasure", remeasure)
     monkeypatch.setattr(cli, "stage", lambda run, _: {cell: (f"/* {cell} */\n", None) for cell in run.plans})
     assert cli.main(["remeasure", "sample", "--out", "liberty"]) == 0
     assert (folder / table(BUF, SLOW)[0]).read_text() == f"/* {BUF} */\n"
@@ -216,10 +217,10 @@ def test_remeasure_with_a_corner_that_fails_writes_nothing(stand_in, monkeypatch
 
     def remeasure(run_folder):
         if run_folder.name.endswith("-2"):
-            raise characterise.CharacteriseError(f"{run_folder}/manifest.json is missing")
+            raise characterisation.CharacteriseError(f"{run_folder}/manifest.json is missing")
         return Staged([BUF, NAND], TT, run_folder)
 
-    monkeypatch.setattr(characterise, "remeasure", remeasure)
+    monkeypatch.setattr(characterisation, "remeasure", remeasure)
     monkeypatch.setattr(cli, "stage", lambda run, _: {cell: (f"/* {cell} */\n", None) for cell in run.plans})
     assert cli.main(["remeasure", "sample", "--out", "liberty"]) == 2
     assert "sample-2/manifest.json is missing" in capsys.readouterr().err

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import sta
 from ipolate.liberty.read import header_from_group, read_header
-from ipolate.nets import DRIVER, FAR, ladder, lumped, pi
-from ipolate.spef import SpefError, SpefUnits, spef_nets_text, spef_text, unit_line, write_spef
-from ipolate.sta import Request, StaError, run_dcalc, verilog_top
+from ipolate.timing import sta
+from ipolate.timing.nets import DRIVER, FAR, ladder, lumped, pi
+from ipolate.timing.spef import SpefError, SpefUnits, spef_nets_text, spef_text, unit_line, write_spef
+from ipolate.timing.sta import Request, StaError, run_dcalc, verilog_top
 
 CASES = Path(__file__).resolve().parent / "cases"
 WRONG_C_UNIT = CASES / "spef_wrong_c_unit.spef"

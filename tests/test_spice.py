@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ipolate.measure import Thresholds, measure_edge
+from ipolate.characterise.measure import Thresholds, measure_edge
 from ipolate.spice import SpiceError, read_raw, run_ngspice
 
 CASES = Path(__file__).parent / "cases"

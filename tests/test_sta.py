@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from ipolate import nets, sta
-from ipolate.spef import SpefUnits
-from ipolate.sta import (PinTiming, Request, StaError, check_pi, parse_dcalc, parse_study, run_dcalc,
-                         run_study, study_verilog, verilog_top, write_study_inputs)
+from ipolate.timing import nets, sta
+from ipolate.timing.spef import SpefUnits
+from ipolate.timing.sta import (PinTiming, Request, StaError, check_pi, parse_dcalc, parse_study, run_dcalc, run_study,
+                                study_verilog, verilog_top, write_study_inputs)
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = "dcalc_xnor2_1_b.txt"

@@ -5,17 +5,17 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ipolate.measure import Thresholds
+from ipolate.characterise.measure import Thresholds
 from ipolate.model import Table
-from ipolate import sweep
-from ipolate.study import (
-    BANDS, CASE_FILTER_LIMIT, METHODS, PINS, QUANTITIES, SAMPLE_FIELDS, SAMPLE_FIGURES, CaseFigure, Error, Knee,
-    Results, StudyError, band, case_point, case_verdicts, check_sample_rows, departure, errors, filtered_far_end, knee_of,
-    knees, median_size, planned_rows, read_sample, read_sample_lines, report_again, sample_misses, sample_rows,
-    summarise, wire_bounds, worst, write_sample,
-)
-from ipolate.study_report import CHARTED_METHODS, COMPARED_METHODS, _where, cell_chart, chart_figure, charts, report
-from ipolate.sweep import StudyArc, SweepError, SweepPoint
+from ipolate.study import sweep
+from ipolate.study.case import CASE_FILTER_LIMIT, CaseFigure, case_point, case_verdicts, filtered_far_end, wire_bounds
+from ipolate.study.errors import (BANDS, METHODS, PINS, QUANTITIES, Error, Knee, StudyError, band, departure, errors,
+                                  knee_of, knees, median_size, summarise, worst)
+from ipolate.study.report import CHARTED_METHODS, COMPARED_METHODS, _where, cell_chart, chart_figure, charts, report
+from ipolate.study.study import (SAMPLE_FIELDS, SAMPLE_FIGURES, Results, check_sample_rows, planned_rows, read_sample,
+                                 read_sample_lines, report_again, sample_misses, sample_rows, write_sample)
+from ipolate.study.sweep import StudyArc, SweepPoint
+from ipolate.timing.strength import StrengthError
 
 PS = 1e-12
 ARC = "buf_8 A rise to X rise"
@@ -610,7 +610,7 @@ def test_case_point_takes_its_share_and_driver_from_max_capacitance(max_capacita
 
 
 def test_case_point_past_our_slew_table_fails():
-    with pytest.raises(SweepError, match="max_capacitance 1.01 lies beyond the slew table's last load 1"):
+    with pytest.raises(StrengthError, match="max_capacitance 1.01 lies beyond the slew table's last load 1"):
         case_point(case_run(1.01))
 
 

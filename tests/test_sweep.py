@@ -7,17 +7,20 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ipolate import decks, driver, nets
-from ipolate.driver import ArcTables, DriverError, drive
+from ipolate.characterise import decks
+from ipolate.characterise.measure import Thresholds
 from ipolate.kit import Kit
 from ipolate.liberty.read import header_from_group, read_cell, read_header, timing_arcs
 from ipolate.liberty.write import write_library
 from ipolate.lookup import bilinear
-from ipolate.measure import Thresholds
 from ipolate.model import TABLE_KINDS, CellModel, InputPin, OutputPin, Table, TimingGroup
 from ipolate.spice import read_raw, run_ngspice
-from ipolate.sweep import (SAMPLE, Selection, Sweep, SweepError, driver_resistance, multiples, study_arcs,
-                           study_loads, study_net, written_max_capacitance)
+from ipolate.study import driver
+from ipolate.study.driver import ArcTables, DriverError, drive
+from ipolate.study.sweep import SAMPLE, Selection, Sweep, SweepError, multiples, study_arcs, study_loads
+from ipolate.timing import nets
+from ipolate.timing.nets import NetError, study_net
+from ipolate.timing.strength import StrengthError, driver_resistance, written_max_capacitance
 
 REPO = Path(__file__).resolve().parent.parent
 NETLISTS = REPO / "build" / "extracted"
@@ -72,7 +75,7 @@ def test_zero_resistance_gives_the_lumped_net(shape):
 
 
 def test_unknown_shape_fails():
-    with pytest.raises(SweepError, match="unknown net shape star"):
+    with pytest.raises(NetError, match="unknown net shape star"):
         study_net("star", CAPACITANCE, RESISTANCE)
 
 
@@ -110,18 +113,18 @@ def test_driver_resistance_undoes_the_slew_derate():
 def test_slew_falling_inside_the_limit_fails():
     table = Table(SLEW_TABLE.index_1, SLEW_TABLE.index_2,
                   [[0.01, 0.04, 0.03], [0.02, 0.05, 0.04], [0.2, 0.25, 0.24]])
-    with pytest.raises(SweepError, match="falls from load 0.01 to max_capacitance 0.1"):
+    with pytest.raises(StrengthError, match="falls from load 0.01 to max_capacitance 0.1"):
         driver_resistance(table, 0.55, 0.1, THRESHOLDS, "rise", 1e-9, 1e-12)
 
 
 def test_limit_just_past_the_last_breakpoint_fails():
-    with pytest.raises(SweepError, match="max_capacitance 0.100001 lies beyond the slew table's last load 0.1"):
+    with pytest.raises(StrengthError, match="max_capacitance 0.100001 lies beyond the slew table's last load 0.1"):
         driver_resistance(SLEW_TABLE, 0.55, 0.100001, THRESHOLDS, "rise", 1e-9, 1e-12)
 
 
 @pytest.mark.parametrize("limit", [0.001, 0.0005])
 def test_limit_at_or_below_the_first_breakpoint_fails(limit):
-    with pytest.raises(SweepError, match="at or below the slew table's first load 0.001"):
+    with pytest.raises(StrengthError, match="at or below the slew table's first load 0.001"):
         driver_resistance(SLEW_TABLE, 0.55, limit, THRESHOLDS, "rise", 1e-9, 1e-12)
 
 
@@ -207,14 +210,14 @@ def test_bad_max_capacitance_fails_with_file_and_pin(tmp_path, old, new, problem
     text = path.read_text()
     assert text.count(old) == 1
     path.write_text(text.replace(old, new))
-    with pytest.raises(SweepError) as error:
+    with pytest.raises(StrengthError) as error:
         read_own(path)
     assert str(error.value) == f"{path} pin X: {problem}"
 
 
 def test_max_capacitance_just_past_the_last_load_fails(tmp_path):
     path = write_own(tmp_path / "own.lib", 0.1600001)
-    with pytest.raises(SweepError) as error:
+    with pytest.raises(StrengthError) as error:
         read_own(path)
     assert str(error.value) == \
         f"{path} pin X: max_capacitance 0.1600001 lies beyond the last load 0.16 of our own tables"
@@ -226,7 +229,7 @@ def test_max_capacitance_is_held_to_the_shorter_of_our_tables(tmp_path, monkeypa
     monkeypatch.setattr("ipolate.liberty.write._check_shared_index", lambda cell: None)
     read_own(write_own(tmp_path / "inside.lib", 0.16, delay_loads, slew_loads))
     path = write_own(tmp_path / "past.lib", 0.17, delay_loads, slew_loads)
-    with pytest.raises(SweepError, match="max_capacitance 0.17 lies beyond the last load 0.16 of our own tables"):
+    with pytest.raises(StrengthError, match="max_capacitance 0.17 lies beyond the last load 0.16 of our own tables"):
         read_own(path)
 
 
@@ -297,7 +300,7 @@ def test_sweep_loads_and_driver_resistance_follow_the_written_max_capacitance(tm
 @needs_library
 def test_sweep_refuses_our_library_past_its_last_load(tmp_path):
     path = written_xnor2_1(tmp_path, COMMITTED, lambda loads: loads[-1] * 1.001)
-    with pytest.raises(SweepError, match=f"{re.escape(str(path))} pin Y: max_capacitance .* lies beyond the last load"):
+    with pytest.raises(StrengthError, match=f"{re.escape(str(path))} pin Y: max_capacitance .* lies beyond the last load"):
         Sweep(["xnor2_1"], own_dir=tmp_path, selection=Selection(arcs=((CELL, "B", "fall"),)))
 
 
@@ -343,7 +346,7 @@ def test_driver_model_on_a_swept_ladder_is_drive_called_directly(library):
 @needs_netlists
 @needs_library
 def test_driver_model_on_a_routed_net_is_taken_at_the_far_sink_of_ngspice():
-    from ipolate.study import ROUTED_FIXTURE, routed_cases
+    from ipolate.study.study import ROUTED_FIXTURE, routed_cases
     cases = [case for case in routed_cases(REPO / ROUTED_FIXTURE, CORNER) if case.cell == CELL]
     case = max(cases, key=lambda case: (case.sinks, case.name))
     assert case.sinks > 1

@@ -8,10 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from ipolate import nets, sta                                        # noqa: E402
-from ipolate.kit import Kit                                          # noqa: E402
-from ipolate.liberty.read import header_from_group, read_header     # noqa: E402
-from ipolate.spef import SpefUnits                                   # noqa: E402
+from ipolate.kit import Kit
+from ipolate.liberty.read import header_from_group, read_header
+from ipolate.timing import nets, sta
+from ipolate.timing.spef import SpefUnits
 
 CELL = "sky130_fd_sc_hd__xnor2_1"
 INPUTS = ["A", "B"]

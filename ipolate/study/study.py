@@ -1,0 +1,306 @@
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import files, runs
+from . import report, sweep
+from .case import CaseFigure, case_figures, case_filter_check, case_sweep, case_verdicts
+from .errors import METHODS, PINS, QUANTITIES, StudyError
+
+SAMPLE_RELATIVE = 0.01
+SAMPLE_ABSOLUTE = 0.5e-12         # s
+SAMPLE_FIGURES = Path("reports") / "study_sample.csv"
+
+
+# RESULTS OF A RUN
+
+@dataclass
+class Results:
+    run_id: str
+    corner: str
+    points: list                  # sweep.SweepPoint
+    table: list                   # per point: method to {(pin, quantity): seconds or None}
+    cost: dict
+    dcalc_differences: list       # (library, point, delay difference, slew difference) under arnoldi
+    workers: int
+    time_unit: float = 1e-9       # s, of the library's slews
+    case: list = field(default_factory=list)            # CaseFigure
+    case_filter: dict = field(default_factory=dict)     # quantity to (ngspice, filtered) in s
+
+    def values(self, index):
+        return self.table[index]
+
+    @classmethod
+    def from_sweep(cls, run_id, run):
+        return cls(run_id, run.corner.name, run.points, [run.values(index) for index in range(len(run.points))],
+                   dict(run.cost), list(run.dcalc_differences), run.workers, run.time_unit)
+
+    def save(self, path):
+        import json
+        from dataclasses import asdict
+        table = [{method: {f"{pin} {quantity}": value for (pin, quantity), value in figures.items()}
+                  for method, figures in row.items()} for row in self.table]
+        Path(path).write_text(json.dumps({"run": self.run_id, "corner": self.corner, "workers": self.workers,
+                                          "points": [asdict(point) for point in self.points], "table": table,
+                                          "cost": self.cost, "dcalc_differences": self.dcalc_differences,
+                                          "time_unit": self.time_unit,
+                                          "case": [asdict(figure) for figure in self.case],
+                                          "case_filter": self.case_filter}))
+
+    @classmethod
+    def load(cls, path):
+        import json
+        path = Path(path)
+        if not path.is_file():
+            raise StudyError(f"{path} is missing; not a study run folder")
+        try:
+            data = json.loads(path.read_text())
+            table = [{method: {tuple(key.split(" ")): value for key, value in figures.items()}
+                      for method, figures in row.items()} for row in data["table"]]
+            points = [sweep.SweepPoint(**dict(fields, elements=_tuples(fields["elements"])))
+                      for fields in data["points"]]
+            case = [CaseFigure(**fields) for fields in data["case"]]
+            case_filter = {quantity: tuple(pair) for quantity, pair in data["case_filter"].items()}
+            return cls(data["run"], data["corner"], points, table, data["cost"], data["dcalc_differences"],
+                       data["workers"], data["time_unit"], case, case_filter)
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise StudyError(f"{path}: {error}") from None
+
+
+def _tuples(value):
+    return tuple(_tuples(item) for item in value) if isinstance(value, list) else value
+
+
+# SAMPLE FIGURES
+
+SAMPLE_FIELDS = ("arc", "slew", "share", "shape", "multiple", "method", "pin", "quantity", "value_ps")
+SAMPLE_SHAPES = ("lumped",) + sweep.SHAPES + ("routed",)
+ARC_NAME = re.compile(r"\S+ \S+ (rise|fall) to \S+ (rise|fall)")
+
+
+def sample_key(arc, slew, share, shape, multiple, method, pin, quantity):
+    return (arc, f"{slew:.6g}", f"{share:g}", shape, f"{multiple:g}", method, pin, quantity)
+
+
+def sample_rows(results):
+    rows = {}
+    for index, point in enumerate(results.points):
+        for method, figures in results.values(index).items():
+            for (pin, quantity), value in figures.items():
+                key = sample_key(point.arc, point.slew, point.share, point.shape, point.multiple, method, pin,
+                                 quantity)
+                rows[key] = None if value is None else value * 1e12
+    return rows
+
+
+def planned_rows(run):
+    """Keys of the rows that a planned sweep without routed nets will give, known before any simulation."""
+    if run.routed:
+        raise StudyError("the sample's rows are planned without routed nets")
+    nets = [("lumped", 0.0)] + [(shape, multiple) for shape in run.selection.shapes
+                                for multiple in run.selection.multiples]
+    return {sample_key(point.arc, point.slew, point.share, shape, multiple, method, pin, quantity)
+            for point in run.points for shape, multiple in nets for method in ("ngspice",) + METHODS
+            for pin in PINS for quantity in QUANTITIES}
+
+
+def write_sample(results, path):
+    lines = [f"# Generated by 'ipolate study --sample --write-sample' from run {results.run_id}. "
+             "The CI sample is compared with these figures.", ",".join(SAMPLE_FIELDS)]
+    for key, value in sorted(sample_rows(results).items()):
+        lines.append(",".join(key) + "," + ("none" if value is None else f"{value:.4f}"))
+    files.replace(path, "\n".join(lines) + "\n")
+
+
+def _finite(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def sample_field_problem(column, text):
+    """What is wrong with one field of a sample row, or None."""
+    if column == "arc":
+        return None if ARC_NAME.fullmatch(text) else "is not an arc such as 'buf_8 A rise to X rise'"
+    if column in ("slew", "share", "multiple"):
+        return None if _finite(text) else "is not a number"
+    if column == "value_ps":
+        return None if text == "none" or _finite(text) else "is not a number or none"
+    known = {"shape": SAMPLE_SHAPES, "method": ("ngspice",) + METHODS, "pin": PINS, "quantity": QUANTITIES}[column]
+    return None if text in known else f"is not one of {', '.join(known)}"
+
+
+def read_sample_lines(path):
+    """Committed sample figures by key, each as (line in the file, picoseconds or None for no path)."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing; write it with 'ipolate study --sample --write-sample'")
+    heading, rows = None, {}
+    for number, line in enumerate(files.utf8_text(path, StudyError).splitlines(), 1):
+        if not line or line.startswith("#"):
+            continue
+        fields = next(csv.reader([line]))
+        if heading is None:
+            if tuple(fields) != SAMPLE_FIELDS:
+                missing = [column for column in SAMPLE_FIELDS if column not in fields]
+                detail = f"no column {missing[0]}" if missing else "the columns differ"
+                raise StudyError(f"{path} line {number}: {detail}; the heading must be {','.join(SAMPLE_FIELDS)}")
+            heading = fields
+            continue
+        problems = [(column, text, sample_field_problem(column, text)) for column, text in zip(SAMPLE_FIELDS, fields)]
+        problems = [entry for entry in problems if entry[2]]
+        if len(fields) != len(SAMPLE_FIELDS):
+            column = problems[0][0] if problems else SAMPLE_FIELDS[min(len(fields), len(SAMPLE_FIELDS) - 1)]
+            raise StudyError(f"{path} line {number}: {len(fields)} fields where the heading has "
+                             f"{len(SAMPLE_FIELDS)}, departing from it at column {column}")
+        if problems:
+            column, text, problem = problems[0]
+            raise StudyError(f"{path} line {number}, column {column}: {text!r} {problem}")
+        key = tuple(fields[:-1])
+        if key in rows:
+            raise StudyError(f"{path} line {number}: repeats line {rows[key][0]}, {' '.join(key)}")
+        rows[key] = (number, None if fields[-1] == "none" else float(fields[-1]))
+    if heading is None:
+        raise StudyError(f"{path}: no heading {','.join(SAMPLE_FIELDS)}")
+    return rows
+
+
+def read_sample(path):
+    return {key: value for key, (_, value) in read_sample_lines(path).items()}
+
+
+def check_sample_rows(path, committed, planned):
+    """The committed rows against those the sample will measure, before any simulation."""
+    for key, (number, _) in sorted(committed.items(), key=lambda item: item[1][0]):
+        if key in planned:
+            continue
+        for index, column in enumerate(SAMPLE_FIELDS[:-1]):
+            if key[index] not in {other[index] for other in planned}:
+                raise StudyError(f"{path} line {number}, column {column}: {key[index]!r} is not one that the "
+                                 "sample measures")
+        raise StudyError(f"{path} line {number}: {' '.join(key)} is not a row that the sample measures")
+    missing = sorted(planned - committed.keys())
+    if missing:
+        raise StudyError(f"{path}: no row for {' '.join(missing[0])}, which the sample measures "
+                         f"({len(missing)} of {len(planned)} rows are missing)")
+
+
+def sample_misses(measured, expected):
+    """Rows outside 1% or 0.5 ps of the committed figures, rows missing on either side, and no-path changes."""
+    misses = []
+    for key in sorted(set(measured) | set(expected)):
+        name = " ".join(key)
+        if key not in expected:
+            misses.append(f"{name}: not in the committed figures")
+        elif key not in measured:
+            misses.append(f"{name}: not measured")
+        elif (measured[key] is None) != (expected[key] is None):
+            misses.append(f"{name}: {measured[key]} against committed {expected[key]}")
+        elif measured[key] is not None:
+            limit = max(SAMPLE_RELATIVE * abs(expected[key]), SAMPLE_ABSOLUTE * 1e12)
+            if abs(measured[key] - expected[key]) > limit:
+                misses.append(f"{name}: {measured[key]:.4f} ps against committed {expected[key]:.4f} ps")
+    return misses
+
+
+# COMMAND
+
+ROUTED_FIXTURE = Path("tests") / "fixtures" / "gcd_nets.spef"
+
+
+def routed_cases(path, corner, kit=None):
+    from ..timing import routed
+    from ..kit import Kit
+    found = routed.read_spef(path)
+    sinks = {cell for net in found.values() for _, _, cell in net.sinks if cell}
+    capacitance = routed.pin_capacitances((kit or Kit()).liberty(corner), sinks)
+    try:
+        return [routed.study_case(net, capacitance) for net in found.values()]
+    except routed.RoutedError as error:
+        raise routed.RoutedError(f"{path}: {error}") from None
+
+
+def check_target(path):
+    if path and not Path(path).parent.is_dir():
+        raise StudyError(f"{path}: folder {Path(path).parent} is missing")
+
+
+def report_problems(problems, run_dir, withheld=()):
+    for problem in problems[:20]:
+        print(f"miss: {problem}", file=sys.stderr)
+    withheld = [str(path) for path in withheld if path]
+    print(f"study: {len(problems)} figures outside their limits (summary {Path(run_dir) / 'summary.md'})"
+          + (f", so {' and '.join(withheld)} "
+             f"{'is left as it was' if len(withheld) == 1 else 'are left as they were'}" if withheld else ""),
+          file=sys.stderr)
+
+
+def report_again(run_dir, report_path=None):
+    """The report and histograms again from a run's study.json, without simulating."""
+    results = Results.load(Path(run_dir) / "study.json")
+    missing = [method for method in ("ngspice",) + METHODS if any(method not in row for row in results.table)]
+    if missing:
+        raise StudyError(f"{Path(run_dir) / 'study.json'}: the run holds no figures of {', '.join(missing)}, so its "
+                         "report cannot be written again")
+    check_target(report_path)
+    report.write_summary(results, run_dir)
+    problems = case_verdicts(results.case, results.case_filter)
+    if problems:
+        report_problems(problems, run_dir, [report_path])
+        return 1
+    if report_path:
+        report.publish(results, run_dir, report_path)
+    print(f"report of run {results.run_id}" + (f" written to {report_path}" if report_path else ""))
+    return 0
+
+
+def main(cells, sample=False, workers=1, report_path=None, write_sample_path=None, corner="tt_025C_1v80"):
+    # Every input is read and checked before the run folder is made, so that a fault leaves none
+    check_target(report_path)
+    check_target(write_sample_path)
+    compared = sample and not write_sample_path
+    committed = read_sample_lines(SAMPLE_FIGURES) if compared else {}
+    cases = [] if sample else routed_cases(ROUTED_FIXTURE, corner)
+    run = sweep.Sweep(cells, corner, workers=workers, selection=sweep.SAMPLE if sample else sweep.FULL,
+                      routed=cases).plan()
+    if compared:
+        check_sample_rows(SAMPLE_FIGURES, committed, planned_rows(run))
+    case_run, case_points = case_sweep(workers)
+
+    # Sweep and case 2
+    run_id, run_dir = runs.new_run("study-sample" if sample else "study")
+    print(f"run {run_id}")
+    run.run_dir, case_run.run_dir = run_dir / "sweep", run_dir / "case"
+    with runs.guarded(run_dir):
+        run.run()
+        case_run.run_points(case_points)
+        case = case_figures(case_run)
+        case_filter = case_filter_check(case_run)
+    results = Results.from_sweep(run_id, run)
+    results.cost["case_cpu_seconds"] = case_run.cost["cpu_seconds"]
+    results.case, results.case_filter = case, case_filter
+    results.save(run_dir / "study.json")
+    report.write_summary(results, run_dir)
+    for line in report.cost_lines(results):
+        print(line)
+
+    problems = case_verdicts(case, case_filter)
+    if compared:
+        problems += sample_misses(sample_rows(results), {key: value for key, (_, value) in committed.items()})
+    if problems:
+        report_problems(problems, run_dir, [report_path, write_sample_path])
+        return 1
+
+    # Only a run that passed every check writes under reports/
+    if report_path:
+        report.publish(results, run_dir, report_path)
+    if write_sample_path:
+        write_sample(results, write_sample_path)
+        print(f"wrote {write_sample_path}")
+    print(f"study: {len(results.points)} points, second-review case 2 within its hand bounds"
+          + (", sample within 1% or 0.5 ps of the committed figures" if compared else ""))
+    return 0

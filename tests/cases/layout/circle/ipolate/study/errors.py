@@ -1,0 +1,6 @@
+METHODS = ()
+
+
+def knees():
+    from .study import main
+    return main

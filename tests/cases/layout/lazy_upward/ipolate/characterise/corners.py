@@ -1,0 +1,3 @@
+def main():
+    from ..cli import Parser
+    return Parser

@@ -1,0 +1,1 @@
+from ipolate.runs import new_run

@@ -1,0 +1,1 @@
+from ..liberty import read

@@ -1,0 +1,1 @@
+from ipolate.kit import Kit

@@ -1,0 +1,2 @@
+from ..timing import sta
+from ..characterise.decks import fill

@@ -1,0 +1,1 @@
+from ..characterise import decks
