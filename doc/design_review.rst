@@ -196,7 +196,7 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - The graph's figures from ``report_checks`` are used for every calculator. Under both dmp
        calculators ``report_dcalc`` must equal them at every point, and the arnoldi differences are
        counted in the report.
-     - ``ipolate/sweep.py`` checks every point of every run; ``reports/study.md``.
+     - ``ipolate/study/sweep.py`` checks every point of every run; ``reports/study.md``.
    * - ``dmp_ceff_two_pole`` finds no path through a lumped net written with a 0 ohm resistor to the
        port, so it has no figure at R = 0.
      - low
@@ -326,3 +326,13 @@ not built yet says so, and that part stands on ``signoff/pending``.
        the model gives 216.3 ps against 75.44 ps from ngspice (+187%), with its effective capacitance of
        529.7 fF just above the near capacitance. The study's figures of the model are in run
        ``20261221-18c20a5-study-1``.
+   * - The package's modules imported each other (``cli.py`` with ``corners.py`` and ``path.py``, the study
+       with its report), and the CCS view in ``liberty/`` would need the characterisation's decks, which read
+       and write Liberty, while the ABC check there times with OpenSTA.
+     - medium
+     - The package is laid out in wings by stage: the base (with Liberty reading, writing and merging and
+       the settings in ``config.py``), ``characterise/``, ``timing/`` (with the ABC check), ``study/``,
+       and ``cli.py`` on top. A module imports only from its own wing or those below it, and no two
+       modules import each other, directly or through others.
+     - ``tests/test_layout.py`` reads every module's imports, at the top and inside functions, and fails
+       on an upward import or a circle, with planted cases of each under ``tests/cases/layout/``.

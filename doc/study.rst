@@ -27,20 +27,20 @@ the same arc::
 Nets and SPEF
 -------------
 
-A net is described once (``ipolate/nets.py``) as capacitors and resistors between the driver pin, the
+A net is described once (``ipolate/timing/nets.py``) as capacitors and resistors between the driver pin, the
 far end and internal nodes. The shapes are a lumped capacitance, a pi network (C near, R, C far) and a
 uniform ladder of ten L sections (R/N, then C/N to ground). A lumped net puts all of its capacitance on
 the driver pin and joins the far end to it through 0 ohm, so that OpenSTA finds every pin of the net in
 the parasitic network.
 
-``ipolate/spef.py`` writes the net as SPEF with the library's own units (``T_UNIT``, ``C_UNIT`` and
+``ipolate/timing/spef.py`` writes the net as SPEF with the library's own units (``T_UNIT``, ``C_UNIT`` and
 ``R_UNIT`` from ``time_unit``, ``capacitive_load_unit`` and ``pulling_resistance_unit``). A unit that is
 not 1, 10 or 100 of a SPEF unit stops the writer.
 
 OpenSTA session
 ---------------
 
-``ipolate/sta.py`` runs one OpenSTA session for a batch of requests on one cell (``ipolate/tcl/dcalc.tcl``).
+``ipolate/timing/sta.py`` runs one OpenSTA session for a batch of requests on one cell (``ipolate/tcl/dcalc.tcl``).
 Each request reads a one-cell Verilog top again, links it, reads its SPEF, sets the input slew with
 ``set_input_transition`` and calls ``report_dcalc -digits 6``. The default of two digits prints 10 ps
 steps in a 1 ns library, so the 64.5 ps of xnor2_1 B rising to Y falling at 10 ps and 6.96 fF (64.526 ps
@@ -297,11 +297,11 @@ second calculation of case 2 catches it.
 Driver model
 ------------
 
-The driver model (``ipolate/driver.py``) times every pin of an RC net from one arc's tables, ours or the
+The driver model (``ipolate/study/driver.py``) times every pin of an RC net from one arc's tables, ours or the
 kit's. It is built in four steps.
 
 - The net is reduced to a pi model (C near, R, C far) from its first three admittance moments, as
-  ``ipolate/nets.py`` computes them for the OpenSTA check. A net with no resistance is a lumped load, and
+  ``ipolate/timing/nets.py`` computes them for the OpenSTA check. A net with no resistance is a lumped load, and
   its effective capacitance is its total.
 - The effective capacitance lies between the pi's near capacitance and its total. SciPy's ``brentq``
   moves it until the charge that the fitted source puts into Ceff up to the delay threshold equals the

@@ -11,8 +11,8 @@ from ipolate.kit import Corner
 from ipolate.spice import read_raw, run_ngspice
 from ipolate.timing import design_path, nets
 from ipolate.timing.design_path import (EDGES, DesignPathError, Row, SdfRow, Stage, deck_text, design_setup, net_lines,
-                                        parse_session, path_request, run_session, side_levels, spef_text, timed_paths,
-                                        within_sdf_limit, worst_path)
+                                        parse_session, path_request, report_text, run_session, side_levels, spef_text,
+                                        timed_paths, within_sdf_limit, worst_path)
 from ipolate.timing.verilog import VerilogError, read_netlist
 from project_copy import configure_corners
 
@@ -90,6 +90,13 @@ def test_missed_sdf_check_exits_1(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(design_path, "time_design", lambda setup, run_dir: (rows, sdf))
     assert design_path.main(CORNER, CHAIN, "timed_chain", LIBRARIES) == 1
     assert "SDF input fall" in capsys.readouterr().err
+
+
+def test_table_says_the_lumped_rows_keep_the_rc_routes():
+    rows = [Row(case, edge, f"b[3] {edge}", 1.0, 1.0, 0.0) for case in ("rc", "lumped") for edge in EDGES]
+    lines = report_text(rows, [SdfRow(edge, 1.0, 1.0, 0.0) for edge in EDGES]).splitlines()
+    below = lines.index(next(line for line in lines if line.startswith("lumped  fall"))) + 1
+    assert lines[below] == "lumped rows time the routes of the rc rows, which need not be their own worst paths"
 
 
 # OPENSTA REPORTS

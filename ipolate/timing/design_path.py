@@ -651,6 +651,7 @@ def report_text(rows, sdf_rows):
     lines.append(f"{'case':<7} {'input':<6} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}")
     lines += [f"{row.case:<7} {row.edge:<6} {row.sta_ns:>11.6f} {row.spice_ns:>11.6f} {row.error_pct:>8.2f}"
               for row in rows]
+    lines.append("lumped rows time the routes of the rc rows, which need not be their own worst paths")
     lines.append(f"{'SDF':<7} {'input':<6} {'calculated ns':>14} {'annotated ns':>13} {'difference %':>13}")
     lines += [f"{'':<7} {row.edge:<6} {row.calculated_ns:>14.6f} {row.annotated_ns:>13.6f} "
               f"{row.difference_pct:>13.4f}" for row in sdf_rows]

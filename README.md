@@ -92,6 +92,20 @@ A command that fails, on bad input or because a tool failed, exits 2 with one li
 
 The shared index adds 16% to the sample's points, and the corner model file takes the loading share from about half the CPU to under 3%. The full library at tt_025C_1v80 (12,468 points) took 100 s on 8 workers in run `20261220-7199925-library-1`, against 168 s for 11,016 points in run `20261220-923a6a6-library-1`. The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 205 s on 7 workers, 0.207 CPU seconds a point (run `20261220-00322a0-study-1`), against 478 s on 8 workers and 0.595 CPU seconds a point before (run `20261220-b955a4a-study-1`). With the driver model as its fourth method, the study took 519 s on 4 workers, 125 s of it in the model on 11,600 nets (run `20261221-18c20a5-study-1`). The library at all four corners took 23.7 minutes on 4 workers (runs `20261221-c2b9b3a-library-1` to `-4`, 78,530 points), ss_100C_1v60 and ff_n40C_1v95 being the costliest.
 
+## Package
+
+The package is laid out by stage. Each wing imports only from itself and the wings below it, and no two modules import each other, directly or through others (`tests/test_layout.py`).
+
+| wing | contents |
+|---|---|
+| `ipolate/` (base) | the kit, lookup, model classes, Liberty reading, writing and merging (`liberty/`), ngspice runs and raw files, run folders, publishing, the pending list, the checkout, and the project's settings in `config.py` (`signoff/ipolate.toml`, cells, corners, the CI sample, worker counts) |
+| `ipolate/characterise/` | extraction, corner model files, decks, measurement, arcs and side states, the characterisation run and its refinement, corners, kit consistency, bench and the characterisation report |
+| `ipolate/timing/` | nets and SPEF, OpenSTA sessions, `report_dcalc`, the driver's strength from its own tables, routed nets, timed paths and the timed design, mapping, the ABC check and the Verilog reader |
+| `ipolate/study/` | the sweep, the driver model, the study's errors, bands and knees, second-review case 2, and the study report with its charts |
+| `ipolate/cli.py` | the command line, on top |
+
+The deck templates and OpenSTA scripts are in `ipolate/templates/` and `ipolate/tcl/`, and are installed with the package.
+
 ## Method
 
 The characterisation method and its limits are described in `doc/method.rst`, the delay study in `doc/study.rst`. The design review is kept in `doc/design_review.rst`.

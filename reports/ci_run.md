@@ -42,7 +42,7 @@ The study sample ran 42 points in 10 decks (13 CPU seconds), 12 OpenSTA sessions
 | arcs check | 444 of 444 items passed | 5% or 2 ps |
 | three-stage timed path, rising / falling | -2.73% / -0.18% at tt_025C_1v80, -1.55% / -0.50% at tt_100C_1v80 | 10% |
 | comparator with RC nets, rising / falling | -4.67% / -6.15% at tt_025C_1v80, -7.34% / -5.82% at tt_100C_1v80 | 10% |
-| comparator with lumped nets, rising / falling | -3.60% / -3.97% at tt_025C_1v80, -6.10% / -4.67% at tt_100C_1v80 | 10% |
+| comparator with lumped nets on the routes of the RC rows, rising / falling | -3.60% / -3.97% at tt_025C_1v80, -6.10% / -4.67% at tt_100C_1v80 | 10% |
 | SDF arrival against the calculated one | 0.0000% at both corners | 0.1% |
 | mapping of `tests/cases/comparator8.v` | 81 cells, proved equal to the RTL by SAT | proof must pass |
 | our lookup against `report_dcalc`, 1,816 comparisons | worst 0.0192%, o21ai_4 on the kit's table | 1%, or 0.005 ps |
