@@ -9,7 +9,7 @@ from .characterise import characterisation, report
 from .characterise.corner_models import FOLDER, ensure
 from .config import (SAMPLE_CORNER, ConfigError, Parser, corner_tables, corners_with_lib, listed_cells, listed_corners,
                      load_config, read_listing, sample_plan, study_cells, workers, written_corners)
-from .kit import Kit
+from .kit import Corner, Kit
 from .liberty.merge import MERGED, corner_files, write_merged
 from .project import CONFIG, checkout, refusal
 
@@ -98,6 +98,8 @@ def command_extract(args):
 
 
 def command_models(args):
+    for corner in args.corners:
+        Corner.from_name(corner)
     kit = Kit()
     for corner in args.corners or listed_corners(load_config()):
         print(ensure(kit, corner, folder=args.out))
@@ -106,6 +108,7 @@ def command_models(args):
 
 def command_characterise(args):
     checkout()
+    Corner.from_name(args.corner)
     run = characterisation.Characterisation(args.cells, args.corner, None, workers=args.jobs)
     (run, run_id, staged), = characterised([run], "characterise")
     publication = publish.Publication()
@@ -117,6 +120,8 @@ def command_characterise(args):
 
 
 def command_library(args):
+    for corner in args.corners or ():
+        Corner.from_name(corner)
     config = load_config()
     listed = listed_cells(config)
     kit = Kit()
@@ -286,6 +291,7 @@ def command_compare(args):
 
 def command_dcalc(args):
     from .timing import dcalc
+    Corner.from_name(args.corner)
     cells = [Kit().full_name(cell) for cell in args.cells] or listed_cells(load_config())
     libraries = dcalc.LIBRARIES if args.lib == "both" else (args.lib,)
     return dcalc.main(cells, args.corner, libraries, args.jobs, args.report)
@@ -321,6 +327,8 @@ def command_routed(args):
 
 def command_explain(args):
     from .timing import dcalc
+    checkout()
+    Corner.from_name(args.corner)
     cell = Kit().full_name(args.cell)
     print(dcalc.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.load, args.lib, args.corner),
           end="")
@@ -329,6 +337,8 @@ def command_explain(args):
 
 def command_drive(args):
     from .study import driver
+    checkout()
+    Corner.from_name(args.corner)
     cell = Kit().full_name(args.cell)
     print(driver.explain(cell, args.from_pin, args.to_pin, args.edge, args.slew, args.spef, args.net, args.lib,
                          args.corner), end="")
@@ -336,7 +346,6 @@ def command_drive(args):
 
 
 def command_merge(args):
-    from .kit import Corner
     Corner.from_name(args.corner)
     files = args.files or corner_files(args.corner)
     out = Path(args.out) if args.out else MERGED / f"{args.corner}.lib"
@@ -347,6 +356,8 @@ def command_merge(args):
 
 def command_consistency(args):
     from .characterise import consistency
+    for corner in args.corners or ():
+        Corner.from_name(corner)
     config = load_config()
     locked = listed_corners(config)
     return consistency.main(listed_cells(config), args.corners or locked, locked, args.jobs)
@@ -354,6 +365,8 @@ def command_consistency(args):
 
 def command_timed(args):
     from .timing import design_path
+    if args.corner:
+        Corner.from_name(args.corner)
     if args.liberty and not args.corner:
         raise ValueError("--liberty names one corner's files, so it needs --corner")
     corners = [args.corner] if args.corner else written_corners()
@@ -362,11 +375,13 @@ def command_timed(args):
 
 def command_abc(args):
     from .timing import interop
+    Corner.from_name(args.corner)
     return interop.main(args.corner, args.lib)
 
 
 def command_map(args):
     from .timing import mapping
+    Corner.from_name(args.corner)
     return mapping.main(args.corner, args.lib)
 
 

@@ -22,7 +22,8 @@ class Corner:
     def from_name(cls, name):
         match = CORNER_NAME.fullmatch(name)
         if not match:
-            raise KitError(f"corner name {name!r} is not of the form tt_025C_1v80")
+            raise KitError(f"corner name {name!r} is not of the form tt_025C_1v80 (process tt, ss, ff, sf or fs, "
+                           "then temperature and supply)")
         process, minus, degrees, volts, decimals = match.groups()
         temperature = -float(degrees) if minus else float(degrees)
         return cls(name, process, temperature, float(f"{volts}.{decimals}"))
@@ -46,7 +47,9 @@ class Kit:
             raise KitError(f"{what} not found: {path}")
         return path
 
+    # The name is checked first, so that a garbled corner is refused as one, not as a missing file
     def liberty(self, corner):
+        Corner.from_name(corner)
         path = self.root / "libs.ref" / self.library / "lib" / f"{self.library}__{corner}.lib"
         return self._existing(path, f"kit Liberty for corner {corner}")
 

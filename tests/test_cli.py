@@ -279,16 +279,20 @@ def test_every_locked_corner_is_listed_once_in_the_locked_order():
                                       "lib": ["liberty/tt_025C_1v80/*.lib"]}
 
 
-def test_a_corner_the_kit_does_not_ship_fails_and_writes_nothing(checkout_with, capsys):
-    folder = checkout_with(NOKIT_CORNER)
-    error = library_refused(folder, capsys, [], "nokit_025C_1v80")
-    assert "kit Liberty for corner nokit_025C_1v80 not found" in error
+@pytest.mark.parametrize("name, message", [
+    ("nokit_025C_1v80", "corner name 'nokit_025C_1v80' is not of the form tt_025C_1v80"),
+    ("tt_099C_1v80", "kit Liberty for corner tt_099C_1v80 not found"),
+])
+def test_a_corner_the_kit_does_not_ship_fails_and_writes_nothing(checkout_with, capsys, name, message):
+    folder = checkout_with(NOKIT_CORNER.replace("nokit_025C_1v80", name))
+    error = library_refused(folder, capsys, [], name)
+    assert message in error
 
 
 def test_a_corner_named_on_the_command_line_must_be_locked(checkout_with, capsys):
     folder = checkout_with("")
-    library_refused(folder, capsys, ["--corner", "nokit_025C_1v80"],
-                    "signoff/ipolate.toml: corner nokit_025C_1v80 has no [[corner]] table")
+    library_refused(folder, capsys, ["--corner", "ss_n40C_1v60"],
+                    "signoff/ipolate.toml: corner ss_n40C_1v60 has no [[corner]] table")
 
 
 LOCKED_FF = 'name = "ff_n40C_1v95"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\n'

@@ -85,10 +85,14 @@ def test_command_fails_in_one_line_on_a_kit_netlist_without_a_cell(no_writes, mo
 
 # CORNERS
 
-def test_corner_nokit_fails_and_writes_nothing(no_writes, capsys):
-    assert cli.main(["consistency", "--corner", "nokit_025C_1v80", "-j", "1"]) == 2
+@pytest.mark.parametrize("corner, message", [
+    ("nokit_025C_1v80", "corner name 'nokit_025C_1v80' is not of the form tt_025C_1v80"),
+    ("ss_n40C_1v60", "corner ss_n40C_1v60 is not locked"),
+])
+def test_a_wrong_corner_fails_and_writes_nothing(no_writes, capsys, corner, message):
+    assert cli.main(["consistency", "--corner", corner, "-j", "1"]) == 2
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and "corner nokit_025C_1v80 is not locked" in error
+    assert error.count("\n") == 1 and message in error
     assert not runs.RUNS.exists() and not consistency.REPORT.exists()
 
 

@@ -107,9 +107,13 @@ def test_installed_explain_writes_in_checkout(installed, copy):
     before = run_folders(copy)
     reference = run(copy, *EXPLAIN)
     assert reference.returncode == 0, reference.stderr
-    assert result.stdout == reference.stdout
-    assert sorted(path.name for path in new_folder(copy, before).iterdir()) == \
-        sorted(path.name for path in folder.iterdir())
+    reference_folder = new_folder(copy, before)
+
+    # Each run names its own folder on its last line
+    assert result.stdout.splitlines()[:-1] == reference.stdout.splitlines()[:-1]
+    assert result.stdout.splitlines()[-1] == f"run {folder.name}"
+    assert reference.stdout.splitlines()[-1] == f"run {reference_folder.name}"
+    assert sorted(path.name for path in reference_folder.iterdir()) == sorted(path.name for path in folder.iterdir())
     assert status(copy) == ""
 
 

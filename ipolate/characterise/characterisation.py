@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from ..kit import CORNER_NAME, Corner, Kit, KitError
+from ..kit import Corner, Kit, KitError
 from ..liberty import read as liberty_read
 from ..liberty.read import LibertyError
 from ..lookup import bilinear
@@ -514,13 +514,8 @@ def default_max_transition(header_group, lib):
 def corner_header(kit, corner_name, locked=None):
     """The corner, its kit Liberty and header, which must operate at the corner's own supply and temperature
     and, where a locked [[corner]] table is given, at its process, vdd and temp."""
-    try:
-        lib = kit.liberty(corner_name)
-    except KitError as error:
-        if CORNER_NAME.fullmatch(corner_name):
-            raise
-        raise KitError(f"{error}; a corner is named like tt_025C_1v80") from None
     corner = Corner.from_name(corner_name)
+    lib = kit.liberty(corner_name)
     header_group = liberty_read.read_header(lib)
     header = liberty_read.header_from_group(header_group)
     check_corner(corner, header, lib, locked)

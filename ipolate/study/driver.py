@@ -519,6 +519,8 @@ def arc_tables(cell, from_pin, to_pin, edge, library="kit", corner="tt_025C_1v80
     one output edge, in the kit's tables or ours."""
     from ..timing.dcalc import EDGE_TABLES, liberty_of
     from ..liberty.read import cell_pins, header_from_group, read_cell, read_header, timing_arcs
+    from ..kit import Corner
+    Corner.from_name(corner)
     if edge not in EDGE_TABLES:
         raise DriverError(f"edge {edge!r} must be rise or fall, the edge at {to_pin}")
     liberty = liberty_of(library, cell, corner, kit, own_dir)
@@ -576,9 +578,11 @@ def spef_net(path, name, cell, output_pin, corner="tt_025C_1v80", kit=None):
 def explain(cell, from_pin, to_pin, edge, slew_text, spef, net_name, library="kit", corner="tt_025C_1v80",
             kit=None, own_dir=None):
     """The model on one SPEF net, printed as explain prints the lookup: pi, Ceff, source and every pin."""
-    from ..timing.dcalc import argument, input_edges
+    from ..liberty.read import read_cell
+    from ..timing.dcalc import argument, input_edges, limit_notes, pin_limits
     liberty, header, arcs = arc_tables(cell, from_pin, to_pin, edge, library, corner, kit, own_dir)
     slew = argument("--slew", slew_text, header.time_unit, "time")
+    limits = pin_limits(read_cell(liberty, cell), from_pin, to_pin)
     case, count = spef_net(spef, net_name, cell, to_pin, corner, kit)
 
     time_unit, capacitance_unit = header.time_unit, header.capacitance_unit
@@ -595,6 +599,8 @@ def explain(cell, from_pin, to_pin, edge, slew_text, spef, net_name, library="ki
         lines += ["", f"{liberty_arc.timing_sense}{when}: {from_pin} {edges} to {to_pin} {edge} "
                       f"(timing group at line {liberty_arc.line})"]
         lines += model_lines(model, tables, slew, f"driver pin {to_pin}")
+        read = [(tables.delay_kind, tables.delay), (tables.slew_kind, tables.slew)]
+        lines += limit_notes(slew, model.ceff / capacitance_unit, read, limits, header, "Ceff")
     return "\n".join(lines) + "\n"
 
 

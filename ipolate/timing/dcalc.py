@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import runs
 from ..kit import Corner, Kit
-from ..liberty.read import cell_pins, header_from_group, read_cell, read_header, timing_arcs
+from ..liberty.read import LibertyError, cell_pins, header_from_group, read_cell, read_header, timing_arcs
 from ..lookup import interpolate
 from ..project import checkout
 from . import nets
@@ -307,6 +307,88 @@ def main(cells, corner="tt_025C_1v80", libraries=LIBRARIES, workers=1, report=No
     return 0
 
 
+# LIMITS OF A POINT
+
+# A value scaled from another unit can land a rounding error past a limit that it equals, so a point
+# counts as beyond only past this relative margin
+BEYOND = 1e-9
+_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+@dataclass(frozen=True)
+class Limit:
+    name: str                     # as printed, such as the output pin's max_capacitance
+    value: float                  # library unit
+
+
+def unit_text(unit, base):
+    """A library unit as printed after a number, such as pF for 1e-12 F."""
+    for prefix, scale in _PREFIXES.items():
+        if math.isclose(unit, scale, rel_tol=1e-9):
+            return prefix + base
+    return f"x {unit:g} {base}"
+
+
+def pin_limit(cell_group, pin, role, attribute):
+    """A pin's max_transition or max_capacitance as a Limit, from the library's default where the pin sets
+    none, or None where neither sets one."""
+    group = cell_group.group("pin", pin)
+    library = cell_group.parent
+    if group.attribute(attribute, None) is not None:
+        owner, key, name = group, attribute, f"the {role} pin's {attribute}"
+    elif library is not None and library.attribute(f"default_{attribute}", None) is not None:
+        owner, key = library, f"default_{attribute}"
+        name = f"the library's {key}"
+    else:
+        return None
+    value = owner.number(key)
+    if not value > 0.0:
+        raise LibertyError(f"{owner.where()}: {key} of {owner.title()} is {value:g}, not above zero")
+    return Limit(name, value)
+
+
+def pin_limits(cell_group, from_pin, to_pin):
+    """(max_transition of the input pin, max_capacitance of the output pin), each a Limit or None."""
+    return (pin_limit(cell_group, from_pin, "input", "max_transition"),
+            pin_limit(cell_group, to_pin, "output", "max_capacitance"))
+
+
+def apart(value, limits):
+    """value with six significant digits, or more where six would read the same as one of the limits."""
+    for digits in range(6, 17):
+        text = format(value, f".{digits}g")
+        if all(text != format(limit, f".{digits}g") for limit in limits):
+            return text
+    return repr(value)
+
+
+def limit_notes(slew, load, tables, limits, header, load_name="load"):
+    """A note for each axis on which the point lies beyond the last breakpoint of the tables it reads or
+    beyond the pin's limit. tables is a list of (kind, Table), slew and load are in the library units."""
+    lines = []
+    axes = (("input slew", "slew", slew, 0, limits[0], unit_text(header.time_unit, "s")),
+            (load_name, "load", load, 1, limits[1], unit_text(header.capacitance_unit, "F")))
+    for quantity, word, value, axis, limit, unit in axes:
+        ends = {}
+        for kind, table in tables:
+            end = (table.index_1, table.index_2)[axis][-1]
+            ends[kind] = min(end, ends.get(kind, end))
+        last = min(ends.values())
+        passed = []
+        if value > last * (1.0 + BEYOND):
+            shortest = [kind for kind, end in ends.items() if end == last]
+            if len(shortest) == len(ends):
+                passed.append(f"the tables' last {word} {last:g} {unit}")
+            else:
+                passed.append(f"the last {word} {last:g} {unit} of {', '.join(shortest)}")
+        if limit is not None and value > limit.value * (1.0 + BEYOND):
+            passed.append(f"{limit.name} {limit.value:g} {unit}")
+        if passed:
+            near = [last] + ([limit.value] if limit is not None else [])
+            lines.append(f"note: {quantity} {apart(value, near)} {unit} lies beyond {' and '.join(passed)}")
+    return lines
+
+
 # EXPLAIN
 
 CORNER_LABEL = "slew \\ load"
@@ -370,6 +452,8 @@ def _printed_lines(printed, value, label):
 
 def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", corner="tt_025C_1v80",
             run_dir=None, kit=None, own_dir=None):
+    """The lookup beside report_dcalc, ending with the run folder's name where explain made the folder."""
+    Corner.from_name(corner)
     if edge not in EDGE_TABLES:
         raise DcalcError(f"edge {edge!r} must be rise or fall, the edge at {to_pin}")
     liberty = liberty_of(library, cell, corner, kit, own_dir)
@@ -387,26 +471,31 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
     arcs = [arc for arc in timing_arcs(group) if (arc.related_pin, arc.output_pin) == (from_pin, to_pin)]
     if not arcs:
         raise DcalcError(f"{cell} has no timing arc from {from_pin} to {to_pin} in {liberty}")
+    limits = pin_limits(group, from_pin, to_pin)
 
     # The run folder is made once the inputs are checked
     made = run_dir is None
     if made:
-        _, run_dir = runs.new_run("explain")
+        run_id, run_dir = runs.new_run("explain")
     request = Request("explain", from_pin, to_pin, slew, nets.lumped(load * header.capacitance_unit))
     with runs.guarded(run_dir) if made else contextlib.nullcontext():
         try:
             run_dcalc([liberty], cell, inputs, outputs, [request], run_dir, header, SpefUnits.from_header(header))
         except StaError as error:
             raise StaError(f"explain on {liberty}: {error}") from None
-        lines = _explanation(request, arcs, library, liberty, header, edge, slew, load)
+        lines = _explanation(request, arcs, library, liberty, header, edge, slew, load, limits)
+    if made:
+        lines += ["", f"run {run_id}"]
     return "\n".join(lines) + "\n"
 
 
-def _explanation(request, arcs, library, liberty, header, edge, slew, load):
+def _explanation(request, arcs, library, liberty, header, edge, slew, load, limits):
     cell, from_pin, to_pin = arcs[0].cell, request.related_pin, request.output_pin
     lines = [f"{cell} {from_pin} to {to_pin} {edge}, {library} tables in {liberty}",
              f"input slew {slew:.6f}, load {load:.6f} (time unit {header.time_unit:g} s, capacitance unit "
              f"{header.capacitance_unit:g} F), lumped SPEF"]
+    tables = [(kind, arc.tables[kind]) for arc in arcs for kind in EDGE_TABLES[edge]]
+    lines += limit_notes(slew, load, tables, limits, header)
     for arc in arcs:
         for input_edge in input_edges(arc.timing_sense, edge):
             when = f" when {arc.when}" if arc.when else ""
