@@ -517,25 +517,11 @@ def playback(model, net, sinks, vdd, thresholds, folder, name="playback", title=
 def arc_tables(cell, from_pin, to_pin, edge, library="kit", corner="tt_025C_1v80", kit=None, own_dir=None):
     """(Liberty path, header, [(LibertyArc, ArcTables)]) of every timing group from one pin to another, at
     one output edge, in the kit's tables or ours."""
-    from ..timing.dcalc import EDGE_TABLES, liberty_of
-    from ..liberty.read import cell_pins, header_from_group, read_cell, read_header, timing_arcs
-    from ..kit import Corner
-    Corner.from_name(corner)
-    if edge not in EDGE_TABLES:
-        raise DriverError(f"edge {edge!r} must be rise or fall, the edge at {to_pin}")
-    liberty = liberty_of(library, cell, corner, kit, own_dir)
-    if not liberty.is_file():
-        raise DriverError(f"our library has no tables of {cell} at {corner} ({liberty} is missing)")
-    header = header_from_group(read_header(liberty))
-    group = read_cell(liberty, cell)
-    inputs, outputs = cell_pins(group)
-    if from_pin not in inputs:
-        raise DriverError(f"{cell} has no input pin {from_pin} (inputs {', '.join(inputs)}) in {liberty}")
-    if to_pin not in outputs:
-        raise DriverError(f"{cell} has no output pin {to_pin} (outputs {', '.join(outputs)}) in {liberty}")
-    arcs = [arc for arc in timing_arcs(group) if (arc.related_pin, arc.output_pin) == (from_pin, to_pin)]
-    if not arcs:
-        raise DriverError(f"{cell} has no timing arc from {from_pin} to {to_pin} in {liberty}")
+    from ..timing.dcalc import EDGE_TABLES, DcalcError, library_arcs
+    try:
+        liberty, header, _, arcs = library_arcs(cell, from_pin, to_pin, edge, library, corner, kit, own_dir)
+    except DcalcError as error:
+        raise DriverError(str(error)) from None
     delay, slew = EDGE_TABLES[edge]
     return liberty, header, [(arc, ArcTables.of(arc.tables[delay], arc.tables[slew], edge, header)) for arc in arcs]
 

@@ -450,9 +450,9 @@ def _printed_lines(printed, value, label):
             f"    table value {printed.table_value:.6f}, PVT scale {printed.scale:.6f}, {label} {value:.6f}"]
 
 
-def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", corner="tt_025C_1v80",
-            run_dir=None, kit=None, own_dir=None):
-    """The lookup beside report_dcalc, ending with the run folder's name where explain made the folder."""
+def library_arcs(cell, from_pin, to_pin, edge, library="kit", corner="tt_025C_1v80", kit=None, own_dir=None):
+    """(Liberty path, header, cell group, timing groups) of one pin pair at one output edge, in the kit's
+    tables or ours, every name checked against the library."""
     Corner.from_name(corner)
     if edge not in EDGE_TABLES:
         raise DcalcError(f"edge {edge!r} must be rise or fall, the edge at {to_pin}")
@@ -460,8 +460,6 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
     if not liberty.is_file():
         raise DcalcError(f"our library has no tables of {cell} at {corner} ({liberty} is missing)")
     header = header_from_group(read_header(liberty))
-    slew = argument("--slew", slew_text, header.time_unit, "time")
-    load = argument("--load", load_text, header.capacitance_unit, "capacitance")
     group = read_cell(liberty, cell)
     inputs, outputs = cell_pins(group)
     if from_pin not in inputs:
@@ -471,6 +469,16 @@ def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", c
     arcs = [arc for arc in timing_arcs(group) if (arc.related_pin, arc.output_pin) == (from_pin, to_pin)]
     if not arcs:
         raise DcalcError(f"{cell} has no timing arc from {from_pin} to {to_pin} in {liberty}")
+    return liberty, header, group, arcs
+
+
+def explain(cell, from_pin, to_pin, edge, slew_text, load_text, library="kit", corner="tt_025C_1v80",
+            run_dir=None, kit=None, own_dir=None):
+    """The lookup beside report_dcalc, ending with the run folder's name where explain made the folder."""
+    liberty, header, group, arcs = library_arcs(cell, from_pin, to_pin, edge, library, corner, kit, own_dir)
+    slew = argument("--slew", slew_text, header.time_unit, "time")
+    load = argument("--load", load_text, header.capacitance_unit, "capacitance")
+    inputs, outputs = cell_pins(group)
     limits = pin_limits(group, from_pin, to_pin)
 
     # The run folder is made once the inputs are checked
