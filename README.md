@@ -4,12 +4,15 @@ ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs o
 
 ## Set-up
 
-On a fresh machine with the tools below, two commands do all the set-up:
+On a fresh machine with the tools below, two commands do all the set-up, run in a virtual environment because a Debian system Python refuses `pip install` outside one:
 
 ```
-make sample     # installs the Python packages, extracts the cells, writes the corner model files, characterises the CI sample
-make test       # runs the tests
+python3 -m venv .venv && . .venv/bin/activate
+make sample JOBS=2   # installs the Python packages, extracts the cells, writes the corner model files, characterises the CI sample
+make test JOBS=2     # runs the tests
 ```
+
+`JOBS` sets the number of ngspice workers (by default every core). The tests took 11.8 minutes on 8 cores (`make test JOBS=8`, 708 s) and 11.0 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 659 s), both at commit `bfdde62`. Most of that time is the tests that run a command in a copy of the project one after another, so more cores shorten it little.
 
 The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other corner that has a `lib` in `signoff/ipolate.toml`. `make sample` writes it to `build/liberty/CORNER/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
 
@@ -62,8 +65,8 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
 | `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library of tt_025C_1v80 (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
-| `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
-| `ipolate drive CELL FROM TO EDGE --slew S --spef FILE --net NET [--lib kit\|own]` | the effective-capacitance driver model on one net of a SPEF that the study writes or of the routed fixture: the pi model, Ceff, the fitted source and every pin's delay and slew, from the whole net |
+| `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units. A note names the last breakpoint or the pin's `max_transition` or `max_capacitance` that the point lies beyond, and the last line names the run folder that holds the OpenSTA session |
+| `ipolate drive CELL FROM TO EDGE --slew S --spef FILE --net NET [--lib kit\|own]` | the effective-capacitance driver model on one net of a SPEF that the study writes or of the routed fixture: the pi model, Ceff, the fitted source and every pin's delay and slew, from the whole net, with a note where Ceff or the input slew lies beyond the tables or a pin limit |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of each run of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make consistency` | every listed cell at every locked corner on its extracted netlist and on the kit's own SPICE netlist, at the breakpoints of the kit's tables, with the signed median of each against the kit's tables in `reports/kit_consistency.md` (or `ipolate consistency --corner C`) |
