@@ -12,7 +12,7 @@ make sample JOBS=2   # installs the Python packages, extracts the cells, writes 
 make test JOBS=2     # runs the tests
 ```
 
-`JOBS` sets the number of ngspice workers (by default every core). The tests took 11.8 minutes on 8 cores (`make test JOBS=8`, 708 s) and 11.0 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 659 s), both at commit `bfdde62`. Most of that time is the tests that run a command in a copy of the project one after another, so more cores shorten it little.
+`JOBS` sets the number of ngspice workers (by default every core). The tests took 11.8 minutes on 8 cores (`make test JOBS=8`, 708 s) and 11.0 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 659 s), both at commit `bfdde62`.
 
 The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other corner that has a `lib` in `signoff/ipolate.toml`. `make sample` writes it to `build/liberty/CORNER/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
 
