@@ -4,12 +4,15 @@ ipolate characterises sky130_fd_sc_hd standard cells from its own ngspice runs o
 
 ## Set-up
 
-On a fresh machine with the tools below, two commands do all the set-up:
+On a fresh machine with the tools below, two commands do all the set-up, run in a virtual environment because a Debian system Python refuses `pip install` outside one:
 
 ```
-make sample     # installs the Python packages, extracts the cells, writes the corner model files, characterises the CI sample
-make test       # runs the tests
+python3 -m venv .venv && . .venv/bin/activate
+make sample JOBS=2   # installs the Python packages, extracts the cells, writes the corner model files, characterises the CI sample
+make test JOBS=2     # runs the tests
 ```
+
+`JOBS` sets the number of ngspice workers (by default every core). The tests took 11.8 minutes on 8 cores (`make test JOBS=8`, 708 s) and 11.0 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 659 s), both at commit `bfdde62`.
 
 The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other corner that has a `lib` in `signoff/ipolate.toml`. `make sample` writes it to `build/liberty/CORNER/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
 
@@ -62,8 +65,8 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
 | `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library of tt_025C_1v80 (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
 | `ipolate merge` | the written cells of a corner in one library, `build/merged/CORNER.lib`, for ABC and Yosys, which cannot use a library of one cell |
-| `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units |
-| `ipolate drive CELL FROM TO EDGE --slew S --spef FILE --net NET [--lib kit\|own]` | the effective-capacitance driver model on one net of a SPEF that the study writes or of the routed fixture: the pi model, Ceff, the fitted source and every pin's delay and slew, from the whole net |
+| `ipolate explain CELL FROM TO EDGE --slew S --load C [--lib kit\|own]` | the four table entries, the weights and the lookup beside `report_dcalc` for the arc, with EDGE at TO and S, C as `10ps`, `6.96fF` or in library units. A note names the last breakpoint or the pin's `max_transition` or `max_capacitance` that the point lies beyond, and the last line names the run folder that holds the OpenSTA session |
+| `ipolate drive CELL FROM TO EDGE --slew S --spef FILE --net NET [--lib kit\|own]` | the effective-capacitance driver model on one net of a SPEF that the study writes or of the routed fixture: the pi model, Ceff, the fitted source and every pin's delay and slew, from the whole net, with a note where Ceff or the input slew lies beyond the tables or a pin limit |
 | `make bench` | CPU seconds a point, model loading share and parallel efficiency of each run of the last sample |
 | `ipolate compare RUN RUN` | the largest move of any delay or slew between two runs of the same points, against a tenth of the arc bound |
 | `make consistency` | every listed cell at every locked corner on its extracted netlist and on the kit's own SPICE netlist, at the breakpoints of the kit's tables, with the signed median of each against the kit's tables in `reports/kit_consistency.md` (or `ipolate consistency --corner C`) |
@@ -91,6 +94,20 @@ A command that fails, on bad input or because a tool failed, exits 2 with one li
 | parallel efficiency | 64.3% | 81.1% | 93.0% | 95.3% |
 
 The shared index adds 16% to the sample's points, and the corner model file takes the loading share from about half the CPU to under 3%. The full library at tt_025C_1v80 (12,468 points) took 100 s on 8 workers in run `20261220-7199925-library-1`, against 168 s for 11,016 points in run `20261220-923a6a6-library-1`. The full study, `make study`, ran 5,944 ngspice points and 36 OpenSTA sessions in 205 s on 7 workers, 0.207 CPU seconds a point (run `20261220-00322a0-study-1`), against 478 s on 8 workers and 0.595 CPU seconds a point before (run `20261220-b955a4a-study-1`). With the driver model as its fourth method, the study took 519 s on 4 workers, 125 s of it in the model on 11,600 nets (run `20261221-18c20a5-study-1`). The library at all four corners took 23.7 minutes on 4 workers (runs `20261221-c2b9b3a-library-1` to `-4`, 78,530 points), ss_100C_1v60 and ff_n40C_1v95 being the costliest.
+
+## Package
+
+The package is laid out by stage. Each wing imports only from itself and the wings below it, and no two modules import each other, directly or through others (`tests/test_layout.py`).
+
+| wing | contents |
+|---|---|
+| `ipolate/` (base) | the kit, lookup, model classes, Liberty reading, writing and merging (`liberty/`), ngspice runs and raw files, run folders, publishing, the pending list, the checkout, and the project's settings in `config.py` (`signoff/ipolate.toml`, cells, corners, the CI sample, worker counts) |
+| `ipolate/characterise/` | extraction, corner model files, decks, measurement, arcs and side states, the characterisation run and its refinement, corners, kit consistency, bench and the characterisation report |
+| `ipolate/timing/` | nets and SPEF, OpenSTA sessions, `report_dcalc`, the driver's strength from its own tables, routed nets, timed paths and the timed design, mapping, the ABC check and the Verilog reader |
+| `ipolate/study/` | the sweep, the driver model, the study's errors, bands and knees, second-review case 2, and the study report with its charts |
+| `ipolate/cli.py` | the command line, on top |
+
+The deck templates and OpenSTA scripts are in `ipolate/templates/` and `ipolate/tcl/`, and are installed with the package.
 
 ## Method
 
