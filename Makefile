@@ -5,7 +5,7 @@ IPOLATE = PYTHONPATH=$(CURDIR) $(PYTHON) -m ipolate
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install test extract models library sample remeasure-sample path timed dcalc abc map study study-sample routed-nets bench consistency signoff ci
+.PHONY: install test extract models library sample remeasure-sample path timed dcalc abc map study study-sample trees tree-gate routed-nets bench consistency signoff ci
 
 # SET-UP
 build/.installed: pyproject.toml
@@ -69,6 +69,13 @@ routed-nets: install
 
 study-sample: extract models
 	$(IPOLATE) study --sample -j $(JOBS)
+
+# Both tree sets of every arc at every written corner; the charts gain the trees of the last study run here
+trees: extract models
+	$(IPOLATE) trees run -j $(JOBS) --report reports/trees.md
+
+tree-gate: extract models
+	$(IPOLATE) trees run --ci -j $(JOBS)
 
 bench:
 	$(IPOLATE) bench sample

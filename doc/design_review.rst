@@ -105,8 +105,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
        unseen nets.
      - ``tests/test_review_cases.py::test_case_3_elmore_far_end_is_a_third_late``;
        ``tests/test_driver.py::test_case_3_far_end_within_the_one_pole_bounds`` (1556.288 against
-       1556.290 ps, within case 2's bounds). The gate on unseen nets is not built yet
-       (``release2:driver-model``).
+       1556.290 ps, within case 2's bounds). Far-end and every sink's delay and slew are judged on the
+       random RC trees, class by class, by ``make trees`` and CI's ``make tree-gate``.
    * - Pin capacitance from charge over the whole run is equal on both edges by construction, so every
        falling input edge was loaded about 10% too heavily (buf_8 A 7.343 fF on both edges in run
        ``20261220-6796552-library-1``, where the ramp alone gives 6.672 fF falling in run
@@ -320,8 +320,8 @@ not built yet says so, and that part stands on ``signoff/pending``.
      - high
      - Every figure of the driver model comes from the whole net driven by its fitted source, and the
        gate covers every pin the model claims. A current-source driver model is the planned way to pass.
-       The ladder stays a test case, and the gate on random RC trees is not built yet, so
-       ``release2:driver-model`` stays on ``signoff/pending``.
+       The ladder stays a test case (``tests:finding-24-shielded-ladder`` on ``signoff/pending``), and
+       the gate on random RC trees judges every class that the model claims.
      - ``tests/test_driver.py::test_finding_24_driver_pin_of_a_shielded_ladder``, an expected failure:
        the model gives 216.3 ps against 75.44 ps from ngspice (+187%), with its effective capacitance of
        529.7 fF just above the near capacitance. The study's figures of the model are in run
@@ -336,3 +336,23 @@ not built yet says so, and that part stands on ``signoff/pending``.
        modules import each other, directly or through others.
      - ``tests/test_layout.py`` reads every module's imports, at the top and inside functions, and fails
        on an upward import or a circle, with planted cases of each under ``tests/cases/layout/``.
+   * - A claimed class that missed the gate set could be withdrawn, so the gate could never fail, and claims
+       pruned by the gate set pass it by construction. Classes carried no arc, so one weak arc would
+       withdraw a class for every cell.
+     - high
+     - Claims are keyed by model, corner, arc and class (pin kind, quantity, band of farthest-sink R over
+       R_drv), chosen on the development set alone and committed in ``signoff/claims.csv``. A claimed
+       figure that misses the gate set fails ``make trees`` and CI. A class that missed is left out by
+       name with its measured error, and the gate set then joins the development set and a new one is
+       drawn with the next seed before the next run.
+     - ``tests/test_claims.py`` (a claimed figure just inside and just past 5% and 2 ps, choice refusing
+       gate figures and the gate refusing development ones, a gate that judges nothing); the rounds of
+       runs ``20261221-b281041-trees-1`` to ``-N`` in ``reports/trees.md``; ``make tree-gate`` in CI.
+   * - xnor2_1 Y allows 68.15 fF, so six of the smallest listed pins (nand3b_1 A_N, 1.39 fF) need 8.3 fF,
+       above the 10% lower bound of a tree's capacitance.
+     - low
+     - The sink count and pins are drawn first, and the lower bound is their pin capacitance plus 5% of
+       ``max_capacitance`` of wire. A draw with no room under 80% is recorded as rejected with the trees.
+     - ``tests/test_trees.py`` (pins too large are rejected and recorded, pins that never fit fail after
+       200 draws, the raised lower bound just inside and just past); every committed set drawn again from
+       its seed.

@@ -383,4 +383,112 @@ ladder of 4 pF at 20 driver resistances (18.9 kohm) gives 75.4 ps at the driver 
 the test, and 216.3 ps in the model on our tables (+187%). Ceff cannot fall below the near capacitance
 (515.8 fF). At Ceff (529.7 fF) the table gives 563.2 ps, so the source, 26.1 ps of ramp behind
 962.6 ohm, leaves its rail 196.7 ps after the input. The far end of the same net is 34.55 ns against 33.24 ns (+4.0%). The test is an expected failure
-and the case is listed under ``release2:driver-model`` in ``signoff/pending``.
+and the case is listed as ``tests:finding-24-shielded-ladder`` in ``signoff/pending``. The load lies
+beyond buf_8's written ``max_capacitance``, so no random tree reaches it.
+
+
+Random RC trees
+---------------
+
+The swept nets are regular and the routed gcd nets lie below 0.4 driver resistances, so neither can
+judge a driver model on nets it never saw. Random RC trees with branches do that, for every arc of the
+six cells at every written corner. The generator, the run and the gate are in ``ipolate/study/trees.py``,
+``treerun.py`` and ``claims.py``.
+
+Trees
+~~~~~
+
+A tree of an arc is drawn in this order, from numpy's default generator.
+
+- The sink count, 2 to 6, and for each sink an input pin of a listed cell (the nine cells of the
+  library), with its ``capacitance`` from our own Liberty at that corner.
+- The capacitance span. The total is 10% to 80% of the output's written ``max_capacitance``, but never
+  less than the sink pins plus 5% of ``max_capacitance`` of wire. A draw whose pins leave no room under
+  80% is recorded as rejected and the sinks are drawn again. xnor2_1 Y allows 68.15 fF, so six of the
+  smallest pins (nand3b_1 A_N, 1.39 fF) would already take 12% of it.
+- The segment count, from the sink count (at least 3) to 20, and the shape. Each sink ends a branch of
+  one or more segments. The first branch leaves the driver pin, each later one leaves a node already
+  drawn, and the segments are dealt over the branches at random. Every leaf is a sink, and a sink may
+  sit on a through wire.
+- Each segment's length, log-uniform over a factor of 10, and its resistance a unit length,
+  log-uniform over a factor of 4, as between routing layers.
+- The input slew, log-uniform from the first slew index point to the last one or the input pin's
+  ``max_transition``, whichever is smaller.
+- The farthest sink's path resistance, log-uniform between 0.05 and 20 times the driver resistance at
+  that slew (R_drv, from our own slew table as the study takes it). The first six trees of an arc are
+  drawn two in each band (up to 1, 1 to 5 and 5 to 20 R_drv) and the rest over the whole span, so
+  every band holds two trees at least.
+- The total capacitance, uniform in its span. The resistances are scaled to put the farthest sink at
+  its multiple. The wire capacitance is shared in proportion to length, half at each end of a
+  segment, and each sink's pin capacitance is added at its node.
+
+Every tree is checked against these rules when it is drawn, when it is read and again, before a run,
+against the library in force: a changed ``max_capacitance``, pin capacitance, ``max_transition`` or
+driver resistance fails. A tree outside them is a fault of the generator or the file, not a case.
+
+Sets and seeds
+~~~~~~~~~~~~~~
+
+A set is one seed and holds eight trees of every arc at every written corner (640 trees for the 40 arcs
+at two corners). Each arc's generator is seeded with the seed, the CRC-32 of the corner and the CRC-32
+of the arc name, so that one arc's trees do not move when another arc is added. The files are
+``tests/cases/trees/seed-N.json``, one tree a line, and ``tests/cases/trees/sets.json`` says which seeds
+form the development set and which the gate set. Both are written by ``ipolate trees draw`` and
+``ipolate trees rotate``, and a test draws every committed set again from its seed and compares it line
+by line.
+
+Claims are chosen on the development set alone. The gate set is used to judge them and for nothing
+else. After any change to a model or to its claims, ``ipolate trees rotate`` moves the gate seeds into
+the development set and draws a new gate set with the next seed, so that no claim is judged on trees
+that helped to choose it.
+
+Reference and methods
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice drives each tree with the extracted cell in every side state that sensitises the arc, one deck a
+tree and state (``ipolate/templates/tree.sp``), and saves the driver pin and every sink. The state whose
+driver-pin delay is slowest gives every pin's figure, as the tables take it. The stop time is the
+characterisation's Elmore estimate at the total capacitance plus five times the largest Elmore delay to a
+sink, and the step follows the study's rule. A pin that has not settled is run again with twice the
+stop time, at most twice. An ngspice error, a missing crossing or a pin still unsettled stops the run, and
+no figure is filled in.
+
+Every study method runs on every tree: the lookup at the total capacitance (each sink takes the driver
+pin's figure), OpenSTA with ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``, and the
+effective-capacitance driver model, each on the kit's tables and ours. OpenSTA times each sink as the far
+end of a request of its own on the same net, with the side inputs tied to the state that ngspice chose.
+The study's session and its checks are reused, and the driver pin's figures must agree between the
+requests of one tree to the printed resolution.
+
+Claims and the gate
+~~~~~~~~~~~~~~~~~~~
+
+A claim names a model, a corner, an arc and a class: the pin kind (driver pin or sinks), the quantity
+(delay or slew) and the band. ``ipolate trees claims RUN`` claims a class wherever every development
+figure of it lies within 80% of the bound, which is 5% or 2 ps of ngspice, the larger. It then judges
+the claims on the run's gate set. A claimed figure beyond the bound there is a miss: its class is left out
+of ``signoff/claims.csv`` by name, the command exits 1, and the sets must be rotated before the next run.
+The effective-capacitance model is claimed as ``ramp``, and its figure in the gate is its ngspice
+playback.
+
+``make trees`` runs both sets and fails on any miss of a claimed figure on the gate set, and on a claim of
+an arc or corner that the gate set does not hold. Every class that a model does not claim for an arc
+stands on ``signoff/pending`` as ``release2:driver-model:MODEL/CORNER/ARC``, with each class's worst
+error on the gate set, the seed and the run. The same run also claims every class of the lumped lookup
+and judges it, and the run fails if that gate passes, since it would then test no wire.
+
+Playback
+~~~~~~~~
+
+Nothing reads the effective-capacitance model, so it is played back. Its fitted ramp and resistance are
+written as a PWL source behind a resistor (``ipolate/templates/playback.sp``) and drive the same tree in
+ngspice, beside the transistor netlist. The model's own solve must agree with its playback within 0.1% or
+0.05 ps at every pin, and the playback against the transistor netlist is the gate's figure.
+
+CI part
+~~~~~~~
+
+``make tree-gate`` runs the eight gate trees of each of buf_8 A rising, xnor2_1 B rising to Y falling and
+nand3b_1 B rising to Y falling at tt_025C_1v80: ngspice, every method, the playback, the gate on the
+claims of those three arcs and the lumped lookup's gate. The part is fixed by arc, and its trees are
+those of the current gate set.

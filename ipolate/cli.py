@@ -314,6 +314,20 @@ def command_study(args):
     return study.main(cells, args.sample, args.jobs, args.report, args.write_sample)
 
 
+def command_trees(args):
+    checkout()
+    from .study import treestudy
+    if args.action == "draw":
+        return treestudy.draw_main(args.development, args.gate)
+    if args.action == "rotate":
+        return treestudy.rotate_main()
+    if args.action == "claims":
+        return treestudy.claims_main(args.run)
+    if args.report and args.ci:
+        raise ValueError("--report goes with the whole run, not with --ci")
+    return treestudy.run_main(args.ci, args.jobs, args.report, args.study)
+
+
 def command_routed(args):
     from .timing import routed
     cells = set(study_cells(load_config()))
@@ -466,6 +480,26 @@ def main(argv=None):
                                                               "simulating")
     sweep_command.add_argument("-j", "--jobs", type=workers, default=jobs)
     sweep_command.set_defaults(handler=command_study)
+
+    tree_command = commands.add_parser("trees", help="random RC trees: draw them, run every method on them against "
+                                                     "ngspice, choose the claims and judge the gate")
+    actions = tree_command.add_subparsers(dest="action", required=True, parser_class=Parser)
+    draw = actions.add_parser("draw", help="draw the development and the gate set into tests/cases/trees")
+    draw.add_argument("--development", type=int, required=True, metavar="SEED")
+    draw.add_argument("--gate", type=int, required=True, metavar="SEED")
+    actions.add_parser("rotate", help="the gate set joins the development set and a new gate set is drawn")
+    tree_run = actions.add_parser("run", help="both sets of every arc at every written corner, or CI's part of "
+                                              "the gate set, with the gate on signoff/claims.csv")
+    tree_run.add_argument("--ci", action="store_true", help="CI's fixed part of the gate set")
+    tree_run.add_argument("--report", help="write the report here, the study's charts with the trees and the "
+                                           "pending rows of unclaimed classes")
+    tree_run.add_argument("--study", metavar="RUN", help="the study run whose charts gain the trees, by default "
+                                                         "the last one made here")
+    tree_run.add_argument("-j", "--jobs", type=workers, default=jobs)
+    chosen = actions.add_parser("claims", help="claims from a run's development set, judged on its gate set, into "
+                                               "signoff/claims.csv and signoff/pending")
+    chosen.add_argument("run")
+    tree_command.set_defaults(handler=command_trees)
 
     routed_command = commands.add_parser("routed", help="the nets of a routed SPEF that listed cells drive, as a "
                                                          "fixture for the study")

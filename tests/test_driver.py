@@ -487,7 +487,7 @@ def test_case_3_far_end_within_the_one_pole_bounds(header, thresholds, tmp_path)
 # DESIGN REVIEW FINDING 24
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (release2:driver-model): buf_8 A rising at "
+@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (tests:finding-24-shielded-ladder): buf_8 A rising at "
                                        "47.3 ps into a ten-section ladder of 4 pF at 20 driver resistances, "
                                        "the model gives 216.3 ps at the driver pin where ngspice gives 75.4 ps "
                                        "(+187%)")

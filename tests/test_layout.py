@@ -22,6 +22,14 @@ def test_the_package_is_read_whole():
     assert "ipolate.timing.strength" in graph["ipolate.timing.design_path"]
 
 
+def test_the_trees_and_their_gate_are_in_the_study_wing():
+    names = ["ipolate.study.trees", "ipolate.study.treerun", "ipolate.study.claims", "ipolate.study.tree_report",
+             "ipolate.study.treestudy"]
+    graph = import_graph(PACKAGE)
+    assert set(names) <= set(graph)
+    assert [wing(name) for name in names] == [3] * len(names)
+
+
 def test_wings_rank_from_the_base_to_the_command_line():
     names = ["ipolate.kit", "ipolate.liberty.merge", "ipolate.characterise.decks", "ipolate.timing.sta",
              "ipolate.study.sweep", "ipolate.cli"]

@@ -32,6 +32,7 @@ def test_gate_rows_are_refused(tmp_path, key):
     "ipolate:liberty:ss_100C_1v60/present",
     "ipolate:arcs:sky130_fd_sc_hd__buf_8/tt_025C_1v80/capacitance/A",
     "release2:driver-model",
+    "release2:driver-model:ramp/tt_025C_1v80/buf_8-A-rise-X-rise",
 ])
 def test_build_rows_pass(tmp_path, key):
     assert gate_rows(rows_of(tmp_path, f"{key}  a reason of several words\n")) == []

@@ -319,6 +319,14 @@ def test_dmp_report_dcalc_agrees_with_the_path_at_the_driver_pin(calculator):
         assert (arc.delay, arc.driver_waveform_slew) == (result.driver.arrival, result.driver.slew)
 
 
+def test_a_negative_slew_that_fills_its_column_is_read():
+    """dmp_ceff_two_pole gave -178.683670 ns at the far end of a buf_8 tree (run
+    20261221-b281041-trees-ci-1), which leaves no space before the number."""
+    wide = "-178.683670    0.120332    0.268900 ^ o1 (out)"
+    result = parse_study(study_edited(PI_FAR_POINT, wide), STUDY_REQUESTS)["pi"]
+    assert result.far == PinTiming("rise", 0.2689, -178.68367)
+
+
 # ARC OF A REQUEST
 
 def test_arc_of_picks_by_sense_and_edges():

@@ -96,3 +96,28 @@ def net_deck(title, libraries, driver, temperature, vdd, related_pin, output_pin
                 net="\n".join(first.spice_lines(output_node, FAR_NODE)), points="\n".join(blocks),
                 **{key: title[key] for key in ("cell", "corner", "related_pin", "input_edge", "output_pin",
                                                "shape", "state")})
+
+
+# RC TREES
+
+def tree_node(node):
+    """The deck's name of a tree node, as nets.Net.spice_lines writes it."""
+    return f"w_{node}"
+
+
+def tree_deck(title, libraries, driver, temperature, vdd, related_pin, output_pin, side_levels, net, sinks, pwl,
+              step, stop, raw):
+    """One transient of a cell driving a whole RC tree, saving the input, the driver pin and every sink.
+
+    title: dict of cell, corner, related_pin, input_edge, output_pin, tree and state. sinks maps each
+    label to its node in net."""
+    related_node, output_node = node(related_pin), node(output_pin)
+    saved = [f"v({related_node})", f"v({output_node})"]
+    saved += [f"v({tree_node(sink)})" for sink in dict.fromkeys(sinks.values())]
+    side_lines = [f"vside_{pin.lower()} {node(pin)} 0 {level}" for pin, level in side_levels.items()]
+    return fill("tree.sp", libraries=libraries, temperature=f"{temperature:g}", vdd=f"{vdd:g}",
+                side_sources="\n".join(side_lines), related_node=related_node, output_node=output_node,
+                pwl=pwl_text(pwl), driver=driver, net="\n".join(net.spice_lines(output_node, FAR_NODE)),
+                saved=" ".join(saved), step=f"{step:.4e}", stop=f"{stop:.6e}", raw=raw,
+                **{key: title[key] for key in ("cell", "corner", "related_pin", "input_edge", "output_pin", "tree",
+                                               "state")})

@@ -30,6 +30,24 @@ def band(multiple):
     return BANDS[1] if multiple <= 1.0 else BANDS[2]
 
 
+# A random RC tree's band is that of its farthest sink's path resistance over the driver resistance
+TREE_SPAN = (0.05, 20.0)
+TREE_EDGES = (1.0, 5.0)
+TREE_BANDS = ("up to 1", "1 to 5", "5 to 20")
+
+
+def tree_band(multiple):
+    if multiple <= TREE_EDGES[0]:
+        return TREE_BANDS[0]
+    return TREE_BANDS[1] if multiple <= TREE_EDGES[1] else TREE_BANDS[2]
+
+
+def tree_band_span(name):
+    edges = (TREE_SPAN[0],) + TREE_EDGES + (TREE_SPAN[1],)
+    number = TREE_BANDS.index(name)
+    return edges[number], edges[number + 1]
+
+
 # ERRORS
 
 @dataclass

@@ -102,11 +102,13 @@ def chart_points(results, cell):
                    for shape in CHART_STYLES if shape in found}
 
 
-def chart_figure(results, cell, knee_list):
+def chart_figure(results, cell, knee_list, tree_points=()):
     """Delay error of each charted method against R / R_drv, driver pin and far end side by side.
 
     The cell's slowest arc is taken, as in the report, at its slower slew and 40% of max_capacitance (or
-    the largest share swept), with the pi and the ladder, and each shape's knee is marked."""
+    the largest share swept), with the pi and the ladder, and each shape's knee is marked. tree_points,
+    (method, pin, multiple, error in %) of the cell's random RC trees, are marked beside the lines, the
+    far end of a tree being its farthest sink."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -133,6 +135,12 @@ def chart_figure(results, cell, knee_list):
             knee = shape_knees[shape]
             if knee.multiple is not None:
                 axis.axvline(knee.multiple, color="0.2", linestyle=CHART_STYLES[shape], linewidth=0.7)
+        for number, method in enumerate(CHARTED_METHODS):
+            marked = [(multiple, error) for name, where, multiple, error in tree_points
+                      if (name, where) == (method, pin)]
+            if marked:
+                axis.plot([multiple for multiple, _ in marked], [error for _, error in marked], "o",
+                          color=f"C{number}", markersize=2.0, alpha=0.6, linestyle="none")
         axis.axhline(0.0, color="0.6", linewidth=0.5)
         axis.set_xscale("log")
         axis.set_yscale("symlog", linthresh=CHART_LINEAR)
@@ -154,6 +162,9 @@ def chart_figure(results, cell, knee_list):
         where = knee_text(knee)[1] + ("" if knee.where == "beyond" else " R_drv")
         handles.append(Line2D([], [], color="0.2", linestyle=CHART_STYLES[shape], linewidth=0.7,
                               label=f"{shape}, knee {where}"))
+    if tree_points:
+        handles.append(Line2D([], [], color="0.2", marker="o", markersize=2.0, linestyle="none",
+                              label="random RC trees"))
     figure.legend(handles=handles, loc="center right", fontsize=6, frameon=False)
     figure.suptitle(f"{arc}, {share:g} of max_capacitance, slew {slew * results.time_unit * 1e12:.0f} ps, "
                     "our tables", fontsize=8)
@@ -161,14 +172,14 @@ def chart_figure(results, cell, knee_list):
     return figure
 
 
-def cell_chart(results, cell, knee_list, folder):
+def cell_chart(results, cell, knee_list, folder, tree_points=()):
     """The chart of one cell as a PNG in folder."""
     import io
 
     from matplotlib import pyplot
     from PIL import Image
 
-    figure = chart_figure(results, cell, knee_list)
+    figure = chart_figure(results, cell, knee_list, tree_points)
     path = Path(folder) / chart_name(cell)
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
@@ -178,11 +189,12 @@ def cell_chart(results, cell, knee_list, folder):
     return path
 
 
-def charts(results, knee_list, folder):
-    """One chart a cell with swept points."""
+def charts(results, knee_list, folder, tree_points=None):
+    """One chart a cell with swept points; tree_points maps a cell to the points of its trees."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return [cell_chart(results, cell, knee_list, folder) for cell in sorted(slowest_points(results))]
+    return [cell_chart(results, cell, knee_list, folder, (tree_points or {}).get(cell, ()))
+            for cell in sorted(slowest_points(results))]
 
 
 # REPORT
@@ -347,7 +359,9 @@ def report(results, found, knee_list, case, case_filter, figures_dir, charts_dir
                   + ", ".join(f"`{method}`" for method in CHARTED_METHODS[:-1])
                   + f" and `{CHARTED_METHODS[-1]}` against R / R_drv, on the pi (dashed) and the ladder (solid), "
                   "with each shape's knee marked. The error axis is linear within "
-                  f"{CHART_LINEAR:g}% and logarithmic beyond.", ""]
+                  f"{CHART_LINEAR:g}% and logarithmic beyond. `make trees` draws the charts under `reports/study/` "
+                  "again from this run with the cell's random RC trees at this corner as points, at the farthest "
+                  "sink's R / R_drv, the far end being that sink (`reports/trees.md` names the tree run).", ""]
         for cell in charted:
             lines.append(f"![{cell}]({Path(charts_dir or figures_dir).name}/{chart_name(cell)})")
         lines.append("")

@@ -448,21 +448,9 @@ class Sweep:
                     self.sta[(library, calculator, index)] = result
 
     def check_session(self, library, calculator, index, request, result):
-        """report_dcalc against the timing graph: equal under both dmp calculators, recorded under arnoldi."""
-        arc = result.arc_of(request)
-        if calculator == "arnoldi":
-            if result.driver is not None:
-                self.dcalc_differences.append((library, index, arc.delay - result.driver.arrival,
-                                               arc.slew - result.driver.slew))
-            return
-        sta.check_pi(request, arc, self.header)
-        if result.driver is None:
-            return
-        limit = 2.0 * 10.0 ** -sta.DIGITS
-        if abs(arc.delay - result.driver.arrival) > limit or abs(arc.driver_waveform_slew - result.driver.slew) > limit:
-            raise SweepError(f"{library} {calculator} request {request.key}: report_dcalc gives delay {arc.delay} "
-                             f"and driver slew {arc.driver_waveform_slew}, the path {result.driver.arrival} and "
-                             f"{result.driver.slew}")
+        difference = check_session(library, calculator, request, result, self.header)
+        if difference is not None:
+            self.dcalc_differences.append((library, index) + difference)
 
     # DRIVER MODEL
 
@@ -544,6 +532,25 @@ class Sweep:
             figures = self.driven.get((library, index))
             rows[f"driver {library}"] = figures if figures is not None else self.drive(library, index)
         return rows
+
+
+def check_session(library, calculator, request, result, header):
+    """report_dcalc against the timing graph: equal under both dmp calculators, and under arnoldi the
+    (delay, slew) difference returned to be recorded."""
+    arc = result.arc_of(request)
+    if calculator == "arnoldi":
+        if result.driver is not None:
+            return arc.delay - result.driver.arrival, arc.slew - result.driver.slew
+        return None
+    sta.check_pi(request, arc, header)
+    if result.driver is None:
+        return None
+    limit = 2.0 * 10.0 ** -sta.DIGITS
+    if abs(arc.delay - result.driver.arrival) > limit or abs(arc.driver_waveform_slew - result.driver.slew) > limit:
+        raise SweepError(f"{library} {calculator} request {request.key}: report_dcalc gives delay {arc.delay} "
+                         f"and driver slew {arc.driver_waveform_slew}, the path {result.driver.arrival} and "
+                         f"{result.driver.slew}")
+    return None
 
 
 def _driver_figures(job):

@@ -49,9 +49,9 @@ _PATH_TYPE = re.compile(r"^Path Type: max$")
 _HEADING = re.compile(r"^\s+Slew\s+Delay\s+Time\s+Description$")
 _DASHES = re.compile(r"^-+$")
 _BLANK = re.compile(r"^$")
-_EXTERNAL = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER} ([v^]) input external delay$")
-_POINT = re.compile(rf"^\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} ([v^]) (\S+) \((.+)\)$")
-_ARRIVAL = re.compile(rf"^\s+{_NUMBER}\s+data arrival time$")
+_EXTERNAL = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER} ([v^]) input external delay$")
+_POINT = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} ([v^]) (\S+) \((.+)\)$")
+_ARRIVAL = re.compile(rf"^\s*{_NUMBER}\s+data arrival time$")
 _UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)$")
 
 
