@@ -464,12 +464,14 @@ Claims and the gate
 ~~~~~~~~~~~~~~~~~~~
 
 A claim names a model, a corner, an arc and a class: the pin kind (driver pin or sinks), the quantity
-(delay or slew) and the band. ``ipolate trees claims RUN`` claims a class wherever every development
-figure of it lies within 80% of the bound, which is 5% or 2 ps of ngspice, the larger. It then judges
-the claims on the run's gate set. A claimed figure beyond the bound there is a miss: its class is left out
-of ``signoff/claims.csv`` by name, the command exits 1, and the sets must be rotated before the next run.
-The effective-capacitance model is claimed as ``ramp``, and its figure in the gate is its ngspice
-playback.
+(delay or slew) and the band. ``ipolate trees claims RUN`` takes the set of each tree of the run from
+``tests/cases/trees/sets.json``. It claims a class of an arc where every development figure lies within
+half the bound (5% or 2 ps of ngspice, the larger), in the band itself and in the band above up to twice
+the band's top edge. The model's error grows with R, so a band's worst lies at its top edge, which a few
+random trees seldom reach. Where the run holds gate trees, the command then judges the claims on them. A
+claimed figure beyond the bound there is a miss: its class is left out of ``signoff/claims.csv`` by name,
+the command exits 1, and the sets must be rotated before the next run. The effective-capacitance model is
+claimed as ``ramp``, and its figure in the gate is its ngspice playback.
 
 ``make trees`` runs both sets and fails on any miss of a claimed figure on the gate set, and on a claim of
 an arc or corner that the gate set does not hold. Every class that a model does not claim for an arc

@@ -90,7 +90,8 @@ def report(run_id, results, found, claims, cost, sets, workers, misses, judged, 
     lines += ["## Claims and the gate", "",
               "A model claims a class (pin kind, quantity and band of farthest-sink R over R_drv) of an arc at a "
               f"corner where every figure of the development set lies within {100 * claim_rules.CHOICE_SHARE:.0f}% "
-              "of the bound, 5% or 2 ps of ngspice, the larger. On the gate set every claimed figure must lie within "
+              "of the bound, 5% or 2 ps of ngspice, the larger, in the band and in the band above up to "
+              f"{claim_rules.CHOICE_REACH:g} times its top edge. On the gate set every claimed figure must lie within "
               "the bound itself. The gate's figure of the effective-capacitance model (`ramp`) is its ngspice "
               f"playback (`{PLAYBACK}`), the fitted ramp behind its resistance driving the same tree.", ""]
     lines += claims_lines(claims, found) + [""]
