@@ -70,7 +70,7 @@ routed-nets: install
 study-sample: extract models
 	$(IPOLATE) study --sample -j $(JOBS)
 
-# Both tree sets of every arc at every written corner; the charts gain the trees of the last study run here
+# Both tree sets of every arc at every written corner
 trees: extract models
 	$(IPOLATE) trees run -j $(JOBS) --report reports/trees.md
 

@@ -200,7 +200,10 @@ method and pin in ``reports/study/``.
 One chart a cell sets the driver-pin and far-end delay error of the lookup, ``dmp_ceff_elmore``,
 ``arnoldi`` and the driver model, all on our tables, against R over the driver resistance. It is drawn
 at the cell's slowest arc, the slower input slew and 40% of ``max_capacitance``, on the pi and the
-ladder, with each shape's knee marked. The error axis is linear within 10% and logarithmic beyond.
+ladder, with each shape's knee marked. The error axis is linear within 10% and logarithmic beyond. Where a
+tree run has published ``reports/trees.md`` here (``make trees``), the cell's random RC trees at the same
+corner are marked as points at the farthest sink's R over R_drv, the far end being that sink, and the
+study's report names that tree run.
 
 The knee is taken on ngspice alone. At each arc, slew, capacitance and shape, the departure of the
 driver-pin delay or slew on the RC net from the lumped load is divided by 5% of the lumped value or

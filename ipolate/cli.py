@@ -325,7 +325,7 @@ def command_trees(args):
         return treestudy.claims_main(args.run)
     if args.report and args.ci:
         raise ValueError("--report goes with the whole run, not with --ci")
-    return treestudy.run_main(args.ci, args.jobs, args.report, args.study)
+    return treestudy.run_main(args.ci, args.jobs, args.report)
 
 
 def command_routed(args):
@@ -491,10 +491,7 @@ def main(argv=None):
     tree_run = actions.add_parser("run", help="both sets of every arc at every written corner, or CI's part of "
                                               "the gate set, with the gate on signoff/claims.csv")
     tree_run.add_argument("--ci", action="store_true", help="CI's fixed part of the gate set")
-    tree_run.add_argument("--report", help="write the report here, the study's charts with the trees and the "
-                                           "pending rows of unclaimed classes")
-    tree_run.add_argument("--study", metavar="RUN", help="the study run whose charts gain the trees, by default "
-                                                         "the last one made here")
+    tree_run.add_argument("--report", help="write the report here and the pending rows of unclaimed classes")
     tree_run.add_argument("-j", "--jobs", type=workers, default=jobs)
     chosen = actions.add_parser("claims", help="claims from a run's development set, judged on its gate set, into "
                                                "signoff/claims.csv and signoff/pending")

@@ -232,7 +232,7 @@ def knee_text(knee):
     return f"{prefix}{knee.resistance:.4g}", f"{prefix}{knee.multiple:.3g}"
 
 
-def report(results, found, knee_list, case, case_filter, figures_dir, charts_dir=None):
+def report(results, found, knee_list, case, case_filter, figures_dir, charts_dir=None, tree_run=None):
     rows = summarise(found)
     arcs = sorted({point.arc for point in results.points})
     cells = sorted({arc.split()[0] for arc in arcs})
@@ -359,9 +359,11 @@ def report(results, found, knee_list, case, case_filter, figures_dir, charts_dir
                   + ", ".join(f"`{method}`" for method in CHARTED_METHODS[:-1])
                   + f" and `{CHARTED_METHODS[-1]}` against R / R_drv, on the pi (dashed) and the ladder (solid), "
                   "with each shape's knee marked. The error axis is linear within "
-                  f"{CHART_LINEAR:g}% and logarithmic beyond. `make trees` draws the charts under `reports/study/` "
-                  "again from this run with the cell's random RC trees at this corner as points, at the farthest "
-                  "sink's R / R_drv, the far end being that sink (`reports/trees.md` names the tree run).", ""]
+                  f"{CHART_LINEAR:g}% and logarithmic beyond. "
+                  + (f"Points mark the cell's random RC trees at this corner from tree run `{tree_run}` "
+                     "(`reports/trees.md`), at the farthest sink's R / R_drv, the far end being that sink."
+                     if tree_run else "No tree run had published its report here, so the charts hold no random "
+                                      "RC tree."), ""]
         for cell in charted:
             lines.append(f"![{cell}]({Path(charts_dir or figures_dir).name}/{chart_name(cell)})")
         lines.append("")
@@ -600,15 +602,30 @@ def case_lines(case, case_filter):
 
 # SUMMARY
 
+def tree_run_points(results):
+    """(run, points by cell) of the last tree run that published its report here, for the charts, or
+    (None, {}) where none has."""
+    from .. import runs
+    from .tree_report import tree_points
+    from .treerun import load
+    try:
+        run_id = runs.recall("TREES")
+    except FileNotFoundError:
+        return None, {}
+    _, tree_results, _ = load(runs.RUNS / run_id / "trees.json")
+    return run_id, tree_points(tree_results, CHARTED_METHODS, results.corner)
+
+
 def write_summary(results, run_dir):
     """The report, its histograms and each cell's chart in the run folder."""
     found = errors(results)
     knee_list = knees(results)
     figures_dir = Path(run_dir) / "figures"
     histograms(found, figures_dir)
-    charts(results, knee_list, Path(run_dir) / "charts")
+    tree_run, points = tree_run_points(results)
+    charts(results, knee_list, Path(run_dir) / "charts", points)
     text = report(results, found, knee_list, results.case, results.case_filter, figures_dir,
-                  Path(run_dir) / "charts")
+                  Path(run_dir) / "charts", tree_run)
     (Path(run_dir) / "summary.md").write_text(text)
     return text
 
@@ -616,7 +633,8 @@ def write_summary(results, run_dir):
 def publish(results, run_dir, report_path):
     """The run's histograms and charts into reports/study and its report to report_path, each file renamed
     into place."""
-    text = report(results, errors(results), knees(results), results.case, results.case_filter, FIGURES)
+    text = report(results, errors(results), knees(results), results.case, results.case_filter, FIGURES,
+                  tree_run=tree_run_points(results)[0])
     FIGURES.mkdir(parents=True, exist_ok=True)
     for method in METHODS:
         for pin in PINS:

@@ -298,8 +298,6 @@ def main(cells, sample=False, workers=1, report_path=None, write_sample_path=Non
     # Only a run that passed every check writes under reports/
     if report_path:
         report.publish(results, run_dir, report_path)
-    if not sample:
-        runs.remember("STUDY", run_id)
     if write_sample_path:
         write_sample(results, write_sample_path)
         print(f"wrote {write_sample_path}")

@@ -6,9 +6,7 @@ from .. import publish, runs
 from ..config import listed_cells, load_config, study_cells, written_corners
 from ..kit import Kit
 from . import claims as claim_rules
-from . import report as study_report
 from . import sweep, tree_report, treerun, trees
-from .errors import knees
 
 CI_CORNER = "tt_025C_1v80"
 CI_ARCS = ("buf_8 A rise to X rise", "xnor2_1 B rise to Y fall", "a2111o_1 D1 fall to X fall")
@@ -98,7 +96,7 @@ def judge(results, claims, found, whole):
     return problems, misses, judged, len(lookup_misses)
 
 
-def run_main(ci=False, workers=1, report_path=None, study_run=None):
+def run_main(ci=False, workers=1, report_path=None):
     config = load_config()
     corners = [CI_CORNER] if ci else written_corners(config)
     sets = trees.load_sets()
@@ -107,7 +105,6 @@ def run_main(ci=False, workers=1, report_path=None, study_run=None):
         sets = ci_part(sets)
     else:
         check_coverage(sets, corners, config)
-    study = load_study(study_run) if report_path else None
     if report_path and not Path(report_path).parent.is_dir():
         raise TreeStudyError(f"{report_path}: folder {Path(report_path).parent} is missing")
     planned = [treerun.TreeRun(corner, sets, workers) for corner in corners]
@@ -145,26 +142,12 @@ def run_main(ci=False, workers=1, report_path=None, study_run=None):
     if report_path:
         publication = publish.Publication()
         publication.write(report_path, text)
-        charts(publication, study, results, run_dir)
         pending(publication, claims, found, run_id, seeds["gate"])
+        publication.write(runs.RUNS / "TREES", f"{run_id}\n")
         publication.apply()
-        print(f"wrote {report_path}, the charts and {publish.PENDING}")
+        print(f"wrote {report_path} and {publish.PENDING}; the study's charts gain these trees when its report is "
+              "written again ('ipolate study --again RUN --report reports/study.md')")
     return 0
-
-
-def load_study(run):
-    from .study import Results
-    run = run or runs.recall("STUDY")
-    folder = Path(run) if Path(run).is_dir() else runs.RUNS / run
-    return Results.load(folder / "study.json")
-
-
-def charts(publication, study, results, run_dir):
-    """The study's chart of each cell again, with the trees at its corner."""
-    points = tree_report.tree_points(results, study_report.CHARTED_METHODS, study.corner)
-    folder = Path(run_dir) / "charts"
-    for path in study_report.charts(study, knees(study), folder, points):
-        publication.write(study_report.FIGURES / path.name, path.read_bytes())
 
 
 def pending(publication, claims, found, run_id, seeds, left_out=()):

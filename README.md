@@ -62,7 +62,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make study` | the RC sweep of every arc of the six cells: lookup, OpenSTA with three delay calculators and ngspice, written to `reports/study.md` with its histograms in `reports/study/` |
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that the six cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
-| `make trees` | both sets of random RC trees (`tests/cases/trees/`) for every arc of the six cells at every written corner: ngspice in every side state, the lookup, OpenSTA's three calculators and the driver model on the kit's tables and ours, and the driver model's playback in ngspice. It fails on a claimed figure of `signoff/claims.csv` beyond 5% or 2 ps on the gate set, on a playback beyond 0.1% or 0.05 ps, and if the lumped lookup passes the gate. A run that passes writes `reports/trees.md`, the study's charts with the trees of the last `make study` run here, and the pending rows of unclaimed classes |
+| `make trees` | both sets of random RC trees (`tests/cases/trees/`) for every arc of the six cells at every written corner: ngspice in every side state, the lookup, OpenSTA's three calculators and the driver model on the kit's tables and ours, and the driver model's playback in ngspice. It fails on a claimed figure of `signoff/claims.csv` beyond 5% or 2 ps on the gate set, on a playback beyond 0.1% or 0.05 ps, and if the lumped lookup passes the gate. A run that passes writes `reports/trees.md` and the pending rows of unclaimed classes, and the study's charts gain its trees the next time the study's report is written (`make study`, or `ipolate study --again RUN --report reports/study.md`) |
 | `make tree-gate` | CI's part of the gate set: the eight gate trees of each of buf_8 A rising, xnor2_1 B rising to Y falling and nand3b_1 B rising to Y falling at tt_025C_1v80, with every check of `make trees`, writing nothing outside its run folder |
 | `ipolate trees draw --development N --gate M` | draws both sets into `tests/cases/trees/` with their seeds |
 | `ipolate trees claims RUN` | claims of each model from the development set of a tree run, judged on its gate set; a claim that misses is left out, `signoff/claims.csv` and the pending rows are written, and it exits 1 so that the sets are rotated |
