@@ -346,8 +346,9 @@ not built yet says so, and that part stands on ``signoff/pending``.
        name with its measured error, and the gate set then joins the development set and a new one is
        drawn with the next seed before the next run.
      - ``tests/test_claims.py`` (a claimed figure just inside and just past 5% and 2 ps, choice refusing
-       gate figures and the gate refusing development ones, a gate that judges nothing); the rounds of
-       runs ``20261221-b281041-trees-1`` to ``-N`` in ``reports/trees.md``; ``make tree-gate`` in CI.
+       gate figures and the gate refusing development ones, a gate that judges nothing, a claim of an arc
+       the whole gate set lacks); six rounds of claims and gate sets, listed with their runs in
+       ``doc/study.rst`` (Rounds of the claims); ``make tree-gate`` in CI.
    * - xnor2_1 Y allows 68.15 fF, so six of the smallest listed pins (nand3b_1 A_N, 1.39 fF) need 8.3 fF,
        above the 10% lower bound of a tree's capacitance.
      - low

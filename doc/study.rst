@@ -497,3 +497,84 @@ CI part
 nand3b_1 B rising to Y falling at tt_025C_1v80: ngspice, every method, the playback, the gate on the
 claims of those three arcs and the lumped lookup's gate. The part is fixed by arc, and its trees are
 those of the current gate set.
+
+Rounds of the claims
+~~~~~~~~~~~~~~~~~~~~
+
+The effective-capacitance model's claims took six rounds. In the first four a class was claimed where
+every development figure of its band lay within 80% of the bound. Each fresh gate set then found misses
+in about 4% of the classes or more, and a class's development worst predicted little: misses came from
+classes whose development worst had been a tenth of the bound as well as from those near the limit. The
+misses of the lowest band sat near its top edge (0.61 to 0.94 R_drv in run ``20261221-b281041-trees-5``).
+From round five a class is claimed within half the bound, on its band and on the band above up to twice
+its top edge. That rule was chosen on seeds 4 and 5, which joined the development set before the next
+gate set was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Run
+     - Development seeds
+     - Gate seed
+     - Claims judged
+     - Classes that missed, left out
+   * - 1
+     - ``20261221-b281041-trees-1``
+     - 1
+     - 2
+     - 262
+     - 53
+   * - 2
+     - ``20261221-b281041-trees-2``
+     - 1, 2
+     - 3
+     - 202 (chosen again on seeds 1 and 2)
+     - 15
+   * - 3
+     - ``20261221-b281041-trees-4``
+     - 1 to 3
+     - 4
+     - 181
+     - 7
+   * - 4
+     - ``20261221-b281041-trees-5``
+     - 1 to 4
+     - 5
+     - 166
+     - 7
+   * - 5
+     - ``20261221-c8c3f0d-trees-1``
+     - 1 to 5
+     - 6
+     - 23 (the stricter rule)
+     - 1 (xnor2_1 A falling to Y rising at tt_100C_1v80, driver-pin delay up to 1 R_drv, +5.21%)
+   * - 6
+     - ``20261221-a1991e1-trees-1``
+     - 1 to 6
+     - 7
+     - 16
+     - none
+
+Findings
+~~~~~~~~
+
+The figures below are from run ``20261221-a1991e1-trees-1`` (4480 trees, 6720 transients of the cells,
+4172 CPU seconds of ngspice, 1074 s on 7 workers), whose report is ``reports/trees.md``.
+
+- The effective-capacitance model claims 16 of its 960 classes (12 at tt_025C_1v80 and 4 at
+  tt_100C_1v80), nine of them driver-pin delay up to 1 R_drv, three sink delay up to 1 R_drv, and no
+  slew anywhere. The claims hold on every one of the 61 claimed figures of gate seed 7. Every other
+  class stands on ``signoff/pending`` by arc with its worst on the gate set.
+- Its slews are the weak part. On the gate set its driver-pin slew misses by up to +40.5% up to
+  1 R_drv and +818% from 5 to 20 R_drv, and its sink delays by up to +50.7% from 1 to 5 R_drv. Up to
+  1 R_drv its worst sink delay is +7.3%.
+- ``dmp_ceff_elmore`` on our tables stays within 4.4% at every pin up to 1 R_drv on the gate set, but
+  its sink delays reach +213% from 5 to 20 R_drv. ``arnoldi`` is the closest OpenSTA calculator at the
+  sinks above 1 R_drv (worst +16.8% and +37.2%).
+- ``dmp_ceff_two_pole`` gives far-end slews of the wrong sign on some trees: -178.68 ns at a sink of a
+  buf_8 tree in run ``20261221-b281041-trees-ci-1``, which the reader of ``report_checks`` now takes as
+  OpenSTA printed it. Its worst sink slews on the gate set are off by more than a factor of 20.
+- The lumped lookup misses 3911 of the gate set's figures, so a gate on the trees does test the wire.
+- The model's solve and its ngspice playback differ by at most 0.0316% and 0.107 ps over every pin of
+  every tree.

@@ -323,6 +323,8 @@ def command_trees(args):
         return treestudy.rotate_main()
     if args.action == "claims":
         return treestudy.claims_main(args.run)
+    if args.action == "report":
+        return treestudy.report_main(args.run, args.report)
     if args.report and args.ci:
         raise ValueError("--report goes with the whole run, not with --ci")
     return treestudy.run_main(args.ci, args.jobs, args.report)
@@ -493,6 +495,10 @@ def main(argv=None):
     tree_run.add_argument("--ci", action="store_true", help="CI's fixed part of the gate set")
     tree_run.add_argument("--report", help="write the report here and the pending rows of unclaimed classes")
     tree_run.add_argument("-j", "--jobs", type=workers, default=jobs)
+    again = actions.add_parser("report", help="the checks and report of an earlier whole run again, on the "
+                                              "committed claims, without simulating")
+    again.add_argument("run")
+    again.add_argument("--report", help="write the report here and the pending rows of unclaimed classes")
     chosen = actions.add_parser("claims", help="claims from a run's development set, judged on its gate set, into "
                                                "signoff/claims.csv and signoff/pending")
     chosen.add_argument("run")

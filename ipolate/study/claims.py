@@ -5,13 +5,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import files
+from ..kit import CORNER_NAME
 from ..characterise.characterisation import LIMIT_ABSOLUTE_PS, LIMIT_RELATIVE
 from .errors import TREE_BANDS, median_size, tree_band_span, worst
 from .treerun import PIN_KINDS, PLAYBACK, QUANTITIES
 from .trees import word
 
 CLAIMS = Path("signoff") / "claims.csv"
-CORNER_NAME = re.compile(r"(tt|ss|ff|sf|fs)_n?\d+C_\dv\d\d")
 ARC_NAME = re.compile(r"\S+ \S+ (rise|fall) to \S+ (rise|fall)")
 FIELDS = ("model", "corner", "arc", "pin", "quantity", "band")
 # Each model by the study method whose figures the gate judges
@@ -131,7 +131,8 @@ def read_claims(path=CLAIMS):
             raise ClaimError(f"{path} line {number}: {len(fields)} fields where the heading has {len(FIELDS)}")
         claim = Claim(*fields)
         problems = [(claim.model not in MODELS, f"model {claim.model!r} is not one of {', '.join(MODELS)}"),
-                    (not CORNER_NAME.fullmatch(claim.corner), f"corner {claim.corner!r} is not a corner name"),
+                    (not CORNER_NAME.fullmatch(claim.corner), f"corner {claim.corner!r} is not a corner name such "
+                                                               "as tt_025C_1v80"),
                     (not ARC_NAME.fullmatch(claim.arc), f"arc {claim.arc!r} is not an arc such as "
                                                         "'buf_8 A rise to X rise'"),
                     (claim.pin not in PIN_KINDS, f"pin {claim.pin!r} is not one of {', '.join(PIN_KINDS)}"),

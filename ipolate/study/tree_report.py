@@ -72,8 +72,9 @@ def report(run_id, results, found, claims, cost, sets, workers, misses, judged, 
              f"{100 * SHARE_SPAN[0]:.0f}% to {100 * SHARE_SPAN[1]:.0f}% of the output's written max_capacitance with "
              "a listed cell's input pin capacitance from our own Liberty at each sink, and an input slew inside the "
              "slew index up to the input pin's max_transition. Where the sink pins need more, the lowest share is "
-             f"their capacitance plus {100 * LEAST_WIRE_SHARE:.0f}% of max_capacitance of wire. Each arc and corner "
-             f"has {TREES_PER_ARC} trees in each set, two in each band of farthest-sink R over R_drv. "
+             f"their capacitance plus {100 * LEAST_WIRE_SHARE:.0f}% of max_capacitance of wire. Each seed draws "
+             f"{TREES_PER_ARC} trees of every arc at every corner, two of them in each band of farthest-sink R over "
+             "R_drv. "
              f"{len(rejected)} draws were rejected, as the tree files record.", "",
              "ngspice drives every tree with the extracted cell in every sensitising side state, and the state "
              "whose driver-pin delay is slowest gives every pin's figure, as the tables take it. OpenSTA times each "
@@ -85,7 +86,7 @@ def report(run_id, results, found, claims, cost, sets, workers, misses, judged, 
     lines += ["", f"ngspice ran {cost['ngspice_runs']:.0f} transients of the cells in {cost['cpu_seconds']:.0f} CPU "
               f"seconds and {cost['playback_runs']:.0f} playbacks, OpenSTA {cost['sta_sessions']:.0f} sessions, and the "
               "run took "
-              f"{cost['wall_seconds']:.0f} s on {workers} workers.", ""]
+              f"{cost['wall_seconds']:.0f} s" + (f" on {workers} workers." if workers else "."), ""]
 
     lines += ["## Claims and the gate", "",
               "A model claims a class (pin kind, quantity and band of farthest-sink R over R_drv) of an arc at a "

@@ -118,15 +118,22 @@ def run_main(ci=False, workers=1, report_path=None):
             results += run.run()
             for name, value in run.cost.items():
                 cost[name] = cost.get(name, 0.0) + value
+    cost["workers"] = workers
     treerun.save(results, run_dir / "trees.json", run_id, cost)
+    return verdict(run_id, run_dir, results, cost, claims, workers, not ci, report_path)
+
+
+def verdict(run_id, run_dir, results, cost, claims, workers, whole, report_path):
+    """The run's checks, its summary, and, where it passed, its report and pending rows."""
     found = treerun.figures(results, tree_report.REPORT_METHODS)
-    problems, misses, judged, lookup_misses = judge(results, claims, found, not ci)
+    problems, misses, judged, lookup_misses = judge(results, claims, found, whole)
     seeds = trees.read_sets()
+    names = sorted({result.set for result in results}, key=trees.SET_NAMES.index)
     rejected = [entry for seed in seeds["development"] + seeds["gate"]
                 for entry in trees.read_set(trees.set_path(seed)).rejected]
-    text = tree_report.report(run_id, results, found, claims, cost, {name: seeds[name] for name in sets}, workers,
+    text = tree_report.report(run_id, results, found, claims, cost, {name: seeds[name] for name in names}, workers,
                               misses, judged, rejected)
-    (run_dir / "summary.md").write_text(text)
+    (Path(run_dir) / "summary.md").write_text(text)
     relative, absolute = treerun.largest_playback_difference(results)
     print(f"trees: {len(results)} trees, {cost['ngspice_runs']:.0f} ngspice runs, {cost['cpu_seconds']:.0f} CPU s, "
           f"{cost['wall_seconds']:.0f} s; playback within {100 * relative:.4f}% and {absolute * 1e12:.4f} ps; gate "
@@ -134,7 +141,7 @@ def run_main(ci=False, workers=1, report_path=None):
     if problems:
         for problem in problems[:20]:
             print(f"miss: {problem}", file=sys.stderr)
-        print(f"trees: {len(problems)} misses (summary {run_dir / 'summary.md'})"
+        print(f"trees: {len(problems)} misses (summary {Path(run_dir) / 'summary.md'})"
               + (f", so {report_path} is left as it was" if report_path else ""), file=sys.stderr)
         return 1
 
@@ -148,6 +155,18 @@ def run_main(ci=False, workers=1, report_path=None):
         print(f"wrote {report_path} and {publish.PENDING}; the study's charts gain these trees when its report is "
               "written again ('ipolate study --again RUN --report reports/study.md')")
     return 0
+
+
+def report_main(run, report_path):
+    """The verdict and report of an earlier whole run again, on the committed claims, without simulating."""
+    folder = Path(run) if Path(run).is_dir() else runs.RUNS / run
+    run_id, results, cost = treerun.load(folder / "trees.json")
+    claims = claim_rules.read_claims()
+    if report_path and not Path(report_path).parent.is_dir():
+        raise TreeStudyError(f"{report_path}: folder {Path(report_path).parent} is missing")
+    if {result.set for result in results} != set(trees.SET_NAMES):
+        raise TreeStudyError(f"run {run_id} does not hold both sets, so its report cannot be written again")
+    return verdict(run_id, folder, results, cost, claims, cost.get("workers"), True, report_path)
 
 
 def pending(publication, claims, found, run_id, seeds, left_out=()):
