@@ -95,7 +95,7 @@ def test_a_corner_just_past_the_bar_is_left_out_and_one_just_inside_is_written(j
                                             f"run {RUNS[FF]}; not written before: o21ai_4")
     assert publish.corner_key(TT) not in rows
     assert publish.present_key("sky130_fd_sc_hd__o21ai_4", FF) not in rows
-    assert publish.corner_key("tt_100C_1v80") in rows and "tests:negative-delay-ngspice" in rows
+    assert publish.corner_key("tt_100C_1v80") in rows and "views:spice-playback" in rows
     assert not any(key.endswith(f"{TT}/present") for key in rows)
 
     written = report.parse((folder / "reports" / f"characterisation_{TT}.md").read_text(), "tt")[1]
