@@ -493,10 +493,10 @@ ngspice, beside the transistor netlist. The model's own solve must agree with it
 CI part
 ~~~~~~~
 
-``make tree-gate`` runs the eight gate trees of each of buf_8 A rising, xnor2_1 B rising to Y falling and
-nand3b_1 B rising to Y falling at tt_025C_1v80: ngspice, every method, the playback, the gate on the
-claims of those three arcs and the lumped lookup's gate. The part is fixed by arc, and its trees are
-those of the current gate set.
+``make tree-gate`` runs the eight gate trees of buf_8 A rising, of xnor2_1 B rising to Y falling and of
+every arc that ``signoff/claims.csv`` claims at tt_025C_1v80: ngspice, every method, the playback, the
+gate on every claim at that corner and the lumped lookup's gate. The part is fixed by arc and by the
+committed claims, and its trees are those of the current gate set.
 
 Rounds of the claims
 ~~~~~~~~~~~~~~~~~~~~

@@ -268,12 +268,23 @@ def test_a_run_without_the_gate_set_cannot_be_judged():
         verdicts(hand_result(120.0, 101.0, 101.0, "development"), claimed(("driver", "delay")))
 
 
+def test_ci_part_holds_its_arcs_and_every_arc_claimed_at_its_corner():
+    from ipolate.study import treestudy
+    gate = trees.load_sets()["gate"]
+    claim_list = claimed(("driver", "delay")) + [claims.Claim("ramp", "tt_100C_1v80", "xnor2_1 A fall to Y rise",
+                                                              "driver", "delay", "up to 1")]
+    claim_list.append(replace(claim_list[0], arc="a2111o_1 D1 fall to X fall"))
+    part = treestudy.ci_part({"gate": gate}, claim_list)["gate"]
+    arcs = ["buf_8 A rise to X rise", "xnor2_1 B rise to Y fall", "a2111o_1 D1 fall to X fall"]
+    assert treestudy.ci_arcs(claim_list) == arcs
+    assert len(part) == len(arcs) * trees.TREES_PER_ARC
+    assert {(tree.corner, tree.arc) for tree in part} == {(CORNER, arc) for arc in arcs}
+
+
 def test_ci_part_needs_every_tree_of_its_arcs():
     from ipolate.study import treestudy
     gate = trees.load_sets()["gate"]
-    part = treestudy.ci_part({"gate": gate})["gate"]
-    assert len(part) == len(treestudy.CI_ARCS) * trees.TREES_PER_ARC
-    assert {tree.arc for tree in part} == set(treestudy.CI_ARCS)
+    part = treestudy.ci_part({"gate": gate}, [])["gate"]
     short = [tree for tree in gate if tree is not part[0]]
     with pytest.raises(treestudy.TreeStudyError, match="fewer than CI's 8"):
-        treestudy.ci_part({"gate": short})
+        treestudy.ci_part({"gate": short}, [])

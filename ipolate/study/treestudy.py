@@ -9,7 +9,7 @@ from . import claims as claim_rules
 from . import sweep, tree_report, treerun, trees
 
 CI_CORNER = "tt_025C_1v80"
-CI_ARCS = ("buf_8 A rise to X rise", "xnor2_1 B rise to Y fall", "a2111o_1 D1 fall to X fall")
+CI_ARCS = ("buf_8 A rise to X rise", "xnor2_1 B rise to Y fall")    # beside every arc claimed at CI_CORNER
 CI_TREES = trees.TREES_PER_ARC
 LOOKUP = "lookup own"
 LEFT_OUT = "views:spice-playback"
@@ -59,10 +59,16 @@ def rotate_main(folder=trees.FOLDER):
 
 # RUNS
 
-def ci_part(sets):
-    """CI's fixed part of the gate set: the first CI_TREES trees of each of CI_ARCS at CI_CORNER."""
+def ci_arcs(claims):
+    """CI_ARCS and every arc that a model claims a class of at CI_CORNER, so that CI judges every claim there."""
+    claimed = sorted({claim.arc for claim in claims if claim.corner == CI_CORNER})
+    return list(CI_ARCS) + [arc for arc in claimed if arc not in CI_ARCS]
+
+
+def ci_part(sets, claims):
+    """CI's part of the gate set: every gate tree of each of ci_arcs at CI_CORNER."""
     chosen = []
-    for arc in CI_ARCS:
+    for arc in ci_arcs(claims):
         mine = [tree for tree in sets["gate"] if (tree.corner, tree.arc) == (CI_CORNER, arc)]
         if len(mine) < CI_TREES:
             raise TreeStudyError(f"the gate set holds {len(mine)} trees of {arc} at {CI_CORNER}, fewer than CI's "
@@ -102,7 +108,7 @@ def run_main(ci=False, workers=1, report_path=None):
     sets = trees.load_sets()
     claims = claim_rules.read_claims()
     if ci:
-        sets = ci_part(sets)
+        sets = ci_part(sets, claims)
     else:
         check_coverage(sets, corners, config)
     if report_path and not Path(report_path).parent.is_dir():

@@ -12,7 +12,7 @@ make sample JOBS=2   # installs the Python packages, extracts the cells, writes 
 make test JOBS=2     # runs the tests
 ```
 
-`JOBS` sets the number of ngspice workers (by default every core). The tests took 11.8 minutes on 8 cores (`make test JOBS=8`, 708 s) and 11.0 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 659 s), both at commit `bfdde62`.
+`JOBS` sets the number of ngspice workers (by default every core). The tests took 12.3 minutes on 8 cores (`make test JOBS=8`, 738 s at commit `7d5edff`) and 11.8 minutes on 2 cores (the test step of `.ci/run` pinned with `taskset -c 0,1`, 709 s at commit `73a5a7b`).
 
 The CI sample is buf_8 and nand3b_1 at tt_025C_1v80 and buf_8 at every other corner that has a `lib` in `signoff/ipolate.toml`. `make sample` writes it to `build/liberty/CORNER/`. The committed library under `liberty/` comes from `make library`. Every command runs in the project's checkout, from its top folder.
 
@@ -63,7 +63,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make routed-nets` | routes the flow's gcd example in `build/gcd` (about five minutes) and keeps the nets that the six cells drive in `tests/fixtures/gcd_nets.spef` |
 | `make study-sample` | CI's fixed part of the sweep, compared with `reports/study_sample.csv` within 1% or 0.5 ps, with second-review case 2 |
 | `make trees` | both sets of random RC trees (`tests/cases/trees/`) for every arc of the six cells at every written corner: ngspice in every side state, the lookup, OpenSTA's three calculators and the driver model on the kit's tables and ours, and the driver model's playback in ngspice. It fails on a claimed figure of `signoff/claims.csv` beyond 5% or 2 ps on the gate set, on a playback beyond 0.1% or 0.05 ps, and if the lumped lookup passes the gate. A run that passes writes `reports/trees.md` and the pending rows of unclaimed classes, and the study's charts gain its trees the next time the study's report is written (`make study`, or `ipolate study --again RUN --report reports/study.md`) |
-| `make tree-gate` | CI's part of the gate set: the eight gate trees of each of buf_8 A rising, xnor2_1 B rising to Y falling and nand3b_1 B rising to Y falling at tt_025C_1v80, with every check of `make trees`, writing nothing outside its run folder |
+| `make tree-gate` | CI's part of the gate set: the eight gate trees of buf_8 A rising, of xnor2_1 B rising to Y falling and of every arc claimed at tt_025C_1v80, with every check of `make trees`, writing nothing outside its run folder |
 | `ipolate trees draw --development N --gate M` | draws both sets into `tests/cases/trees/` with their seeds |
 | `ipolate trees claims RUN` | claims of each model from the development set of a tree run, judged on its gate set; a claim that misses is left out, `signoff/claims.csv` and the pending rows are written, and it exits 1 so that the sets are rotated |
 | `ipolate trees rotate` | the gate set joins the development set and a new gate set is drawn with the next seed |
