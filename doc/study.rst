@@ -235,9 +235,10 @@ committed fixture as it was.
 Findings
 ~~~~~~~~
 
-The figures below are from run ``20261221-18c20a5-study-1``, whose report is ``reports/study.md``. It
-read the library of run ``20261220-7199925-library-1``, whose output limits stop at the default slew, so
-buf_8 was swept to 80% of 1.131 pF where the earlier study (run ``20261220-b955a4a-study-1``) went to 4 pF.
+The figures below are from run ``20261221-18c20a5-study-1``. Run ``20261221-b281041-study-1`` is the run of
+``reports/study.md``, whose text differs from that of the earlier run only in the run's name and its cost
+line. Both read the library of run ``20261220-7199925-library-1``, whose output limits stop at the default
+slew, so buf_8 was swept to 80% of 1.131 pF where the earlier study (run ``20261220-b955a4a-study-1``) went to 4 pF.
 
 - The knee lies between 0.154 and 3.84 driver resistances over the 480 swept nets, with a median of
   0.352, and every net departs within the sweep. It falls as the capacitance grows and comes earlier on
@@ -560,7 +561,9 @@ Findings
 ~~~~~~~~
 
 The figures below are from run ``20261221-a1991e1-trees-1`` (4480 trees, 6720 transients of the cells,
-4172 CPU seconds of ngspice, 1074 s on 7 workers), whose report is ``reports/trees.md``.
+4172 CPU seconds of ngspice, 1074 s on 7 workers), whose report is ``reports/trees.md``. On 2 cores
+(``make trees JOBS=2`` pinned with ``taskset``, run ``20261221-73a5a7b-trees-1``) the same figures took
+44 minutes.
 
 - The effective-capacitance model claims 16 of its 960 classes (12 at tt_025C_1v80 and 4 at
   tt_100C_1v80), nine of them driver-pin delay up to 1 R_drv, three sink delay up to 1 R_drv, and no
