@@ -66,6 +66,7 @@ Every command runs from the checkout's top folder, whether as a `make` target, a
 | `make tree-gate` | CI's part of the gate set: the eight gate trees of buf_8 A rising, of xnor2_1 B rising to Y falling and of every arc claimed at tt_025C_1v80, with every check of `make trees`, writing nothing outside its run folder |
 | `ipolate trees draw --development N --gate M` | draws both sets into `tests/cases/trees/` with their seeds |
 | `ipolate trees claims RUN` | claims of each model from the development set of a tree run, judged on its gate set; a claim that misses is left out, `signoff/claims.csv` and the pending rows are written, and it exits 1 so that the sets are rotated |
+| `ipolate trees report RUN [--report reports/trees.md]` | the checks and report of an earlier whole tree run again, on the committed claims, without simulating |
 | `ipolate trees rotate` | the gate set joins the development set and a new gate set is drawn with the next seed |
 | `make abc` | ABC (`read_lib`, `stime`) against OpenSTA on a small netlist through each binate input (xnor2_1 A and B, mux2i_2 S), with the merged library of ours and the kit's, failing beyond 1% |
 | `make map` | Yosys and ABC map `tests/cases/comparator8.v` on the merged library of tt_025C_1v80 (or `ipolate map --lib FILE`) into `build/mapped/comparator8.v` (top module `comparator8`) and print the cells used, then a SAT proof in Yosys shows the netlist equal to the RTL, each cell built from its Liberty function |
