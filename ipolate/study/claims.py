@@ -1,18 +1,16 @@
 import csv
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import files
 from ..kit import CORNER_NAME
 from ..characterise.characterisation import LIMIT_ABSOLUTE_PS, LIMIT_RELATIVE
-from .errors import TREE_BANDS, median_size, tree_band_span, worst
+from .errors import ARC_NAME, TREE_BANDS, median_size, tree_band_span, worst
 from .treerun import PIN_KINDS, PLAYBACK, QUANTITIES
 from .trees import word
 
 CLAIMS = Path("signoff") / "claims.csv"
-ARC_NAME = re.compile(r"\S+ \S+ (rise|fall) to \S+ (rise|fall)")
 FIELDS = ("model", "corner", "arc", "pin", "quantity", "band")
 # Each model by the study method whose figures the gate judges
 MODELS = {"ramp": PLAYBACK}

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,6 +17,7 @@ METHODS = LOOKUPS + CALCULATED + DRIVEN
 PINS = ("driver", "far")
 QUANTITIES = ("delay", "slew")
 BANDS = ("R = 0", "R up to R_drv", "R above R_drv")
+ARC_NAME = re.compile(r"(\S+) (\S+) (rise|fall) to \S+ (rise|fall)")       # as a StudyArc names itself
 KNEE_RELATIVE = 0.05
 KNEE_ABSOLUTE = 2e-12             # s
 

@@ -1,6 +1,5 @@
 import csv
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 from .. import files, runs
 from . import report, sweep
 from .case import CaseFigure, case_figures, case_filter_check, case_sweep, case_verdicts
-from .errors import METHODS, PINS, QUANTITIES, StudyError
+from .errors import ARC_NAME, METHODS, PINS, QUANTITIES, StudyError
 
 SAMPLE_RELATIVE = 0.01
 SAMPLE_ABSOLUTE = 0.5e-12         # s
@@ -78,7 +77,6 @@ def _tuples(value):
 
 SAMPLE_FIELDS = ("arc", "slew", "share", "shape", "multiple", "method", "pin", "quantity", "value_ps")
 SAMPLE_SHAPES = ("lumped",) + sweep.SHAPES + ("routed",)
-ARC_NAME = re.compile(r"\S+ \S+ (rise|fall) to \S+ (rise|fall)")
 
 
 def sample_key(arc, slew, share, shape, multiple, method, pin, quantity):

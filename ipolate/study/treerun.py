@@ -13,7 +13,7 @@ from ..liberty import read as liberty_read
 from ..lookup import bilinear, interpolate
 from ..timing import nets, sta
 from . import driver, sweep, trees
-from .errors import Error
+from .errors import ARC_NAME, Error
 
 PLAYBACK = "playback own"         # the effective-capacitance model on our tables, as ngspice plays it back
 PLAYBACK_RELATIVE = 1e-3
@@ -29,10 +29,11 @@ class TreeRunError(RuntimeError):
 
 def arc_key(name, kit=None):
     """(cell, related pin, input edge) of a study arc name such as 'buf_8 A rise to X rise'."""
-    words = name.split()
-    if len(words) != 6 or words[3] != "to" or words[2] not in ("rise", "fall") or words[5] not in ("rise", "fall"):
+    match = ARC_NAME.fullmatch(name)
+    if not match:
         raise TreeRunError(f"{name!r} is not a study arc such as 'buf_8 A rise to X rise'")
-    return (kit or Kit()).full_name(words[0]), words[1], words[2]
+    cell, pin, edge, _ = match.groups()
+    return (kit or Kit()).full_name(cell), pin, edge
 
 
 def sink_net(net, node):
